@@ -1,0 +1,56 @@
+cutrail_ldo output at every trim code, 27 C and 3.3 V
+.include cells/bgr.spice
+.include cells/cutrail_ldo.spice
+
+* the trim table is taken at 27 C and 3.3 V whatever the corner's own supply
+VSUP VSUP 0 DC 3.3
+RSUP VSUP VDD 1
+
+VT4 PIN4 0 DC 3.3
+VT3 PIN3 0 DC 0
+VT2 PIN2 0 DC 0
+VT1 PIN1 0 DC 0
+VT0 PIN0 0 DC 0
+RT4 PIN4 TRIM4 1k
+RT3 PIN3 TRIM3 1k
+RT2 PIN2 TRIM2 1k
+RT1 PIN1 TRIM1 1k
+RT0 PIN0 TRIM0 1k
+
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
+XCL VOUT 0 cap_cmim w=816u l=816u
+
+.control
+set wr_singlescale
+set wr_vecnames
+option temp=27
+
+* default code
+op
+let vref = v(xdut.vref)
+let vptat = v(xdut.xbgr.xcore.r)
+let vkick = v(xdut.xbgr.kick)
+let tempc = 27
+wrdata op_codes.dat vdd vout vref vptat vkick tempc
+
+* every code
+echo "code vout" > codes.txt
+let code = 0
+while code < 32
+  let b4 = floor(code/16)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b0 = code - 2*floor(code/2)
+  alter VT4 dc = 3.3*b4
+  alter VT3 dc = 3.3*b3
+  alter VT2 dc = 3.3*b2
+  alter VT1 dc = 3.3*b1
+  alter VT0 dc = 3.3*b0
+  op
+  let vo = v(vout)
+  echo "$&code $&vo" >> codes.txt
+  let code = code + 1
+end
+.endc
+.end

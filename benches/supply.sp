@@ -1,0 +1,38 @@
+cutrail_ldo supply steps between 2.7 and 3.6 V with 10 ns edges
+.include cells/bgr.spice
+.include cells/cutrail_ldo.spice
+
+VSUP VSUP 0 PWL(0 3.6 10u 3.6 10.01u 2.7 60u 2.7 60.01u 3.6)
+RSUP VSUP VDD 1
+
+* the pins follow the rail, as the fuse bank's drivers would
+RT4 VSUP TRIM4 1k
+RT3 TRIM3 0 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
+
+XCL VOUT 0 cap_cmim w=816u l=816u
+ILOAD VOUT 0 DC 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+tran 5n 110u
+let vref = v(xdut.vref)
+let vptat = v(xdut.xbgr.xcore.r)
+let vkick = v(xdut.xbgr.kick)
+wrdata supply_0ma.dat vsup vout vdd vref vptat vkick
+
+reset
+alter ILOAD dc = 5m
+tran 5n 110u
+let vref = v(xdut.vref)
+let vptat = v(xdut.xbgr.xcore.r)
+let vkick = v(xdut.xbgr.kick)
+wrdata supply_5ma.dat vsup vout vdd vref vptat vkick
+.endc
+.end

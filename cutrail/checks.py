@@ -1,0 +1,83 @@
+"""Checks that a run is worth measuring (design review R6).
+
+A bench prints figures only from a run whose ngspice log shows no transient fallback and
+whose operating point is the regulator's own: PTAT voltage near its expected value, VREF
+and VOUT within the trim range, and the start-up kick released.
+"""
+
+import math
+import os
+
+from cutrail.tables import BenchError
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+EMISSION_COEFFICIENT = 1.018
+STACK_AREA_RATIO = 8
+
+PTAT_TOLERANCE = 0.40
+VREF_NOMINAL = 0.600
+VOUT_NOMINAL = 1.200
+TRIM_RANGE = 0.06
+
+# The kick is released while its node stays below this share of VDD. The start-up
+# designer may invert the kick's polarity, so only this constant and kick_is_off know it.
+KICK_OFF_SHARE = 0.3
+
+CHECK_COLUMNS = ("vptat", "vref", "vout", "vkick", "vdd")
+
+
+def check_log(path):
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    if "Transient op started" in path.read_text(errors="replace"):
+        raise BenchError(f"{path}: the operating point converged only through ngspice's transient fallback")
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None or not text.strip():
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is '{text}', not a number") from None
+
+
+def expected_vptat(temperature):
+    """The voltage that the PTAT loop forces across R1, 2·NF·VT·ln 8."""
+    thermal_voltage = BOLTZMANN * (temperature + 273.15) / CHARGE
+    return 2 * EMISSION_COEFFICIENT * thermal_voltage * math.log(STACK_AREA_RATIO)
+
+
+def kick_is_off(vkick, vdd):
+    return vkick < KICK_OFF_SHARE * vdd
+
+
+def check_point(table, index, temperature=None):
+    """Raise unless row index of the table is a running regulator's operating point."""
+    row = table.row(index)
+    where = f"{table.path} row {index % len(table) + 1}"
+    missing = [name for name in CHECK_COLUMNS if name not in row]
+    if missing:
+        raise BenchError(f"{table.path}: no column {' '.join(missing)} for the operating-point check")
+
+    # temperature of the point
+    if "tempc" in row:
+        temperature = row["tempc"]
+    if temperature is None:
+        raise BenchError(f"{where}: no tempc column and no SIGNOFF_TEMP for the PTAT check")
+
+    # PTAT voltage across R1
+    expected = expected_vptat(temperature)
+    if abs(row["vptat"] - expected) > PTAT_TOLERANCE * expected:
+        raise BenchError(f"{where}: vptat is {row['vptat']:.4g} V, expected {expected:.4g} V ±{PTAT_TOLERANCE:.0%} at {temperature:g} C")
+
+    # reference and output in the trim range
+    for name, nominal in (("vref", VREF_NOMINAL), ("vout", VOUT_NOMINAL)):
+        if abs(row[name] - nominal) > TRIM_RANGE * nominal:
+            raise BenchError(f"{where}: {name} is {row[name]:.4g} V, outside {nominal:.3f} V ±{TRIM_RANGE:.0%}")
+
+    # start-up kick released
+    if not kick_is_off(row["vkick"], row["vdd"]):
+        raise BenchError(f"{where}: the start-up kick is on (vkick {row['vkick']:.4g} V at vdd {row['vdd']:.4g} V)")

@@ -1,0 +1,132 @@
+"""Measurements on the benches' waveforms and sweeps.
+
+Each function works on numpy arrays and raises BenchError when the data cannot give
+the figure, so that a bench never prints a number taken from the wrong place.
+"""
+
+import numpy as np
+
+from cutrail.tables import BenchError
+
+EDGE_SHARE = 0.01
+SETTLE_BAND = 0.02
+RAMP_END_SHARE = 0.999
+
+
+def _first(mask, what):
+    found = np.flatnonzero(mask)
+    if found.size == 0:
+        raise BenchError(f"no {what}")
+    return int(found[0])
+
+
+def _levels(current):
+    low, high = float(np.min(current)), float(np.max(current))
+    if high <= low:
+        raise BenchError("the load current never steps")
+    margin = EDGE_SHARE * (high - low)
+    return low + margin, high - margin
+
+
+def rising_edge(current):
+    """Index of the first sample above 1% of the current's span above its minimum."""
+    threshold, _ = _levels(current)
+    index = _first(current > threshold, "rising load edge")
+    if index == 0:
+        raise BenchError("the load current is high from the first sample")
+    return index
+
+
+def load_edges(current):
+    """Indices of the first samples past the rising and the falling load edge."""
+    rise = rising_edge(current)
+    _, threshold = _levels(current)
+    top = rise + _first(current[rise:] >= threshold, "load plateau")
+    fall = top + _first(current[top:] < threshold, "falling load edge")
+    return rise, fall
+
+
+def ramp_end(time, supply):
+    """First time at which the ramped supply reaches 99.9% of its last value."""
+    return float(time[_first(supply >= RAMP_END_SHARE * supply[-1], "end of the supply ramp")])
+
+
+def settle_time(time, signal, start, final, band=SETTLE_BAND):
+    """Time after start until the signal stays within band of final, 0 if it never leaves it."""
+    limit = band * abs(final)
+    outside = np.abs(signal - final) > limit
+    if outside[-1]:
+        raise BenchError(f"the signal is {signal[-1]:.4g} at the end, outside {final:.4g} ±{band:.0%}")
+    late = np.flatnonzero(outside & (time >= start))
+    if late.size == 0:
+        return 0.0
+
+    # band crossing after the last sample outside
+    k = int(late[-1])
+    edge = final + np.sign(signal[k] - final) * limit
+    crossing = time[k] + (edge - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+    return float(crossing - start)
+
+
+def time_average(time, values):
+    duration = time[-1] - time[0]
+    if duration <= 0:
+        raise BenchError("the transient has no duration")
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2 / duration)
+
+
+def at_frequency(frequency, values, target):
+    """values at target, interpolated linearly in log frequency."""
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BenchError("the frequencies do not rise from above 0")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise BenchError(f"{target:g} Hz is outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(np.log10(target), np.log10(frequency), values))
+
+
+def double_injection(vx, vy, ix, iy):
+    """Loop gain from Middlebrook's voltage and current injections at one break point."""
+    voltage_ratio = -vy / vx
+    current_ratio = iy / ix
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def crossover(frequency, loop):
+    """Crossover frequency and phase margin of a loop gain whose phase starts near 0."""
+    magnitude = np.abs(loop)
+    if magnitude[0] < 1:
+        raise BenchError(f"the loop gain is below 1 at {frequency[0]:g} Hz")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 90:
+        raise BenchError(f"the loop gain's phase is {phase[0]:.0f} deg at {frequency[0]:g} Hz, so the feedback is not negative")
+    k = _first(magnitude < 1, "crossover in the sweep")
+
+    # interpolation in log frequency
+    x = np.log10(frequency[k - 1:k + 1])
+    y = np.log10(magnitude[k - 1:k + 1])
+    share = y[0] / (y[0] - y[1])
+    frequency_at = 10 ** (x[0] + share * (x[1] - x[0]))
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return float(frequency_at), float(180 + phase_at)
+
+
+def box_drift(temperature, values, reference=27.0):
+    """Box-method drift in ppm per kelvin, referred to the value at the reference temperature."""
+    order = np.argsort(temperature)
+    temperature, values = temperature[order], values[order]
+    span = temperature[-1] - temperature[0]
+    if span <= 0 or not temperature[0] <= reference <= temperature[-1]:
+        raise BenchError(f"the temperature sweep does not span {reference:g} C")
+    at_reference = np.interp(reference, temperature, values)
+    return float((np.max(values) - np.min(values)) / (at_reference * span) * 1e6)
+
+
+def code_steps(codes, vout, nominal):
+    """Span and largest step as shares of nominal in percent, and the count of non-rising steps."""
+    if codes.size != 32 or not np.array_equal(np.sort(codes), np.arange(32)):
+        raise BenchError("the codes are not 0 to 31, each once")
+    ordered = vout[np.argsort(codes)]
+    steps = np.diff(ordered)
+    span = (ordered[-1] - ordered[0]) / nominal * 100
+    largest = float(np.max(np.abs(steps))) / nominal * 100
+    return float(span), largest, int(np.sum(steps <= 0))

@@ -1,0 +1,249 @@
+"""Figures from the data files that a bench deck wrote in its run folder.
+
+Every table with the operating-point columns is checked before anything is measured,
+and a failed check or a bad file prints no figure at all.
+"""
+
+import contextlib
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cutrail import measure
+from cutrail.checks import CHECK_COLUMNS, VOUT_NOMINAL, check_log, check_point, corner_temperature
+from cutrail.tables import BenchError, read_table
+
+LOAD_LABELS = ("0ma", "100ua", "500ua", "1ma", "5ma")
+REQUIRED_LOAD_LABELS = ("0ma", "100ua", "5ma")
+BANDGAP_LABELS = ("ptat", "ctat")
+
+
+class RunFolder:
+    """A bench's run folder, counting the operating points it has checked."""
+
+    def __init__(self, path, temperature):
+        self.path = Path(path)
+        self.temperature = temperature
+        self.checked = 0
+
+    def read(self, name, *columns):
+        return read_table(self.path / name, columns)
+
+    def check(self, table, index=-1):
+        check_point(table, index, self.temperature)
+        self.checked += 1
+
+    def check_op_tables(self):
+        for path in sorted(self.path.glob("op_*.dat")):
+            self.check(self.read(path.name, *CHECK_COLUMNS))
+
+    def require(self, names):
+        missing = [name for name in sorted(names) if not (self.path / name).is_file()]
+        if missing:
+            raise BenchError(f"{self.path / missing[0]}: missing")
+
+
+@contextlib.contextmanager
+def measuring(path):
+    """Name the file in a failed measurement."""
+    try:
+        yield
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def reg(run):
+    table = run.read("reg_tran.dat", "time", "iload", *CHECK_COLUMNS)
+    with measuring(table.path):
+        before = measure.rising_edge(table["iload"]) - 1
+    run.check(table, before)
+    run.check(table, -1)
+    no_load, full_load = table["vout"][before], table["vout"][-1]
+    error = max(abs(no_load - VOUT_NOMINAL), abs(full_load - VOUT_NOMINAL)) / VOUT_NOMINAL * 100
+    return {"vout_0ma_v": no_load, "vout_5ma_v": full_load, "vout_err_pct": error}
+
+
+def startup(run):
+    settle, vref_settle, peak = [], [], []
+    for name in ("startup_noload.dat", "startup_load.dat"):
+        table = run.read(name, "time", "vsup", *CHECK_COLUMNS)
+        run.check(table)
+        time = table["time"]
+        with measuring(table.path):
+            start = measure.ramp_end(time, table["vsup"])
+            settle.append(measure.settle_time(time, table["vout"], start, table["vout"][-1]))
+            vref_settle.append(measure.settle_time(time, table["vref"], start, table["vref"][-1]))
+        peak.append(float(np.max(table["vout"])))
+    return {"settle_us": max(settle) * 1e6, "vref_settle_us": max(vref_settle) * 1e6, "vout_peak_v": max(peak)}
+
+
+def step(run):
+    table = run.read("step_tran.dat", "time", "iload", *CHECK_COLUMNS)
+    run.check(table)
+    vout = table["vout"]
+    with measuring(table.path):
+        rise, fall = measure.load_edges(table["iload"])
+    undershoot = vout[rise - 1] - np.min(vout[rise - 1:fall])
+    overshoot = np.max(vout[fall - 1:]) - vout[fall - 1]
+    return {"undershoot_mv": undershoot * 1000, "overshoot_mv": overshoot * 1000}
+
+
+def power(run):
+    table = run.read("power_tran.dat", "time", "isupply", *CHECK_COLUMNS)
+    run.check(table)
+    with measuring(table.path):
+        return {"power_uw": measure.time_average(table["time"], table["vdd"] * table["isupply"]) * 1e6}
+
+
+def psrr(run):
+    table = run.read("psrr_ac.dat", "frequency", "vout_re", "vout_im", "vdd_re", "vdd_im")
+    run.require(["op_psrr.dat"])
+    gain = (table["vout_re"] + 1j * table["vout_im"]) / (table["vdd_re"] + 1j * table["vdd_im"])
+    rejection = -20 * np.log10(np.abs(gain))
+    with measuring(table.path):
+        return {name: measure.at_frequency(table["frequency"], rejection, frequency)
+                for name, frequency in (("psrr_10k_db", 1e4), ("psrr_1m_db", 1e6))}
+
+
+def loop_gain(run, label):
+    """Frequency and loop gain from the voltage and current injection files of one label."""
+    voltage = run.read(f"loop_{label}_v.dat", "frequency", "vx_re", "vx_im", "vy_re", "vy_im")
+    current = run.read(f"loop_{label}_i.dat", "frequency", "ix_re", "ix_im", "iy_re", "iy_im")
+    frequency = voltage["frequency"]
+    if len(current) != len(voltage) or not np.allclose(current["frequency"], frequency, rtol=1e-9, atol=0):
+        raise BenchError(f"{current.path}: its frequencies differ from those of {voltage.path.name}")
+
+    def phasor(table, name):
+        return table[f"{name}_re"] + 1j * table[f"{name}_im"]
+
+    gain = measure.double_injection(phasor(voltage, "vx"), phasor(voltage, "vy"), phasor(current, "ix"), phasor(current, "iy"))
+    return frequency, gain, voltage.path
+
+
+def _labels(run, known):
+    present = {path.name[len("loop_"):-len("_v.dat")] for path in run.path.glob("loop_*_v.dat")}
+    unknown = present - set(known)
+    if unknown:
+        raise BenchError(f"{run.path}: loop files with unknown labels {' '.join(sorted(unknown))}")
+    return [label for label in known if label in present]
+
+
+def _crossover(run, label):
+    frequency, gain, path = loop_gain(run, label)
+    with measuring(path):
+        return (*measure.crossover(frequency, gain), frequency, gain)
+
+
+def loop(run):
+    known = [*LOAD_LABELS, *(f"gate_{label}" for label in LOAD_LABELS)]
+    labels = _labels(run, known)
+    missing = [label for label in REQUIRED_LOAD_LABELS if label not in labels]
+    if missing:
+        raise BenchError(f"{run.path}: no loop files for {' '.join(missing)}")
+    run.require({f"op_{label.removeprefix('gate_')}.dat" for label in labels})
+
+    figures = {}
+    for label in labels:
+        frequency_at, margin, frequency, gain = _crossover(run, label)
+        figures[f"pm_{label}_deg"] = margin
+        if not label.startswith("gate_"):
+            figures[f"fc_{label}_hz"] = frequency_at
+        if label == "5ma":
+            with measuring(run.path / "loop_5ma_v.dat"):
+                figures["gain_10k_5ma_db"] = measure.at_frequency(frequency, 20 * np.log10(np.abs(gain)), 1e4)
+    return figures
+
+
+def bgloop(run):
+    labels = _labels(run, BANDGAP_LABELS)
+    missing = [label for label in BANDGAP_LABELS if label not in labels]
+    if missing:
+        raise BenchError(f"{run.path}: no loop files for {' '.join(missing)}")
+    run.require([f"op_{label}.dat" for label in labels])
+
+    figures = {}
+    for label in labels:
+        frequency_at, margin, _, _ = _crossover(run, label)
+        figures[f"pm_{label}_deg"] = margin
+        figures[f"fc_{label}_hz"] = frequency_at
+    return figures
+
+
+def codes(run):
+    table = run.read("codes.txt", "code", "vout")
+    with measuring(table.path):
+        span, largest, nonmonotonic = measure.code_steps(table["code"], table["vout"], VOUT_NOMINAL)
+    return {"span_pct": span, "step_max_pct": largest, "nonmonotonic_steps": nonmonotonic}
+
+
+def restart(run):
+    """The restart and slowramp benches share this post, each with one of the two files."""
+    names = [name for name in ("restart_steady.dat", "restart_slow.dat") if (run.path / name).is_file()]
+    if not names:
+        raise BenchError(f"{run.path}: neither restart_steady.dat nor restart_slow.dat")
+    finals = []
+    for name in names:
+        table = run.read(name, "time", "vsup", *CHECK_COLUMNS)
+        run.check(table)
+        finals.append(table.row(-1))
+    return {"vout_restart_min_v": min(row["vout"] for row in finals), "vref_restart_min_v": min(row["vref"] for row in finals)}
+
+
+def supply(run):
+    excursions, peaks = [], []
+    for name in ("supply_0ma.dat", "supply_5ma.dat"):
+        table = run.read(name, "time", "vsup", *CHECK_COLUMNS)
+        run.check(table)
+        excursions.append(float(np.max(np.abs(table["vout"] - table["vout"][0]))))
+        peaks.append(float(np.max(table["vout"])))
+    return {"excursion_mv": max(excursions) * 1000, "vout_peak_v": max(peaks)}
+
+
+BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, codes, restart, supply)}
+
+
+def figures(bench, folder, temperature=None):
+    """The bench's figures from its run folder, after the log and operating-point checks."""
+    check_log(Path(folder) / "run.log")
+    run = RunFolder(folder, temperature)
+    run.check_op_tables()
+    values = BENCHES[bench](run)
+    if run.checked == 0:
+        raise BenchError(f"{folder}: no table with the columns {' '.join(CHECK_COLUMNS)}")
+    return values
+
+
+def format_figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value)}"
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {value}")
+    return f"{name} = {float(value):.7g}"
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if not 1 <= len(arguments) <= 2 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m cutrail.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    try:
+        if len(arguments) == 2:
+            folder = Path(arguments[1])
+        elif os.environ.get("SIGNOFF_DIR"):
+            folder = Path(os.environ["SIGNOFF_DIR"])
+        else:
+            raise BenchError("no FOLDER and no SIGNOFF_DIR")
+        lines = [format_figure(name, value) for name, value in figures(bench, folder, corner_temperature()).items()]
+    except BenchError as error:
+        print(f"cutrail.post {bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

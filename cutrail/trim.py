@@ -1,0 +1,242 @@
+"""Production trim of cutrail_ldo, run by signoff as a command bench.
+
+One ngspice process trims at 27 C, 3.3 V and no load exactly as production does. It
+measures VOUT at code 16, takes a code from the step table, measures that code and its two
+neighbours and keeps the one nearest 1.200 V. With the chosen code it then sweeps
+temperature at each supply and load, and every DC point must pass the operating-point
+check before any figure is printed.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cutrail import measure
+from cutrail.checks import VOUT_NOMINAL, check_point
+from cutrail.post import format_figure
+from cutrail.tables import BenchError, read_table
+from cutrail.trim_table import DEFAULT_CODE, RATIOS, nearest_code
+
+TRIM_TEMPERATURE = 27
+TRIM_SUPPLY = 3.3
+SUPPLIES = (2.7, 3.3, 3.6)
+LOADS = (0, 5e-3)
+TEMPERATURES = (-40, -25, -10, 0, 10, 20, 27, 40, 55, 70, 85, 100, 115, 125)
+PARENT_CELLS = ("cells/bgr.spice", "cells/cutrail_ldo.spice")
+
+PROBES = {
+    "vdd": "v(vdd)",
+    "vout": "v(vout)",
+    "vref": "v(xdut.vref)",
+    "vptat": "v(xdut.xbgr.xcore.r)",
+    "vkick": "v(xdut.xbgr.kick)",
+}
+COLUMNS = ("code", "tempc", "supply", "iload", *PROBES)
+SEARCH_ROWS = 4
+
+# ngspice goes on after most errors inside a control block, so we search its log for them.
+FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|Transient op started|simulation\(s\) aborted|"
+                     r"Timestep too small|no such (command|vector)|Unable to open|^Undefined parameter|"
+                     r"Too (few|many) parameters for subcircuit|is not a valid .* line", re.M)
+
+
+def _set_trim_pins():
+    lines = []
+    for bit in range(5):
+        lines.append(f"let level = $supply * (floor($code / {2 ** bit}) - 2 * floor($code / {2 ** (bit + 1)}))")
+        lines.append(f"alter vtrim{bit} dc = $&level")
+    return lines
+
+
+def _record(plot):
+    values = {"code": "$code", "tempc": "$temperature", "supply": "$supply", "iload": "$load", **PROBES}
+    lines = [f"let {{${plot}}}.{name}[{{${plot}}}.row] = {value}" for name, value in values.items()]
+    return lines + [f"let {{${plot}}}.row = {{${plot}}}.row + 1"]
+
+
+def _new_plot(plot, rows):
+    lines = ["setplot new", f"set {plot} = $curplot"]
+    return lines + [f"let {name} = vector({rows}) * 0" for name in COLUMNS] + ["let row = 0"]
+
+
+def deck(header, netlist, root):
+    """The ngspice deck for the whole procedure."""
+    cells = [f'.include "{Path(root, cell)}"' for cell in PARENT_CELLS]
+    ratios = " ".join(f"{ratio:.9g}" for ratio in RATIOS)
+    sweep_rows = len(SUPPLIES) * len(LOADS) * len(TEMPERATURES)
+    temperatures = " ".join(str(temperature) for temperature in TEMPERATURES)
+    lines = [
+        "* cutrail_ldo production trim and DC sweeps",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *cells,
+        "",
+        "VSUP SUP 0 DC 3.3",
+        "RSUP SUP VDD 1",
+        "XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo",
+        "ILOAD VOUT 0 DC 0",
+        "XLOAD VOUT 0 cap_cmim w=816u l=816u",
+    ]
+    for bit in range(5):
+        lines += [f"VTRIM{bit} LEVEL{bit} 0 DC 0", f"RTRIM{bit} LEVEL{bit} TRIM{bit} 1k"]
+
+    lines += [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* one plot for each table",
+        *_new_plot("sweep", sweep_rows),
+        *_new_plot("search", SEARCH_ROWS),
+        f"compose ratio values {ratios}",
+        "",
+        "* untrimmed point",
+        f"set code = {DEFAULT_CODE}",
+        f"set supply = {TRIM_SUPPLY}",
+        "set load = 0",
+        f"set temperature = {TRIM_TEMPERATURE}",
+        "alter vsup dc = $supply",
+        "alter iload dc = $load",
+        "option temp=$temperature",
+        *_set_trim_pins(),
+        "op",
+        *_record("search"),
+        "",
+        "* code from the step table",
+        "let untrimmed = v(vout)",
+        "let least = 1e9",
+        "let index = 0",
+        "while index < 32",
+        f"  let miss = abs(untrimmed * {{$search}}.ratio[index] - {VOUT_NOMINAL})",
+        "  if miss < least",
+        "    let least = miss",
+        "    let candidate = index",
+        "  end",
+        "  let index = index + 1",
+        "end",
+        'set candidate = "$&candidate"',
+        "",
+        "* candidate and its neighbours",
+        "foreach offset 0 -1 1",
+        "  let trial = $candidate + $offset",
+        "  if trial < 0",
+        "    let trial = 0",
+        "  end",
+        "  if trial > 31",
+        "    let trial = 31",
+        "  end",
+        '  set code = "$&trial"',
+        *("  " + line for line in _set_trim_pins()),
+        "  op",
+        *("  " + line for line in _record("search")),
+        "end",
+        "",
+        "* nearest of the three",
+        "setplot $search",
+        "let least = 1e9",
+        "let index = 1",
+        f"while index < {SEARCH_ROWS}",
+        f"  let miss = abs(vout[index] - {VOUT_NOMINAL})",
+        "  if miss < least",
+        "    let least = miss",
+        "    let chosen = code[index]",
+        "  end",
+        "  let index = index + 1",
+        "end",
+        'set code = "$&chosen"',
+        "",
+        "* sweeps with the chosen code",
+        f"foreach supply {' '.join(str(level) for level in SUPPLIES)}",
+        "  alter vsup dc = $supply",
+        *("  " + line for line in _set_trim_pins()),
+        f"  foreach load {' '.join(str(load) for load in LOADS)}",
+        "    alter iload dc = $load",
+        f"    foreach temperature {temperatures}",
+        "      option temp=$temperature",
+        "      op",
+        *("      " + line for line in _record("sweep")),
+        "    end",
+        "  end",
+        "end",
+        "",
+        "setplot $search",
+        f"wrdata trim_search.dat {' '.join(COLUMNS)}",
+        "setplot $sweep",
+        f"wrdata trim_sweep.dat {' '.join(COLUMNS)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, header, netlist, root):
+    """Write and run the deck in folder, and return its search and sweep tables."""
+    folder = Path(folder)
+    (folder / "trim.sp").write_text(deck(Path(header).resolve(), Path(netlist).resolve(), Path(root).resolve()))
+    log = folder / "trim.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"{log}: ngspice exited with {done.returncode}")
+    failure = FAILURE.search(log.read_text(errors="replace"))
+    if failure:
+        line = log.read_text(errors="replace")[failure.start():].splitlines()[0].strip()
+        raise BenchError(f"{log}: {line}")
+
+    search = read_table(folder / "trim_search.dat", COLUMNS)
+    sweep = read_table(folder / "trim_sweep.dat", COLUMNS)
+    expected = {search.path: SEARCH_ROWS, sweep.path: len(SUPPLIES) * len(LOADS) * len(TEMPERATURES)}
+    for table in (search, sweep):
+        if len(table) != expected[table.path]:
+            raise BenchError(f"{table.path}: {len(table)} rows, expected {expected[table.path]}")
+        for index in range(len(table)):
+            check_point(table, index)
+    return search, sweep
+
+
+def figures(search, sweep):
+    untrimmed = search.row(0)["vout"]
+    candidate = nearest_code(untrimmed)
+    if search.row(1)["code"] != candidate:
+        raise BenchError(f"{search.path}: the deck tried code {search.row(1)['code']:g}, the step table gives {candidate}")
+    trials = [search.row(index) for index in range(1, SEARCH_ROWS)]
+    chosen = min(trials, key=lambda row: abs(row["vout"] - VOUT_NOMINAL))["code"]
+    if not np.all(sweep["code"] == chosen):
+        raise BenchError(f"{sweep.path}: the sweeps did not all use code {chosen:g}")
+
+    # reference drift at the trim supply without load
+    nominal = (np.abs(sweep["supply"] - TRIM_SUPPLY) < 1e-6) & (sweep["iload"] == 0)
+    drift = measure.box_drift(sweep["tempc"][nominal], sweep["vref"][nominal], TRIM_TEMPERATURE)
+
+    vout = sweep["vout"]
+    return {
+        "code": int(chosen),
+        "vout_untrimmed_v": untrimmed,
+        "vout_err_pct": float(np.max(np.abs(vout - VOUT_NOMINAL))) / VOUT_NOMINAL * 100,
+        "vout_max_v": float(np.max(vout)),
+        "vout_min_v": float(np.min(vout)),
+        "vref_drift_ppm": drift,
+    }
+
+
+def main():
+    try:
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"{' '.join(missing)} not set")
+        search, sweep = simulate(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd())
+        lines = [format_figure(name, value) for name, value in figures(search, sweep).items()]
+    except BenchError as error:
+        print(f"cutrail.trim: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

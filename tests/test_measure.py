@@ -1,0 +1,50 @@
+import numpy as np
+import pytest
+
+from benchdata import two_pole, two_pole_answer
+from cutrail import measure
+from cutrail.tables import BenchError
+from cutrail.trim_table import nearest_code
+
+
+def test_box_drift_of_a_parabola():
+    temperature = np.array([125, 100, 27, 0, -40, 55], dtype=float)
+    vref = 0.6 * (1 - 2e-6 * (temperature - 27) ** 2)
+    expected = 2e-6 * 98 ** 2 / 165 * 1e6
+    assert measure.box_drift(temperature, vref) == pytest.approx(expected, rel=1e-9)
+
+
+def test_box_drift_needs_the_reference_temperature_in_range():
+    with pytest.raises(BenchError, match="does not span 27"):
+        measure.box_drift(np.array([40.0, 125.0]), np.array([0.6, 0.601]))
+
+
+def test_double_injection_recovers_the_loop_gain():
+    frequency = np.logspace(0, 8, 9)
+    loop = two_pole(frequency, 1000, 1e3, 1e6)
+    driven, driver = 5e3, 2e3 + 1j * frequency * 1e-3
+    amplifier = loop * (driven + driver) / driven
+    voltage_ratio = amplifier + driver / driven
+    current_ratio = (1 + amplifier) * driven / driver
+    vx, vy = 1 / (1 + voltage_ratio), -voltage_ratio / (1 + voltage_ratio)
+    ix, iy = 1 / (1 + current_ratio), current_ratio / (1 + current_ratio)
+    assert np.allclose(measure.double_injection(vx, vy, ix, iy), loop, rtol=1e-9)
+
+
+def test_crossover_of_a_two_pole_loop():
+    frequency = np.logspace(0, 9, 181)
+    crossover, margin = measure.crossover(frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    expected_crossover, expected_margin = two_pole_answer(1000, 1e3, 1e6)
+    assert crossover == pytest.approx(expected_crossover, rel=5e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+
+
+def test_first_order_settle():
+    time = np.linspace(0, 100e-6, 2001)
+    signal = 1.2 * (1 - np.exp(-time / 4e-6)) + 1.2 * np.exp(-100e-6 / 4e-6)
+    assert measure.settle_time(time, signal, 0.0, signal[-1]) == pytest.approx(4e-6 * np.log(50), rel=1e-3)
+
+
+@pytest.mark.parametrize("vout_default, code", [(1.200, 16), (1.17, 23), (1.23, 10), (1.0, 31), (1.5, 0)])
+def test_nearest_code(vout_default, code):
+    assert nearest_code(vout_default) == code

@@ -1,0 +1,59 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cutrail.trim import SUPPLIES, TEMPERATURES
+
+CASE = Path(__file__).parent / "cases" / "trim"
+REPOSITORY = Path(__file__).parents[1]
+
+
+def stand_in_vout(code, temperature, supply, load):
+    """VOUT of the behavioural stand-in in tests/cases/trim."""
+    vref = 0.6 * 0.975 * (1 + 0.0045 * (code - 16)) * (1 - 1e-6 * (temperature - 27) ** 2)
+    return 2 * vref * (1 + 0.002 * (supply - 3.3)) - 1.0 * load
+
+
+def run_trim(tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    # a hot corner temperature, which the trim's own tempc column must override
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                                "SIGNOFF_TEMP": "125", "PYTHONPATH": str(REPOSITORY)}
+    return subprocess.run([sys.executable, "-m", "cutrail.trim"], cwd=CASE, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_trim_on_the_stand_in(tmp_path):
+    done = run_trim(tmp_path, CASE / "leaves.spice")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert set(figures) == {"code", "vout_untrimmed_v", "vout_err_pct", "vout_max_v", "vout_min_v", "vref_drift_ppm"}
+
+    # the table points at 23, and the stand-in's larger steps make 22 nearer
+    assert figures["code"] == "22"
+    assert float(figures["vout_untrimmed_v"]) == pytest.approx(1.17, abs=1e-6)
+
+    sweep = [stand_in_vout(22, temperature, supply, load)
+             for temperature in TEMPERATURES for supply in SUPPLIES for load in (0, 5e-3)]
+    assert float(figures["vout_max_v"]) == pytest.approx(max(sweep), abs=1e-6)
+    assert float(figures["vout_min_v"]) == pytest.approx(min(sweep), abs=1e-6)
+    assert float(figures["vout_err_pct"]) == pytest.approx(max(abs(v - 1.2) for v in sweep) / 1.2 * 100, abs=1e-4)
+    assert float(figures["vref_drift_ppm"]) == pytest.approx(98 ** 2 / 165, rel=1e-4)
+
+
+def test_trim_of_a_bandgap_that_never_starts_prints_nothing(tmp_path):
+    stuck = tmp_path / "stuck.spice"
+    stuck.write_text((CASE / "leaves.spice").read_text().replace("BPTAT r VSS V = ", "BPTAT r VSS V = 0 * "))
+    done = run_trim(tmp_path, stuck)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "vptat" in done.stderr
+
+
+def test_trim_fails_when_ngspice_cannot_read_the_netlist(tmp_path):
+    done = run_trim(tmp_path, tmp_path / "absent.spice")
+    assert done.returncode == 1
+    assert done.stdout == ""

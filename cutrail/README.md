@@ -1,0 +1,53 @@
+# cutrail
+
+This package holds the measurement code of cutrail_ldo. The bench decks write their waveforms and sweeps as tables in their run folder, and `python3 -m cutrail.post BENCH [FOLDER]` turns them into the figures that signoff judges. The folder defaults to `$SIGNOFF_DIR`. The trim procedure is a command bench of its own, `python3 -m cutrail.trim`, and `python3 -m cutrail.plots RUNS_FOLDER OUT_FOLDER` draws the README's plots from the typical-corner runs.
+
+## Tables
+
+A deck writes each table with `wrdata` under `set wr_singlescale` and `set wr_vecnames`, or with `echo` in the same layout. The first line names the columns and every further line holds one row of numbers. Complex values go in two real columns, `NAME_re` and `NAME_im`. A missing file or column, a table without rows, a ragged row, a word that is not a number, NaN and inf all stop the bench.
+
+## Operating-point check
+
+Before it measures, the post checks the last row of every table that has the columns `vptat vref vout vkick vdd`, and every `op_*.dat` in the folder. The reg bench is also checked at the last sample before its load step, and the trim bench at every DC point. A bench folder with no checked table fails, and so does a `run.log` that is missing or shows ngspice's transient fallback.
+
+| Quantity | Passes when |
+|---|---|
+| vptat | within ±40% of 2·NF·(kT/q)·ln 8, NF = 1.018 |
+| vref | within 0.600 V ±6% |
+| vout | within 1.200 V ±6% |
+| vkick | below 0.3·vdd |
+
+The temperature comes from a `tempc` column where the table has one, otherwise from `SIGNOFF_TEMP`. A deck that sets its own temperature, as the codes bench does, must therefore write `tempc` into its op tables.
+
+## Benches
+
+| Bench | Files | Figures |
+|---|---|---|
+| reg | reg_tran.dat (time iload and the check columns) | vout_0ma_v, vout_5ma_v, vout_err_pct |
+| startup | startup_noload.dat, startup_load.dat (time vsup and the check columns) | settle_us, vref_settle_us, vout_peak_v |
+| step | step_tran.dat (time iload and the check columns) | undershoot_mv, overshoot_mv |
+| power | power_tran.dat (time isupply and the check columns) | power_uw |
+| psrr | psrr_ac.dat (frequency vout_re vout_im vdd_re vdd_im), op_psrr.dat | psrr_10k_db, psrr_1m_db |
+| loop | loop_L_v.dat, loop_L_i.dat and op_L.dat for L in 0ma 100ua 500ua 1ma 5ma and gate_L | pm_L_deg, fc_L_hz, pm_gate_L_deg, gain_10k_5ma_db |
+| bgloop | the same files for ptat and ctat | pm_ptat_deg, pm_ctat_deg, fc_ptat_hz, fc_ctat_hz |
+| codes | codes.txt (code vout), op tables | span_pct, step_max_pct, nonmonotonic_steps |
+| restart | restart_steady.dat or restart_slow.dat or both (time vsup and the check columns) | vout_restart_min_v, vref_restart_min_v |
+| supply | supply_0ma.dat, supply_5ma.dat (time vsup and the check columns) | excursion_mv, vout_peak_v |
+
+The loop files come from Middlebrook's double injection at a node split into y, the driver's side, and x, the side it drives. The voltage run has its AC source from y to x with + at x and writes `vx vy`. The current run injects into the node and writes `ix iy`, the currents from the node into the x side and into the y side. Loads 0ma, 100ua and 5ma are required, and the others are measured when present. The restart and slowramp benches share the restart post, each with its own file.
+
+## Trim bench
+
+The trim runs in one ngspice process so that a mismatch sample keeps one draw throughout. At 27 C, 3.3 V and no load it measures VOUT at code 16, takes the code that the step table in `trim_table.py` expects nearest 1.200 V, measures that code and its two neighbours and keeps the nearest. With that code it sweeps 14 temperatures from -40 to 125 C at 2.7, 3.3 and 3.6 V, each with no load and with 5 mA. The deck and its tables, `trim_search.dat` and `trim_sweep.dat`, stay in `$SIGNOFF_DIR`.
+
+| Figure | Meaning |
+|---|---|
+| code | the chosen code |
+| vout_untrimmed_v | VOUT at code 16, 27 C, 3.3 V, no load |
+| vout_err_pct | largest distance of VOUT from 1.200 V over the sweeps |
+| vout_max_v, vout_min_v | extremes of VOUT over the sweeps |
+| vref_drift_ppm | box drift of VREF from -40 to 125 C at 3.3 V and no load |
+
+## Tests
+
+Install `requirements.txt` and run `python3 -m pytest tests` from the project root. The trim tests run ngspice on the behavioural stand-in in `tests/cases/trim`, whose answer is known in closed form.
