@@ -25,6 +25,9 @@ set wr_singlescale
 set wr_vecnames
 option temp=27
 
+* the loop counter must exist before the first analysis, or each new plot hides it
+let code = 0
+
 * default code
 op
 let vref = v(xdut.vref)
@@ -35,7 +38,6 @@ wrdata op_codes.dat vdd vout vref vptat vkick tempc
 
 * every code
 echo "code vout" > codes.txt
-let code = 0
 while code < 32
   let b4 = floor(code/16)
   let b3 = floor(code/8) - 2*floor(code/16)

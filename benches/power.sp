@@ -1,6 +1,7 @@
 cutrail_ldo supply power with no load
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
+.include benches/nodeset.spice
 
 VSUP VSUP 0 DC {vdd}
 RSUP VSUP VDD 1

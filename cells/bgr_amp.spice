@@ -4,20 +4,20 @@
 
 * bias
 XMB IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u        ; 1 uA from bgr_core
-XMT tail IBIAS VSS VSS sg13_hv_nmos w=1u l=4u         ; 0.5 uA tail keeps the loop gain and Miller cap small
+XMT tail IBIAS VSS VSS sg13_hv_nmos w=4u l=4u         ; 2 uA tail for slew rate at start-up
 
 * input stage
-XMI1 load INN tail VSS sg13_hv_nmos w=20u l=5u        ; 100 um2, offset 0.7 mV sigma
-XMI2 first INP tail VSS sg13_hv_nmos w=20u l=5u
-XML1 load load VDD VDD sg13_hv_pmos w=2u l=4u
-XML2 first load VDD VDD sg13_hv_pmos w=2u l=4u
+XMI1 load INN tail VSS sg13_hv_nmos w=5u l=20u        ; 100 um2 in strong inversion, offset 0.7 mV sigma
+XMI2 first INP tail VSS sg13_hv_nmos w=5u l=20u
+XML1 load load VDD VDD sg13_hv_pmos w=8u l=8u         ; adds 0.46 mV sigma
+XML2 first load VDD VDD sg13_hv_pmos w=8u l=8u
 
 * output stage
-XMO OUT first VDD VDD sg13_hv_pmos w=16u l=4u         ; 2 uA, eight times the load density
+XMO OUT first VDD VDD sg13_hv_pmos w=16u l=8u         ; 2 uA at the load's density, no systematic offset
 XMS OUT IBIAS VSS VSS sg13_hv_nmos w=4u l=4u
 
 * Miller compensation
-XRZ first zero VSS rppd w=1u l=200u                   ; 51 kOhm moves the Miller zero into the left half plane
+XRZ first zero VSS rppd w=1u l=300u                   ; 77 kOhm, about 1/gm of the output stage
 XCC zero OUT cap_cmim w={miller_side} l={miller_side}
 
 * estimated wire loads

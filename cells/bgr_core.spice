@@ -1,15 +1,20 @@
 * bgr_core
+* Current-mode bandgap core. Two diode stacks at 1:8 put 2 NF VT ln 8 across R1 and their stacked Vbe
+* across R2, and the cascoded mirrors sum both currents into R3. The trim network on R1, the cascode and
+* amplifier bias and the start-up aids that act on the core also live here.
 
-.subckt bgr_core VDD VSS GP GC A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC
+.subckt bgr_core VDD VSS GP GC A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK
 
 * stack A, two units per level
-XQA1 A A am VSS npn13G2 Nx=1 selft=0
+* Every npn runs with selft=0. Self-heating is below 0.02 K at 2 uA per unit, and the thermal node stalls
+* the DC solve at 125 C.
+XQA1 A A am VSS npn13G2 Nx=1 selft=0          ; 2 uA per unit at 27 C
 XQA2 A A am VSS npn13G2 Nx=1 selft=0
 XQA3 am am VSS VSS npn13G2 Nx=1 selft=0
 XQA4 am am VSS VSS npn13G2 Nx=1 selft=0
 
 * stack B upper level, sixteen units
-XQB1 B B bm VSS npn13G2 Nx=1 selft=0
+XQB1 B B bm VSS npn13G2 Nx=1 selft=0          ; eight times the area of stack A
 XQB2 B B bm VSS npn13G2 Nx=1 selft=0
 XQB3 B B bm VSS npn13G2 Nx=1 selft=0
 XQB4 B B bm VSS npn13G2 Nx=1 selft=0
@@ -45,7 +50,7 @@ XQB31 bm bm r VSS npn13G2 Nx=1 selft=0
 XQB32 bm bm r VSS npn13G2 Nx=1 selft=0
 
 * R1 fixed part
-XR1 r VSS VSS rppd w=1u l=215.55u
+XR1 r VSS VSS rppd w=1u l=215.55u             ; the network is 27.4 kOhm at code 16, one LSB is 1.057% of its conductance
 
 * R1 trim, bits 4 and 3 add parallel branches
 XRT4 r tap4 VSS rppd w=0.5u l=318.50u
@@ -61,7 +66,7 @@ XRT1 r tap1 VSS rppd w=0.5u l=393.57u
 XRS1 tap1 VSS VSS rppd w=0.5u l=71.97u
 XMT1 tap1 drive1 VSS VSS sg13_hv_nmos w=10u l=0.45u
 XRT0 r tap0 VSS rppd w=0.5u l=393.57u
-XRS0 tap0 VSS VSS rppd w=0.5u l=32.98u
+XRS0 tap0 VSS VSS rppd w=0.5u l=32.98u         ; shorting it adds one LSB
 XMT0 tap0 drive0 VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * trim drivers
@@ -88,7 +93,7 @@ XPO4 drive4 inverted4 VDD VDD sg13_hv_pmos w=1u l=0.45u
 
 * PTAT mirror, cascoded
 XMP1 p1 GP VDD VDD sg13_hv_pmos w=20u l=4u      ; 4 uA at 0.28 V overdrive
-XMC1 A VCP p1 VDD sg13_hv_pmos w=20u l=1u
+XMC1 A VCP p1 VDD sg13_hv_pmos w=20u l=1u      ; M3 and M7 drain at VREF, M2 and M6 at 2 Vbe
 XMP2 p2 GP VDD VDD sg13_hv_pmos w=20u l=4u
 XMC2 B VCP p2 VDD sg13_hv_pmos w=20u l=1u
 XMP3 p3 GP VDD VDD sg13_hv_pmos w=20u l=4u
@@ -97,28 +102,61 @@ XMP4 p4 GP VDD VDD sg13_hv_pmos w=20u l=4u
 XMC4 IBIAS VCP p4 VDD sg13_hv_pmos w=20u l=1u
 
 * CTAT mirror, degenerated and cascoded
-XRD6 VDD s6 VSS rppd w=1u l=77.58u
-XMP6 p6 GC s6 VDD sg13_hv_pmos w=50u l=4u
+XRD6 VDD s6 VSS rppd w=1u l=77.58u             ; 20 kOhm halves the CTAT loop gain
+XMP6 p6 GC s6 VDD sg13_hv_pmos w=50u l=4u      ; 7 uA, wide to keep out of triode at fast
 XMC6 C VCP p6 VDD sg13_hv_pmos w=35u l=1u
 XRD7 VDD s7 VSS rppd w=1u l=77.58u
 XMP7 p7 GC s7 VDD sg13_hv_pmos w=50u l=4u
 XMC7 VREF VCP p7 VDD sg13_hv_pmos w=35u l=1u
 
 * R2 and R3
-XR2 C VSS VSS rppd w=1u l=696.5u
-XR3 VREF VSS VSS rppd w=1u l=199.96u
+XR2 C VSS VSS rppd w=1u l=696.5u               ; R2/R1 = 6.53 from the drift sweep
+XR3 VREF VSS VSS rppd w=1u l=199.96u           ; VREF 0.600 V at code 16
 
 * cascode bias
-XMP5 nbias GP VDD VDD sg13_hv_pmos w=5u l=4u
+XMP5 nbias GP VDD VDD sg13_hv_pmos w=5u l=4u    ; no cascode, so VCP comes up as soon as GP is pulled low
 XMN5 nbias nbias VSS VSS sg13_hv_nmos w=2u l=4u
 XMN6 VCP nbias VSS VSS sg13_hv_nmos w=2u l=4u
-XMD6 cascode cascode VDD VDD sg13_hv_pmos w=14u l=2u
-XMD7 VCP VCP cascode cascode sg13_hv_pmos w=14u l=2u
+XMD6 stacked stacked VDD VDD sg13_hv_pmos w=14u l=2u
+XMD7 VCP VCP stacked stacked sg13_hv_pmos w=14u l=2u ; two diodes keep the mirrors 0.3 V or more out of triode at every corner
 
-* amplifier bias, crossed
-* Each amplifier takes its bias from the other loop's mirror. A bias copied from its own output would close a
-* positive feedback path through the output stage sink, which cancels the phase margin of the PTAT loop.
-XMP8 IBP GC VDD VDD sg13_hv_pmos w=3u l=4u
-XMP9 IBC GP VDD VDD sg13_hv_pmos w=5u l=4u
+* amplifier bias
+* The bias copies see GP through a low-pass filter referred to VDD. Taken straight from GP, the bias current
+* moves the amplifier's output stage sink and closes a positive feedback path that cancels the phase margin.
+XMF filtered VSS GP VDD sg13_hv_pmos w=0.5u l=50u     ; a few MOhm in triode
+XMN filtered VDD GP VSS sg13_hv_nmos w=0.5u l=50u     ; keeps the filter conducting with GP near ground
+XCF filtered VDD cap_cmim w=25u l=25u                ; 0.94 pF, pole near 50 kHz
+XMP8 IBP filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the PTAT amplifier
+XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifier
 
+* start-up aids
+* While the kick is on, source followers lift node A into the amplifiers' input range and feed both amplifier
+* bias diodes directly. With A and B near ground both input pairs are off, and an output stage left on by its
+* initial state can hold GP above the kick. Feeding the bias past the filter leaves no charge behind on it.
+XKA VDD KICK A VSS sg13_hv_nmos w=0.5u l=10u          ; about 1 uA into stack A
+XKBP VDD KICK IBP VSS sg13_hv_nmos w=0.5u l=20u
+XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
+
+* supply edge coupling
+* The cascode gates follow VDD by design, and their gate-drain capacitance kicks VREF on every supply edge.
+* A capacitor at VREF absorbs that charge.
+XCV VREF VSS cap_cmim w=36u l=36u                    ; 1.9 pF, pole with R3 near 1.6 MHz
+
+* estimated wire loads
+C1 A VSS 20f
+C2 B VSS 20f
+C3 C VSS 20f
+C4 VREF VSS 20f
+C5 GP VSS 20f
+C6 GC VSS 20f
+C7 r VSS 20f
+C8 am VSS 10f
+C9 bm VSS 15f
+C10 VCP VSS 15f
+C11 stacked VSS 5f
+C12 nbias VSS 5f
+C13 filtered VSS 10f
+C14 IBIAS VSS 10f
+C15 IBP VSS 10f
+C16 IBC VSS 10f
 .ends bgr_core

@@ -1,0 +1,79 @@
+cutrail_ldo bandgap loop gains by double injection at the PTAT and CTAT mirror gates
+.include cells/cutrail_ldo.spice
+
+* bgr's own wiring, repeated here with a break between each amplifier and the gates it drives
+VSUP VSUP 0 DC {vdd}
+RSUP VSUP VDD 1
+
+VPIN PIN 0 DC {vdd}
+RT4 PIN TRIM4 1k
+RT3 TRIM3 0 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+
+XCORE VDD 0 GPCORE GCCORE A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK bgr_core
+XPTAT VDD 0 B A GPAMP IBP bgr_amp miller_side=40u
+XCTAT VDD 0 C A GCAMP IBC bgr_amp miller_side=70u
+XSTART VDD 0 GPCORE GCCORE KICK bgr_startup
+
+* PTAT break, the amplifier drives the gates of M1, M2, M3 and the start-up's sense copy
+VINJP GPCORE GPAMP DC 0 AC 0
+IINJP 0 GPAMP DC 0 AC 0
+
+* CTAT break at the gates of M6 and M7
+VINJC GCCORE GCAMP DC 0 AC 0
+IINJC 0 GCAMP DC 0 AC 0
+
+* the regulator as the IBIAS load, as in cutrail_ldo
+XEA VDD 0 VFB VREF GATE VOUT IBIAS ISENSE ldo_ea
+XPASS VDD 0 GATE VOUT VFB ISENSE ldo_pass
+XCL VOUT 0 cap_cmim w=816u l=816u
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vptat = v(xcore.r)
+let vkick = v(kick)
+wrdata op_ptat.dat vdd vout vref vptat vkick
+wrdata op_ctat.dat vdd vout vref vptat vkick
+
+alter @vinjp[acmag] = 1
+ac dec 20 10 1g
+let vx_re = real(v(gpcore))
+let vx_im = imag(v(gpcore))
+let vy_re = real(v(gpamp))
+let vy_im = imag(v(gpamp))
+wrdata loop_ptat_v.dat vx_re vx_im vy_re vy_im
+alter @vinjp[acmag] = 0
+alter @iinjp[acmag] = 1
+ac dec 20 10 1g
+let ix = -i(vinjp)
+let iy = 1 - ix
+let ix_re = real(ix)
+let ix_im = imag(ix)
+let iy_re = real(iy)
+let iy_im = imag(iy)
+wrdata loop_ptat_i.dat ix_re ix_im iy_re iy_im
+alter @iinjp[acmag] = 0
+
+alter @vinjc[acmag] = 1
+ac dec 20 10 1g
+let vx_re = real(v(gccore))
+let vx_im = imag(v(gccore))
+let vy_re = real(v(gcamp))
+let vy_im = imag(v(gcamp))
+wrdata loop_ctat_v.dat vx_re vx_im vy_re vy_im
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 20 10 1g
+let ix = -i(vinjc)
+let iy = 1 - ix
+let ix_re = real(ix)
+let ix_im = imag(ix)
+let iy_re = real(iy)
+let iy_im = imag(iy)
+wrdata loop_ctat_i.dat ix_re ix_im iy_re iy_im
+.endc
+.end
