@@ -1,7 +1,24 @@
 cutrail_ldo bandgap loop gains by double injection at the PTAT and CTAT mirror gates
-.include cells/cutrail_ldo.spice
+.include benches/nodeset_bandgap.spice
+.include benches/nodeset_regulator.spice
 
-* bgr's own wiring, repeated here with a break between each amplifier and the gates it drives
+* bgr and cutrail_ldo's own wiring, repeated here with each amplifier output brought out apart from
+* the gates it drives
+.subckt bandgap_open VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE
+XCORE VDD VSS GPCORE GCCORE A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK bgr_core
+XPTAT VDD VSS B A GPAMP IBP bgr_amp miller_side=40u
+XCTAT VDD VSS C A GCAMP IBC bgr_amp miller_side=85u
+XSTART VDD VSS GPCORE GCCORE KICK bgr_startup
+.ends bandgap_open
+
+.subckt regulator_bandgap_open VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE
+XBGR VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE bandgap_open
+XEA VDD VSS VFB VREF GATE VOUT IBIAS ISENSE ldo_ea
+XPASS VDD VSS GATE VOUT VFB ISENSE ldo_pass
+.ends regulator_bandgap_open
+.nodeset v(gpamp)={nodeset_gp} v(gpcore)={nodeset_gp} v(gcamp)={nodeset_gc} v(gccore)={nodeset_gc}
+.nodeset v(xdut.vfb)=0.6 v(xdut.gate)={vdd-0.62}
+
 VSUP VSUP 0 DC {vdd}
 RSUP VSUP VDD 1
 
@@ -12,12 +29,10 @@ RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
 RT0 TRIM0 0 1k
 
-XCORE VDD 0 GPCORE GCCORE A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK bgr_core
-XPTAT VDD 0 B A GPAMP IBP bgr_amp miller_side=40u
-XCTAT VDD 0 C A GCAMP IBC bgr_amp miller_side=70u
-XSTART VDD 0 GPCORE GCCORE KICK bgr_startup
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE regulator_bandgap_open
+XCL VOUT 0 cap_cmim w=816u l=816u
 
-* PTAT break, the amplifier drives the gates of M1, M2, M3 and the start-up's sense copy
+* PTAT break, the amplifier drives the gates of M1 to M4 and the start-up's sense copy
 VINJP GPCORE GPAMP DC 0 AC 0
 IINJP 0 GPAMP DC 0 AC 0
 
@@ -25,20 +40,22 @@ IINJP 0 GPAMP DC 0 AC 0
 VINJC GCCORE GCAMP DC 0 AC 0
 IINJC 0 GCAMP DC 0 AC 0
 
-* the regulator as the IBIAS load, as in cutrail_ldo
-XEA VDD 0 VFB VREF GATE VOUT IBIAS ISENSE ldo_ea
-XPASS VDD 0 GATE VOUT VFB ISENSE ldo_pass
-XCL VOUT 0 cap_cmim w=816u l=816u
-
 .control
 set wr_singlescale
 set wr_vecnames
+
+* hints at the corner's temperature
+alterparam nodeset_temp = $temp
+reset
+
 op
-let vptat = v(xcore.r)
-let vkick = v(kick)
+let vref = v(xdut.vref)
+let vptat = v(xdut.xbgr.xcore.r)
+let vkick = v(xdut.xbgr.kick)
 wrdata op_ptat.dat vdd vout vref vptat vkick
 wrdata op_ctat.dat vdd vout vref vptat vkick
 
+* voltage and current injection at the PTAT gates
 alter @vinjp[acmag] = 1
 ac dec 20 10 1g
 let vx_re = real(v(gpcore))
@@ -58,6 +75,7 @@ let iy_im = imag(iy)
 wrdata loop_ptat_i.dat ix_re ix_im iy_re iy_im
 alter @iinjp[acmag] = 0
 
+* the same at the CTAT gates
 alter @vinjc[acmag] = 1
 ac dec 20 10 1g
 let vx_re = real(v(gccore))

@@ -1,6 +1,7 @@
 cutrail_ldo output at every trim code, 27 C and 3.3 V
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
+.include benches/nodeset.spice
 
 * the trim table is taken at 27 C and 3.3 V whatever the corner's own supply
 VSUP VSUP 0 DC 3.3
@@ -24,6 +25,11 @@ XCL VOUT 0 cap_cmim w=816u l=816u
 set wr_singlescale
 set wr_vecnames
 option temp=27
+
+* hints for 27 C and 3.3 V, whatever the corner's own supply
+alterparam nodeset_temp = 27
+alterparam vdd = 3.3
+reset
 
 * the loop counter must exist before the first analysis, or each new plot hides it
 let code = 0

@@ -1,7 +1,17 @@
 cutrail_ldo regulator loop gain by double injection at VFB and at the pass gate
 .include cells/bgr.spice
+.include benches/nodeset_bandgap.spice
+.include benches/nodeset_regulator.spice
 
-* cutrail_ldo's own wiring, repeated here with a break in the feedback path and in the gate path
+* cutrail_ldo's own wiring, repeated here with the feedback path and the gate path brought out
+.subckt regulator_open VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBAMP FBDIV GATEAMP GATEPASS
+XBGR VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 bgr
+XEA VDD VSS FBAMP VREF GATEAMP VOUT IBIAS ISENSE ldo_ea
+XPASS VDD VSS GATEPASS VOUT FBDIV ISENSE ldo_pass
+.ends regulator_open
+.nodeset v(xdut.xbgr.gp)={nodeset_gp} v(xdut.xbgr.gc)={nodeset_gc}
+.nodeset v(fbamp)=0.6 v(fbdiv)=0.6 v(gateamp)={vdd-0.62} v(gatepass)={vdd-0.62}
+
 VSUP VSUP 0 DC {vdd}
 RSUP VSUP VDD 1
 
@@ -12,9 +22,7 @@ RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
 RT0 TRIM0 0 1k
 
-XBGR VDD 0 VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 bgr
-XEA VDD 0 FBAMP VREF GATEAMP VOUT IBIAS ISENSE ldo_ea
-XPASS VDD 0 GATEPASS VOUT FBDIV ISENSE ldo_pass
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBAMP FBDIV GATEAMP GATEPASS regulator_open
 
 * feedback break, the divider drives the amplifier input
 VINJF FBAMP FBDIV DC 0 AC 0
@@ -30,14 +38,19 @@ ILOAD VOUT 0 DC 0
 .control
 set wr_singlescale
 set wr_vecnames
+
+* hints at the corner's temperature
+alterparam nodeset_temp = $temp
+reset
+
 compose loads values 0 100u 500u 1m 5m
 let k = 0
 foreach label 0ma 100ua 500ua 1ma 5ma
   alter ILOAD dc = loads[k]
   op
-  let vref = v(vref)
-  let vptat = v(xbgr.xcore.r)
-  let vkick = v(xbgr.kick)
+  let vref = v(xdut.vref)
+  let vptat = v(xdut.xbgr.xcore.r)
+  let vkick = v(xdut.xbgr.kick)
   wrdata op_{$label}.dat vdd vout vref vptat vkick
 
   * voltage and current injection at VFB

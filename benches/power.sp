@@ -19,6 +19,11 @@ XCL VOUT 0 cap_cmim w=816u l=816u
 .control
 set wr_singlescale
 set wr_vecnames
+
+* hints at the corner's temperature
+alterparam nodeset_temp = $temp
+reset
+
 op
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.xcore.r)

@@ -1,6 +1,7 @@
 cutrail_ldo supply rejection at 5 mA
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
+.include benches/nodeset.spice
 
 VSUP VSUP 0 DC {vdd} AC 1
 RSUP VSUP VDD 1
@@ -20,6 +21,10 @@ ILOAD VOUT 0 DC 5m
 .control
 set wr_singlescale
 set wr_vecnames
+
+* hints at the corner's temperature
+alterparam nodeset_temp = $temp
+reset
 op
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.xcore.r)

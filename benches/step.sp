@@ -1,6 +1,7 @@
 cutrail_ldo load step from 0.5 to 5 mA with 1 us edges
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
+.include benches/nodeset.spice
 
 VSUP VSUP 0 DC {vdd}
 RSUP VSUP VDD 1
@@ -21,6 +22,10 @@ ILOAD LOAD 0 PWL(0 0.5m 20u 0.5m 21u 5m 60u 5m 61u 0.5m)
 .control
 set wr_singlescale
 set wr_vecnames
+
+* hints at the corner's temperature
+alterparam nodeset_temp = $temp
+reset
 op
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.xcore.r)

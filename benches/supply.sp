@@ -1,6 +1,7 @@
 cutrail_ldo supply steps between 2.7 and 3.6 V with 10 ns edges
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
+.include benches/nodeset.spice
 
 VSUP VSUP 0 PWL(0 3.6 10u 3.6 10.01u 2.7 60u 2.7 60.01u 3.6)
 RSUP VSUP VDD 1
@@ -20,6 +21,11 @@ ILOAD VOUT 0 DC 0
 .control
 set wr_singlescale
 set wr_vecnames
+
+* hints at the corner's temperature and the 3.6 V start
+alterparam nodeset_temp = $temp
+alterparam vdd = 3.6
+reset
 
 tran 5n 110u
 let vref = v(xdut.vref)

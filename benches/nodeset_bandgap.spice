@@ -1,0 +1,17 @@
+* Operating-point hints inside the bandgap of XDUT, apart from the mirror gates, which the loop-gain
+* benches bring out. A deck copies the corner's temperature into nodeset_temp with alterparam and
+* reset, because a nodeset cannot read the temperature itself.
+.param nodeset_temp=27
+.param nodeset_2vbe={1.368-2.64e-3*(nodeset_temp-27)}
+.param nodeset_gp={vdd-0.89+0.81e-3*(nodeset_temp-27)}
+.param nodeset_gc={vdd-1.075+2.05e-3*(nodeset_temp-27)}
+
+.nodeset v(xdut.xbgr.xcore.filtered)={nodeset_gp}
+.nodeset v(xdut.xbgr.xcore.vcp)={vdd-1.435+2.89e-3*(nodeset_temp-27)}
+.nodeset v(xdut.xbgr.a)={nodeset_2vbe} v(xdut.xbgr.b)={nodeset_2vbe} v(xdut.xbgr.c)={nodeset_2vbe}
+.nodeset v(xdut.xbgr.xcore.r)={0.1095*(nodeset_temp+273.15)/300.15}
+.nodeset v(xdut.xbgr.kick)=0 v(xdut.xbgr.xstart.sense)={vdd-0.01}
+.nodeset v(xdut.xbgr.xptat.first)={vdd-0.92} v(xdut.xbgr.xptat.load)={vdd-0.92} v(xdut.xbgr.xptat.zero)={vdd-0.92}
+.nodeset v(xdut.xbgr.xctat.first)={vdd-0.92} v(xdut.xbgr.xctat.load)={vdd-0.92} v(xdut.xbgr.xctat.zero)={vdd-0.92}
+.nodeset v(xdut.xbgr.ibp)=0.82 v(xdut.xbgr.ibc)=0.82 v(xdut.xbgr.xcore.nbias)=0.82
+.nodeset v(xdut.xbgr.xcore.stacked)={vdd-0.8} v(xdut.vref)=0.6
