@@ -97,7 +97,7 @@ XMC1 A VCP p1 VDD sg13_hv_pmos w=20u l=1u      ; M3 and M7 drain at VREF, M2 and
 XMP2 p2 GP VDD VDD sg13_hv_pmos w=20u l=4u
 XMC2 B VCP p2 VDD sg13_hv_pmos w=20u l=1u
 XMP3 p3 GP VDD VDD sg13_hv_pmos w=20u l=4u
-XMC3 VREF VCP p3 VDD sg13_hv_pmos w=20u l=1u
+XMC3 summed VCP p3 VDD sg13_hv_pmos w=20u l=1u
 XMP4 p4 GP VDD VDD sg13_hv_pmos w=20u l=4u
 XMC4 IBIAS VCP p4 VDD sg13_hv_pmos w=20u l=1u
 
@@ -107,11 +107,11 @@ XMP6 p6 GC s6 VDD sg13_hv_pmos w=50u l=4u      ; 7 uA, wide to keep out of triod
 XMC6 C VCP p6 VDD sg13_hv_pmos w=35u l=1u
 XRD7 VDD s7 VSS rppd w=1u l=77.58u
 XMP7 p7 GC s7 VDD sg13_hv_pmos w=50u l=4u
-XMC7 VREF VCP p7 VDD sg13_hv_pmos w=35u l=1u
+XMC7 summed VCP p7 VDD sg13_hv_pmos w=35u l=1u
 
 * R2 and R3
 XR2 C VSS VSS rppd w=1u l=696.5u               ; R2/R1 = 6.53 from the drift sweep
-XR3 VREF VSS VSS rppd w=1u l=199.96u           ; VREF 0.600 V at code 16
+XR3 summed VSS VSS rppd w=1u l=199.96u         ; VREF 0.600 V at code 16
 
 * cascode bias
 XMP5 nbias GP VDD VDD sg13_hv_pmos w=5u l=4u    ; no cascode, so VCP comes up as soon as GP is pulled low
@@ -119,13 +119,17 @@ XMN5 nbias nbias VSS VSS sg13_hv_nmos w=2u l=4u
 XMN6 VCP nbias VSS VSS sg13_hv_nmos w=2u l=4u
 XMD6 stacked stacked VDD VDD sg13_hv_pmos w=14u l=2u
 XMD7 VCP VCP stacked stacked sg13_hv_pmos w=14u l=2u ; two diodes keep the mirrors 0.3 V or more out of triode at every corner
+XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS, VCP follows a VDD edge within 4%
 
 * amplifier bias
 * The bias copies see GP through a low-pass filter referred to VDD. Taken straight from GP, the bias current
 * moves the amplifier's output stage sink and closes a positive feedback path that cancels the phase margin.
-XMF filtered VSS GP VDD sg13_hv_pmos w=0.5u l=50u     ; a few MOhm in triode
-XMN filtered VDD GP VSS sg13_hv_nmos w=0.5u l=50u     ; keeps the filter conducting with GP near ground
-XCF filtered VDD cap_cmim w=25u l=25u                ; 0.94 pF, pole near 50 kHz
+* The filtered node must follow VDD edges, because its error sets both amplifiers' tail and sink
+* currents and the loops then need several microseconds to recover. XCF is therefore large against the
+* node's 70 fF to VSS, and the filter devices are short enough to keep the pole and the start-up time.
+XMF filtered VSS GP VDD sg13_hv_pmos w=0.5u l=16u     ; about 1 MOhm in triode
+XMN filtered VDD GP VSS sg13_hv_nmos w=0.5u l=16u     ; keeps the filter conducting with GP near ground
+XCF filtered VDD cap_cmim w=44u l=44u                ; 2.9 pF, pole near 50 kHz, filtered follows VDD within 2.5%
 XMP8 IBP filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the PTAT amplifier
 XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifier
 
@@ -139,14 +143,21 @@ XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
 
 * supply edge coupling
 * The cascode gates follow VDD by design, and their gate-drain capacitance kicks VREF on every supply edge.
-* A capacitor at VREF absorbs that charge.
-XCV VREF VSS cap_cmim w=36u l=36u                    ; 1.9 pF, pole with R3 near 1.6 MHz
+* A capacitor at the summing node absorbs that charge.
+XCV summed VSS cap_cmim w=36u l=36u                  ; 1.9 pF, pole with R3 near 1.6 MHz
+
+* reference filter
+* The mirror currents still move by 25% for about a microsecond after a VDD edge. The error amplifier's
+* input draws no current, so a series RC passes the DC value and removes that spike and the 1 MHz ripple.
+XRF summed VREF VSS rppd w=0.5u l=81.4u b=11           ; about 500 kOhm in twelve sections
+XCRF VREF VSS cap_cmim w=52u l=52u                   ; 4 pF, pole near 80 kHz, 2 us more at start-up
 
 * estimated wire loads
 C1 A VSS 20f
 C2 B VSS 20f
 C3 C VSS 20f
 C4 VREF VSS 20f
+C17 summed VSS 20f
 C5 GP VSS 20f
 C6 GC VSS 20f
 C7 r VSS 20f

@@ -3,8 +3,8 @@
 One ngspice process trims at 27 C, 3.3 V and no load exactly as production does. It
 measures VOUT at code 16, takes a code from the step table, measures that code and its two
 neighbours and keeps the one nearest 1.200 V. With the chosen code it then sweeps
-temperature at each supply and load, and every DC point must pass the operating-point
-check before any figure is printed.
+temperature from 27 C down to -40 C and up to 125 C at each supply and load, and every DC
+point must pass the operating-point check before any figure is printed.
 """
 
 import os
@@ -18,15 +18,19 @@ import numpy as np
 from cutrail import measure
 from cutrail.checks import VOUT_NOMINAL, check_point
 from cutrail.post import format_figure
-from cutrail.tables import BenchError, read_table
+from cutrail.tables import BenchError, Table, read_table
 from cutrail.trim_table import DEFAULT_CODE, RATIOS, nearest_code
 
 TRIM_TEMPERATURE = 27
 TRIM_SUPPLY = 3.3
 SUPPLIES = (2.7, 3.3, 3.6)
 LOADS = (0, 5e-3)
-TEMPERATURES = (-40, -25, -10, 0, 10, 20, 27, 40, 55, 70, 85, 100, 115, 125)
+COLD_STEPS = 10
+HOT_STEPS = 14
+TEMPERATURES = tuple(sorted({*np.linspace(TRIM_TEMPERATURE, -40, COLD_STEPS + 1).round(6),
+                             *np.linspace(TRIM_TEMPERATURE, 125, HOT_STEPS + 1).round(6)}))
 PARENT_CELLS = ("cells/bgr.spice", "cells/cutrail_ldo.spice")
+NODESETS = "benches/nodeset.spice"
 
 PROBES = {
     "vdd": "v(vdd)",
@@ -37,6 +41,7 @@ PROBES = {
 }
 COLUMNS = ("code", "tempc", "supply", "iload", *PROBES)
 SEARCH_ROWS = 4
+SWEEP_SCALE = "temp-sweep"
 
 # ngspice goes on after most errors inside a control block, so we search its log for them.
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|Transient op started|simulation\(s\) aborted|"
@@ -63,12 +68,20 @@ def _new_plot(plot, rows):
     return lines + [f"let {name} = vector({rows}) * 0" for name in COLUMNS] + ["let row = 0"]
 
 
+def sweep_name(supply, load, side):
+    return f"trim_sweep_{supply:g}v_{load * 1e3:g}ma_{side}.dat"
+
+
+def _reset_at(supply):
+    """Operating-point hints for this supply at 27 C, then the sources that reset restores."""
+    return [f"alterparam vdd = {supply}", "alterparam nodeset_temp = 27", "reset",
+            f"alter vsup dc = {supply}", "option temp=27"]
+
+
 def deck(header, netlist, root):
     """The ngspice deck for the whole procedure."""
-    cells = [f'.include "{Path(root, cell)}"' for cell in PARENT_CELLS]
+    cells = [f'.include "{Path(root, cell)}"' for cell in (*PARENT_CELLS, NODESETS)]
     ratios = " ".join(f"{ratio:.9g}" for ratio in RATIOS)
-    sweep_rows = len(SUPPLIES) * len(LOADS) * len(TEMPERATURES)
-    temperatures = " ".join(str(temperature) for temperature in TEMPERATURES)
     lines = [
         "* cutrail_ldo production trim and DC sweeps",
         f'.include "{header}"',
@@ -90,8 +103,7 @@ def deck(header, netlist, root):
         "set wr_singlescale",
         "set wr_vecnames",
         "",
-        "* one plot for each table",
-        *_new_plot("sweep", sweep_rows),
+        "* search table",
         *_new_plot("search", SEARCH_ROWS),
         f"compose ratio values {ratios}",
         "",
@@ -100,9 +112,8 @@ def deck(header, netlist, root):
         f"set supply = {TRIM_SUPPLY}",
         "set load = 0",
         f"set temperature = {TRIM_TEMPERATURE}",
-        "alter vsup dc = $supply",
+        *_reset_at(TRIM_SUPPLY),
         "alter iload dc = $load",
-        "option temp=$temperature",
         *_set_trim_pins(),
         "op",
         *_record("search"),
@@ -151,23 +162,21 @@ def deck(header, netlist, root):
         'set code = "$&chosen"',
         "",
         "* sweeps with the chosen code",
-        f"foreach supply {' '.join(str(level) for level in SUPPLIES)}",
-        "  alter vsup dc = $supply",
-        *("  " + line for line in _set_trim_pins()),
-        f"  foreach load {' '.join(str(load) for load in LOADS)}",
-        "    alter iload dc = $load",
-        f"    foreach temperature {temperatures}",
-        "      option temp=$temperature",
-        "      op",
-        *("      " + line for line in _record("sweep")),
-        "    end",
-        "  end",
-        "end",
-        "",
         "setplot $search",
         f"wrdata trim_search.dat {' '.join(COLUMNS)}",
-        "setplot $sweep",
-        f"wrdata trim_sweep.dat {' '.join(COLUMNS)}",
+        "",
+        "* Each sweep starts from an operating point at 27 C, where the hints hold, and steps away from it.",
+    ]
+    for supply in SUPPLIES:
+        lines += [*_reset_at(supply), *_set_trim_pins()]
+        for load in LOADS:
+            lines.append(f"alter iload dc = {load}")
+            for side, stop, steps in (("cold", -40, COLD_STEPS), ("hot", 125, HOT_STEPS)):
+                step = (stop - TRIM_TEMPERATURE) / steps
+                lines += [f"dc temp {TRIM_TEMPERATURE} {stop} {step:.9g}",
+                          *(f"let {name} = {probe}" for name, probe in PROBES.items() if name != "vdd"),
+                          f"wrdata {sweep_name(supply, load, side)} {' '.join(PROBES)}"]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -189,14 +198,35 @@ def simulate(folder, header, netlist, root):
         raise BenchError(f"{log}: {line}")
 
     search = read_table(folder / "trim_search.dat", COLUMNS)
-    sweep = read_table(folder / "trim_sweep.dat", COLUMNS)
-    expected = {search.path: SEARCH_ROWS, sweep.path: len(SUPPLIES) * len(LOADS) * len(TEMPERATURES)}
-    for table in (search, sweep):
-        if len(table) != expected[table.path]:
-            raise BenchError(f"{table.path}: {len(table)} rows, expected {expected[table.path]}")
-        for index in range(len(table)):
-            check_point(table, index)
-    return search, sweep
+    if len(search) != SEARCH_ROWS:
+        raise BenchError(f"{search.path}: {len(search)} rows, expected {SEARCH_ROWS}")
+    for index in range(len(search)):
+        check_point(search, index)
+    return search, read_sweeps(folder, search)
+
+
+def read_sweeps(folder, search):
+    """All temperature sweeps as one table with the columns of the search table."""
+    rows = []
+    for supply in SUPPLIES:
+        for load in LOADS:
+            for side, steps in (("cold", COLD_STEPS), ("hot", HOT_STEPS)):
+                table = read_table(Path(folder) / sweep_name(supply, load, side), (SWEEP_SCALE, *PROBES))
+                if len(table) != steps + 1:
+                    raise BenchError(f"{table.path}: {len(table)} rows, expected {steps + 1}")
+                for index in range(len(table)):
+                    row = table.row(index)
+                    rows.append([_chosen(search), row[SWEEP_SCALE], supply, load,
+                                 *(row[name] for name in PROBES)])
+    sweep = Table(Path(folder) / "trim_sweep_*.dat", COLUMNS, np.array(rows))
+    for index in range(len(sweep)):
+        check_point(sweep, index)
+    return sweep
+
+
+def _chosen(search):
+    trials = [search.row(index) for index in range(1, SEARCH_ROWS)]
+    return min(trials, key=lambda row: abs(row["vout"] - VOUT_NOMINAL))["code"]
 
 
 def figures(search, sweep):
@@ -204,10 +234,7 @@ def figures(search, sweep):
     candidate = nearest_code(untrimmed)
     if search.row(1)["code"] != candidate:
         raise BenchError(f"{search.path}: the deck tried code {search.row(1)['code']:g}, the step table gives {candidate}")
-    trials = [search.row(index) for index in range(1, SEARCH_ROWS)]
-    chosen = min(trials, key=lambda row: abs(row["vout"] - VOUT_NOMINAL))["code"]
-    if not np.all(sweep["code"] == chosen):
-        raise BenchError(f"{sweep.path}: the sweeps did not all use code {chosen:g}")
+    chosen = _chosen(search)
 
     # reference drift at the trim supply without load
     nominal = (np.abs(sweep["supply"] - TRIM_SUPPLY) < 1e-6) & (sweep["iload"] == 0)
