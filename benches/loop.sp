@@ -10,7 +10,7 @@ XEA VDD VSS FBAMP VREF GATEAMP VOUT IBIAS ISENSE ldo_ea
 XPASS VDD VSS GATEPASS VOUT FBDIV ISENSE ldo_pass
 .ends regulator_open
 .nodeset v(xdut.xbgr.gp)={nodeset_gp} v(xdut.xbgr.gc)={nodeset_gc}
-.nodeset v(fbamp)=0.6 v(fbdiv)=0.6 v(gateamp)={vdd-0.62} v(gatepass)={vdd-0.62}
+.nodeset v(fbamp)=0.6 v(fbdiv)=0.6 v(gateamp)={vdd-0.62-0.36*nodeset_share} v(gatepass)={vdd-0.62-0.36*nodeset_share}
 
 VSUP VSUP 0 DC {vdd}
 RSUP VSUP VDD 1
@@ -39,14 +39,16 @@ ILOAD VOUT 0 DC 0
 set wr_singlescale
 set wr_vecnames
 
-* hints at the corner's temperature
-alterparam nodeset_temp = $temp
-reset
-
 compose loads values 0 100u 500u 1m 5m
 let k = 0
 foreach label 0ma 100ua 500ua 1ma 5ma
-  alter ILOAD dc = loads[k]
+
+  * hints at the corner's temperature and this load
+  let load = loads[k]
+  alterparam nodeset_temp = $temp
+  alterparam nodeset_load = $&load
+  reset
+  alter ILOAD dc = $&load
   op
   let vref = v(xdut.vref)
   let vptat = v(xdut.xbgr.xcore.r)

@@ -22,8 +22,9 @@ ILOAD VOUT 0 DC 5m
 set wr_singlescale
 set wr_vecnames
 
-* hints at the corner's temperature
+* hints at the corner's temperature and the starting load
 alterparam nodeset_temp = $temp
+alterparam nodeset_load = 5m
 reset
 op
 let vref = v(xdut.vref)

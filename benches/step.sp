@@ -23,8 +23,9 @@ ILOAD LOAD 0 PWL(0 0.5m 20u 0.5m 21u 5m 60u 5m 61u 0.5m)
 set wr_singlescale
 set wr_vecnames
 
-* hints at the corner's temperature
+* hints at the corner's temperature and the starting load
 alterparam nodeset_temp = $temp
+alterparam nodeset_load = 0.5m
 reset
 op
 let vref = v(xdut.vref)

@@ -20,9 +20,9 @@ VREF_NOMINAL = 0.600
 VOUT_NOMINAL = 1.200
 TRIM_RANGE = 0.06
 
-# The kick is released while its node stays below this share of VDD. The start-up
-# designer may invert the kick's polarity, so only this constant and kick_is_off know it.
-KICK_OFF_SHARE = 0.3
+# The kick device is an NMOS whose gate is the start-up inverter's output. In operation that
+# gate sits within microvolts of VSS, and 0.1 V keeps it far below any threshold.
+KICK_OFF_VOLTS = 0.1
 
 CHECK_COLUMNS = ("vptat", "vref", "vout", "vkick", "vdd")
 
@@ -50,8 +50,8 @@ def expected_vptat(temperature):
     return 2 * EMISSION_COEFFICIENT * thermal_voltage * math.log(STACK_AREA_RATIO)
 
 
-def kick_is_off(vkick, vdd):
-    return vkick < KICK_OFF_SHARE * vdd
+def kick_is_off(vkick):
+    return vkick < KICK_OFF_VOLTS
 
 
 def check_point(table, index, temperature=None):
@@ -79,5 +79,5 @@ def check_point(table, index, temperature=None):
             raise BenchError(f"{where}: {name} is {row[name]:.4g} V, outside {nominal:.3f} V ±{TRIM_RANGE:.0%}")
 
     # start-up kick released
-    if not kick_is_off(row["vkick"], row["vdd"]):
+    if not kick_is_off(row["vkick"]):
         raise BenchError(f"{where}: the start-up kick is on (vkick {row['vkick']:.4g} V at vdd {row['vdd']:.4g} V)")

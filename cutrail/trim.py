@@ -72,10 +72,10 @@ def sweep_name(supply, load, side):
     return f"trim_sweep_{supply:g}v_{load * 1e3:g}ma_{side}.dat"
 
 
-def _reset_at(supply):
-    """Operating-point hints for this supply at 27 C, then the sources that reset restores."""
-    return [f"alterparam vdd = {supply}", "alterparam nodeset_temp = 27", "reset",
-            f"alter vsup dc = {supply}", "option temp=27"]
+def _reset_at(supply, load):
+    """Operating-point hints for this supply and load at 27 C, then the sources that reset restores."""
+    return [f"alterparam vdd = {supply}", f"alterparam nodeset_load = {load}", "alterparam nodeset_temp = 27", "reset",
+            f"alter vsup dc = {supply}", f"alter iload dc = {load}", "option temp=27"]
 
 
 def deck(header, netlist, root):
@@ -112,8 +112,7 @@ def deck(header, netlist, root):
         f"set supply = {TRIM_SUPPLY}",
         "set load = 0",
         f"set temperature = {TRIM_TEMPERATURE}",
-        *_reset_at(TRIM_SUPPLY),
-        "alter iload dc = $load",
+        *_reset_at(TRIM_SUPPLY, 0),
         *_set_trim_pins(),
         "op",
         *_record("search"),
@@ -168,9 +167,8 @@ def deck(header, netlist, root):
         "* Each sweep starts from an operating point at 27 C, where the hints hold, and steps away from it.",
     ]
     for supply in SUPPLIES:
-        lines += [*_reset_at(supply), *_set_trim_pins()]
         for load in LOADS:
-            lines.append(f"alter iload dc = {load}")
+            lines += [*_reset_at(supply, load), *_set_trim_pins()]
             for side, stop, steps in (("cold", -40, COLD_STEPS), ("hot", 125, HOT_STEPS)):
                 step = (stop - TRIM_TEMPERATURE) / steps
                 lines += [f"dc temp {TRIM_TEMPERATURE} {stop} {step:.9g}",

@@ -30,10 +30,10 @@ def test_each_quantity_fails_outside_its_window(tmp_path, name, value, words):
         check_point(table(tmp_path, **{name: value}), -1, 27)
 
 
-def test_kick_threshold_follows_vdd(tmp_path):
-    check_point(table(tmp_path, vkick=0.7, vdd=2.5), -1, 27)
+def test_kick_threshold_is_a_tenth_of_a_volt(tmp_path):
+    check_point(table(tmp_path, vkick=0.09), -1, 27)
     with pytest.raises(BenchError, match="kick"):
-        check_point(table(tmp_path, vkick=0.7, vdd=2.2), -1, 27)
+        check_point(table(tmp_path, vkick=0.11), -1, 27)
 
 
 def test_tempc_column_overrides_the_corner_temperature(tmp_path):

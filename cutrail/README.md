@@ -15,7 +15,7 @@ Before it measures, the post checks the last row of every table that has the col
 | vptat | within ±40% of 2·NF·(kT/q)·ln 8, NF = 1.018 |
 | vref | within 0.600 V ±6% |
 | vout | within 1.200 V ±6% |
-| vkick | below 0.3·vdd |
+| vkick | below 0.1 V |
 
 The temperature comes from a `tempc` column where the table has one, otherwise from `SIGNOFF_TEMP`. A deck that sets its own temperature, as the codes bench does, must therefore write `tempc` into its op tables.
 
