@@ -1,13 +1,12 @@
-cutrail_ldo output at every trim code, 27 C and 3.3 V
+cutrail_ldo output at every trim code
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
 .include benches/nodeset.spice
 
-* the trim table is taken at 27 C and 3.3 V whatever the corner's own supply
-VSUP VSUP 0 DC 3.3
+VSUP VSUP 0 DC {vdd}
 RSUP VSUP VDD 1
 
-VT4 PIN4 0 DC 3.3
+VT4 PIN4 0 DC {vdd}
 VT3 PIN3 0 DC 0
 VT2 PIN2 0 DC 0
 VT1 PIN1 0 DC 0
@@ -24,11 +23,9 @@ XCL VOUT 0 cap_cmim w=816u l=816u
 .control
 set wr_singlescale
 set wr_vecnames
-option temp=27
 
-* hints for 27 C and 3.3 V, whatever the corner's own supply
-alterparam nodeset_temp = 27
-alterparam vdd = 3.3
+* hints at the run's temperature
+alterparam nodeset_temp = $temp
 reset
 
 * the loop counter must exist before the first analysis, or each new plot hides it
@@ -39,8 +36,9 @@ op
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.xcore.r)
 let vkick = v(xdut.xbgr.kick)
-let tempc = 27
-wrdata op_codes.dat vdd vout vref vptat vkick tempc
+wrdata op_codes.dat vdd vout vref vptat vkick
+let level = v(vsup)
+set supply = "$&level"
 
 * every code
 echo "code vout" > codes.txt
@@ -50,11 +48,11 @@ while code < 32
   let b2 = floor(code/4) - 2*floor(code/8)
   let b1 = floor(code/2) - 2*floor(code/4)
   let b0 = code - 2*floor(code/2)
-  alter VT4 dc = 3.3*b4
-  alter VT3 dc = 3.3*b3
-  alter VT2 dc = 3.3*b2
-  alter VT1 dc = 3.3*b1
-  alter VT0 dc = 3.3*b0
+  alter VT4 dc = $supply*b4
+  alter VT3 dc = $supply*b3
+  alter VT2 dc = $supply*b2
+  alter VT1 dc = $supply*b1
+  alter VT0 dc = $supply*b0
   op
   let vo = v(vout)
   echo "$&code $&vo" >> codes.txt

@@ -137,7 +137,7 @@ XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifie
 * The copies scale with the PTAT current, so after the kick releases at a few percent of it the amplifiers
 * starve and the output stage sinks run away before the first stages recover. A fixed floor keeps both
 * amplifiers fast at low core current and adds nothing to their offset, because tail and sink scale together.
-XFP IBP VSS VDD VDD sg13_hv_pmos w=0.5u l=80u        ; 0.3 to 0.8 uA over corners and supply, 0.15 uA was too little at fast
+XFP IBP VSS VDD VDD sg13_hv_pmos w=0.5u l=80u        ; 0.3 to 0.8 uA over corners and supply, 0.12 uA was too little at fast
 XFC IBC VSS VDD VDD sg13_hv_pmos w=0.5u l=80u
 
 * start-up aids

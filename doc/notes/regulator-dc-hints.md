@@ -1,0 +1,17 @@
+# Regulator operating point needs hints that follow temperature and load
+
+The DC solve of the whole regulator failed at the slow corner even with the bandgap designer's node
+sets, and ngspice fell back to a transient operating point that left the CTAT loop collapsed
+(VREF 34 mV, VOUT 0.8 mV). The power, psrr, step and loop benches all showed it at slow. The bandgap
+alone converged at slow, so the hints were not enough once the error amplifier hung on IBIAS. The
+amplifier's adaptive bias also moves its internal nodes with load (FOLDN from 0.13 to 0.53 V and the
+pass gate from VDD - 0.70 to VDD - 1.06 V between no load and 5 mA at slow), so hints taken at no load
+failed for a loaded start.
+
+We read the node voltages from a transient at slow with the load ramped from 0 to 5 mA and wrote the
+hints as functions of the supply, the temperature and the load (benches/nodeset_bandgap.spice and
+benches/nodeset_regulator.spice). A nodeset cannot read the temperature, so each deck copies it into a
+parameter with alterparam and reset before its first analysis. The trim bench starts every
+temperature sweep from 27 C for the same reason. With these, psrr, step and loop converged at slow
+without the fallback (signoff sim, schematic). The hints are only starting values, and each bench
+still checks the operating point it reached.
