@@ -4,7 +4,8 @@ One ngspice process trims at 27 C, 3.3 V and no load exactly as production does.
 measures VOUT at code 16, takes a code from the step table, measures that code and its two
 neighbours and keeps the one nearest 1.200 V. With the chosen code it then sweeps
 temperature from 27 C down to -40 C and up to 125 C at each supply and load, and every DC
-point must pass the operating-point check before any figure is printed.
+point must pass the operating-point check before any figure is printed. Each sweep starts at
+27 C and 3.3 V, where the operating-point hints hold, and steps away from there.
 """
 
 import os
@@ -33,6 +34,7 @@ PARENT_CELLS = ("cells/bgr.spice", "cells/cutrail_ldo.spice")
 NODESETS = "benches/nodeset.spice"
 
 PROBES = {
+    "vsup": "v(sup)",
     "vdd": "v(vdd)",
     "vout": "v(vout)",
     "vref": "v(xdut.vref)",
@@ -68,14 +70,24 @@ def _new_plot(plot, rows):
     return lines + [f"let {name} = vector({rows}) * 0" for name in COLUMNS] + ["let row = 0"]
 
 
-def sweep_name(supply, load, side):
-    return f"trim_sweep_{supply:g}v_{load * 1e3:g}ma_{side}.dat"
+def sweep_name(load, side, supply):
+    return f"trim_sweep_{load * 1e3:g}ma_{supply:g}v_{side}.dat"
 
 
-def _reset_at(supply, load):
-    """Operating-point hints for this supply and load at 27 C, then the sources that reset restores."""
-    return [f"alterparam vdd = {supply}", f"alterparam nodeset_load = {load}", "alterparam nodeset_temp = 27", "reset",
-            f"alter vsup dc = {supply}", f"alter iload dc = {load}", "option temp=27"]
+def load_resistance(load):
+    """A resistor that draws the load current at 1.2 V.
+
+    An ideal current sink can drag VOUT below ground while the solver searches, and the
+    whole chip then collapses into a false solution, so the DC sweeps load VOUT with a
+    resistor instead.
+    """
+    return VOUT_NOMINAL / load if load > 0 else 1e9
+
+
+def _reset_at(supply, load, temperature=TRIM_TEMPERATURE):
+    """Operating-point hints for this supply, load and temperature, then what reset restores."""
+    return [f"alterparam vdd = {supply}", f"alterparam nodeset_load = {load}", f"alterparam nodeset_temp = {temperature}",
+            "reset", f"alter vsup dc = {supply}", f"alter rload = {load_resistance(load):.9g}", f"option temp={temperature}"]
 
 
 def deck(header, netlist, root):
@@ -91,7 +103,7 @@ def deck(header, netlist, root):
         "VSUP SUP 0 DC 3.3",
         "RSUP SUP VDD 1",
         "XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo",
-        "ILOAD VOUT 0 DC 0",
+        "RLOAD VOUT 0 1e9",
         "XLOAD VOUT 0 cap_cmim w=816u l=816u",
     ]
     for bit in range(5):
@@ -165,15 +177,16 @@ def deck(header, netlist, root):
         f"wrdata trim_search.dat {' '.join(COLUMNS)}",
         "",
         "* Each sweep starts from an operating point at 27 C, where the hints hold, and steps away from it.",
+        "* ngspice would start a new sweep from the last point of the one before, so each is reset first.",
     ]
-    for supply in SUPPLIES:
-        for load in LOADS:
-            lines += [*_reset_at(supply, load), *_set_trim_pins()]
+    for load in LOADS:
+        for supply in SUPPLIES:
             for side, stop, steps in (("cold", -40, COLD_STEPS), ("hot", 125, HOT_STEPS)):
                 step = (stop - TRIM_TEMPERATURE) / steps
-                lines += [f"dc temp {TRIM_TEMPERATURE} {stop} {step:.9g}",
+                lines += [*_reset_at(supply, load), *_set_trim_pins(),
+                          f"dc temp {TRIM_TEMPERATURE} {stop} {step:.9g}",
                           *(f"let {name} = {probe}" for name, probe in PROBES.items() if name != "vdd"),
-                          f"wrdata {sweep_name(supply, load, side)} {' '.join(PROBES)}"]
+                          f"wrdata {sweep_name(load, side, supply)} {' '.join(PROBES)}"]
     lines += [
         ".endc",
         ".end",
@@ -205,18 +218,22 @@ def simulate(folder, header, netlist, root):
 
 def read_sweeps(folder, search):
     """All temperature sweeps as one table with the columns of the search table."""
-    rows = []
-    for supply in SUPPLIES:
-        for load in LOADS:
+    rows = {}
+    for load in LOADS:
+        for supply in SUPPLIES:
             for side, steps in (("cold", COLD_STEPS), ("hot", HOT_STEPS)):
-                table = read_table(Path(folder) / sweep_name(supply, load, side), (SWEEP_SCALE, *PROBES))
+                table = read_table(Path(folder) / sweep_name(load, side, supply), (SWEEP_SCALE, *PROBES))
                 if len(table) != steps + 1:
                     raise BenchError(f"{table.path}: {len(table)} rows, expected {steps + 1}")
+                if np.max(np.abs(table["vsup"] - supply)) > 1e-6:
+                    raise BenchError(f"{table.path}: the sweep did not run at {supply:g} V")
+
+                # both sides start at 27 C, and we keep that point once
                 for index in range(len(table)):
                     row = table.row(index)
-                    rows.append([_chosen(search), row[SWEEP_SCALE], supply, load,
-                                 *(row[name] for name in PROBES)])
-    sweep = Table(Path(folder) / "trim_sweep_*.dat", COLUMNS, np.array(rows))
+                    key = (round(row[SWEEP_SCALE], 6), supply, load)
+                    rows[key] = [_chosen(search), row[SWEEP_SCALE], supply, load, *(row[name] for name in PROBES)]
+    sweep = Table(Path(folder) / "trim_sweep_*.dat", COLUMNS, np.array(list(rows.values())))
     for index in range(len(sweep)):
         check_point(sweep, index)
     return sweep

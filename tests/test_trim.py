@@ -5,16 +5,18 @@ from pathlib import Path
 
 import pytest
 
-from cutrail.trim import SUPPLIES, TEMPERATURES
+from cutrail.trim import SUPPLIES, TEMPERATURES, load_resistance
 
 CASE = Path(__file__).parent / "cases" / "trim"
 REPOSITORY = Path(__file__).parents[1]
 
 
 def stand_in_vout(code, temperature, supply, load):
-    """VOUT of the behavioural stand-in in tests/cases/trim."""
+    """VOUT of the behavioural stand-in in tests/cases/trim, with its 1 Ohm output resistance
+    driving the bench's load resistor."""
     vref = 0.6 * 0.975 * (1 + 0.0045 * (code - 16)) * (1 - 1e-6 * (temperature - 27) ** 2)
-    return 2 * vref * (1 + 0.002 * (supply - 3.3)) - 1.0 * load
+    unloaded = 2 * vref * (1 + 0.002 * (supply - 3.3))
+    return unloaded * load_resistance(load) / (load_resistance(load) + 1.0)
 
 
 def run_trim(tmp_path, netlist):

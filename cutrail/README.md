@@ -17,7 +17,7 @@ Before it measures, the post checks the last row of every table that has the col
 | vout | within 1.200 V ±6% |
 | vkick | below 0.1 V |
 
-The temperature comes from a `tempc` column where the table has one, otherwise from `SIGNOFF_TEMP`. A deck that sets its own temperature, as the codes bench does, must therefore write `tempc` into its op tables.
+The temperature comes from a `tempc` column where the table has one, otherwise from `SIGNOFF_TEMP`. The trim bench, which sets its own temperatures, writes `tempc` into its tables.
 
 ## Benches
 
@@ -38,7 +38,7 @@ The loop files come from Middlebrook's double injection at a node split into y, 
 
 ## Trim bench
 
-The trim runs in one ngspice process so that a mismatch sample keeps one draw throughout. At 27 C, 3.3 V and no load it measures VOUT at code 16, takes the code that the step table in `trim_table.py` expects nearest 1.200 V, measures that code and its two neighbours and keeps the nearest. With that code it sweeps 14 temperatures from -40 to 125 C at 2.7, 3.3 and 3.6 V, each with no load and with 5 mA. The deck and its tables, `trim_search.dat` and `trim_sweep.dat`, stay in `$SIGNOFF_DIR`.
+The trim runs in one ngspice process so that a mismatch sample keeps one draw throughout. At 27 C, 3.3 V and no load it measures VOUT at code 16, takes the code that the step table in `trim_table.py` expects nearest 1.200 V, measures that code and its two neighbours and keeps the nearest. With that code it sweeps temperature from 27 C down to -40 C and up to 125 C at 2.7, 3.3 and 3.6 V, each with no load and with a resistor that draws 5 mA at 1.2 V. Each sweep starts after a reset from the operating-point hints at 27 C (doc/notes/trim-dc-sweeps.md). The deck and its tables, `trim_search.dat` and one `trim_sweep_*.dat` for each sweep, stay in `$SIGNOFF_DIR`.
 
 | Figure | Meaning |
 |---|---|
