@@ -14,11 +14,11 @@ XML2 first load VDD VDD sg13_hv_pmos w=8u l=8u
 
 * output stage
 XMO OUT first VDD VDD sg13_hv_pmos w=16u l=8u         ; 2 uA at the load's density, no systematic offset
-XMS OUT IBIAS VSS VSS sg13_hv_nmos w=4u l=4u
+XMS OUT IBIAS VSS VSS sg13_hv_nmos w=4u l=4u        ; matches the tail, so XMO sits at the load density
 
 * Miller compensation
 XRZ first zero VSS rppd w=1u l=300u                   ; 77 kOhm, about 1/gm of the output stage
-XCC zero OUT cap_cmim w={miller_side} l={miller_side}
+XCC zero OUT cap_cmim w={miller_side} l={miller_side}  ; set per loop, the CTAT loop needs 85 um for margin
 
 * estimated wire loads
 C1 first VSS 10f

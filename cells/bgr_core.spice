@@ -32,7 +32,7 @@ XQB15 B B bm VSS npn13G2 Nx=1 selft=0
 XQB16 B B bm VSS npn13G2 Nx=1 selft=0
 
 * stack B lower level, sixteen units
-XQB17 bm bm r VSS npn13G2 Nx=1 selft=0
+XQB17 bm bm r VSS npn13G2 Nx=1 selft=0              ; second level doubles the PTAT voltage on R1
 XQB18 bm bm r VSS npn13G2 Nx=1 selft=0
 XQB19 bm bm r VSS npn13G2 Nx=1 selft=0
 XQB20 bm bm r VSS npn13G2 Nx=1 selft=0
@@ -53,26 +53,26 @@ XQB32 bm bm r VSS npn13G2 Nx=1 selft=0
 XR1 r VSS VSS rppd w=1u l=215.55u             ; the network is 27.4 kOhm at code 16, one LSB is 1.057% of its conductance
 
 * R1 trim, bits 4 and 3 add parallel branches
-XRT4 r tap4 VSS rppd w=0.5u l=318.50u
+XRT4 r tap4 VSS rppd w=0.5u l=318.50u               ; sixteen LSB of conductance with its switch
 XMT4 tap4 drive4 VSS VSS sg13_hv_nmos w=10u l=0.45u   ; 140 Ohm on, 0.09% of its branch
-XRT3 r tap3 VSS rppd w=0.5u l=637.54u
+XRT3 r tap3 VSS rppd w=0.5u l=637.54u               ; eight LSB of conductance with its switch
 XMT3 tap3 drive3 VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * R1 trim, bits 2 to 0 short the foot of a fixed branch
-XRT2 r tap2 VSS rppd w=0.5u l=393.57u
-XRS2 tap2 VSS VSS rppd w=0.5u l=176.10u
-XMT2 tap2 drive2 VSS VSS sg13_hv_nmos w=10u l=0.45u
+XRT2 r tap2 VSS rppd w=0.5u l=393.57u               ; 200 kOhm always in, so the low bits need no MOhm branch
+XRS2 tap2 VSS VSS rppd w=0.5u l=176.10u             ; shorting it adds four LSB
+XMT2 tap2 drive2 VSS VSS sg13_hv_nmos w=10u l=0.45u  ; on resistance counted in the step size
 XRT1 r tap1 VSS rppd w=0.5u l=393.57u
-XRS1 tap1 VSS VSS rppd w=0.5u l=71.97u
+XRS1 tap1 VSS VSS rppd w=0.5u l=71.97u              ; shorting it adds two LSB
 XMT1 tap1 drive1 VSS VSS sg13_hv_nmos w=10u l=0.45u
 XRT0 r tap0 VSS rppd w=0.5u l=393.57u
 XRS0 tap0 VSS VSS rppd w=0.5u l=32.98u         ; shorting it adds one LSB
 XMT0 tap0 drive0 VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * trim drivers
-XNI0 inverted0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.45u
+XNI0 inverted0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.45u  ; small, the trim code is static
 XPI0 inverted0 TRIM0 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNO0 drive0 inverted0 VSS VSS sg13_hv_nmos w=1u l=0.45u
+XNO0 drive0 inverted0 VSS VSS sg13_hv_nmos w=1u l=0.45u  ; second stage keeps TRIM high as switch on
 XPO0 drive0 inverted0 VDD VDD sg13_hv_pmos w=1u l=0.45u
 XNI1 inverted1 TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u
 XPI1 inverted1 TRIM1 VDD VDD sg13_hv_pmos w=1u l=0.45u
@@ -104,7 +104,7 @@ XMC4 IBIAS VCP p4 VDD sg13_hv_pmos w=20u l=1u
 * CTAT mirror, degenerated and cascoded
 XRD6 VDD s6 VSS rppd w=1u l=77.58u             ; 20 kOhm halves the CTAT loop gain
 XMP6 p6 GC s6 VDD sg13_hv_pmos w=50u l=4u      ; 7 uA, wide to keep out of triode at fast
-XMC6 C VCP p6 VDD sg13_hv_pmos w=35u l=1u
+XMC6 C VCP p6 VDD sg13_hv_pmos w=35u l=1u           ; same density as XMC1, so one VCP serves both
 XRD7 VDD s7 VSS rppd w=1u l=77.58u
 XMP7 p7 GC s7 VDD sg13_hv_pmos w=50u l=4u
 XMC7 summed VCP p7 VDD sg13_hv_pmos w=35u l=1u
@@ -115,9 +115,9 @@ XR3 summed VSS VSS rppd w=1u l=199.96u         ; VREF 0.600 V at code 16
 
 * cascode bias
 XMP5 nbias GP VDD VDD sg13_hv_pmos w=5u l=4u    ; no cascode, so VCP comes up as soon as GP is pulled low
-XMN5 nbias nbias VSS VSS sg13_hv_nmos w=2u l=4u
+XMN5 nbias nbias VSS VSS sg13_hv_nmos w=2u l=4u     ; long, so XMN6 holds 1 uA as VCP follows VDD
 XMN6 VCP nbias VSS VSS sg13_hv_nmos w=2u l=4u
-XMD6 stacked stacked VDD VDD sg13_hv_pmos w=14u l=2u
+XMD6 stacked stacked VDD VDD sg13_hv_pmos w=14u l=2u  ; moderate overdrive, so VCP tracks the threshold
 XMD7 VCP VCP stacked stacked sg13_hv_pmos w=14u l=2u ; two diodes keep the mirrors 0.3 V or more out of triode at every corner
 XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS, VCP follows a VDD edge within 4%
 
@@ -145,7 +145,7 @@ XFC IBC VSS VDD VDD sg13_hv_pmos w=0.5u l=80u
 * bias diodes directly. With A and B near ground both input pairs are off, and an output stage left on by its
 * initial state can hold GP above the kick. Feeding the bias past the filter leaves no charge behind on it.
 XKA VDD KICK A VSS sg13_hv_nmos w=0.5u l=10u          ; about 1 uA into stack A
-XKBP VDD KICK IBP VSS sg13_hv_nmos w=0.5u l=20u
+XKBP VDD KICK IBP VSS sg13_hv_nmos w=0.5u l=20u     ; long, so the amplifiers start near their running bias
 XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
 
 * supply edge coupling

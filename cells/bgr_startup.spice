@@ -20,8 +20,8 @@ XMW8 weak7 VDD VSS VSS sg13_hv_nmos w=0.5u l=50u
 XMH weak5 KICK VSS VSS sg13_hv_nmos w=1u l=1u        ; shorts three links while the kick is on
 
 * detector, KICK high while the sensed current is low
-XNI KICK sense VSS VSS sg13_hv_nmos w=1u l=1u
-XPI KICK sense VDD VDD sg13_hv_pmos w=1u l=1u
+XNI KICK sense VSS VSS sg13_hv_nmos w=1u l=1u       ; long channel limits crossover current on the slow sense edge
+XPI KICK sense VDD VDD sg13_hv_pmos w=1u l=1u       ; sense swings rail to rail, so the trip point is uncritical
 
 * kick
 XKP GP KICK VSS VSS sg13_hv_nmos w=0.5u l=20u         ; long channel limits the kick current
