@@ -1,7 +1,7 @@
 # Regulator operating point needs hints that follow temperature and load
 
-The DC solve of the whole regulator failed at the slow corner even with the node
-sets, and ngspice fell back to a transient operating point that left the CTAT loop collapsed
+The DC solve of the whole regulator failed at the slow corner even with the node sets
+that the bandgap alone needed, and ngspice fell back to a transient operating point that left the CTAT loop collapsed
 (VREF 34 mV, VOUT 0.8 mV). The power, psrr, step and loop benches all showed it at slow. The bandgap
 alone converged at slow, so the hints were not enough once the error amplifier hung on IBIAS. The
 amplifier's adaptive bias also moves its internal nodes with load (FOLDN from 0.13 to 0.53 V and the
