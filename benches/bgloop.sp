@@ -17,7 +17,7 @@ XEA VDD VSS VFB VREF GATE VOUT IBIAS ISENSE ldo_ea
 XPASS VDD VSS GATE VOUT VFB ISENSE ldo_pass
 .ends regulator_bandgap_open
 .nodeset v(gpamp)={nodeset_gp} v(gpcore)={nodeset_gp} v(gcamp)={nodeset_gc} v(gccore)={nodeset_gc}
-.nodeset v(xdut.vfb)=0.6 v(xdut.gate)={vdd-0.62-0.36*nodeset_share}
+.nodeset v(xdut.vfb)=0.6 v(xdut.gate)={nodeset_gate}
 
 VSUP VSUP 0 DC {vdd}
 RSUP VSUP VDD 1

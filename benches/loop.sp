@@ -10,7 +10,7 @@ XEA VDD VSS FBAMP VREF GATEAMP VOUT IBIAS ISENSE ldo_ea
 XPASS VDD VSS GATEPASS VOUT FBDIV ISENSE ldo_pass
 .ends regulator_open
 .nodeset v(xdut.xbgr.gp)={nodeset_gp} v(xdut.xbgr.gc)={nodeset_gc}
-.nodeset v(fbamp)=0.6 v(fbdiv)=0.6 v(gateamp)={vdd-0.62-0.36*nodeset_share} v(gatepass)={vdd-0.62-0.36*nodeset_share}
+.nodeset v(fbamp)=0.6 v(fbdiv)=0.6 v(gateamp)={nodeset_gate} v(gatepass)={nodeset_gate}
 
 VSUP VSUP 0 DC {vdd}
 RSUP VSUP VDD 1

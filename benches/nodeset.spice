@@ -5,4 +5,4 @@
 .include benches/nodeset_bandgap.spice
 .include benches/nodeset_regulator.spice
 .nodeset v(xdut.xbgr.gp)={nodeset_gp} v(xdut.xbgr.gc)={nodeset_gc}
-.nodeset v(xdut.vfb)=0.6 v(xdut.gate)={vdd-0.62-0.36*nodeset_share}
+.nodeset v(xdut.vfb)=0.6 v(xdut.gate)={nodeset_gate}

@@ -3,6 +3,7 @@
 * from a loaded operating point copies its load current into nodeset_load with alterparam and reset.
 .param nodeset_load=0
 .param nodeset_share={sqrt(max(nodeset_load, 0)/5m)}
+.param nodeset_gate={vdd-0.62-0.36*nodeset_share}
 
 .nodeset v(vout)=1.2
 .nodeset v(xdut.ibias)=0.7 v(xdut.isense)={0.62+0.24*nodeset_share} v(xdut.xea.vbs)={0.62+0.24*nodeset_share}
