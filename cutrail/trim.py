@@ -5,7 +5,7 @@ measures VOUT at code 16, takes a code from the step table, measures that code a
 neighbours and keeps the one nearest 1.200 V. With the chosen code it then sweeps
 temperature from 27 C down to -40 C and up to 125 C at each supply and load, and every DC
 point must pass the operating-point check before any figure is printed. Each sweep starts at
-27 C and 3.3 V, where the operating-point hints hold, and steps away from there.
+27 C, where the operating-point hints hold, and steps away from there.
 """
 
 import os
@@ -28,6 +28,7 @@ SUPPLIES = (2.7, 3.3, 3.6)
 LOADS = (0, 5e-3)
 COLD_STEPS = 10
 HOT_STEPS = 14
+SIDES = (("cold", -40, COLD_STEPS), ("hot", 125, HOT_STEPS))
 TEMPERATURES = tuple(sorted({*np.linspace(TRIM_TEMPERATURE, -40, COLD_STEPS + 1).round(6),
                              *np.linspace(TRIM_TEMPERATURE, 125, HOT_STEPS + 1).round(6)}))
 PARENT_CELLS = ("cells/bgr.spice", "cells/cutrail_ldo.spice")
@@ -44,6 +45,7 @@ PROBES = {
 COLUMNS = ("code", "tempc", "supply", "iload", *PROBES)
 SEARCH_ROWS = 4
 SWEEP_SCALE = "temp-sweep"
+SWEEP_PINS = {f"pin{bit}": f"v(trim{bit})" for bit in range(5)}
 
 # ngspice goes on after most errors inside a control block, so we search its log for them.
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|Transient op started|simulation\(s\) aborted|"
@@ -181,12 +183,13 @@ def deck(header, netlist, root):
     ]
     for load in LOADS:
         for supply in SUPPLIES:
-            for side, stop, steps in (("cold", -40, COLD_STEPS), ("hot", 125, HOT_STEPS)):
+            for side, stop, steps in SIDES:
                 step = (stop - TRIM_TEMPERATURE) / steps
+                probes = {**PROBES, **SWEEP_PINS}
                 lines += [*_reset_at(supply, load), *_set_trim_pins(),
                           f"dc temp {TRIM_TEMPERATURE} {stop} {step:.9g}",
-                          *(f"let {name} = {probe}" for name, probe in PROBES.items() if name != "vdd"),
-                          f"wrdata {sweep_name(load, side, supply)} {' '.join(PROBES)}"]
+                          *(f"let {name} = {probe}" for name, probe in probes.items() if name != "vdd"),
+                          f"wrdata {sweep_name(load, side, supply)} {' '.join(probes)}"]
     lines += [
         ".endc",
         ".end",
@@ -218,25 +221,40 @@ def simulate(folder, header, netlist, root):
 
 def read_sweeps(folder, search):
     """All temperature sweeps as one table with the columns of the search table."""
+    chosen = _chosen(search)
     rows = {}
     for load in LOADS:
         for supply in SUPPLIES:
-            for side, steps in (("cold", COLD_STEPS), ("hot", HOT_STEPS)):
-                table = read_table(Path(folder) / sweep_name(load, side, supply), (SWEEP_SCALE, *PROBES))
+            for side, _, steps in SIDES:
+                table = read_table(Path(folder) / sweep_name(load, side, supply), (SWEEP_SCALE, *PROBES, *SWEEP_PINS))
                 if len(table) != steps + 1:
                     raise BenchError(f"{table.path}: {len(table)} rows, expected {steps + 1}")
                 if np.max(np.abs(table["vsup"] - supply)) > 1e-6:
                     raise BenchError(f"{table.path}: the sweep did not run at {supply:g} V")
+                if _pin_code(table, supply) != chosen:
+                    raise BenchError(f"{table.path}: the trim pins did not hold code {chosen:g}")
 
                 # both sides start at 27 C, and we keep that point once
                 for index in range(len(table)):
                     row = table.row(index)
                     key = (round(row[SWEEP_SCALE], 6), supply, load)
-                    rows[key] = [_chosen(search), row[SWEEP_SCALE], supply, load, *(row[name] for name in PROBES)]
+                    rows[key] = [chosen, row[SWEEP_SCALE], supply, load, *(row[name] for name in PROBES)]
     sweep = Table(Path(folder) / "trim_sweep_*.dat", COLUMNS, np.array(list(rows.values())))
     for index in range(len(sweep)):
         check_point(sweep, index)
     return sweep
+
+
+def _pin_code(table, supply):
+    """The code that the trim pins held, or None where a pin sat between the rails."""
+    code = 0
+    for bit, name in enumerate(SWEEP_PINS):
+        levels = table[name] / supply
+        if np.all(levels > 0.9):
+            code += 2 ** bit
+        elif not np.all(levels < 0.1):
+            return None
+    return code
 
 
 def _chosen(search):

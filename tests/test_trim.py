@@ -59,3 +59,17 @@ def test_trim_fails_when_ngspice_cannot_read_the_netlist(tmp_path):
     done = run_trim(tmp_path, tmp_path / "absent.spice")
     assert done.returncode == 1
     assert done.stdout == ""
+
+
+def test_pin_code_reads_the_trim_pins_and_refuses_a_pin_between_the_rails():
+    import numpy as np
+
+    from cutrail.tables import Table
+    from cutrail.trim import SWEEP_PINS, _pin_code
+
+    def pins(levels):
+        return Table("sweep.dat", list(SWEEP_PINS), np.array([levels, levels]))
+
+    assert _pin_code(pins([3.3, 0, 0, 0, 3.3]), 3.3) == 17
+    assert _pin_code(pins([0, 0, 0, 0, 3.3]), 3.3) == 16
+    assert _pin_code(pins([3.3, 0, 1.6, 0, 3.3]), 3.3) is None
