@@ -1,14 +1,14 @@
 cutrail_ldo start-up and regulation at the default trim code
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
+.include benches/nodeset.spice
 
-* supply ramp through the rail resistance
-VSUP VSUP 0 PWL(0 0 10u {vdd})
+* Supply ramp through the rail resistance. The DC sweeps use the DC value, the transient its ramp.
+VSUP VSUP 0 DC {vdd} PWL(0 0 10u {vdd})
 RSUP VSUP VDD 1
 
-* code 16, pins ramp with the rail
-VPIN PIN 0 PWL(0 0 10u {vdd})
-RT4 PIN TRIM4 1k
+* code 16, the pins follow the rail
+RT4 VSUP TRIM4 1k
 RT3 TRIM3 0 1k
 RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
@@ -19,11 +19,16 @@ XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
 * 1 nF decoupling and a 5 mA step at 150 us
 XCL VOUT 0 cap_cmim w=816u l=816u
 VAMM VOUT LOAD 0
-ILOAD LOAD 0 PWL(0 0 150u 0 151u 5m)
+ILOAD LOAD 0 DC 0 PWL(0 0 150u 0 151u 5m)
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* hints at the corner's temperature
+alterparam nodeset_temp = $temp
+reset
+
 tran 0.1u 250u
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.xcore.r)
@@ -31,8 +36,23 @@ let vkick = v(xdut.xbgr.kick)
 let iload = i(vamm)
 wrdata reg_tran.dat vdd vout vref vptat vkick iload
 
+* load sweep at the corner's supply, from the hints rather than the transient's last point
+reset
 dc ILOAD 0 5m 0.25m
+let vref = v(xdut.vref)
+let vptat = v(xdut.xbgr.xcore.r)
+let vkick = v(xdut.xbgr.kick)
 let iload = i(vamm)
-wrdata reg_load.dat iload vout
+wrdata reg_load.dat iload vdd vout vref vptat vkick
+
+* line sweep at no load and 5 mA
+reset
+dc VSUP 2.7 3.6 0.05 ILOAD 0 5m 5m
+let vsup = v(vsup)
+let vref = v(xdut.vref)
+let vptat = v(xdut.xbgr.xcore.r)
+let vkick = v(xdut.xbgr.kick)
+let iload = i(vamm)
+wrdata reg_line.dat vsup iload vdd vout vref vptat vkick
 .endc
 .end

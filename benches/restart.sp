@@ -1,8 +1,8 @@
-cutrail_ldo start at steady VDD with the mirror gates at VDD and the core discharged
+cutrail_ldo start at steady VDD from the zero-current state
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
 
-* a rail that rose long ago, so only the kick can leave the zero-current state
+* a rail that rose long ago
 VSUP VSUP 0 DC {vdd}
 RSUP VSUP VDD 1
 
@@ -17,13 +17,23 @@ XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
 XCL VOUT 0 cap_cmim w=816u l=816u
 RLOAD VOUT 0 1e9
 
-.ic v(vsup)={vdd} v(vdd)={vdd} v(pin)={vdd} v(trim4)={vdd}
-.ic v(xdut.xbgr.gp)={vdd} v(xdut.xbgr.gc)={vdd} v(xdut.gate)={vdd}
+* Clamps hold both mirror gates and the pass gate at VDD through the operating point, so the
+* whole regulator starts from its zero-current DC solution, and only the kick can leave it.
+* They let go with a 100 ns edge at 2 us.
+VRELEASE RELEASE 0 PWL(0 0 2u 0 2.1u {vdd})
+XCLP VDD RELEASE xdut.xbgr.gp VDD sg13_hv_pmos w=100u l=0.5u     ; wide, so the kick cannot pull past it
+XCLC VDD RELEASE xdut.xbgr.gc VDD sg13_hv_pmos w=100u l=0.5u
+XCLG VDD RELEASE xdut.gate VDD sg13_hv_pmos w=100u l=0.5u
+
+* In the zero-current state most nodes are set by leakage alone, and the cold corners' operating
+* point then fails without a path to ground at every node. 1 TOhm draws 3.6 pA at most, against
+* 0.3 uA in the smallest running branch.
+.option rshunt=1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 150u uic
+tran 0.1u 152u
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.xcore.r)
 let vkick = v(xdut.xbgr.kick)

@@ -8,6 +8,8 @@ and VOUT within the trim range, and the start-up kick released.
 import math
 import os
 
+import numpy as np
+
 from cutrail.tables import BenchError
 
 BOLTZMANN = 1.380649e-23
@@ -23,6 +25,12 @@ TRIM_RANGE = 0.06
 # The kick device is an NMOS whose gate is the start-up inverter's output. In operation that
 # gate sits within microvolts of VSS, and 0.1 V keeps it far below any threshold.
 KICK_OFF_VOLTS = 0.1
+
+# A kick that fired drove its gate close to the rail.
+KICK_FIRED_SHARE = 0.9
+
+# The zero-current state leaves VOUT and the PTAT voltage at leakage levels.
+ZERO_STATE_VOLTS = 0.05
 
 CHECK_COLUMNS = ("vptat", "vref", "vout", "vkick", "vdd")
 
@@ -52,6 +60,21 @@ def expected_vptat(temperature):
 
 def kick_is_off(vkick):
     return vkick < KICK_OFF_VOLTS
+
+
+def check_kick_fired(table):
+    """Raise unless KICK rose to near VDD somewhere in the table."""
+    share = table["vkick"] / table["vdd"]
+    if not np.max(share) >= KICK_FIRED_SHARE:
+        raise BenchError(f"{table.path}: the start-up kick never fired (vkick at most {np.max(share):.0%} of vdd)")
+
+
+def check_zero_state(table):
+    """Raise unless the first row is the regulator's zero-current state."""
+    row = table.row(0)
+    high = [name for name in ("vout", "vptat") if abs(row[name]) > ZERO_STATE_VOLTS]
+    if high:
+        raise BenchError(f"{table.path}: the run did not start from the zero-current state ({' '.join(f'{name} {row[name]:.4g} V' for name in high)})")
 
 
 def check_point(table, index, temperature=None):

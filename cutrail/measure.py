@@ -130,3 +130,13 @@ def code_steps(codes, vout, nominal):
     span = (ordered[-1] - ordered[0]) / nominal * 100
     largest = float(np.max(np.abs(steps))) / nominal * 100
     return float(span), largest, int(np.sum(steps <= 0))
+
+
+def change_between(x, y, start, stop):
+    """Change of y from x = start to x = stop over that span of x, interpolated on a rising sweep."""
+    if x.size < 2 or np.any(np.diff(x) <= 0):
+        raise BenchError("the sweep does not rise")
+    tolerance = 1e-9 * max(abs(start), abs(stop), 1e-12)
+    if not (x[0] - tolerance <= min(start, stop) and max(start, stop) <= x[-1] + tolerance):
+        raise BenchError(f"{start:g} to {stop:g} is outside the sweep, {x[0]:g} to {x[-1]:g}")
+    return float((np.interp(stop, x, y) - np.interp(start, x, y)) / (stop - start))

@@ -57,13 +57,23 @@ def startup(runs, out):
 
 
 def regulation(runs, out):
-    table = read_table(typical_run(runs, "reg", "reg_load.dat"), ("iload", "vout"))
-    figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(table["iload"] * 1e3, table["vout"])
-    axes.set_xlabel("load current (mA)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title(f"Load regulation ({SOURCE})")
-    axes.grid(True, alpha=0.3)
+    load = read_table(typical_run(runs, "reg", "reg_load.dat"), ("iload", "vout", "vdd"))
+    line = read_table(typical_run(runs, "reg", "reg_line.dat"), ("vsup", "iload", "vout"))
+    figure, (by_load, by_supply) = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    by_load.plot(load["iload"] * 1e3, load["vout"])
+    by_load.set_xlabel("load current (mA)")
+    by_load.set_ylabel("VOUT (V)")
+    by_load.set_title(f"Load at {np.median(load['vdd']):.1f} V", fontsize="medium")
+    for current in np.unique(line["iload"]):
+        rows = line["iload"] == current
+        by_supply.plot(line["vsup"][rows], line["vout"][rows], label=f"{current * 1e3:g} mA")
+    by_supply.set_xlabel("supply (V)")
+    by_supply.set_title("Line", fontsize="medium")
+    by_supply.legend()
+    for axes in (by_load, by_supply):
+        axes.grid(True, alpha=0.3)
+        axes.ticklabel_format(axis="y", useOffset=False)
+    figure.suptitle(f"Regulation ({SOURCE})")
     _save(figure, Path(out, "regulation.png"))
 
 

@@ -13,12 +13,15 @@ from pathlib import Path
 import numpy as np
 
 from cutrail import measure
-from cutrail.checks import CHECK_COLUMNS, VOUT_NOMINAL, check_log, check_point, corner_temperature
+from cutrail.checks import (CHECK_COLUMNS, VOUT_NOMINAL, check_kick_fired, check_log, check_point, check_zero_state,
+                            corner_temperature)
 from cutrail.tables import BenchError, read_table
 
 LOAD_LABELS = ("0ma", "100ua", "500ua", "1ma", "5ma")
 REQUIRED_LOAD_LABELS = ("0ma", "100ua", "5ma")
 BANDGAP_LABELS = ("ptat", "ctat")
+REGULATION_LOAD = 5e-3
+LINE_SUPPLIES = (2.7, 3.6)
 
 
 class RunFolder:
@@ -35,6 +38,10 @@ class RunFolder:
     def check(self, table, index=-1):
         check_point(table, index, self.temperature)
         self.checked += 1
+
+    def check_all(self, table):
+        for index in range(len(table)):
+            self.check(table, index)
 
     def check_op_tables(self):
         for path in sorted(self.path.glob("op_*.dat")):
@@ -63,7 +70,24 @@ def reg(run):
     run.check(table, -1)
     no_load, full_load = table["vout"][before], table["vout"][-1]
     error = max(abs(no_load - VOUT_NOMINAL), abs(full_load - VOUT_NOMINAL)) / VOUT_NOMINAL * 100
-    return {"vout_0ma_v": no_load, "vout_5ma_v": full_load, "vout_err_pct": error}
+    figures = {"vout_0ma_v": no_load, "vout_5ma_v": full_load, "vout_err_pct": error}
+
+    # load sweep at the corner's supply
+    load = run.read("reg_load.dat", "iload", *CHECK_COLUMNS)
+    run.check_all(load)
+    with measuring(load.path):
+        figures["load_reg_mv_per_ma"] = -measure.change_between(load["iload"], load["vout"], 0, REGULATION_LOAD)
+
+    # line sweeps at no load and full load
+    line = run.read("reg_line.dat", "vsup", "iload", *CHECK_COLUMNS)
+    run.check_all(line)
+    for label, current in (("0ma", 0.0), ("5ma", REGULATION_LOAD)):
+        rows = np.abs(line["iload"] - current) < 1e-3 * REGULATION_LOAD
+        if np.count_nonzero(rows) < 2:
+            raise BenchError(f"{line.path}: no line sweep at {current * 1e3:g} mA")
+        with measuring(line.path):
+            figures[f"line_reg_{label}_mv_per_v"] = measure.change_between(line["vsup"][rows], line["vout"][rows], *LINE_SUPPLIES) * 1000
+    return figures
 
 
 def startup(run):
@@ -180,13 +204,20 @@ def codes(run):
 
 
 def restart(run):
-    """The restart and slowramp benches share this post, each with one of the two files."""
+    """The restart and slowramp benches share this post, each with one of the two files.
+
+    The restart bench starts at steady VDD from the zero-current state, so its run must
+    begin there and the kick must fire before the final point counts.
+    """
     names = [name for name in ("restart_steady.dat", "restart_slow.dat") if (run.path / name).is_file()]
     if not names:
         raise BenchError(f"{run.path}: neither restart_steady.dat nor restart_slow.dat")
     finals = []
     for name in names:
         table = run.read(name, "time", "vsup", *CHECK_COLUMNS)
+        if name == "restart_steady.dat":
+            check_zero_state(table)
+            check_kick_fired(table)
         run.check(table)
         finals.append(table.row(-1))
     return {"vout_restart_min_v": min(row["vout"] for row in finals), "vref_restart_min_v": min(row["vref"] for row in finals)}

@@ -48,3 +48,17 @@ def test_first_order_settle():
 @pytest.mark.parametrize("vout_default, code", [(1.200, 16), (1.17, 23), (1.23, 10), (1.0, 31), (1.5, 0)])
 def test_nearest_code(vout_default, code):
     assert nearest_code(vout_default) == code
+
+
+def test_change_between_known_slope_either_way():
+    x = np.linspace(2.7, 3.6, 10)
+    assert measure.change_between(x, 2 * x, 2.7, 3.6) == pytest.approx(2)
+    assert measure.change_between(x, -3 * x, 3.6, 2.7) == pytest.approx(-3)
+
+
+def test_change_between_needs_a_rising_sweep_that_spans():
+    x = np.linspace(0, 5e-3, 6)
+    with pytest.raises(BenchError, match="outside the sweep"):
+        measure.change_between(x, x, 0, 6e-3)
+    with pytest.raises(BenchError, match="does not rise"):
+        measure.change_between(x[::-1], x, 0, 5e-3)

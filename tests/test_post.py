@@ -11,12 +11,26 @@ RAMP = 10e-6
 
 # reg
 
-def write_reg(folder, no_load, full_load):
+def write_reg(folder, no_load, full_load, load_slope=-0.2, line_slopes=(0.5, 0.3)):
+    """The step, a load sweep falling by load_slope V/A and line sweeps rising by line_slopes mV/V."""
     time = np.linspace(0, 100e-6, 1001)
     iload = np.where(time >= 50e-6, 5e-3, 0.0)
     columns = {"time": time, **good_point(time.size), "iload": iload}
     columns["vout"] = np.where(time >= 50e-6, full_load, no_load)
     write_table(folder / "reg_tran.dat", columns)
+
+    # load sweep in steps of 0.25 mA
+    current = np.linspace(0, 5e-3, 21)
+    columns = {"i-sweep": current, "iload": current, **good_point(current.size)}
+    columns["vout"] = 1.2 + load_slope * current
+    write_table(folder / "reg_load.dat", columns)
+
+    # line sweeps at both loads
+    supply = np.linspace(2.7, 3.6, 19)
+    both = np.concatenate([supply, supply])
+    columns = {"v-sweep": both, "vsup": both, "iload": np.repeat([0.0, 5e-3], supply.size), **good_point(both.size)}
+    columns["vout"] = np.concatenate([1.2 + slope * 1e-3 * (supply - 3.3) for slope in line_slopes])
+    write_table(folder / "reg_line.dat", columns)
 
 
 @pytest.mark.parametrize("no_load, full_load", [(1.203, 1.196), (1.196, 1.203)])
@@ -27,6 +41,47 @@ def test_reg_takes_the_worse_of_both_loads(tmp_path, no_load, full_load):
     assert figures["vout_0ma_v"] == pytest.approx(no_load)
     assert figures["vout_5ma_v"] == pytest.approx(full_load)
     assert figures["vout_err_pct"] == pytest.approx(0.004 / 1.2 * 100)
+
+
+@pytest.mark.parametrize("slopes", [(0.5, 0.3), (0.3, 0.5)])
+def test_reg_regulation_slopes(tmp_path, slopes):
+    folder = run_folder(tmp_path)
+    write_reg(folder, 1.2, 1.199, load_slope=-0.2, line_slopes=slopes)
+    figures = post.figures("reg", folder, 27)
+    assert figures["load_reg_mv_per_ma"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["line_reg_0ma_mv_per_v"] == pytest.approx(slopes[0], rel=1e-6)
+    assert figures["line_reg_5ma_mv_per_v"] == pytest.approx(slopes[1], rel=1e-6)
+
+
+def test_reg_rising_load_sweep_gives_a_negative_figure(tmp_path):
+    folder = run_folder(tmp_path)
+    write_reg(folder, 1.2, 1.2, load_slope=0.4)
+    assert post.figures("reg", folder, 27)["load_reg_mv_per_ma"] == pytest.approx(-0.4, rel=1e-6)
+
+
+def test_reg_checks_every_sweep_point(tmp_path):
+    folder = run_folder(tmp_path)
+    write_reg(folder, 1.2, 1.2, load_slope=-15)
+    with pytest.raises(BenchError, match="reg_load.dat row 21: vout is 1.125"):
+        post.figures("reg", folder, 27)
+
+
+def test_reg_without_a_line_sweep_at_full_load(tmp_path):
+    folder = run_folder(tmp_path)
+    write_reg(folder, 1.2, 1.2)
+    lines = (folder / "reg_line.dat").read_text().splitlines()
+    (folder / "reg_line.dat").write_text("\n".join(lines[:20]) + "\n")
+    with pytest.raises(BenchError, match="no line sweep at 5 mA"):
+        post.figures("reg", folder, 27)
+
+
+def test_reg_line_sweep_short_of_the_range(tmp_path):
+    folder = run_folder(tmp_path)
+    write_reg(folder, 1.2, 1.2)
+    lines = (folder / "reg_line.dat").read_text().splitlines()
+    (folder / "reg_line.dat").write_text("\n".join(lines[:19] + lines[20:38]) + "\n")
+    with pytest.raises(BenchError, match="outside the sweep"):
+        post.figures("reg", folder, 27)
 
 
 def test_reg_checks_the_point_before_the_step(tmp_path):
@@ -285,9 +340,21 @@ def write_final(folder, name, vout, vref, excursion=0.0):
     write_table(folder / name, columns)
 
 
+def write_restart(folder, vout, vref, kick=3.3, start=0.0):
+    """A start from the zero-current state: the kick pulses to the given level, VOUT rises from start."""
+    time = np.linspace(0, 150e-6, 1501)
+    columns = {"time": time, "vsup": np.full(time.size, 3.3), **good_point(time.size)}
+    columns["vkick"] = np.where(time < 5e-6, kick, 0.0)
+    for name in ("vout", "vptat", "vref"):
+        columns[name] = np.where(time < 5e-6, start, columns[name])
+    columns["vout"][-1] = vout
+    columns["vref"][-1] = vref
+    write_table(folder / "restart_steady.dat", columns)
+
+
 def test_restart_takes_the_lowest_finals(tmp_path):
     folder = run_folder(tmp_path)
-    write_final(folder, "restart_steady.dat", 1.198, 0.601)
+    write_restart(folder, 1.198, 0.601)
     write_final(folder, "restart_slow.dat", 1.199, 0.599)
     figures = post.figures("restart", folder, 27)
     assert figures == {"vout_restart_min_v": pytest.approx(1.198), "vref_restart_min_v": pytest.approx(0.599)}
@@ -299,6 +366,37 @@ def test_restart_with_one_file_or_none(tmp_path):
         post.figures("restart", folder, 27)
     write_final(folder, "restart_slow.dat", 1.199, 0.599)
     assert post.figures("restart", folder, 27)["vout_restart_min_v"] == pytest.approx(1.199)
+
+
+def test_restart_order_of_finals(tmp_path):
+    folder = run_folder(tmp_path)
+    write_restart(folder, 1.199, 0.599)
+    write_final(folder, "restart_slow.dat", 1.198, 0.601)
+    figures = post.figures("restart", folder, 27)
+    assert figures == {"vout_restart_min_v": pytest.approx(1.198), "vref_restart_min_v": pytest.approx(0.599)}
+
+
+def test_restart_needs_the_kick_to_fire(tmp_path):
+    folder = run_folder(tmp_path)
+    write_restart(folder, 1.2, 0.6, kick=2.8)
+    with pytest.raises(BenchError, match="never fired"):
+        post.figures("restart", folder, 27)
+    write_restart(folder, 1.2, 0.6, kick=3.1)
+    assert post.figures("restart", folder, 27)["vout_restart_min_v"] == pytest.approx(1.2)
+
+
+def test_restart_needs_the_zero_current_start(tmp_path):
+    folder = run_folder(tmp_path)
+    write_restart(folder, 1.2, 0.6, start=0.3)
+    with pytest.raises(BenchError, match="zero-current state"):
+        post.figures("restart", folder, 27)
+
+
+def test_restart_that_stays_off_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_restart(folder, 7e-6, 0.0)
+    with pytest.raises(BenchError, match="vref is"):
+        post.figures("restart", folder, 27)
 
 
 @pytest.mark.parametrize("no_load, full_load", [(0.020, -0.035), (-0.035, 0.020)])
@@ -319,7 +417,9 @@ def test_main_prints_only_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert post.main(["reg"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["vout_0ma_v = 1.201", "vout_5ma_v = 1.195", "vout_err_pct = 0.4166667"]
+    assert capsys.readouterr().out.splitlines() == ["vout_0ma_v = 1.201", "vout_5ma_v = 1.195", "vout_err_pct = 0.4166667",
+                                                     "load_reg_mv_per_ma = 0.2", "line_reg_0ma_mv_per_v = 0.5",
+                                                     "line_reg_5ma_mv_per_v = 0.3"]
 
 
 def test_main_prints_nothing_after_a_transient_fallback(tmp_path, capsys, monkeypatch):
@@ -342,8 +442,9 @@ def test_main_without_corner_temperature_fails(tmp_path, capsys, monkeypatch):
 def test_ptat_check_uses_the_corner_temperature(tmp_path, capsys, monkeypatch):
     folder = run_folder(tmp_path)
     write_reg(folder, 1.201, 1.195)
-    table = (folder / "reg_tran.dat").read_text()
-    (folder / "reg_tran.dat").write_text(table.replace(f"{expected_vptat(27):.12e}", f"{expected_vptat(-40):.12e}"))
+    for name in ("reg_tran.dat", "reg_load.dat", "reg_line.dat"):
+        table = (folder / name).read_text()
+        (folder / name).write_text(table.replace(f"{expected_vptat(27):.12e}", f"{expected_vptat(-40):.12e}"))
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
     assert post.main(["reg", str(folder)]) == 0
     monkeypatch.setenv("SIGNOFF_TEMP", "125")
