@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 RUNS := build/signoff/ldo.sim
 
-.PHONY: setup test pytest signoff demo plots clean
+.PHONY: setup test pytest signoff demo plots crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,6 +23,18 @@ demo: setup
 		mkdir -p $(RUNS)/$$bench && cp -r build/signoff/ldo.sim.$$bench/spec/$$bench/* $(RUNS)/$$bench/; \
 	done
 	$(PYTHON) -m cutrail.plots $(RUNS) doc/plots
+
+# each block's shortest bench at the crossings, outside CI, for doc/crossings.md
+CROSSINGS := build/crossings
+CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,slow_mos_bcs,fast_mos_wcs
+
+crossings: setup
+	rm -rf $(CROSSINGS)
+	for bench in bgloop psrr; do \
+		signoff sim crossings/ldo_crossings.toml $$bench --corner $(CROSSING_CORNERS) --out $(CROSSINGS)/$$bench; \
+	done
+	$(PYTHON) -m cutrail.crossings $(CROSSINGS) > $(CROSSINGS)/table.md
+	cat $(CROSSINGS)/table.md
 
 clean:
 	rm -rf build

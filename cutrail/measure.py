@@ -140,3 +140,15 @@ def change_between(x, y, start, stop):
     if not (x[0] - tolerance <= min(start, stop) and max(start, stop) <= x[-1] + tolerance):
         raise BenchError(f"{start:g} to {stop:g} is outside the sweep, {x[0]:g} to {x[-1]:g}")
     return float((np.interp(stop, x, y) - np.interp(start, x, y)) / (stop - start))
+
+
+def integrated_noise(frequency, density, low, high):
+    """RMS of a noise density (per root hertz) from low to high, by the trapezoid rule in frequency."""
+    if np.any(np.diff(frequency) <= 0):
+        raise BenchError("the frequencies do not rise")
+    if not frequency[0] * (1 - 1e-9) <= low < high <= frequency[-1] * (1 + 1e-9):
+        raise BenchError(f"{low:g} to {high:g} Hz is outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate([[low], frequency[inside], [high]])
+    power = np.interp(points, frequency, density ** 2)
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(points)) / 2))

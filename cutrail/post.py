@@ -22,6 +22,8 @@ REQUIRED_LOAD_LABELS = ("0ma", "100ua", "5ma")
 BANDGAP_LABELS = ("ptat", "ctat")
 REGULATION_LOAD = 5e-3
 LINE_SUPPLIES = (2.7, 3.6)
+NOISE_SPOTS = (("1k", 1e3), ("10k", 1e4), ("100k", 1e5))
+NOISE_BAND = (10, 1e5)
 
 
 class RunFolder:
@@ -233,7 +235,19 @@ def supply(run):
     return {"excursion_mv": max(excursions) * 1000, "vout_peak_v": max(peaks)}
 
 
-BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, codes, restart, supply)}
+def noise(run):
+    figures = {}
+    for label in ("0ma", "5ma"):
+        run.require([f"op_{label}.dat"])
+        table = run.read(f"noise_{label}.dat", "frequency", "density")
+        with measuring(table.path):
+            for name, frequency in NOISE_SPOTS:
+                figures[f"density_{name}_{label}_nv"] = measure.at_frequency(table["frequency"], table["density"], frequency) * 1e9
+            figures[f"rms_{label}_uv"] = measure.integrated_noise(table["frequency"], table["density"], *NOISE_BAND) * 1e6
+    return figures
+
+
+BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, codes, restart, supply, noise)}
 
 
 def figures(bench, folder, temperature=None):

@@ -46,6 +46,9 @@ COLUMNS = ("code", "tempc", "supply", "iload", *PROBES)
 SEARCH_ROWS = 4
 SWEEP_SCALE = "temp-sweep"
 SWEEP_PINS = {f"pin{bit}": f"v(trim{bit})" for bit in range(5)}
+SUPPLY_STEP = 0.1
+PIN_TOLERANCE = 0.01
+RETRY = re.compile(r"^Note: Starting dynamic gmin stepping", re.M)
 
 # ngspice goes on after most errors inside a control block, so we search its log for them.
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|Transient op started|simulation\(s\) aborted|"
@@ -89,7 +92,16 @@ def load_resistance(load):
 def _reset_at(supply, load, temperature=TRIM_TEMPERATURE):
     """Operating-point hints for this supply, load and temperature, then what reset restores."""
     return [f"alterparam vdd = {supply}", f"alterparam nodeset_load = {load}", f"alterparam nodeset_temp = {temperature}",
-            "reset", f"alter vsup dc = {supply}", f"alter rload = {load_resistance(load):.9g}", f"option temp={temperature}"]
+            "reset", f"alter vsup dc = {supply}", f"alter rload = {load_resistance(load):.9g}", f"option temp={temperature}",
+            f"set supply = {supply}"]
+
+
+def _walk_to(supply):
+    """From the trim supply to another one, by a DC supply sweep that carries the solution along."""
+    if abs(supply - TRIM_SUPPLY) < 1e-9:
+        return []
+    step = SUPPLY_STEP if supply > TRIM_SUPPLY else -SUPPLY_STEP
+    return [f"dc vsup {TRIM_SUPPLY} {supply} {step}", f"alter vsup dc = {supply}", f"set supply = {supply}", *_set_trim_pins()]
 
 
 def deck(header, netlist, root):
@@ -178,15 +190,16 @@ def deck(header, netlist, root):
         "setplot $search",
         f"wrdata trim_search.dat {' '.join(COLUMNS)}",
         "",
-        "* Each sweep starts from an operating point at 27 C, where the hints hold, and steps away from it.",
-        "* ngspice would start a new sweep from the last point of the one before, so each is reset first.",
+        "* Each sweep starts from an operating point at 27 C and the trim supply, where the hints hold for",
+        "* every sample, and a supply sweep carries that solution to the sweep's supply. The temperature",
+        "* sweep then starts from the supply sweep's last point.",
     ]
     for load in LOADS:
         for supply in SUPPLIES:
             for side, stop, steps in SIDES:
                 step = (stop - TRIM_TEMPERATURE) / steps
                 probes = {**PROBES, **SWEEP_PINS}
-                lines += [*_reset_at(supply, load), *_set_trim_pins(),
+                lines += [*_reset_at(TRIM_SUPPLY, load), *_set_trim_pins(), *_walk_to(supply),
                           f"dc temp {TRIM_TEMPERATURE} {stop} {step:.9g}",
                           *(f"let {name} = {probe}" for name, probe in probes.items() if name != "vdd"),
                           f"wrdata {sweep_name(load, side, supply)} {' '.join(probes)}"]
@@ -198,7 +211,7 @@ def deck(header, netlist, root):
 
 
 def simulate(folder, header, netlist, root):
-    """Write and run the deck in folder, and return its search and sweep tables."""
+    """Write and run the deck in folder, and return its search and sweep tables and its retried points."""
     folder = Path(folder)
     (folder / "trim.sp").write_text(deck(Path(header).resolve(), Path(netlist).resolve(), Path(root).resolve()))
     log = folder / "trim.log"
@@ -216,7 +229,12 @@ def simulate(folder, header, netlist, root):
         raise BenchError(f"{search.path}: {len(search)} rows, expected {SEARCH_ROWS}")
     for index in range(len(search)):
         check_point(search, index)
-    return search, read_sweeps(folder, search)
+    return search, read_sweeps(folder, search), retried_points(log.read_text(errors="replace"))
+
+
+def retried_points(log):
+    """Points whose first Newton solve failed, so that ngspice stepped gmin or the sources."""
+    return len(RETRY.findall(log))
 
 
 def read_sweeps(folder, search):
@@ -246,13 +264,13 @@ def read_sweeps(folder, search):
 
 
 def _pin_code(table, supply):
-    """The code that the trim pins held, or None where a pin sat between the rails."""
+    """The code that the trim pins held, or None where a pin sat away from both rails of the sweep's supply."""
     code = 0
     for bit, name in enumerate(SWEEP_PINS):
         levels = table[name] / supply
-        if np.all(levels > 0.9):
+        if np.all(np.abs(levels - 1) < PIN_TOLERANCE):
             code += 2 ** bit
-        elif not np.all(levels < 0.1):
+        elif not np.all(np.abs(levels) < PIN_TOLERANCE):
             return None
     return code
 
@@ -262,7 +280,7 @@ def _chosen(search):
     return min(trials, key=lambda row: abs(row["vout"] - VOUT_NOMINAL))["code"]
 
 
-def figures(search, sweep):
+def figures(search, sweep, retries=0):
     untrimmed = search.row(0)["vout"]
     candidate = nearest_code(untrimmed)
     if search.row(1)["code"] != candidate:
@@ -273,6 +291,14 @@ def figures(search, sweep):
     nominal = (np.abs(sweep["supply"] - TRIM_SUPPLY) < 1e-6) & (sweep["iload"] == 0)
     drift = measure.box_drift(sweep["tempc"][nominal], sweep["vref"][nominal], TRIM_TEMPERATURE)
 
+    vout_drift = measure.box_drift(sweep["tempc"][nominal], sweep["vout"][nominal], TRIM_TEMPERATURE)
+
+    # load shift at the trim point
+    at_trim = (np.abs(sweep["supply"] - TRIM_SUPPLY) < 1e-6) & (np.abs(sweep["tempc"] - TRIM_TEMPERATURE) < 1e-6)
+    loaded = {load: sweep["vout"][at_trim & (np.abs(sweep["iload"] - load) < 1e-9)] for load in LOADS}
+    if any(values.size != 1 for values in loaded.values()):
+        raise BenchError(f"{sweep.path}: not one point per load at {TRIM_TEMPERATURE} C and {TRIM_SUPPLY} V")
+
     vout = sweep["vout"]
     return {
         "code": int(chosen),
@@ -281,6 +307,9 @@ def figures(search, sweep):
         "vout_max_v": float(np.max(vout)),
         "vout_min_v": float(np.min(vout)),
         "vref_drift_ppm": drift,
+        "vout_drift_ppm": vout_drift,
+        "load_shift_mv": float(loaded[max(LOADS)][0] - loaded[min(LOADS)][0]) * 1000,
+        "retried_points": int(retries),
     }
 
 
@@ -289,8 +318,9 @@ def main():
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
         if missing:
             raise BenchError(f"{' '.join(missing)} not set")
-        search, sweep = simulate(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd())
-        lines = [format_figure(name, value) for name, value in figures(search, sweep).items()]
+        search, sweep, retries = simulate(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                          Path.cwd())
+        lines = [format_figure(name, value) for name, value in figures(search, sweep, retries).items()]
     except BenchError as error:
         print(f"cutrail.trim: {error}", file=sys.stderr)
         return 1

@@ -62,3 +62,18 @@ def test_change_between_needs_a_rising_sweep_that_spans():
         measure.change_between(x, x, 0, 6e-3)
     with pytest.raises(BenchError, match="does not rise"):
         measure.change_between(x[::-1], x, 0, 5e-3)
+
+
+def test_integrated_noise_of_white_and_flicker_densities():
+    frequency = np.logspace(0, 6, 601)
+    assert measure.integrated_noise(frequency, np.full(frequency.size, 10e-9), 10, 1e5) == pytest.approx(10e-9 * np.sqrt(1e5 - 10))
+    flicker = 1e-6 / np.sqrt(frequency)
+    assert measure.integrated_noise(frequency, flicker, 10, 1e5) == pytest.approx(1e-6 * np.sqrt(np.log(1e4)), rel=1e-3)
+
+
+def test_integrated_noise_needs_the_whole_band():
+    frequency = np.logspace(2, 5, 31)
+    with pytest.raises(BenchError, match="outside the sweep"):
+        measure.integrated_noise(frequency, np.ones(31), 10, 1e5)
+    with pytest.raises(BenchError, match="do not rise"):
+        measure.integrated_noise(frequency[::-1], np.ones(31), 100, 1e5)

@@ -409,6 +409,50 @@ def test_supply_excursion_worst_of_both_loads(tmp_path, no_load, full_load):
     assert figures["vout_peak_v"] == pytest.approx(1.22, abs=1e-9)
 
 
+# noise
+
+def write_noise(folder, label, white, corner):
+    """A density of white above a 1/f corner, from 10 Hz to 100 kHz."""
+    frequency = np.logspace(1, 5, 201)
+    write_table(folder / f"noise_{label}.dat", {"frequency": frequency, "density": white * np.sqrt(1 + corner / frequency)})
+    write_op(folder, f"op_{label}.dat")
+
+
+def noise_answer(white, corner):
+    return white * np.sqrt(1e5 - 10 + corner * np.log(1e4))
+
+
+@pytest.mark.parametrize("whites", [(100e-9, 300e-9), (300e-9, 100e-9)])
+def test_noise_densities_and_integral_per_load(tmp_path, whites):
+    folder = run_folder(tmp_path)
+    for label, white in zip(("0ma", "5ma"), whites):
+        write_noise(folder, label, white, 1e3)
+    figures = post.figures("noise", folder, 27)
+    for label, white in zip(("0ma", "5ma"), whites):
+        assert figures[f"density_1k_{label}_nv"] == pytest.approx(white * np.sqrt(2) * 1e9, rel=1e-3)
+        assert figures[f"density_100k_{label}_nv"] == pytest.approx(white * np.sqrt(1.01) * 1e9, rel=1e-3)
+        assert figures[f"rms_{label}_uv"] == pytest.approx(noise_answer(white, 1e3) * 1e6, rel=1e-3)
+
+
+def test_noise_without_its_operating_point_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_noise(folder, "0ma", 1e-7, 1e3)
+    write_noise(folder, "5ma", 1e-7, 1e3)
+    (folder / "op_5ma.dat").unlink()
+    with pytest.raises(BenchError, match="op_5ma.dat: missing"):
+        post.figures("noise", folder, 27)
+
+
+def test_noise_with_a_short_sweep_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_noise(folder, "0ma", 1e-7, 1e3)
+    write_noise(folder, "5ma", 1e-7, 1e3)
+    lines = (folder / "noise_5ma.dat").read_text().splitlines()
+    (folder / "noise_5ma.dat").write_text("\n".join(lines[:150]) + "\n")
+    with pytest.raises(BenchError, match="noise_5ma.dat: 10000 Hz is outside the sweep"):
+        post.figures("noise", folder, 27)
+
+
 # command line
 
 def test_main_prints_only_figures(tmp_path, capsys, monkeypatch):

@@ -32,7 +32,8 @@ def test_trim_on_the_stand_in(tmp_path):
     done = run_trim(tmp_path, CASE / "leaves.spice")
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(figures) == {"code", "vout_untrimmed_v", "vout_err_pct", "vout_max_v", "vout_min_v", "vref_drift_ppm"}
+    assert set(figures) == {"code", "vout_untrimmed_v", "vout_err_pct", "vout_max_v", "vout_min_v", "vref_drift_ppm",
+                            "vout_drift_ppm", "load_shift_mv", "retried_points"}
 
     # the table points at 23, and the stand-in's larger steps make 22 nearer
     assert figures["code"] == "22"
@@ -44,6 +45,10 @@ def test_trim_on_the_stand_in(tmp_path):
     assert float(figures["vout_min_v"]) == pytest.approx(min(sweep), abs=1e-6)
     assert float(figures["vout_err_pct"]) == pytest.approx(max(abs(v - 1.2) for v in sweep) / 1.2 * 100, abs=1e-4)
     assert float(figures["vref_drift_ppm"]) == pytest.approx(98 ** 2 / 165, rel=1e-4)
+    assert float(figures["vout_drift_ppm"]) == pytest.approx(98 ** 2 / 165, rel=1e-4)
+    shift = stand_in_vout(22, 27, 3.3, 5e-3) - stand_in_vout(22, 27, 3.3, 0)
+    assert float(figures["load_shift_mv"]) == pytest.approx(shift * 1000, rel=1e-4)
+    assert figures["retried_points"] == "0"
 
 
 def test_trim_of_a_bandgap_that_never_starts_prints_nothing(tmp_path):
@@ -73,3 +78,13 @@ def test_pin_code_reads_the_trim_pins_and_refuses_a_pin_between_the_rails():
     assert _pin_code(pins([3.3, 0, 0, 0, 3.3]), 3.3) == 17
     assert _pin_code(pins([0, 0, 0, 0, 3.3]), 3.3) == 16
     assert _pin_code(pins([3.3, 0, 1.6, 0, 3.3]), 3.3) is None
+    assert _pin_code(pins([3.3, 0, 0, 0, 3.3]), 2.7) is None
+
+
+def test_retried_points_count_each_gmin_ladder():
+    from cutrail.trim import retried_points
+
+    log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
+    assert retried_points(log) == 2
+    assert retried_points("Doing analysis at TEMP = 27\n") == 0

@@ -15,3 +15,13 @@ parameter with alterparam and reset before its first analysis. The trim bench st
 temperature sweep from 27 C for the same reason. With these, psrr, step and loop converged at slow
 without the fallback (signoff sim, schematic). The hints are only starting values, and each bench
 still checks the operating point it reached.
+
+## DC sweeps after a transient
+
+The reg bench's load sweep ran with the supply's PWL at its t = 0 value, 0 V, so its plot showed VOUT
+falling to -30 V. With VSUP given a DC value beside its ramp, the sweeps that followed the transient in
+the same control block still went wrong at tt. The first load point landed at VOUT 1.535 V and VREF
+0.767 V, and the sweep then stayed on a branch 22 mV low (VREF 0.589 V, PTAT voltage 0.108 V against
+0.110 V), which the operating-point check's ±40% on the PTAT voltage let through. A sweep started from
+the transient's last point, not from the hints. A reset before each sweep gave 1.2004 V at no load,
+the trim bench's figure at code 16, and every sweep point now passes the check.
