@@ -36,23 +36,16 @@ let vkick = v(xdut.xbgr.kick)
 let iload = i(vamm)
 wrdata reg_tran.dat vdd vout vref vptat vkick iload
 
-* load sweep at the corner's supply, from the hints rather than the transient's last point
+* Load and supply grid. Each supply's load sweep runs down from 5 mA, where the hints hold at
+* every corner, and starts from the previous supply's solution.
+alterparam nodeset_load = 5m
 reset
-dc ILOAD 0 5m 0.25m
-let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
-let vkick = v(xdut.xbgr.kick)
-let iload = i(vamm)
-wrdata reg_load.dat iload vdd vout vref vptat vkick
-
-* line sweep at no load and 5 mA
-reset
-dc VSUP 2.7 3.6 0.05 ILOAD 0 5m 5m
+dc ILOAD 5m 0 -0.25m VSUP 2.7 3.6 0.1
 let vsup = v(vsup)
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.xcore.r)
 let vkick = v(xdut.xbgr.kick)
 let iload = i(vamm)
-wrdata reg_line.dat vsup iload vdd vout vref vptat vkick
+wrdata reg_dc.dat vsup iload vdd vout vref vptat vkick
 .endc
 .end

@@ -19,11 +19,12 @@ RLOAD VOUT 0 1e9
 
 * Clamps hold both mirror gates and the pass gate at VDD through the operating point, so the
 * whole regulator starts from its zero-current DC solution, and only the kick can leave it.
-* They let go with a 100 ns edge at 2 us.
-VRELEASE RELEASE 0 PWL(0 0 2u 0 2.1u {vdd})
-XCLP VDD RELEASE xdut.xbgr.gp VDD sg13_hv_pmos w=100u l=0.5u     ; wide, so the kick cannot pull past it
-XCLC VDD RELEASE xdut.xbgr.gc VDD sg13_hv_pmos w=100u l=0.5u
-XCLG VDD RELEASE xdut.gate VDD sg13_hv_pmos w=100u l=0.5u
+* They let go with a 1 us edge from 2 us, slow enough that their gate charge leaves the gates
+* near VDD.
+VRELEASE RELEASE 0 PWL(0 0 2u 0 3u {vdd})
+XCLP VDD RELEASE xdut.xbgr.gp VDD sg13_hv_pmos w=10u l=0.5u     ; holds against the kick's few microamps
+XCLC VDD RELEASE xdut.xbgr.gc VDD sg13_hv_pmos w=10u l=0.5u
+XCLG VDD RELEASE xdut.gate VDD sg13_hv_pmos w=10u l=0.5u
 
 * In the zero-current state most nodes are set by leakage alone, and the cold corners' operating
 * point then fails without a path to ground at every node. 1 TOhm draws 3.6 pA at most, against

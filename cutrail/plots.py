@@ -13,13 +13,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from cutrail.post import RunFolder, loop_gain
+from cutrail.post import REGULATION_LOAD, RunFolder, grid_line, loop_gain
 from cutrail.tables import BenchError, read_table
 
 SOURCE = "schematic, tt"
 SIZE = (6.4, 4.2)
 DPI = 100
 LOOP_LOADS = (("0ma", "0 mA"), ("100ua", "0.1 mA"), ("5ma", "5 mA"))
+NOMINAL_SUPPLY = 3.3
 
 
 def _is_typical(folder):
@@ -57,16 +58,18 @@ def startup(runs, out):
 
 
 def regulation(runs, out):
-    load = read_table(typical_run(runs, "reg", "reg_load.dat"), ("iload", "vout", "vdd"))
-    line = read_table(typical_run(runs, "reg", "reg_line.dat"), ("vsup", "iload", "vout"))
+    grid = read_table(typical_run(runs, "reg", "reg_dc.dat"), ("vsup", "iload", "vout"))
     figure, (by_load, by_supply) = plt.subplots(1, 2, figsize=SIZE, sharey=True)
-    by_load.plot(load["iload"] * 1e3, load["vout"])
+    supplies = np.unique(np.round(grid["vsup"], 6))
+    nominal = supplies[np.argmin(np.abs(supplies - NOMINAL_SUPPLY))]
+    current, vout = grid_line(grid, "vsup", nominal, "iload")
+    by_load.plot(current * 1e3, vout)
     by_load.set_xlabel("load current (mA)")
     by_load.set_ylabel("VOUT (V)")
-    by_load.set_title(f"Load at {np.median(load['vdd']):.1f} V", fontsize="medium")
-    for current in np.unique(line["iload"]):
-        rows = line["iload"] == current
-        by_supply.plot(line["vsup"][rows], line["vout"][rows], label=f"{current * 1e3:g} mA")
+    by_load.set_title(f"Load at {nominal:.1f} V", fontsize="medium")
+    for load in (0.0, REGULATION_LOAD):
+        supply, vout = grid_line(grid, "iload", load, "vsup")
+        by_supply.plot(supply, vout, label=f"{load * 1e3:g} mA")
     by_supply.set_xlabel("supply (V)")
     by_supply.set_title("Line", fontsize="medium")
     by_supply.legend()

@@ -74,22 +74,30 @@ def reg(run):
     error = max(abs(no_load - VOUT_NOMINAL), abs(full_load - VOUT_NOMINAL)) / VOUT_NOMINAL * 100
     figures = {"vout_0ma_v": no_load, "vout_5ma_v": full_load, "vout_err_pct": error}
 
-    # load sweep at the corner's supply
-    load = run.read("reg_load.dat", "iload", *CHECK_COLUMNS)
-    run.check_all(load)
-    with measuring(load.path):
-        figures["load_reg_mv_per_ma"] = -measure.change_between(load["iload"], load["vout"], 0, REGULATION_LOAD)
-
-    # line sweeps at no load and full load
-    line = run.read("reg_line.dat", "vsup", "iload", *CHECK_COLUMNS)
-    run.check_all(line)
-    for label, current in (("0ma", 0.0), ("5ma", REGULATION_LOAD)):
-        rows = np.abs(line["iload"] - current) < 1e-3 * REGULATION_LOAD
-        if np.count_nonzero(rows) < 2:
-            raise BenchError(f"{line.path}: no line sweep at {current * 1e3:g} mA")
-        with measuring(line.path):
-            figures[f"line_reg_{label}_mv_per_v"] = measure.change_between(line["vsup"][rows], line["vout"][rows], *LINE_SUPPLIES) * 1000
+    # load and supply grid
+    grid = run.read("reg_dc.dat", "vsup", "iload", *CHECK_COLUMNS)
+    run.check_all(grid)
+    with measuring(grid.path):
+        drops = [-measure.change_between(current, vout, 0, REGULATION_LOAD) for current, vout in grid_lines(grid, "vsup", "iload")]
+        figures["load_reg_mv_per_ma"] = max(drops)
+        for label, load in (("0ma", 0.0), ("5ma", REGULATION_LOAD)):
+            supply, vout = grid_line(grid, "iload", load, "vsup")
+            figures[f"line_reg_{label}_mv_per_v"] = measure.change_between(supply, vout, *LINE_SUPPLIES) * 1000
     return figures
+
+
+def grid_line(grid, fixed, value, swept):
+    """The swept column and VOUT where the fixed column holds value, in rising order."""
+    rows = np.abs(grid[fixed] - value) <= 1e-6 * max(abs(value), 1e-3)
+    if np.count_nonzero(rows) < 2:
+        raise BenchError(f"no sweep of {swept} at {fixed} {value:g}")
+    order = np.argsort(grid[swept][rows])
+    return grid[swept][rows][order], grid["vout"][rows][order]
+
+
+def grid_lines(grid, fixed, swept):
+    """One line per value of the fixed column."""
+    return [grid_line(grid, fixed, value, swept) for value in np.unique(np.round(grid[fixed], 9))]
 
 
 def startup(run):

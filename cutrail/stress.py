@@ -154,10 +154,10 @@ def decks(header, netlist, root, nets):
 
     # The restart bench's start: clamps hold the gates at VDD through the operating point.
     restart = _common(header, netlist, root, "DC {vdd}", "RLOAD VOUT 0 1e9") + [
-        "VRELEASE RELEASE 0 PWL(0 0 2u 0 2.1u {vdd})",
-        "XCLP VDD RELEASE xdut.xbgr.gp VDD sg13_hv_pmos w=100u l=0.5u",
-        "XCLC VDD RELEASE xdut.xbgr.gc VDD sg13_hv_pmos w=100u l=0.5u",
-        "XCLG VDD RELEASE xdut.gate VDD sg13_hv_pmos w=100u l=0.5u",
+        "VRELEASE RELEASE 0 PWL(0 0 2u 0 3u {vdd})",
+        "XCLP VDD RELEASE xdut.xbgr.gp VDD sg13_hv_pmos w=10u l=0.5u",
+        "XCLC VDD RELEASE xdut.xbgr.gc VDD sg13_hv_pmos w=10u l=0.5u",
+        "XCLG VDD RELEASE xdut.gate VDD sg13_hv_pmos w=10u l=0.5u",
         ".option rshunt=1e12"]
     cases["restart"] = (restart, [], "tran 0.1u 152u")
 
@@ -226,6 +226,8 @@ def figures(table):
             raise BenchError(f"no {kind} device")
         for name in names:
             out[f"{kind}_{name}_max_v"] = max(worst[name][0] for worst in rows)
+    for kind in ("hv_nmos", "hv_pmos"):
+        out[f"{kind}_gate_max_v"] = max(out[f"{kind}_vgs_max_v"], out[f"{kind}_vgd_max_v"])
     gates = [worst for kind, worst in table.values() if kind != "npn"]
     out["hv_gate_over_rating_count"] = sum(1 for worst in gates if max(worst["vgs"][0], worst["vgd"][0]) > GATE_RATING)
     return out

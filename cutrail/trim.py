@@ -44,11 +44,12 @@ PROBES = {
 }
 COLUMNS = ("code", "tempc", "supply", "iload", *PROBES)
 SEARCH_ROWS = 4
-SWEEP_SCALE = "temp-sweep"
+SWEEP_EXTRAS = {"tempc": "v(temperature)", "walk": "v(walk)"}
+WALK_STEPS = 8
 SWEEP_PINS = {f"pin{bit}": f"v(trim{bit})" for bit in range(5)}
-SUPPLY_STEP = 0.1
+FINE_STEPS = 4
+ATTEMPT = "SWEEP ATTEMPT"
 PIN_TOLERANCE = 0.01
-RETRY = re.compile(r"^Note: Starting dynamic gmin stepping", re.M)
 
 # ngspice goes on after most errors inside a control block, so we search its log for them.
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|Transient op started|simulation\(s\) aborted|"
@@ -72,7 +73,7 @@ def _record(plot):
 
 def _new_plot(plot, rows):
     lines = ["setplot new", f"set {plot} = $curplot"]
-    return lines + [f"let {name} = vector({rows}) * 0" for name in COLUMNS] + ["let row = 0"]
+    return lines + [f"let {name} = vector({rows}) * 0" for name in COLUMNS] + ["let row = 0", "let points = 0"]
 
 
 def sweep_name(load, side, supply):
@@ -96,12 +97,45 @@ def _reset_at(supply, load, temperature=TRIM_TEMPERATURE):
             f"set supply = {supply}"]
 
 
-def _walk_to(supply):
-    """From the trim supply to another one, by a DC supply sweep that carries the solution along."""
+def attempts(supply, load, stop, steps):
+    """Ways to reach one sweep's points, each tried only when the one before stopped short.
+
+    The first starts from the hints at the sweep's supply and sweeps the temperature. A new
+    analysis starts again from the hints whatever solution came before, so the others carry a
+    solution from the trim supply inside one nested sweep. At each temperature the supply walks
+    from 3.3 V to the sweep's supply and back, and only the temperature steps at 3.3 V. The third
+    takes FINE_STEPS times finer temperature steps. Each returns its start and its analysis.
+    """
+    # A stop a hair past the last point keeps rounding from dropping it.
+    def temperatures(fine):
+        step = (stop - TRIM_TEMPERATURE) / (steps * fine)
+        return f"temp {TRIM_TEMPERATURE} {stop + step * 1e-6:.9g} {step:.9g}"
+
+    from_hints = [*_reset_at(supply, load), *_set_trim_pins()]
     if abs(supply - TRIM_SUPPLY) < 1e-9:
-        return []
-    step = SUPPLY_STEP if supply > TRIM_SUPPLY else -SUPPLY_STEP
-    return [f"dc vsup {TRIM_SUPPLY} {supply} {step}", f"alter vsup dc = {supply}", f"set supply = {supply}", *_set_trim_pins()]
+        return [(from_hints, f"dc {temperatures(1)}"), (from_hints, f"dc {temperatures(FINE_STEPS)}")]
+    walked = [f"alterparam walk_depth = {supply - TRIM_SUPPLY:.9g}", *_reset_at(TRIM_SUPPLY, load), f"set supply = {supply}",
+              *_set_trim_pins()]
+    walk = f"dc vwalk 0 2 {1 / WALK_STEPS:.9g}"
+    return [(from_hints, f"dc {temperatures(1)}"), (walked, f"{walk} {temperatures(1)}"),
+            (walked, f"{walk} {temperatures(FINE_STEPS)}")]
+
+
+def _sweep(load, supply, side, stop, steps):
+    """Control lines for one temperature sweep, with its retries."""
+    name = sweep_name(load, side, supply)
+    lines = ["let {$search}.points = 0"]
+    # points is 1 once an attempt reached the sweep's last temperature
+    for number, (start, analysis) in enumerate(attempts(supply, load, stop, steps), start=1):
+        body = [f'echo "{ATTEMPT} {name} {number}"', *start, analysis,
+                f"let {{$search}}.points = abs(v(temperature)[length(v(temperature)) - 1] - ({stop})) lt 1e-6"]
+        if number == 1:
+            lines += body
+        else:
+            lines += ["let reached = {$search}.points", "if reached eq 0", *("  " + line for line in body), "end"]
+    probes = {**PROBES, **SWEEP_PINS, **SWEEP_EXTRAS}
+    return lines + [*(f"let {name} = {probe}" for name, probe in probes.items() if name != "vdd"),
+                    f"wrdata {name} {' '.join(probes)}", "alterparam walk_depth = 0"]
 
 
 def deck(header, netlist, root):
@@ -114,8 +148,14 @@ def deck(header, netlist, root):
         f'.include "{netlist}"',
         *cells,
         "",
-        "VSUP SUP 0 DC 3.3",
+        "* The walk source moves the supply from VSUP's value by walk_depth and back as it sweeps from 0 to 2.",
+        ".param walk_depth = 0",
+        "VSUP SUPPLY 0 DC 3.3",
+        "VWALK WALK 0 DC 0",
+        "BWALK SUP SUPPLY V = walk_depth * (1 - abs(v(walk) - 1))",
         "RSUP SUP VDD 1",
+        "* the analysis temperature as a voltage",
+        "BTEMP TEMPERATURE 0 V = temper",
         "XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo",
         "RLOAD VOUT 0 1e9",
         "XLOAD VOUT 0 cap_cmim w=816u l=816u",
@@ -128,6 +168,10 @@ def deck(header, netlist, root):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "",
+        "* A failed operating point must stop its analysis rather than end in a transient.",
+        "optran 1 1 1 0 10u 0",
+        "option itl2=400",
         "",
         "* search table",
         *_new_plot("search", SEARCH_ROWS),
@@ -190,19 +234,13 @@ def deck(header, netlist, root):
         "setplot $search",
         f"wrdata trim_search.dat {' '.join(COLUMNS)}",
         "",
-        "* Each sweep starts from an operating point at 27 C and the trim supply, where the hints hold for",
-        "* every sample, and a supply sweep carries that solution to the sweep's supply. The temperature",
-        "* sweep then starts from the supply sweep's last point.",
+        "* Each sweep starts from an operating point at 27 C and steps away from it. A point that does",
+        "* not converge ends its sweep short, and the sweep is tried again another way.",
     ]
     for load in LOADS:
         for supply in SUPPLIES:
             for side, stop, steps in SIDES:
-                step = (stop - TRIM_TEMPERATURE) / steps
-                probes = {**PROBES, **SWEEP_PINS}
-                lines += [*_reset_at(TRIM_SUPPLY, load), *_set_trim_pins(), *_walk_to(supply),
-                          f"dc temp {TRIM_TEMPERATURE} {stop} {step:.9g}",
-                          *(f"let {name} = {probe}" for name, probe in probes.items() if name != "vdd"),
-                          f"wrdata {sweep_name(load, side, supply)} {' '.join(probes)}"]
+                lines += _sweep(load, supply, side, stop, steps)
     lines += [
         ".endc",
         ".end",
@@ -215,14 +253,19 @@ def simulate(folder, header, netlist, root):
     folder = Path(folder)
     (folder / "trim.sp").write_text(deck(Path(header).resolve(), Path(netlist).resolve(), Path(root).resolve()))
     log = folder / "trim.log"
+    # Line buffering keeps the attempt markers in order with ngspice's messages.
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "trim.sp"], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise BenchError(f"{log}: ngspice exited with {done.returncode}")
-    failure = FAILURE.search(log.read_text(errors="replace"))
-    if failure:
-        line = log.read_text(errors="replace")[failure.start():].splitlines()[0].strip()
-        raise BenchError(f"{log}: {line}")
+    text = log.read_text(errors="replace")
+    if "Transient op started" in text:
+        raise BenchError(f"{log}: Transient op started")
+    for section in kept_sections(text):
+        failure = FAILURE.search(section)
+        if failure:
+            raise BenchError(f"{log}: {section[failure.start():].strip().splitlines()[0]}")
 
     search = read_table(folder / "trim_search.dat", COLUMNS)
     if len(search) != SEARCH_ROWS:
@@ -232,9 +275,32 @@ def simulate(folder, header, netlist, root):
     return search, read_sweeps(folder, search), retried_points(log.read_text(errors="replace"))
 
 
+def _sections(log):
+    """The log cut at the attempt markers, as (sweep, attempt, text), with None before the first."""
+    sections, key, lines = [], (None, None), []
+    for line in log.splitlines(keepends=True):
+        marker = line.split()
+        if line.startswith(ATTEMPT) and len(marker) == len(ATTEMPT.split()) + 2:
+            sections.append((*key, "".join(lines)))
+            key, lines = (marker[-2], int(marker[-1])), []
+        lines.append(line)
+    return sections + [(*key, "".join(lines))]
+
+
+def kept_sections(log):
+    """Every part of the log but the attempts that another attempt of the same sweep followed."""
+    sections = _sections(log)
+    kept = []
+    for index, (sweep, attempt, text) in enumerate(sections):
+        following = sections[index + 1] if index + 1 < len(sections) else (None, None, "")
+        if sweep is None or following[:2] != (sweep, attempt + 1):
+            kept.append(text)
+    return kept
+
+
 def retried_points(log):
-    """Points whose first Newton solve failed, so that ngspice stepped gmin or the sources."""
-    return len(RETRY.findall(log))
+    """Points that failed and sent their sweep to another attempt."""
+    return sum(1 for sweep, attempt, _ in _sections(log) if sweep is not None and attempt > 1)
 
 
 def read_sweeps(folder, search):
@@ -244,23 +310,33 @@ def read_sweeps(folder, search):
     for load in LOADS:
         for supply in SUPPLIES:
             for side, _, steps in SIDES:
-                table = read_table(Path(folder) / sweep_name(load, side, supply), (SWEEP_SCALE, *PROBES, *SWEEP_PINS))
-                if len(table) != steps + 1:
-                    raise BenchError(f"{table.path}: {len(table)} rows, expected {steps + 1}")
-                if np.max(np.abs(table["vsup"] - supply)) > 1e-6:
-                    raise BenchError(f"{table.path}: the sweep did not run at {supply:g} V")
+                table = read_table(Path(folder) / sweep_name(load, side, supply), (*PROBES, *SWEEP_PINS, *SWEEP_EXTRAS))
+                table = _at_supply(table, supply)
+                if len(table) not in (steps + 1, steps * FINE_STEPS + 1):
+                    raise BenchError(f"{table.path}: {len(table)} rows at {supply:g} V, expected {steps + 1} or {steps * FINE_STEPS + 1}")
                 if _pin_code(table, supply) != chosen:
                     raise BenchError(f"{table.path}: the trim pins did not hold code {chosen:g}")
 
                 # both sides start at 27 C, and we keep that point once
                 for index in range(len(table)):
                     row = table.row(index)
-                    key = (round(row[SWEEP_SCALE], 6), supply, load)
-                    rows[key] = [chosen, row[SWEEP_SCALE], supply, load, *(row[name] for name in PROBES)]
+                    key = (round(row["tempc"], 6), supply, load)
+                    rows[key] = [chosen, row["tempc"], supply, load, *(row[name] for name in PROBES)]
     sweep = Table(Path(folder) / "trim_sweep_*.dat", COLUMNS, np.array(list(rows.values())))
     for index in range(len(sweep)):
         check_point(sweep, index)
     return sweep
+
+
+def _at_supply(table, supply):
+    """The rows of a sweep at its own supply: every row of a plain sweep, the turning points of a walk."""
+    rows = np.abs(table["vsup"] - supply) < 1e-6
+    walked = np.abs(table["walk"] - 1) < 1e-9
+    if np.any(walked):
+        rows &= walked
+    elif not np.all(rows):
+        raise BenchError(f"{table.path}: the sweep did not run at {supply:g} V")
+    return Table(table.path, table.names, table.data[rows])
 
 
 def _pin_code(table, supply):

@@ -53,7 +53,7 @@ First review
      - major
      - Every bench checks its operating point before it measures, fails on ngspice's fallback to a transient
        operating point, and counts start-up figures only when the final values pass that check.
-     - The operating-point and log checks that every bench's post-processing runs (cutrail/checks.py, tests/test_checks.py). The planted missing-kick fault is not built yet.
+     - The operating-point and log checks that every bench's post-processing runs (cutrail/checks.py, tests/test_checks.py), and the planted missing-kick fault on row restart (tests/faults/missing_kick.patch).
    * - R7
      - A 300 to 600 um pass device puts the second pole onto the planned crossover at 0.5 mA.
      - major
@@ -108,7 +108,7 @@ Second review
      - major
      - A start at steady VDD with the mirror gates at VDD and the core discharged, and a 1 ms ramp, each
        required to end at a correct VOUT.
-     - The restart bench (steady VDD, gates at VDD, core discharged) and the slowramp bench (1 ms ramp), rows restart and slow_ramp at every corner. The missing-kick fault planted there is not built yet.
+     - The restart bench, which starts at steady VDD from the zero-current DC solution and requires the kick to fire, and the slowramp bench (1 ms ramp), rows restart and slow_ramp at every corner. The planted missing-kick fault fails row restart at tt and slow.
    * - S3
      - A supply edge that the mirror gates do not follow stops the core current, and a kick forbidden to fire
        then leaves VREF and VOUT to collapse.

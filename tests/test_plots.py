@@ -17,11 +17,9 @@ def test_three_plots_from_typical_runs(tmp_path):
 
     # regulation
     (runs / "reg" / "tt").mkdir(parents=True)
-    load = np.linspace(0, 5e-3, 51)
-    write_table(runs / "reg" / "tt" / "reg_load.dat", {"iload": load, "vdd": 3.3 - load, "vout": 1.2 - 0.4 * load})
-    supply = np.tile(np.linspace(2.7, 3.6, 19), 2)
-    write_table(runs / "reg" / "tt" / "reg_line.dat",
-                {"vsup": supply, "iload": np.repeat([0, 5e-3], 19), "vout": 1.2 + 5e-4 * (supply - 3.3)})
+    supply, load = np.meshgrid(np.linspace(2.7, 3.6, 10), np.linspace(5e-3, 0, 21), indexing="ij")
+    write_table(runs / "reg" / "tt" / "reg_dc.dat",
+                {"vsup": supply.ravel(), "iload": load.ravel(), "vout": 1.2 - 0.4 * load.ravel() + 5e-4 * (supply.ravel() - 3.3)})
 
     # start-up, with a mismatch sample that must be passed over
     time = np.linspace(0, 60e-6, 601)

@@ -19,28 +19,13 @@ def write_reg(folder, no_load, full_load, load_slope=-0.2, line_slopes=(0.5, 0.3
     columns["vout"] = np.where(time >= 50e-6, full_load, no_load)
     write_table(folder / "reg_tran.dat", columns)
 
-    # load sweep in steps of 0.25 mA
-    current = np.linspace(0, 5e-3, 21)
-    columns = {"i-sweep": current, "iload": current, **good_point(current.size)}
-    columns["vout"] = 1.2 + load_slope * current
-    write_table(folder / "reg_load.dat", columns)
-
-    # line sweeps at both loads
-    supply = np.linspace(2.7, 3.6, 19)
-    both = np.concatenate([supply, supply])
-    columns = {"v-sweep": both, "vsup": both, "iload": np.repeat([0.0, 5e-3], supply.size), **good_point(both.size)}
-    columns["vout"] = np.concatenate([1.2 + slope * 1e-3 * (supply - 3.3) for slope in line_slopes])
-    write_table(folder / "reg_line.dat", columns)
-
-
-@pytest.mark.parametrize("no_load, full_load", [(1.203, 1.196), (1.196, 1.203)])
-def test_reg_takes_the_worse_of_both_loads(tmp_path, no_load, full_load):
-    folder = run_folder(tmp_path)
-    write_reg(folder, no_load, full_load)
-    figures = post.figures("reg", folder, 27)
-    assert figures["vout_0ma_v"] == pytest.approx(no_load)
-    assert figures["vout_5ma_v"] == pytest.approx(full_load)
-    assert figures["vout_err_pct"] == pytest.approx(0.004 / 1.2 * 100)
+    # grid as the deck writes it, each supply's load sweep running down from 5 mA
+    supply, current = np.meshgrid(np.linspace(2.7, 3.6, 10), np.linspace(5e-3, 0, 21), indexing="ij")
+    supply, current = supply.ravel(), current.ravel()
+    line = np.interp(current, [0, 5e-3], line_slopes)
+    columns = {"i-sweep": current, "vsup": supply, "iload": current, **good_point(supply.size)}
+    columns["vout"] = 1.2 + load_slope * current + line * 1e-3 * (supply - 3.3)
+    write_table(folder / "reg_dc.dat", columns)
 
 
 @pytest.mark.parametrize("slopes", [(0.5, 0.3), (0.3, 0.5)])
@@ -48,38 +33,63 @@ def test_reg_regulation_slopes(tmp_path, slopes):
     folder = run_folder(tmp_path)
     write_reg(folder, 1.2, 1.199, load_slope=-0.2, line_slopes=slopes)
     figures = post.figures("reg", folder, 27)
-    assert figures["load_reg_mv_per_ma"] == pytest.approx(0.2, rel=1e-6)
+    # the line slopes differ with load, so the drop is largest at one end of the supply range
+    drops = [0.2 - (slopes[1] - slopes[0]) * 1e-3 * (supply - 3.3) / 5e-3 for supply in (2.7, 3.6)]
+    assert figures["load_reg_mv_per_ma"] == pytest.approx(max(drops), rel=1e-6)
     assert figures["line_reg_0ma_mv_per_v"] == pytest.approx(slopes[0], rel=1e-6)
     assert figures["line_reg_5ma_mv_per_v"] == pytest.approx(slopes[1], rel=1e-6)
 
 
 def test_reg_rising_load_sweep_gives_a_negative_figure(tmp_path):
     folder = run_folder(tmp_path)
-    write_reg(folder, 1.2, 1.2, load_slope=0.4)
+    write_reg(folder, 1.2, 1.2, load_slope=0.4, line_slopes=(0.5, 0.5))
     assert post.figures("reg", folder, 27)["load_reg_mv_per_ma"] == pytest.approx(-0.4, rel=1e-6)
 
 
-def test_reg_checks_every_sweep_point(tmp_path):
+def test_reg_checks_every_grid_point(tmp_path):
     folder = run_folder(tmp_path)
     write_reg(folder, 1.2, 1.2, load_slope=-15)
-    with pytest.raises(BenchError, match="reg_load.dat row 21: vout is 1.125"):
+    with pytest.raises(BenchError, match="reg_dc.dat row 1: vout is 1.125"):
         post.figures("reg", folder, 27)
 
 
-def test_reg_without_a_line_sweep_at_full_load(tmp_path):
+def test_reg_load_regulation_is_the_worst_supply(tmp_path):
+    folder = run_folder(tmp_path)
+    write_reg(folder, 1.2, 1.2, load_slope=-0.2)
+    table = (folder / "reg_dc.dat").read_text().splitlines()
+    header, rows = table[0], [line.split() for line in table[1:]]
+    names = header.split()
+    for row in rows:
+        if abs(float(row[names.index("vsup")]) - 3.0) < 1e-6:
+            row[names.index("vout")] = f"{1.2 - 0.9 * float(row[names.index('iload')]):.12e}"
+    (folder / "reg_dc.dat").write_text("\n".join([header, *(" ".join(row) for row in rows)]) + "\n")
+    assert post.figures("reg", folder, 27)["load_reg_mv_per_ma"] == pytest.approx(0.9, rel=1e-6)
+
+
+def test_reg_without_the_full_load_points(tmp_path):
     folder = run_folder(tmp_path)
     write_reg(folder, 1.2, 1.2)
-    lines = (folder / "reg_line.dat").read_text().splitlines()
-    (folder / "reg_line.dat").write_text("\n".join(lines[:20]) + "\n")
-    with pytest.raises(BenchError, match="no line sweep at 5 mA"):
+    lines = (folder / "reg_dc.dat").read_text().splitlines()
+    (folder / "reg_dc.dat").write_text("\n".join(line for line in lines if " 5.000000000000e-03 " not in line) + "\n")
+    with pytest.raises(BenchError, match="reg_dc.dat: 0 to 0.005 is outside the sweep"):
         post.figures("reg", folder, 27)
 
 
-def test_reg_line_sweep_short_of_the_range(tmp_path):
+def test_reg_grid_line_needs_two_points():
+    from cutrail.tables import Table
+
+    grid = Table("reg_dc.dat", ["vsup", "iload", "vout"], np.array([[2.7, 0.0, 1.2], [3.6, 0.0, 1.2], [3.6, 5e-3, 1.2]]))
+    with pytest.raises(BenchError, match="no sweep of vsup at iload 0.005"):
+        post.grid_line(grid, "iload", 5e-3, "vsup")
+    supply, vout = post.grid_line(grid, "iload", 0.0, "vsup")
+    assert list(supply) == [2.7, 3.6]
+
+
+def test_reg_line_short_of_the_supply_range(tmp_path):
     folder = run_folder(tmp_path)
     write_reg(folder, 1.2, 1.2)
-    lines = (folder / "reg_line.dat").read_text().splitlines()
-    (folder / "reg_line.dat").write_text("\n".join(lines[:19] + lines[20:38]) + "\n")
+    lines = (folder / "reg_dc.dat").read_text().splitlines()
+    (folder / "reg_dc.dat").write_text("\n".join(lines[:-21]) + "\n")
     with pytest.raises(BenchError, match="outside the sweep"):
         post.figures("reg", folder, 27)
 
@@ -457,13 +467,13 @@ def test_noise_with_a_short_sweep_fails(tmp_path):
 
 def test_main_prints_only_figures(tmp_path, capsys, monkeypatch):
     folder = run_folder(tmp_path)
-    write_reg(folder, 1.201, 1.195)
+    write_reg(folder, 1.201, 1.195, line_slopes=(0.5, 0.5))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert post.main(["reg"]) == 0
     assert capsys.readouterr().out.splitlines() == ["vout_0ma_v = 1.201", "vout_5ma_v = 1.195", "vout_err_pct = 0.4166667",
                                                      "load_reg_mv_per_ma = 0.2", "line_reg_0ma_mv_per_v = 0.5",
-                                                     "line_reg_5ma_mv_per_v = 0.3"]
+                                                     "line_reg_5ma_mv_per_v = 0.5"]
 
 
 def test_main_prints_nothing_after_a_transient_fallback(tmp_path, capsys, monkeypatch):
@@ -486,7 +496,7 @@ def test_main_without_corner_temperature_fails(tmp_path, capsys, monkeypatch):
 def test_ptat_check_uses_the_corner_temperature(tmp_path, capsys, monkeypatch):
     folder = run_folder(tmp_path)
     write_reg(folder, 1.201, 1.195)
-    for name in ("reg_tran.dat", "reg_load.dat", "reg_line.dat"):
+    for name in ("reg_tran.dat", "reg_dc.dat"):
         table = (folder / name).read_text()
         (folder / name).write_text(table.replace(f"{expected_vptat(27):.12e}", f"{expected_vptat(-40):.12e}"))
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")

@@ -79,6 +79,7 @@ def test_figures_per_class_and_the_count_over_the_rating():
     figures = stress.figures(table)
     assert figures["hv_nmos_vgs_max_v"] == 3.4 and figures["hv_nmos_vgd_max_v"] == 3.2 and figures["hv_nmos_vds_max_v"] == 4.0
     assert figures["hv_pmos_vgd_max_v"] == 3.31
+    assert figures["hv_nmos_gate_max_v"] == 3.4 and figures["hv_pmos_gate_max_v"] == 3.31
     assert figures["npn_vcb_max_v"] == 1.5 and figures["npn_veb_max_v"] == 0.1
     assert figures["hv_gate_over_rating_count"] == 2
     del table["q1"]

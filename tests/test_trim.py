@@ -81,10 +81,34 @@ def test_pin_code_reads_the_trim_pins_and_refuses_a_pin_between_the_rails():
     assert _pin_code(pins([3.3, 0, 0, 0, 3.3]), 2.7) is None
 
 
-def test_retried_points_count_each_gmin_ladder():
+LOG = """Circuit: trim
+SWEEP ATTEMPT trim_sweep_0ma_2.7v_cold.dat 1
+Error: The operating point could not be simulated successfully.
+SWEEP ATTEMPT trim_sweep_0ma_2.7v_cold.dat 2
+No. of Data Rows : 11
+SWEEP ATTEMPT trim_sweep_0ma_2.7v_hot.dat 1
+Error: The operating point could not be simulated successfully.
+SWEEP ATTEMPT trim_sweep_0ma_2.7v_hot.dat 2
+Error: The operating point could not be simulated successfully.
+SWEEP ATTEMPT trim_sweep_0ma_2.7v_hot.dat 3
+No. of Data Rows : 57
+SWEEP ATTEMPT trim_sweep_0ma_3.3v_cold.dat 1
+No. of Data Rows : 11
+"""
+
+
+def test_retried_points_count_the_attempts_after_the_first():
     from cutrail.trim import retried_points
 
-    log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-           "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
-    assert retried_points(log) == 2
-    assert retried_points("Doing analysis at TEMP = 27\n") == 0
+    assert retried_points(LOG) == 3
+    assert retried_points("Circuit: trim\n") == 0
+
+
+def test_failures_count_only_in_the_attempts_kept():
+    from cutrail.trim import FAILURE, kept_sections
+
+    assert not any(FAILURE.search(section) for section in kept_sections(LOG))
+    last_failed = LOG.replace("SWEEP ATTEMPT trim_sweep_0ma_2.7v_hot.dat 3\n", "")
+    assert sum(1 for section in kept_sections(last_failed) if FAILURE.search(section)) == 1
+    before_any = "Error: no such vector vout\n" + LOG
+    assert FAILURE.search(kept_sections(before_any)[0])
