@@ -5,7 +5,8 @@ measures VOUT at code 16, takes a code from the step table, measures that code a
 neighbours and keeps the one nearest 1.200 V. With the chosen code it then sweeps
 temperature from 27 C down to -40 C and up to 125 C at each supply and load, and every DC
 point must pass the operating-point check before any figure is printed. Each sweep starts at
-27 C, where the operating-point hints hold, and steps away from there.
+27 C, where the operating-point hints hold, and steps away from there. A sweep that stops
+short is tried again in the same process by the other ways that attempts() gives.
 """
 
 import os
@@ -44,12 +45,12 @@ PROBES = {
 }
 COLUMNS = ("code", "tempc", "supply", "iload", *PROBES)
 SEARCH_ROWS = 4
-SWEEP_EXTRAS = {"tempc": "v(temperature)", "walk": "v(walk)"}
-WALK_STEPS = 8
 SWEEP_PINS = {f"pin{bit}": f"v(trim{bit})" for bit in range(5)}
+SWEEP_EXTRAS = {"tempc": "v(temperature)", "walk": "v(walk)"}
+PIN_TOLERANCE = 0.01
+WALK_STEPS = 8
 FINE_STEPS = 4
 ATTEMPT = "SWEEP ATTEMPT"
-PIN_TOLERANCE = 0.01
 
 # ngspice goes on after most errors inside a control block, so we search its log for them.
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|Transient op started|simulation\(s\) aborted|"
@@ -124,8 +125,9 @@ def attempts(supply, load, stop, steps):
 def _sweep(load, supply, side, stop, steps):
     """Control lines for one temperature sweep, with its retries."""
     name = sweep_name(load, side, supply)
+
+    # points turns 1 once an attempt reaches the sweep's last temperature
     lines = ["let {$search}.points = 0"]
-    # points is 1 once an attempt reached the sweep's last temperature
     for number, (start, analysis) in enumerate(attempts(supply, load, stop, steps), start=1):
         body = [f'echo "{ATTEMPT} {name} {number}"', *start, analysis,
                 f"let {{$search}}.points = abs(v(temperature)[length(v(temperature)) - 1] - ({stop})) lt 1e-6"]
@@ -134,7 +136,7 @@ def _sweep(load, supply, side, stop, steps):
         else:
             lines += ["let reached = {$search}.points", "if reached eq 0", *("  " + line for line in body), "end"]
     probes = {**PROBES, **SWEEP_PINS, **SWEEP_EXTRAS}
-    return lines + [*(f"let {name} = {probe}" for name, probe in probes.items() if name != "vdd"),
+    return lines + [*(f"let {vector} = {probe}" for vector, probe in probes.items() if vector != "vdd"),
                     f"wrdata {name} {' '.join(probes)}", "alterparam walk_depth = 0"]
 
 
@@ -171,7 +173,6 @@ def deck(header, netlist, root):
         "",
         "* A failed operating point must stop its analysis rather than end in a transient.",
         "optran 1 1 1 0 10u 0",
-        "option itl2=400",
         "",
         "* search table",
         *_new_plot("search", SEARCH_ROWS),

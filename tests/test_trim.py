@@ -112,3 +112,31 @@ def test_failures_count_only_in_the_attempts_kept():
     assert sum(1 for section in kept_sections(last_failed) if FAILURE.search(section)) == 1
     before_any = "Error: no such vector vout\n" + LOG
     assert FAILURE.search(kept_sections(before_any)[0])
+
+
+def test_walked_sweep_keeps_its_turning_points():
+    import numpy as np
+
+    from cutrail.tables import BenchError, Table
+    from cutrail.trim import _at_supply
+
+    walk = np.tile(np.linspace(0, 2, 9), 3)
+    supply = 3.3 - 0.6 * (1 - np.abs(walk - 1))
+    temperature = np.repeat([27.0, 20.3, 13.6], 9)
+    table = Table("walk.dat", ["vsup", "walk", "tempc"], np.column_stack([supply, walk, temperature]))
+    kept = _at_supply(table, 2.7)
+    assert list(kept["tempc"]) == [27.0, 20.3, 13.6] and np.allclose(kept["vsup"], 2.7)
+
+    plain = Table("plain.dat", ["vsup", "walk", "tempc"], np.column_stack([np.full(3, 3.3), np.zeros(3), [27.0, 20.3, 13.6]]))
+    assert len(_at_supply(plain, 3.3)) == 3
+    with pytest.raises(BenchError, match="did not run at 2.7 V"):
+        _at_supply(plain, 2.7)
+
+
+def test_attempts_walk_only_away_from_the_trim_supply():
+    from cutrail.trim import FINE_STEPS, attempts
+
+    analyses = [analysis for _, analysis in attempts(2.7, 0, -40, 10)]
+    assert analyses[0].startswith("dc temp 27 -40") and analyses[1].startswith("dc vwalk 0 2 0.125 temp 27 -40")
+    assert analyses[2].endswith(f"{-67 / (10 * FINE_STEPS):.9g}")
+    assert [analysis.split()[1] for _, analysis in attempts(3.3, 0, 125, 14)] == ["temp", "temp"]

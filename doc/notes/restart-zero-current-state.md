@@ -5,8 +5,10 @@ nodes and bias lines then started at 0 V and pulled the mirror gates down by the
 reached 1.2004 V at tt with every device on KICK deleted and could not fail on a missing kick.
 
 The bench now holds both mirror gates and the pass gate at VDD through the operating point with three
-wide sg13_hv PMOS clamps, whose gates a bench source lifts to VDD with a 100 ns edge at 2 us. The
-regulator so starts from its zero-current DC solution at steady VDD. The post requires that first row
+sg13_hv PMOS clamps of 10/0.5 um, whose gates a bench source lifts to VDD with a 1 us edge from 2 us.
+The regulator so starts from its zero-current DC solution at steady VDD. A first version with 100 um
+clamps and a 100 ns edge coupled the mirror gates about 20 mV above VDD on release, which the stress
+bench then counted against the devices on those nets. The post requires that first row
 to show VOUT and the PTAT voltage at leakage level, that KICK rose to 90% of VDD or more during the run,
 and that the final point passes the operating-point check.
 
@@ -21,7 +23,7 @@ and now ends at 1.196 V.
 |---|---|
 | restart at tt | 1.2004 V |
 | restart at slow | 1.2034 V |
-| restart at fast | 1.1950 V |
+| restart at fast | 1.1955 V |
 | restart at fast, --at temp=-40 | 1.1960 V |
 
 ## The planted fault
