@@ -64,7 +64,7 @@ row runs at.
 |---|---|---|---|---|
 | function_typical, VOUT error at code 16 | at most 2.5% | 0.028% | tt | met |
 | function_corners, VOUT error after trim | at most 2.5% | 0.210% | slow | met |
-| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2234 V | slow | open, 3 samples at fast do not converge |
+| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2234 V | slow | open, 2 samples at fast do not converge |
 | output_low, 3 sigma of 30 samples | at least 1.17 V | 1.1805 V | slow | open, as output_high |
 | drift, box method after trim | at most 60 ppm/C | 10.2 ppm/C | slow | met |
 | trim_span_27c | at least 12% | 12.162% | fast | met |
@@ -82,7 +82,7 @@ row runs at.
 | startup, VOUT within 2% after a 10 us ramp | at most 50 us | 18.8 us | slow, 2.7 V | met |
 | bandgap_startup, VREF within 2% | at most 50 us | 18.7 us | slow, 2.7 V | met |
 | startup_peak, VOUT during the ramp | at most 1.32 V | 1.254 V | slow, 2.7 V | met |
-| restart, final VOUT from steady VDD with the gates at VDD | at least 1.128 V | 1.196 V | fast | met |
+| restart, final VOUT from the zero-current state at steady VDD, kick required | at least 1.128 V | 1.196 V | fast | met |
 | slow_ramp, final VOUT after a 1 ms ramp | at least 1.128 V | 1.196 V | fast | met |
 | supply_step_peak, VDD 3.6 to 2.7 V and back in 10 ns | at most 1.32 V | 1.263 V | tt | met |
 | power at 3.3 V, 27 C, no load | at most 650 uW | 365 uW | tt | met |
