@@ -24,4 +24,7 @@ the same control block still went wrong at tt. The first load point landed at VO
 0.767 V, and the sweep then stayed on a branch 22 mV low (VREF 0.589 V, PTAT voltage 0.108 V against
 0.110 V), which the operating-point check's ±40% on the PTAT voltage let through. A sweep started from
 the transient's last point, not from the hints. A reset before each sweep gave 1.2004 V at no load,
-the trim bench's figure at code 16, and every sweep point now passes the check.
+the trim bench's figure at code 16. At slow the no-load start from the hints then fell back to a
+transient operating point, while the 5 mA start converges as in the psrr bench. The bench now runs one
+grid after a reset with the 5 mA hints, the load from 5 mA down to 0 inside and the supply from 2.7 to
+3.6 V outside, and every grid point passes the check at tt, slow and fast.
