@@ -69,11 +69,19 @@ def check_kick_fired(table):
         raise BenchError(f"{table.path}: the start-up kick never fired (vkick at most {np.max(share):.0%} of vdd)")
 
 
+def _above_zero_state(row):
+    return [name for name in ("vout", "vptat") if abs(row[name]) > ZERO_STATE_VOLTS]
+
+
+def in_zero_state(row):
+    return not _above_zero_state(row)
+
+
 def check_zero_state(table):
     """Raise unless the first row is the regulator's zero-current state."""
-    row = table.row(0)
-    high = [name for name in ("vout", "vptat") if abs(row[name]) > ZERO_STATE_VOLTS]
+    high = _above_zero_state(table.row(0))
     if high:
+        row = table.row(0)
         raise BenchError(f"{table.path}: the run did not start from the zero-current state ({' '.join(f'{name} {row[name]:.4g} V' for name in high)})")
 
 

@@ -350,7 +350,7 @@ def write_final(folder, name, vout, vref, excursion=0.0):
     write_table(folder / name, columns)
 
 
-def write_restart(folder, vout, vref, kick=3.3, start=0.0):
+def write_restart(folder, vout, vref, kick=3.3, start=0.0, vptat=None):
     """A start from the zero-current state: the kick pulses to the given level, VOUT rises from start."""
     time = np.linspace(0, 150e-6, 1501)
     columns = {"time": time, "vsup": np.full(time.size, 3.3), **good_point(time.size)}
@@ -359,6 +359,8 @@ def write_restart(folder, vout, vref, kick=3.3, start=0.0):
         columns[name] = np.where(time < 5e-6, start, columns[name])
     columns["vout"][-1] = vout
     columns["vref"][-1] = vref
+    if vptat is not None:
+        columns["vptat"][-1] = vptat
     write_table(folder / "restart_steady.dat", columns)
 
 
@@ -402,10 +404,19 @@ def test_restart_needs_the_zero_current_start(tmp_path):
         post.figures("restart", folder, 27)
 
 
-def test_restart_that_stays_off_fails(tmp_path):
+def test_restart_that_stays_off_prints_its_final_values(tmp_path):
+    folder = run_folder(tmp_path)
+    write_restart(folder, 7e-6, 2e-6, vptat=1e-6)
+    assert post.figures("restart", folder, 27) == {"vout_restart_min_v": pytest.approx(7e-6), "vref_restart_min_v": pytest.approx(2e-6)}
+
+
+def test_restart_that_ends_half_way_fails(tmp_path):
     folder = run_folder(tmp_path)
     write_restart(folder, 7e-6, 0.0)
-    with pytest.raises(BenchError, match="vref is"):
+    with pytest.raises(BenchError, match="vptat is|vref is"):
+        post.figures("restart", folder, 27)
+    write_restart(folder, 0.6, 0.3, vptat=1e-6)
+    with pytest.raises(BenchError, match="vptat is"):
         post.figures("restart", folder, 27)
 
 
