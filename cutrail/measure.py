@@ -68,6 +68,18 @@ def settle_time(time, signal, start, final, band=SETTLE_BAND):
     return float(crossing - start)
 
 
+def toggle_window(time, supply):
+    """Index of the last sample before the supply starts toggling, and the time from which the
+    second half of the toggling runs."""
+    swing = float(np.max(supply) - np.min(supply))
+    if swing <= 0:
+        raise BenchError("the supply never toggles")
+    start = _first(np.abs(supply - supply[0]) > EDGE_SHARE * swing, "supply toggle")
+    if start == 0:
+        raise BenchError("the supply toggles from the first sample")
+    return start - 1, float((time[start] + time[-1]) / 2)
+
+
 def time_average(time, values):
     duration = time[-1] - time[0]
     if duration <= 0:

@@ -19,6 +19,9 @@ from cutrail.tables import BenchError, read_table
 LOAD_LABELS = ("0ma", "100ua", "500ua", "1ma", "5ma")
 REQUIRED_LOAD_LABELS = ("0ma", "100ua", "5ma")
 BANDGAP_LABELS = ("ptat", "ctat")
+SENSE_LABELS = ("5ma", "open_5ma")
+TOGGLE_FILES = tuple(f"toggle_{rate}_{load}.dat" for rate in ("1mhz", "10mhz") for load in ("0ma", "5ma"))
+STEP_SETTLE_BAND = 0.01
 
 
 class RunFolder:
@@ -83,12 +86,15 @@ def startup(run):
 def step(run):
     table = run.read("step_tran.dat", "time", "iload", *CHECK_COLUMNS)
     run.check(table)
-    vout = table["vout"]
+    time, vout = table["time"], table["vout"]
     with measuring(table.path):
         rise, fall = measure.load_edges(table["iload"])
+        settle_rise = measure.settle_time(time[:fall], vout[:fall], time[rise - 1], vout[fall - 1], STEP_SETTLE_BAND)
+        settle_fall = measure.settle_time(time, vout, time[fall - 1], vout[-1], STEP_SETTLE_BAND)
     undershoot = vout[rise - 1] - np.min(vout[rise - 1:fall])
     overshoot = np.max(vout[fall - 1:]) - vout[fall - 1]
-    return {"undershoot_mv": undershoot * 1000, "overshoot_mv": overshoot * 1000}
+    return {"undershoot_mv": undershoot * 1000, "overshoot_mv": overshoot * 1000,
+            "settle_rise_us": settle_rise * 1e6, "settle_fall_us": settle_fall * 1e6}
 
 
 def power(run):
@@ -108,10 +114,10 @@ def psrr(run):
                 for name, frequency in (("psrr_10k_db", 1e4), ("psrr_1m_db", 1e6))}
 
 
-def loop_gain(run, label):
+def loop_gain(run, label, prefix="loop"):
     """Frequency and loop gain from the voltage and current injection files of one label."""
-    voltage = run.read(f"loop_{label}_v.dat", "frequency", "vx_re", "vx_im", "vy_re", "vy_im")
-    current = run.read(f"loop_{label}_i.dat", "frequency", "ix_re", "ix_im", "iy_re", "iy_im")
+    voltage = run.read(f"{prefix}_{label}_v.dat", "frequency", "vx_re", "vx_im", "vy_re", "vy_im")
+    current = run.read(f"{prefix}_{label}_i.dat", "frequency", "ix_re", "ix_im", "iy_re", "iy_im")
     frequency = voltage["frequency"]
     if len(current) != len(voltage) or not np.allclose(current["frequency"], frequency, rtol=1e-9, atol=0):
         raise BenchError(f"{current.path}: its frequencies differ from those of {voltage.path.name}")
@@ -172,6 +178,24 @@ def bgloop(run):
     return figures
 
 
+def sense(run):
+    """The adaptive-bias loop through ISENSE, with the main loop closed and held open.
+
+    Each gets its largest gain over frequency and the largest part of it in phase opposition,
+    the positive feedback that could latch.
+    """
+    run.require(["op_5ma.dat"])
+    figures = {}
+    for label in SENSE_LABELS:
+        frequency, gain, _ = loop_gain(run, label, "sense")
+        largest = int(np.argmax(np.abs(gain)))
+        figures[f"gain_max_{label}"] = float(np.abs(gain[largest]))
+        figures[f"gain_max_{label}_hz"] = float(frequency[largest])
+        figures[f"phase_max_{label}_deg"] = float(np.degrees(np.angle(gain[largest])))
+        figures[f"positive_gain_max_{label}"] = float(max(0.0, np.max(-gain.real)))
+    return figures
+
+
 def codes(run):
     table = run.read("codes.txt", "code", "vout")
     with measuring(table.path):
@@ -193,16 +217,37 @@ def restart(run):
 
 
 def supply(run):
-    excursions, peaks = [], []
-    for name in ("supply_0ma.dat", "supply_5ma.dat"):
-        table = run.read(name, "time", "vsup", *CHECK_COLUMNS)
+    figures, peaks = {}, []
+    for load in ("0ma", "5ma"):
+        table = run.read(f"supply_{load}.dat", "time", "vsup", *CHECK_COLUMNS)
         run.check(table)
-        excursions.append(float(np.max(np.abs(table["vout"] - table["vout"][0]))))
+        figures[f"excursion_{load}_mv"] = float(np.max(np.abs(table["vout"] - table["vout"][0]))) * 1000
         peaks.append(float(np.max(table["vout"])))
-    return {"excursion_mv": max(excursions) * 1000, "vout_peak_v": max(peaks)}
+    figures["excursion_mv"] = max(figures["excursion_0ma_mv"], figures["excursion_5ma_mv"])
+    figures["vout_peak_v"] = max(peaks)
+    return figures
 
 
-BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, codes, restart, supply)}
+def toggle(run):
+    """VOUT's largest deviation from nominal and its mean shift over the second half of each toggle."""
+    deviations, shifts = [], []
+    for name in TOGGLE_FILES:
+        table = run.read(name, "time", "vsup", *CHECK_COLUMNS)
+        time, vout = table["time"], table["vout"]
+        with measuring(table.path):
+            quiet, start = measure.toggle_window(time, table["vsup"])
+            late = time >= start
+            mean = measure.time_average(time[late], vout[late])
+        run.check(table, quiet)
+        run.check(table, -1)
+        deviations.append(float(np.max(np.abs(vout[late] - VOUT_NOMINAL))))
+        shifts.append(mean - vout[quiet])
+    shift = max(shifts, key=abs)
+    return {"deviation_pct": max(deviations) / VOUT_NOMINAL * 100, "deviation_mv": max(deviations) * 1000,
+            "mean_shift_mv": shift * 1000}
+
+
+BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, supply, toggle)}
 
 
 def figures(bench, folder, temperature=None):

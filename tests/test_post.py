@@ -120,6 +120,31 @@ def test_step_under_and_overshoot(tmp_path):
     assert figures["overshoot_mv"] == pytest.approx(55.0, abs=0.05)
 
 
+def write_ringing_step(folder, rise_tau, fall_tau):
+    """Load edges at 20 and 60 us, each answered 0.1 us later by a 60 mV step in VOUT that decays
+    as exp(-t/tau)."""
+    time = np.round(np.linspace(0, 100e-6, 20001), 12)
+    up = np.clip((time - 20e-6) / 1e-6, 0, 1)
+    down = np.clip((time - 60e-6) / 1e-6, 0, 1)
+    iload = 0.5e-3 + 4.5e-3 * (up - down)
+    after_rise = np.where(time > 20.1e-6, -0.060 * np.exp(-(time - 20.1e-6) / rise_tau), 0)
+    after_fall = np.where(time > 60.1e-6, 0.060 * np.exp(-(time - 60.1e-6) / fall_tau), 0)
+    vout = 1.2 + np.where(time > 60.1e-6, after_fall, after_rise)
+    write_table(folder / "step_tran.dat", {"time": time, "iload": iload, **good_point(time.size), "vout": vout})
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_step_settling_to_one_percent_after_each_edge(tmp_path, rise_tau, fall_tau):
+    folder = run_folder(tmp_path)
+    write_ringing_step(folder, rise_tau, fall_tau)
+    figures = post.figures("step", folder, 27)
+
+    # 60 mV decays into 12 mV after tau·ln 5, timed from the last sample before each edge's 1%
+    # point, 10 ns into the edge
+    assert figures["settle_rise_us"] == pytest.approx(0.09 + rise_tau * np.log(5) * 1e6, abs=0.005)
+    assert figures["settle_fall_us"] == pytest.approx(0.09 + fall_tau * np.log(5) * 1e6, abs=0.005)
+
+
 def test_step_without_release_fails(tmp_path):
     folder = run_folder(tmp_path)
     write_step(folder, falling=False)
@@ -307,8 +332,114 @@ def test_supply_excursion_worst_of_both_loads(tmp_path, no_load, full_load):
     write_final(folder, "supply_0ma.dat", 1.2, 0.6, no_load)
     write_final(folder, "supply_5ma.dat", 1.2, 0.6, full_load)
     figures = post.figures("supply", folder, 27)
+    assert figures["excursion_0ma_mv"] == pytest.approx(abs(no_load) * 1000, abs=1e-6)
+    assert figures["excursion_5ma_mv"] == pytest.approx(abs(full_load) * 1000, abs=1e-6)
     assert figures["excursion_mv"] == pytest.approx(35.0, abs=1e-6)
     assert figures["vout_peak_v"] == pytest.approx(1.22, abs=1e-9)
+
+
+# toggle
+
+TOGGLE_START = 5e-6
+
+
+def write_toggle(folder, name, dip, shift, toggles=True):
+    """A 1 MHz toggle that falls first at 5 us, as the bench's pulse does. VOUT dips by dip at each
+    falling edge, decaying in 50 ns, and its mean settles by shift with a 2 us time constant."""
+    time = np.round(np.arange(0, 35e-6 + 1e-12, 2e-9), 12)
+    since = np.maximum(time - TOGGLE_START, 0)
+    low = toggles & (time >= TOGGLE_START) & (np.mod(since, 1e-6) < 0.5e-6)
+    vsup = np.where(low, 3.0, 3.3)
+    after_edge = np.mod(since, 1e-6)
+    spike = np.where(low, -dip * np.exp(-after_edge / 50e-9), 0)
+    drift = np.where(time >= TOGGLE_START, shift * (1 - np.exp(-since / 2e-6)), 0)
+    columns = {"time": time, "vsup": vsup, **good_point(time.size)}
+    columns["vout"] = 1.199 + drift + spike
+    write_table(folder / name, columns)
+
+
+def spike_mean(dip):
+    """Mean of the dips over whole periods, each a decay of 50 ns once a microsecond."""
+    return -dip * 50e-9 * (1 - np.exp(-10)) / 1e-6
+
+
+def write_toggles(folder, worst_name, worst_dip=0.024, worst_shift=-0.004):
+    for name in post.TOGGLE_FILES:
+        dip, shift = (worst_dip, worst_shift) if name == worst_name else (0.010, 0.001)
+        write_toggle(folder, name, dip, shift)
+
+
+@pytest.mark.parametrize("worst_name", ["toggle_1mhz_5ma.dat", "toggle_10mhz_0ma.dat"])
+def test_toggle_worst_deviation_and_mean_shift(tmp_path, worst_name):
+    folder = run_folder(tmp_path)
+    write_toggles(folder, worst_name)
+    figures = post.figures("toggle", folder, 27)
+
+    # the window is the second half of the toggling, 20 to 35 us
+    assert figures["deviation_mv"] == pytest.approx(1 + 4 + 24, abs=0.1)
+    assert figures["deviation_pct"] == pytest.approx(29 / 12, abs=0.01)
+    drift_mean = -4 * (1 - 2 / 15 * (np.exp(-7.5) - np.exp(-15)))
+    assert figures["mean_shift_mv"] == pytest.approx(drift_mean + spike_mean(0.024) * 1000, abs=0.05)
+
+
+def test_toggle_without_toggling_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_toggles(folder, "toggle_1mhz_0ma.dat")
+    write_toggle(folder, "toggle_10mhz_5ma.dat", 0.01, 0.0, toggles=False)
+    with pytest.raises(BenchError, match="toggle_10mhz_5ma.dat: the supply never toggles"):
+        post.figures("toggle", folder, 27)
+
+
+def test_toggle_with_a_missing_file_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_toggles(folder, "toggle_1mhz_0ma.dat")
+    (folder / "toggle_1mhz_5ma.dat").unlink()
+    with pytest.raises(BenchError, match="toggle_1mhz_5ma.dat"):
+        post.figures("toggle", folder, 27)
+
+
+def test_toggle_checks_the_point_before_the_toggling(tmp_path):
+    folder = run_folder(tmp_path)
+    write_toggles(folder, "toggle_1mhz_0ma.dat")
+    table = np.genfromtxt(folder / "toggle_1mhz_5ma.dat", names=True)
+    columns = {name: table[name] for name in table.dtype.names}
+    columns["vkick"] = np.where(columns["time"] < TOGGLE_START, 1.0, 0.0)
+    write_table(folder / "toggle_1mhz_5ma.dat", columns)
+    with pytest.raises(BenchError, match="kick is on"):
+        post.figures("toggle", folder, 27)
+
+
+# sense
+
+def write_sense(folder, closed_poles, open_poles):
+    write_injection(folder, "5ma", FREQUENCY, two_pole(FREQUENCY, *closed_poles))
+    write_injection(folder, "open_5ma", FREQUENCY, two_pole(FREQUENCY, *open_poles))
+    for label in ("5ma", "open_5ma"):
+        for kind in ("v", "i"):
+            (folder / f"loop_{label}_{kind}.dat").rename(folder / f"sense_{label}_{kind}.dat")
+    write_op(folder, "op_5ma.dat")
+
+
+def test_sense_gains_of_known_loops(tmp_path):
+    folder = run_folder(tmp_path)
+    write_sense(folder, (0.02, 1e5, 1e13), (-0.6, 100, 1e6))
+    figures = post.figures("sense", folder, 27)
+
+    # negative feedback has no opposed part, positive feedback is opposed from its DC gain on
+    assert figures["gain_max_5ma"] == pytest.approx(0.02, rel=1e-3)
+    assert figures["positive_gain_max_5ma"] == pytest.approx(0, abs=1e-6)
+    assert figures["gain_max_open_5ma"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["positive_gain_max_open_5ma"] == pytest.approx(0.6, rel=1e-3)
+    assert abs(figures["phase_max_open_5ma_deg"]) == pytest.approx(180, abs=1)
+    assert figures["gain_max_open_5ma_hz"] == FREQUENCY[0]
+
+
+def test_sense_without_its_open_loop_files_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_sense(folder, (0.02, 1e5, 1e13), (-0.6, 100, 1e6))
+    (folder / "sense_open_5ma_i.dat").unlink()
+    with pytest.raises(BenchError, match="sense_open_5ma_i.dat: missing"):
+        post.figures("sense", folder, 27)
 
 
 # command line
