@@ -15,3 +15,8 @@ inversion, and the loop's crossover at 5 mA moved by less than 10%. In the same 
 sim, step, schematic), VREF's kick fell from 5.5 mV to 1.25 mV and the tail in VOUT from about 10 mV
 to 2.5 mV. The smaller pair's own mismatch is about 0.7 mV a device, which the trim removes at no load
 and which does not change with load.
+
+After this change, with the rest of the amplifier as it is now, the step bench settles into 1% of VOUT
+within 1.2 us of each edge at every corner. VOUT comes back at most 1.9 mV above its final value after
+the rising edge and dips at most 5.8 mV below it after the release. The first amplifier took 3.3 us
+after the rising edge and 4.2 us after the release at fast.

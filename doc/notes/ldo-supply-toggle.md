@@ -1,7 +1,8 @@
 # Pass gate lagged the supply's edges
 
-With VDD toggling between 3.3 and 3.0 V at 1 MHz with 1 ns edges and 5 mA, VOUT dipped by 20 to 25 mV
-on every falling edge at fast and rose as much on every rising edge. The toggle bench showed the pass
+With VDD toggling between 3.3 and 3.0 V at 1 MHz with 1 ns edges and 5 mA, VOUT dipped by 21 mV on
+every falling edge at fast and rose as much on every rising edge, with the new amplifier of the note
+"Error amplifier offset moved with load" and before the change below. The toggle bench showed the pass
 gate following the first 93% of each 0.3 V edge within 2 ns, so the pass device's Vsg was 20 mV short
 for the 50 to 100 ns that the loop needs to answer, and at 25 mS that is 0.5 mA too little current.
 The gate couples to VDD through XCG and the pass device's Cgs, about 6 pF, and to VOUT and VSS through
@@ -27,3 +28,13 @@ to VOUT and VSS, so it must be checked again against the drawn layout's extracte
 | 0.73 pF | 5.7 mV | 5.5 mV | 5.8 mV |
 | 1.0 pF | 6.7 mV | 8.4 mV | 10.2 mV |
 | 1.35 pF | 13.0 mV | 15.5 mV | 17.6 mV |
+
+The whole toggle bench and the supply step then read as below (signoff sim, toggle and supply,
+schematic). The deviation is measured from 1.20 V, so it includes each corner's untrimmed VOUT. The
+mean shift comes from the 10 MHz toggle, where VREF's own mean moves by 0.7 to 6.8 mV.
+
+| Corner | toggle deviation | toggle mean shift | supply step excursion, 0 mA | 5 mA |
+|---|---|---|---|---|
+| tt | 0.92% (11.1 mV) | -7.4 mV | 15.0 mV | 27.0 mV |
+| slow | 1.15% (13.8 mV) | -13.7 mV | 15.1 mV | 29.3 mV |
+| fast | 1.01% (12.2 mV) | -1.5 mV | 14.3 mV | 27.9 mV |
