@@ -1,9 +1,10 @@
-cutrail_ldo start-up from a 1 ms supply ramp
+cutrail_ldo start-up from 10 us, 100 us and 1 ms supply ramps
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
 
 * on a slow rail the mirror gates follow VDD, so the ramp itself gives no kick
-VSUP VSUP 0 PWL(0 0 1m {vdd})
+.param ramp=10u
+VSUP VSUP 0 PWL(0 0 {ramp} {vdd})
 RSUP VSUP VDD 1
 
 RT4 VSUP TRIM4 1k
@@ -19,10 +20,30 @@ RLOAD VOUT 0 1e9
 .control
 set wr_singlescale
 set wr_vecnames
+
+* 10 us
+tran 0.1u 150u
+let vref = v(xdut.vref)
+let vptat = v(xdut.xbgr.xcore.r)
+let vkick = v(xdut.xbgr.kick)
+wrdata slowramp_10us.dat vsup vdd vout vref vptat vkick
+
+* 100 us
+alterparam ramp = 100u
+reset
+tran 0.1u 250u
+let vref = v(xdut.vref)
+let vptat = v(xdut.xbgr.xcore.r)
+let vkick = v(xdut.xbgr.kick)
+wrdata slowramp_100us.dat vsup vdd vout vref vptat vkick
+
+* 1 ms, ending 150 us after the ramp
+alterparam ramp = 1m
+reset
 tran 1u 1.15m
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.xcore.r)
 let vkick = v(xdut.xbgr.kick)
-wrdata restart_slow.dat vsup vdd vout vref vptat vkick
+wrdata slowramp_1ms.dat vsup vdd vout vref vptat vkick
 .endc
 .end

@@ -3,7 +3,7 @@
 * across R2, and the cascoded mirrors sum both currents into R3. The trim network on R1, the cascode and
 * amplifier bias and the start-up aids that act on the core also live here.
 
-.subckt bgr_core VDD VSS GP GC A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK
+.subckt bgr_core VDD VSS GP GC A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK HOLD
 
 * stack A, two units per level
 * Every npn runs with selft=0. Self-heating is below 0.02 K at 2 uA per unit, and the thermal node stalls
@@ -54,42 +54,42 @@ XR1 r VSS VSS rppd w=1u l=215.55u             ; the network is 27.4 kOhm at code
 
 * R1 trim, bits 4 and 3 add parallel branches
 XRT4 r tap4 VSS rppd w=0.5u l=318.50u               ; sixteen LSB of conductance with its switch
-XMT4 tap4 drive4 VSS VSS sg13_hv_nmos w=10u l=0.45u   ; 140 Ohm on, 0.09% of its branch
+XMT4 tap4 drive4 VSS VSS sg13_hv_nmos w=14u l=0.6u   ; 140 Ohm on, 0.09% of its branch
 XRT3 r tap3 VSS rppd w=0.5u l=637.54u               ; eight LSB of conductance with its switch
-XMT3 tap3 drive3 VSS VSS sg13_hv_nmos w=10u l=0.45u
+XMT3 tap3 drive3 VSS VSS sg13_hv_nmos w=14u l=0.6u
 
 * R1 trim, bits 2 to 0 short the foot of a fixed branch
 XRT2 r tap2 VSS rppd w=0.5u l=393.57u               ; 200 kOhm always in, so the low bits need no MOhm branch
 XRS2 tap2 VSS VSS rppd w=0.5u l=176.10u             ; shorting it adds four LSB
-XMT2 tap2 drive2 VSS VSS sg13_hv_nmos w=10u l=0.45u  ; on resistance counted in the step size
+XMT2 tap2 drive2 VSS VSS sg13_hv_nmos w=14u l=0.6u  ; on resistance counted in the step size
 XRT1 r tap1 VSS rppd w=0.5u l=393.57u
 XRS1 tap1 VSS VSS rppd w=0.5u l=71.97u              ; shorting it adds two LSB
-XMT1 tap1 drive1 VSS VSS sg13_hv_nmos w=10u l=0.45u
+XMT1 tap1 drive1 VSS VSS sg13_hv_nmos w=14u l=0.6u
 XRT0 r tap0 VSS rppd w=0.5u l=393.57u
 XRS0 tap0 VSS VSS rppd w=0.5u l=32.98u         ; shorting it adds one LSB
-XMT0 tap0 drive0 VSS VSS sg13_hv_nmos w=10u l=0.45u
+XMT0 tap0 drive0 VSS VSS sg13_hv_nmos w=14u l=0.6u
 
 * trim drivers
-XNI0 inverted0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.45u  ; small, the trim code is static
-XPI0 inverted0 TRIM0 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNO0 drive0 inverted0 VSS VSS sg13_hv_nmos w=1u l=0.45u  ; second stage keeps TRIM high as switch on
-XPO0 drive0 inverted0 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNI1 inverted1 TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XPI1 inverted1 TRIM1 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNO1 drive1 inverted1 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XPO1 drive1 inverted1 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNI2 inverted2 TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XPI2 inverted2 TRIM2 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNO2 drive2 inverted2 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XPO2 drive2 inverted2 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNI3 inverted3 TRIM3 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XPI3 inverted3 TRIM3 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNO3 drive3 inverted3 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XPO3 drive3 inverted3 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNI4 inverted4 TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XPI4 inverted4 TRIM4 VDD VDD sg13_hv_pmos w=1u l=0.45u
-XNO4 drive4 inverted4 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XPO4 drive4 inverted4 VDD VDD sg13_hv_pmos w=1u l=0.45u
+XNI0 inverted0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; small, the trim code is static
+XPI0 inverted0 TRIM0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO0 drive0 inverted0 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; second stage keeps TRIM high as switch on
+XPO0 drive0 inverted0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNI1 inverted1 TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPI1 inverted1 TRIM1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO1 drive1 inverted1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPO1 drive1 inverted1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNI2 inverted2 TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPI2 inverted2 TRIM2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO2 drive2 inverted2 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPO2 drive2 inverted2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNI3 inverted3 TRIM3 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPI3 inverted3 TRIM3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO3 drive3 inverted3 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPO3 drive3 inverted3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNI4 inverted4 TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPI4 inverted4 TRIM4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO4 drive4 inverted4 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPO4 drive4 inverted4 VDD VDD sg13_hv_pmos w=1u l=0.5u
 
 * PTAT mirror, cascoded
 XMP1 p1 GP VDD VDD sg13_hv_pmos w=20u l=4u      ; 4 uA at 0.28 V overdrive
@@ -117,6 +117,7 @@ XR3 summed VSS VSS rppd w=1u l=199.96u         ; VREF 0.600 V at code 16
 XMP5 nbias GP VDD VDD sg13_hv_pmos w=5u l=4u    ; no cascode, so VCP comes up as soon as GP is pulled low
 XMN5 nbias nbias VSS VSS sg13_hv_nmos w=2u l=4u     ; long, so XMN6 holds 1 uA as VCP follows VDD
 XMN6 VCP nbias VSS VSS sg13_hv_nmos w=2u l=4u
+XFN nbias below VDD VDD sg13_hv_pmos w=0.5u l=80u
 XMD6 stacked stacked VDD VDD sg13_hv_pmos w=14u l=2u  ; moderate overdrive, so VCP tracks the threshold
 XMD7 VCP VCP stacked stacked sg13_hv_pmos w=14u l=2u ; two diodes keep the mirrors 0.3 V or more out of triode at every corner
 XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS, VCP follows a VDD edge within 4%
@@ -130,15 +131,17 @@ XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS
 XMF filtered VSS GP VDD sg13_hv_pmos w=0.5u l=16u     ; about 1 MOhm in triode
 XMN filtered VDD GP VSS sg13_hv_nmos w=0.5u l=16u     ; keeps the filter conducting with GP near ground
 XCF filtered VDD cap_cmim w=44u l=44u                ; 2.9 pF, pole near 50 kHz, filtered follows VDD within 2.5%
-XMP8 IBP filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the PTAT amplifier
-XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifier
+XLB8 s8 below VDD VDD sg13_hv_pmos w=2u l=20u
+XMP8 IBP filtered s8 VDD sg13_hv_pmos w=6u l=4u     ; 1 uA to the PTAT amplifier
+XLB9 s9 below VDD VDD sg13_hv_pmos w=2u l=20u
+XMP9 IBC filtered s9 VDD sg13_hv_pmos w=6u l=4u     ; 1 uA to the CTAT amplifier
 
 * amplifier bias floor
 * The copies scale with the PTAT current, so after the kick releases at a few percent of it the amplifiers
 * starve and the output stage sinks run away before the first stages recover. A fixed floor keeps both
 * amplifiers fast at low core current and adds nothing to their offset, because tail and sink scale together.
-XFP IBP VSS VDD VDD sg13_hv_pmos w=0.5u l=80u        ; 0.3 to 0.8 uA over corners and supply, 0.12 uA was too little at fast
-XFC IBC VSS VDD VDD sg13_hv_pmos w=0.5u l=80u
+XFP IBP below VDD VDD sg13_hv_pmos w=0.5u l=80u        ; 0.3 to 0.8 uA over corners and supply, 0.12 uA was too little at fast
+XFC IBC below VDD VDD sg13_hv_pmos w=0.5u l=80u
 
 * start-up aids
 * While the kick is on, source followers lift node A into the amplifiers' input range and feed both amplifier
@@ -147,6 +150,16 @@ XFC IBC VSS VDD VDD sg13_hv_pmos w=0.5u l=80u
 XKA VDD KICK A VSS sg13_hv_nmos w=0.5u l=10u          ; about 1 uA into stack A
 XKBP VDD KICK IBP VSS sg13_hv_nmos w=0.5u l=20u     ; long, so the amplifiers start near their running bias
 XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
+
+* CTAT release
+XFR replica below VDD VDD sg13_hv_pmos w=0.5u l=80u
+XQR1 replica replica below VSS npn13G2 Nx=1 selft=0
+XQR2 below below VSS VSS npn13G2 Nx=1 selft=0
+XMH headroom replica VDD VDD sg13_hv_pmos w=2u l=2u
+XSH headroom replica VSS VSS sg13_hv_nmos w=0.5u l=50u
+XHP HOLD headroom VDD VDD sg13_hv_pmos w=1u l=1u
+XHN HOLD headroom VSS VSS sg13_hv_nmos w=1u l=1u
+XBV VCP HOLD VSS VSS sg13_hv_nmos w=2u l=1u
 
 * supply edge coupling
 * The cascode gates follow VDD by design, and their gate-drain capacitance kicks VREF on every supply edge.
@@ -165,6 +178,10 @@ C2 B VSS 20f
 C3 C VSS 20f
 C4 VREF VSS 20f
 C17 summed VSS 20f
+C18 headroom VSS 5f
+C19 replica VSS 5f
+C21 HOLD VSS 5f
+C20 below VSS 5f
 C5 GP VSS 20f
 C6 GC VSS 20f
 C7 r VSS 20f

@@ -68,6 +68,13 @@ def settle_time(time, signal, start, final, band=SETTLE_BAND):
     return float(crossing - start)
 
 
+def peak_over_final(values):
+    """Largest value over the last one, which must be positive."""
+    if not values[-1] > 0:
+        raise BenchError(f"the last value is {values[-1]:.4g}, not positive")
+    return float(np.max(values) / values[-1])
+
+
 def time_average(time, values):
     duration = time[-1] - time[0]
     if duration <= 0:

@@ -19,6 +19,7 @@ from cutrail.tables import BenchError, read_table
 LOAD_LABELS = ("0ma", "100ua", "500ua", "1ma", "5ma")
 REQUIRED_LOAD_LABELS = ("0ma", "100ua", "5ma")
 BANDGAP_LABELS = ("ptat", "ctat")
+RAMP_LABELS = ("10us", "100us", "1ms")
 
 
 class RunFolder:
@@ -192,6 +193,19 @@ def restart(run):
     return {"vout_restart_min_v": min(row["vout"] for row in finals), "vref_restart_min_v": min(row["vref"] for row in finals)}
 
 
+def slowramp(run):
+    """VOUT's peak and the largest PTAT current over its final one on each ramp, and the final VOUT of the slowest."""
+    figures = {}
+    for label in RAMP_LABELS:
+        table = run.read(f"slowramp_{label}.dat", "time", "vsup", *CHECK_COLUMNS)
+        run.check(table)
+        figures[f"vout_peak_{label}_v"] = float(np.max(table["vout"]))
+        with measuring(table.path):
+            figures[f"ptat_peak_{label}"] = measure.peak_over_final(table["vptat"])
+    figures["vout_final_v"] = float(table["vout"][-1])
+    return figures
+
+
 def supply(run):
     excursions, peaks = [], []
     for name in ("supply_0ma.dat", "supply_5ma.dat"):
@@ -202,7 +216,7 @@ def supply(run):
     return {"excursion_mv": max(excursions) * 1000, "vout_peak_v": max(peaks)}
 
 
-BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, codes, restart, supply)}
+BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, codes, restart, slowramp, supply)}
 
 
 def figures(bench, folder, temperature=None):

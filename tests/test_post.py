@@ -301,6 +301,64 @@ def test_restart_with_one_file_or_none(tmp_path):
     assert post.figures("restart", folder, 27)["vout_restart_min_v"] == pytest.approx(1.199)
 
 
+# slowramp
+
+def write_ramp(folder, label, vout_peak, ptat_peak):
+    """A ramp whose VOUT and PTAT voltage bump up to the given peaks and end at their running values."""
+    time = np.linspace(0, 200e-6, 2001)
+    columns = {"time": time, "vsup": np.minimum(time / 100e-6, 1) * 3.3, **good_point(time.size)}
+    shape = bump(time - 50e-6, 5e-6)
+    columns["vout"] = 1.2 + (vout_peak - 1.2) * shape
+    columns["vptat"] = columns["vptat"] * (1 + (ptat_peak - 1) * shape)
+    write_table(folder / f"slowramp_{label}.dat", columns)
+
+
+def write_ramps(folder, peaks):
+    for label, (vout_peak, ptat_peak) in peaks.items():
+        write_ramp(folder, label, vout_peak, ptat_peak)
+
+
+def test_slowramp_reports_each_ramp(tmp_path):
+    folder = run_folder(tmp_path)
+    write_ramps(folder, {"10us": (1.25, 1.3), "100us": (1.5, 2.5), "1ms": (2.1, 6.0)})
+    figures = post.figures("slowramp", folder, 27)
+    assert figures["vout_peak_10us_v"] == pytest.approx(1.25, abs=1e-6)
+    assert figures["vout_peak_100us_v"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["vout_peak_1ms_v"] == pytest.approx(2.1, abs=1e-6)
+    assert figures["ptat_peak_10us"] == pytest.approx(1.3, rel=1e-6)
+    assert figures["ptat_peak_1ms"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["vout_final_v"] == pytest.approx(1.2)
+
+
+def test_slowramp_final_is_the_slowest_ramps(tmp_path):
+    folder = run_folder(tmp_path)
+    write_ramps(folder, {"10us": (1.25, 1.3), "100us": (1.25, 1.3), "1ms": (1.25, 1.3)})
+    table = folder / "slowramp_1ms.dat"
+    lines = table.read_text().splitlines()
+    names = lines[0].split()
+    last = lines[-1].split()
+    last[names.index("vout")] = f"{1.19:.12e}"
+    table.write_text("\n".join([*lines[:-1], " ".join(last)]) + "\n")
+    assert post.figures("slowramp", folder, 27)["vout_final_v"] == pytest.approx(1.19)
+
+
+def test_slowramp_fails_on_a_missing_ramp_or_a_dead_core(tmp_path):
+    folder = run_folder(tmp_path)
+    write_ramps(folder, {"10us": (1.25, 1.3), "1ms": (1.25, 1.3)})
+    with pytest.raises(BenchError, match="slowramp_100us.dat"):
+        post.figures("slowramp", folder, 27)
+    write_ramp(folder, "100us", 2.25, 1.0)
+    write_table(folder / "slowramp_1ms.dat", {"time": [0.0, 1e-3], "vsup": [0.0, 3.3], **good_point(2), "vout": [0.0, 0.0]})
+    with pytest.raises(BenchError, match="vout"):
+        post.figures("slowramp", folder, 27)
+
+
+def test_peak_over_final_needs_a_positive_end():
+    assert measure.peak_over_final(np.array([0.1, 0.6, 0.2])) == pytest.approx(3.0)
+    with pytest.raises(BenchError, match="not positive"):
+        measure.peak_over_final(np.array([0.1, 0.6, 0.0]))
+
+
 @pytest.mark.parametrize("no_load, full_load", [(0.020, -0.035), (-0.035, 0.020)])
 def test_supply_excursion_worst_of_both_loads(tmp_path, no_load, full_load):
     folder = run_folder(tmp_path)
