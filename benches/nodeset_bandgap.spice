@@ -17,3 +17,4 @@
 .nodeset v(xdut.xbgr.xcore.stacked)={vdd-0.8} v(xdut.xbgr.xcore.summed)=0.6 v(xdut.vref)=0.6
 .nodeset v(xdut.xbgr.hold)=0 v(xdut.xbgr.xcore.headroom)={vdd}
 .nodeset v(xdut.xbgr.xcore.replica)={nodeset_2vbe-0.1} v(xdut.xbgr.xcore.below)={nodeset_2vbe/2-0.05}
+.nodeset v(xdut.xbgr.xcore.s8)={vdd-0.02} v(xdut.xbgr.xcore.s9)={vdd-0.02}

@@ -16,8 +16,9 @@ XML2 first load VDD VDD sg13_hv_pmos w=8u l=8u
 XMO OUT first VDD VDD sg13_hv_pmos w=16u l=8u         ; 2 uA at the load's density, no systematic offset
 XMS OUT IBIAS VSS VSS sg13_hv_nmos w=4u l=4u        ; matches the tail, so XMO sits at the load density
 
-* release
-XMR first HOLD VSS VSS sg13_hv_nmos w=1u l=1u
+* hold
+* A high HOLD pulls the first stage low, so the output PMOS drives OUT to VDD and releases the mirror gates.
+XMR first HOLD VSS VSS sg13_hv_nmos w=1u l=1u        ; beats the 1 uA load mirror
 
 * Miller compensation
 XRZ first zero VSS rppd w=1u l=300u                   ; 77 kOhm, about 1/gm of the output stage
