@@ -5,9 +5,9 @@ cutrail_ldo bandgap loop gains by double injection at the PTAT and CTAT mirror g
 * bgr and cutrail_ldo's own wiring, repeated here with each amplifier output brought out apart from
 * the gates it drives
 .subckt bandgap_open VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE
-XCORE VDD VSS GPCORE GCCORE A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK HOLD bgr_core
-XPTAT VDD VSS B A GPAMP IBP HOLD bgr_amp miller_side=40u
-XCTAT VDD VSS C A GCAMP IBC VSS bgr_amp miller_side=85u
+XCORE VDD VSS GPCORE GCCORE A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK bgr_core
+XPTAT VDD VSS B A GPAMP IBP bgr_amp miller_side=40u
+XCTAT VDD VSS C A GCAMP IBC bgr_amp miller_side=85u
 XSTART VDD VSS GPCORE GCCORE KICK bgr_startup
 .ends bandgap_open
 

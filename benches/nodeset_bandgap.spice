@@ -13,8 +13,5 @@
 .nodeset v(xdut.xbgr.kick)=0 v(xdut.xbgr.xstart.sense)={vdd-0.01}
 .nodeset v(xdut.xbgr.xptat.first)={vdd-0.92} v(xdut.xbgr.xptat.load)={vdd-0.92} v(xdut.xbgr.xptat.zero)={vdd-0.92}
 .nodeset v(xdut.xbgr.xctat.first)={vdd-0.92} v(xdut.xbgr.xctat.load)={vdd-0.92} v(xdut.xbgr.xctat.zero)={vdd-0.92}
-.nodeset v(xdut.xbgr.xcore.nbias)=0.82
+.nodeset v(xdut.xbgr.ibp)=0.82 v(xdut.xbgr.ibc)=0.82 v(xdut.xbgr.xcore.nbias)=0.82
 .nodeset v(xdut.xbgr.xcore.stacked)={vdd-0.8} v(xdut.xbgr.xcore.summed)=0.6 v(xdut.vref)=0.6
-.nodeset v(xdut.xbgr.hold)=0 v(xdut.xbgr.xcore.headroom)={vdd}
-.nodeset v(xdut.xbgr.xcore.replica)={nodeset_2vbe-0.1} v(xdut.xbgr.xcore.below)={nodeset_2vbe/2-0.05}
-.nodeset v(xdut.xbgr.xcore.s8)={vdd-0.02} v(xdut.xbgr.xcore.s9)={vdd-0.02}

@@ -1,6 +1,6 @@
 * bgr_amp
 
-.subckt bgr_amp VDD VSS INP INN OUT IBIAS HOLD miller_side=40u
+.subckt bgr_amp VDD VSS INP INN OUT IBIAS miller_side=40u
 
 * bias
 XMB IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u        ; 1 uA from bgr_core
@@ -15,10 +15,6 @@ XML2 first load VDD VDD sg13_hv_pmos w=8u l=8u
 * output stage
 XMO OUT first VDD VDD sg13_hv_pmos w=16u l=8u         ; 2 uA at the load's density, no systematic offset
 XMS OUT IBIAS VSS VSS sg13_hv_nmos w=4u l=4u        ; matches the tail, so XMO sits at the load density
-
-* hold
-* A high HOLD pulls the first stage low, so the output PMOS drives OUT to VDD and releases the mirror gates.
-XMR first HOLD VSS VSS sg13_hv_nmos w=1u l=1u        ; beats the 1 uA load mirror
 
 * Miller compensation
 XRZ first zero VSS rppd w=1u l=300u                   ; 77 kOhm, about 1/gm of the output stage

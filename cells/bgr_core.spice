@@ -3,7 +3,7 @@
 * across R2, and the cascoded mirrors sum both currents into R3. The trim network on R1, the cascode and
 * amplifier bias and the start-up aids that act on the core also live here.
 
-.subckt bgr_core VDD VSS GP GC A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK HOLD
+.subckt bgr_core VDD VSS GP GC A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK
 
 * stack A, two units per level
 * Every npn runs with selft=0. Self-heating is below 0.02 K at 2 uA per unit, and the thermal node stalls
@@ -117,7 +117,6 @@ XR3 summed VSS VSS rppd w=1u l=199.96u         ; VREF 0.600 V at code 16
 XMP5 nbias GP VDD VDD sg13_hv_pmos w=5u l=4u    ; no cascode, so VCP comes up as soon as GP is pulled low
 XMN5 nbias nbias VSS VSS sg13_hv_nmos w=2u l=4u     ; long, so XMN6 holds 1 uA as VCP follows VDD
 XMN6 VCP nbias VSS VSS sg13_hv_nmos w=2u l=4u
-XFN nbias VSS VDD VDD sg13_hv_pmos w=0.5u l=80u    ; floor, so the cascodes conduct as soon as the hold releases
 XMD6 stacked stacked VDD VDD sg13_hv_pmos w=14u l=2u  ; moderate overdrive, so VCP tracks the threshold
 XMD7 VCP VCP stacked stacked sg13_hv_pmos w=14u l=2u ; two diodes keep the mirrors 0.3 V or more out of triode at every corner
 XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS, VCP follows a VDD edge within 4%
@@ -131,15 +130,8 @@ XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS
 XMF filtered VSS GP VDD sg13_hv_pmos w=0.5u l=16u     ; about 1 MOhm in triode
 XMN filtered VDD GP VSS sg13_hv_nmos w=0.5u l=16u     ; keeps the filter conducting with GP near ground
 XCF filtered VDD cap_cmim w=44u l=44u                ; 2.9 pF, pole near 50 kHz, filtered follows VDD within 2.5%
-
-* bias limit
-* With GP pulled low the copies once delivered tens of uA, the output stage sinks then overpowered their
-* pull-ups, and GP stayed low. A long PMOS in series caps each copy at a few uA, which the output PMOS
-* always beats, and sits in triode at the running current.
-XLB8 s8 below VDD VDD sg13_hv_pmos w=6u l=20u        ; 15 to 40 uA when saturated
-XMP8 IBP filtered s8 VDD sg13_hv_pmos w=6u l=4u     ; 1 uA to the PTAT amplifier, wider for the drop across XLB8
-XLB9 s9 below VDD VDD sg13_hv_pmos w=6u l=20u
-XMP9 IBC filtered s9 VDD sg13_hv_pmos w=6u l=4u     ; 1 uA to the CTAT amplifier
+XMP8 IBP filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the PTAT amplifier
+XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifier
 
 * amplifier bias floor
 * The copies scale with the PTAT current, so after the kick releases at a few percent of it the amplifiers
@@ -155,20 +147,6 @@ XFC IBC VSS VDD VDD sg13_hv_pmos w=0.5u l=80u
 XKA VDD KICK A VSS sg13_hv_nmos w=0.5u l=10u          ; about 1 uA into stack A
 XKBP VDD KICK IBP VSS sg13_hv_nmos w=0.5u l=20u     ; long, so the amplifiers start near their running bias
 XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
-
-* supply hold
-* Below about 2Vbe plus a PMOS threshold of VDD the amplifiers' inputs have no headroom, and the mirrors
-* once ran at several times their current while VDD rose slowly. A replica stack sets that level, and HOLD
-* stays high below it. HOLD pulls the PTAT amplifier's first stage low, which turns its output PMOS on and
-* GP off, and holds VCP at ground so the cascodes conduct at once when it releases.
-XFR replica below VDD VDD sg13_hv_pmos w=0.5u l=80u    ; 0.3 to 0.8 uA, gate on the replica Vbe to stay within 3.3 V
-XQR1 replica replica below VSS npn13G2 Nx=1 selft=0  ; one unit a level, about 0.1 V below the core's 2Vbe
-XQR2 below below VSS VSS npn13G2 Nx=1 selft=0
-XMH headroom replica VDD VDD sg13_hv_pmos w=2u l=2u      ; trips near VDD = 2.35 V at slow and 1.4 V at fast
-XSH headroom VDD VSS VSS sg13_hv_nmos w=0.5u l=50u   ; weak sink against XMH, on from the first volt of VDD
-XHP HOLD headroom VDD VDD sg13_hv_pmos w=1u l=1u         ; inverter, HOLD is digital
-XHN HOLD headroom VSS VSS sg13_hv_nmos w=1u l=1u
-XBV VCP HOLD VSS VSS sg13_hv_nmos w=2u l=1u              ; VCP to ground while held
 
 * supply edge coupling
 * The cascode gates follow VDD by design, and their gate-drain capacitance kicks VREF on every supply edge.
@@ -187,10 +165,6 @@ C2 B VSS 20f
 C3 C VSS 20f
 C4 VREF VSS 20f
 C17 summed VSS 20f
-C18 headroom VSS 5f
-C19 replica VSS 5f
-C21 HOLD VSS 5f
-C20 below VSS 5f
 C5 GP VSS 20f
 C6 GC VSS 20f
 C7 r VSS 20f
