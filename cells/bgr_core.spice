@@ -54,20 +54,20 @@ XR1 r VSS VSS rppd w=1u l=215.55u             ; the network is 27.4 kOhm at code
 
 * R1 trim, bits 4 and 3 add parallel branches
 XRT4 r tap4 VSS rppd w=0.5u l=318.50u               ; sixteen LSB of conductance with its switch
-XMT4 tap4 drive4 VSS VSS sg13_hv_nmos w=14u l=0.6u   ; 140 Ohm on, 0.09% of its branch
+XMT4 tap4 drive4 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2   ; rated length, widened to keep 140 Ohm on, 0.09% of its branch
 XRT3 r tap3 VSS rppd w=0.5u l=637.54u               ; eight LSB of conductance with its switch
-XMT3 tap3 drive3 VSS VSS sg13_hv_nmos w=14u l=0.6u
+XMT3 tap3 drive3 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2
 
 * R1 trim, bits 2 to 0 short the foot of a fixed branch
 XRT2 r tap2 VSS rppd w=0.5u l=393.57u               ; 200 kOhm always in, so the low bits need no MOhm branch
 XRS2 tap2 VSS VSS rppd w=0.5u l=176.10u             ; shorting it adds four LSB
-XMT2 tap2 drive2 VSS VSS sg13_hv_nmos w=14u l=0.6u  ; on resistance counted in the step size
+XMT2 tap2 drive2 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2  ; on resistance counted in the step size
 XRT1 r tap1 VSS rppd w=0.5u l=393.57u
 XRS1 tap1 VSS VSS rppd w=0.5u l=71.97u              ; shorting it adds two LSB
-XMT1 tap1 drive1 VSS VSS sg13_hv_nmos w=14u l=0.6u
+XMT1 tap1 drive1 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2
 XRT0 r tap0 VSS rppd w=0.5u l=393.57u
 XRS0 tap0 VSS VSS rppd w=0.5u l=32.98u         ; shorting it adds one LSB
-XMT0 tap0 drive0 VSS VSS sg13_hv_nmos w=14u l=0.6u
+XMT0 tap0 drive0 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2
 
 * trim drivers
 XNI0 inverted0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; small, the trim code is static
