@@ -80,6 +80,13 @@ def toggle_window(time, supply):
     return start - 1, float((time[start] + time[-1]) / 2)
 
 
+def peak_over_final(values):
+    """Largest value over the last one, which must be positive."""
+    if not values[-1] > 0:
+        raise BenchError(f"the last value is {values[-1]:.4g}, not positive")
+    return float(np.max(values) / values[-1])
+
+
 def time_average(time, values):
     duration = time[-1] - time[0]
     if duration <= 0:

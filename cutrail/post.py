@@ -30,6 +30,9 @@ TOGGLE_FILES = tuple(f"toggle_{rate}_{load}.dat" for rate in ("1mhz", "10mhz") f
 STEP_SETTLE_BAND = 0.01
 
 
+RAMP_LABELS = ("10us", "100us", "1ms")
+
+
 class RunFolder:
     """A bench's run folder, counting the operating points it has checked."""
 
@@ -265,6 +268,19 @@ def restart(run):
     return {"vout_restart_min_v": min(row["vout"] for row in finals), "vref_restart_min_v": min(row["vref"] for row in finals)}
 
 
+def slowramp(run):
+    """VOUT's peak and the largest PTAT current over its final one on each ramp, and the final VOUT of the slowest."""
+    figures = {}
+    for label in RAMP_LABELS:
+        table = run.read(f"slowramp_{label}.dat", "time", "vsup", *CHECK_COLUMNS)
+        run.check(table)
+        figures[f"vout_peak_{label}_v"] = float(np.max(table["vout"]))
+        with measuring(table.path):
+            figures[f"ptat_peak_{label}"] = measure.peak_over_final(table["vptat"])
+    figures["vout_final_v"] = float(table["vout"][-1])
+    return figures
+
+
 def supply(run):
     figures, peaks = {}, []
     for load in ("0ma", "5ma"):
@@ -308,7 +324,8 @@ def toggle(run):
             "mean_shift_mv": shift * 1000}
 
 
-BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, supply, toggle, noise)}
+
+BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, slowramp, supply, toggle, noise)}
 
 
 def figures(bench, folder, temperature=None):
