@@ -242,30 +242,22 @@ def codes(run):
 
 
 def restart(run):
-    """The restart and slowramp benches share this post, each with one of the two files.
+    """Final VOUT and VREF of a start from the zero-current state at steady VDD.
 
-    The restart bench starts at steady VDD from the zero-current state, so its run must
-    begin there and the kick must fire before the final point counts.
+    The run must begin in that state and the kick must fire before the final point counts.
     """
-    names = [name for name in ("restart_steady.dat", "restart_slow.dat") if (run.path / name).is_file()]
-    if not names:
-        raise BenchError(f"{run.path}: neither restart_steady.dat nor restart_slow.dat")
-    finals = []
-    for name in names:
-        table = run.read(name, "time", "vsup", *CHECK_COLUMNS)
-        if name == "restart_steady.dat":
-            check_zero_state(table)
-            check_kick_fired(table)
+    table = run.read("restart_steady.dat", "time", "vsup", *CHECK_COLUMNS)
+    check_zero_state(table)
+    check_kick_fired(table)
 
-            # A regulator that never leaves the zero-current state is this bench's failing result,
-            # so its final values are printed and the row fails on them.
-            if in_zero_state(table.row(-1)):
-                run.checked += 1
-                finals.append(table.row(-1))
-                continue
+    # A regulator that never leaves the zero-current state is this bench's failing result,
+    # so its final values are printed and the row fails on them.
+    if in_zero_state(table.row(-1)):
+        run.checked += 1
+    else:
         run.check(table)
-        finals.append(table.row(-1))
-    return {"vout_restart_min_v": min(row["vout"] for row in finals), "vref_restart_min_v": min(row["vref"] for row in finals)}
+    final = table.row(-1)
+    return {"vout_final_v": final["vout"], "vref_final_v": final["vref"]}
 
 
 def slowramp(run):

@@ -389,28 +389,16 @@ def write_restart(folder, vout, vref, kick=3.3, start=0.0, vptat=None):
     write_table(folder / "restart_steady.dat", columns)
 
 
-def test_restart_takes_the_lowest_finals(tmp_path):
+def test_restart_reads_the_final_point(tmp_path):
     folder = run_folder(tmp_path)
     write_restart(folder, 1.198, 0.601)
-    write_final(folder, "restart_slow.dat", 1.199, 0.599)
-    figures = post.figures("restart", folder, 27)
-    assert figures == {"vout_restart_min_v": pytest.approx(1.198), "vref_restart_min_v": pytest.approx(0.599)}
+    assert post.figures("restart", folder, 27) == {"vout_final_v": pytest.approx(1.198), "vref_final_v": pytest.approx(0.601)}
 
 
-def test_restart_with_one_file_or_none(tmp_path):
+def test_restart_without_its_file(tmp_path):
     folder = run_folder(tmp_path)
-    with pytest.raises(BenchError, match="neither"):
+    with pytest.raises(BenchError, match="restart_steady.dat: missing"):
         post.figures("restart", folder, 27)
-    write_final(folder, "restart_slow.dat", 1.199, 0.599)
-    assert post.figures("restart", folder, 27)["vout_restart_min_v"] == pytest.approx(1.199)
-
-
-def test_restart_order_of_finals(tmp_path):
-    folder = run_folder(tmp_path)
-    write_restart(folder, 1.199, 0.599)
-    write_final(folder, "restart_slow.dat", 1.198, 0.601)
-    figures = post.figures("restart", folder, 27)
-    assert figures == {"vout_restart_min_v": pytest.approx(1.198), "vref_restart_min_v": pytest.approx(0.599)}
 
 
 def test_restart_needs_the_kick_to_fire(tmp_path):
@@ -419,7 +407,7 @@ def test_restart_needs_the_kick_to_fire(tmp_path):
     with pytest.raises(BenchError, match="never fired"):
         post.figures("restart", folder, 27)
     write_restart(folder, 1.2, 0.6, kick=3.1)
-    assert post.figures("restart", folder, 27)["vout_restart_min_v"] == pytest.approx(1.2)
+    assert post.figures("restart", folder, 27)["vout_final_v"] == pytest.approx(1.2)
 
 
 def test_restart_needs_the_zero_current_start(tmp_path):
@@ -432,7 +420,7 @@ def test_restart_needs_the_zero_current_start(tmp_path):
 def test_restart_that_stays_off_prints_its_final_values(tmp_path):
     folder = run_folder(tmp_path)
     write_restart(folder, 7e-6, 2e-6, vptat=1e-6)
-    assert post.figures("restart", folder, 27) == {"vout_restart_min_v": pytest.approx(7e-6), "vref_restart_min_v": pytest.approx(2e-6)}
+    assert post.figures("restart", folder, 27) == {"vout_final_v": pytest.approx(7e-6), "vref_final_v": pytest.approx(2e-6)}
 
 
 def test_restart_that_ends_half_way_fails(tmp_path):

@@ -31,12 +31,12 @@ The temperature comes from a `tempc` column where the table has one, otherwise f
 | loop | loop_L_v.dat, loop_L_i.dat and op_L.dat for L in 0ma 100ua 500ua 1ma 5ma and gate_L | pm_L_deg, fc_L_hz, pm_gate_L_deg, gain_10k_5ma_db |
 | bgloop | the same files for ptat and ctat | pm_ptat_deg, pm_ctat_deg, fc_ptat_hz, fc_ctat_hz |
 | codes | codes.txt (code vout), op tables | span_pct, step_max_pct, nonmonotonic_steps |
-| restart | restart_steady.dat or restart_slow.dat or both (time vsup and the check columns) | vout_restart_min_v, vref_restart_min_v |
+| restart | restart_steady.dat (time vsup and the check columns), which must start in the zero-current state with the kick firing | vout_final_v, vref_final_v |
 | supply | supply_0ma.dat, supply_5ma.dat (time vsup and the check columns) | excursion_0ma_mv, excursion_5ma_mv, excursion_mv, vout_peak_v |
 | toggle | toggle_R_L.dat for R in 1mhz 10mhz and L in 0ma 5ma (time vsup and the check columns) | deviation_pct, deviation_mv, mean_shift_mv |
 | sense | sense_5ma_v.dat, sense_5ma_i.dat, the same for open_5ma, op_5ma.dat | gain_max_L, gain_max_L_hz, phase_max_L_deg, positive_gain_max_L for L in 5ma open_5ma |
 
-The loop files come from Middlebrook's double injection at a node split into y, the driver's side, and x, the side it drives. The voltage run has its AC source from y to x with + at x and writes `vx vy`. The current run injects into the node and writes `ix iy`, the currents from the node into the x side and into the y side. Loads 0ma, 100ua and 5ma are required, and the others are measured when present. The restart and slowramp benches share the restart post, each with its own file. The sense bench uses the same injection files at the sense input, with the main loop closed (5ma) and held open (open_5ma).
+The loop files come from Middlebrook's double injection at a node split into y, the driver's side, and x, the side it drives. The voltage run has its AC source from y to x with + at x and writes `vx vy`. The current run injects into the node and writes `ix iy`, the currents from the node into the x side and into the y side. Loads 0ma, 100ua and 5ma are required, and the others are measured when present. The sense bench uses the same injection files at the sense input, with the main loop closed (5ma) and held open (open_5ma).
 
 The step bench times the settling into 1% of VOUT after each load edge, from the last sample before the edge to the final value before the next edge. The supply's excursions are VOUT's largest distance from its value before the first step. The toggle bench measures over the second half of each toggle: the largest distance of VOUT from 1.200 V, and the shift of its mean from its value before the toggling, the larger in size of the four.
 

@@ -19,7 +19,7 @@ with continuation from 27 C in temperature steps. A shunt of 1 TOhm from every n
 -40 C, 3.6 V. The ff, -40 C case had stopped on "Timestep too small" at the initial point before,
 and now ends at 1.196 V.
 
-| Run (signoff sim, schematic) | vout_restart_min_v |
+| Run (signoff sim, schematic) | final VOUT |
 |---|---|
 | restart at tt | 1.2004 V |
 | restart at slow | 1.2034 V |
