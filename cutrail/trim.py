@@ -46,10 +46,11 @@ PROBES = {
 COLUMNS = ("code", "tempc", "supply", "iload", *PROBES)
 SEARCH_ROWS = 4
 SWEEP_PINS = {f"pin{bit}": f"v(trim{bit})" for bit in range(5)}
-SWEEP_EXTRAS = {"tempc": "v(temperature)", "walk": "v(walk)"}
+SWEEP_EXTRAS = {"tempc": "v(temperature)", "ramp": "v(ramp)"}
 PIN_TOLERANCE = 0.01
-WALK_STEPS = 8
+RAMP_STEPS = 8
 FINE_STEPS = 4
+FINENESS = (1, FINE_STEPS, FINE_STEPS ** 2)
 ATTEMPT = "SWEEP ATTEMPT"
 
 # ngspice goes on after most errors inside a control block, so we search its log for them.
@@ -61,8 +62,8 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|Transien
 def _set_trim_pins():
     lines = []
     for bit in range(5):
-        lines.append(f"let level = $supply * (floor($code / {2 ** bit}) - 2 * floor($code / {2 ** (bit + 1)}))")
-        lines.append(f"alter vtrim{bit} dc = $&level")
+        lines.append(f"let level = floor($code / {2 ** bit}) - 2 * floor($code / {2 ** (bit + 1)})")
+        lines.append(f"alter vselect{bit} dc = $&level")
     return lines
 
 
@@ -101,25 +102,34 @@ def _reset_at(supply, load, temperature=TRIM_TEMPERATURE):
 def attempts(supply, load, stop, steps):
     """Ways to reach one sweep's points, each tried only when the one before stopped short.
 
-    The first starts from the hints at the sweep's supply and sweeps the temperature. A new
-    analysis starts again from the hints whatever solution came before, so the others carry a
-    solution from the trim supply inside one nested sweep. At each temperature the supply walks
-    from 3.3 V to the sweep's supply and back, and only the temperature steps at 3.3 V. The third
-    takes FINE_STEPS times finer temperature steps. Each returns its start and its analysis.
+    The first starts from the hints at the sweep's supply and sweeps the temperature. ngspice
+    solves only the first point of an analysis, and of each outer step of a nested one, from the
+    hints, and every other point from the solution before it. Away from the trim supply the retries
+    therefore start from the hints for 3.3 V a little beyond 27 C on the far side, and one
+    temperature sweep ramps the supply to the sweep's own on its way to 27 C and goes on from there.
+    At the trim supply the retry only takes finer steps. Each returns its start and its analysis.
     """
-    # A stop a hair past the last point keeps rounding from dropping it.
-    def temperatures(fine):
+    def temperatures(start, fine):
         step = (stop - TRIM_TEMPERATURE) / (steps * fine)
-        return f"temp {TRIM_TEMPERATURE} {stop + step * 1e-6:.9g} {step:.9g}"
+        # a stop a hair past the last point keeps rounding from dropping it
+        return f"dc temp {start:.12g} {stop + step * 1e-6:.12g} {step:.12g}"
 
     from_hints = [*_reset_at(supply, load), *_set_trim_pins()]
     if abs(supply - TRIM_SUPPLY) < 1e-9:
-        return [(from_hints, f"dc {temperatures(1)}"), (from_hints, f"dc {temperatures(FINE_STEPS)}")]
-    walked = [f"alterparam walk_depth = {supply - TRIM_SUPPLY:.9g}", *_reset_at(TRIM_SUPPLY, load), f"set supply = {supply}",
-              *_set_trim_pins()]
-    walk = f"dc vwalk 0 2 {1 / WALK_STEPS:.9g}"
-    return [(from_hints, f"dc {temperatures(1)}"), (walked, f"{walk} {temperatures(1)}"),
-            (walked, f"{walk} {temperatures(FINE_STEPS)}")]
+        return [(from_hints, temperatures(TRIM_TEMPERATURE, 1)), (from_hints, temperatures(TRIM_TEMPERATURE, FINE_STEPS))]
+
+    tried = [(from_hints, temperatures(TRIM_TEMPERATURE, 1))]
+    for fine in FINENESS[1:]:
+        start = ramp_start(stop, steps)
+        ramped = [f"alterparam ramp_depth = {supply - TRIM_SUPPLY:.9g}", f"alterparam ramp_start = {start:.9g}",
+                  *_reset_at(TRIM_SUPPLY, load), *_set_trim_pins()]
+        tried.append((ramped, temperatures(start, fine)))
+    return tried
+
+
+def ramp_start(stop, steps):
+    """Where a ramped sweep starts, RAMP_STEPS of its finer steps beyond 27 C from its stop."""
+    return TRIM_TEMPERATURE - (stop - TRIM_TEMPERATURE) / (steps * FINE_STEPS) * RAMP_STEPS
 
 
 def _sweep(load, supply, side, stop, steps):
@@ -137,7 +147,7 @@ def _sweep(load, supply, side, stop, steps):
             lines += ["let reached = {$search}.points", "if reached eq 0", *("  " + line for line in body), "end"]
     probes = {**PROBES, **SWEEP_PINS, **SWEEP_EXTRAS}
     return lines + [*(f"let {vector} = {probe}" for vector, probe in probes.items() if vector != "vdd"),
-                    f"wrdata {name} {' '.join(probes)}", "alterparam walk_depth = 0"]
+                    f"wrdata {name} {' '.join(probes)}", "alterparam ramp_depth = 0", f"alterparam ramp_start = {TRIM_TEMPERATURE}"]
 
 
 def deck(header, netlist, root):
@@ -150,11 +160,12 @@ def deck(header, netlist, root):
         f'.include "{netlist}"',
         *cells,
         "",
-        "* The walk source moves the supply from VSUP's value by walk_depth and back as it sweeps from 0 to 2.",
-        ".param walk_depth = 0",
+        "* A ramped sweep moves the supply by ramp_depth between ramp_start and 27 C, and holds it beyond.",
+        f".param ramp_depth = 0 ramp_start = {TRIM_TEMPERATURE}",
         "VSUP SUPPLY 0 DC 3.3",
-        "VWALK WALK 0 DC 0",
-        "BWALK SUP SUPPLY V = walk_depth * (1 - abs(v(walk) - 1))",
+        f"BRAMP RAMP 0 V = abs(ramp_start - {TRIM_TEMPERATURE}) < 1e-9 ? 1 : "
+        f"min(max((temper - ramp_start) / ({TRIM_TEMPERATURE} - ramp_start), 0), 1)",
+        "BSHIFT SUP SUPPLY V = ramp_depth * v(ramp)",
         "RSUP SUP VDD 1",
         "* the analysis temperature as a voltage",
         "BTEMP TEMPERATURE 0 V = temper",
@@ -162,8 +173,10 @@ def deck(header, netlist, root):
         "RLOAD VOUT 0 1e9",
         "XLOAD VOUT 0 cap_cmim w=816u l=816u",
     ]
+    # The pins follow the supply, so that they stay at the rails through a ramp.
     for bit in range(5):
-        lines += [f"VTRIM{bit} LEVEL{bit} 0 DC 0", f"RTRIM{bit} LEVEL{bit} TRIM{bit} 1k"]
+        lines += [f"VSELECT{bit} SELECT{bit} 0 DC 0", f"BTRIM{bit} LEVEL{bit} 0 V = v(sup) * v(select{bit})",
+                  f"RTRIM{bit} LEVEL{bit} TRIM{bit} 1k"]
 
     lines += [
         "",
@@ -313,8 +326,9 @@ def read_sweeps(folder, search):
             for side, _, steps in SIDES:
                 table = read_table(Path(folder) / sweep_name(load, side, supply), (*PROBES, *SWEEP_PINS, *SWEEP_EXTRAS))
                 table = _at_supply(table, supply)
-                if len(table) not in (steps + 1, steps * FINE_STEPS + 1):
-                    raise BenchError(f"{table.path}: {len(table)} rows at {supply:g} V, expected {steps + 1} or {steps * FINE_STEPS + 1}")
+                expected = [steps * fine + 1 for fine in FINENESS]
+                if len(table) not in expected:
+                    raise BenchError(f"{table.path}: {len(table)} rows at {supply:g} V, expected one of {expected}")
                 if _pin_code(table, supply) != chosen:
                     raise BenchError(f"{table.path}: the trim pins did not hold code {chosen:g}")
 
@@ -330,12 +344,10 @@ def read_sweeps(folder, search):
 
 
 def _at_supply(table, supply):
-    """The rows of a sweep at its own supply: every row of a plain sweep, the turning points of a walk."""
-    rows = np.abs(table["vsup"] - supply) < 1e-6
-    walked = np.abs(table["walk"] - 1) < 1e-9
-    if np.any(walked):
-        rows &= walked
-    elif not np.all(rows):
+    """The rows of a sweep at its own supply: every row of a plain sweep, the rows after the ramp of a ramped one."""
+    ramped = np.abs(table["ramp"] - 1) < 1e-6
+    rows = ramped & (np.abs(table["vsup"] - supply) < 1e-6)
+    if not np.any(rows) or not np.all(rows[np.argmax(ramped):]):
         raise BenchError(f"{table.path}: the sweep did not run at {supply:g} V")
     return Table(table.path, table.names, table.data[rows])
 

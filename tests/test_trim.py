@@ -114,29 +114,78 @@ def test_failures_count_only_in_the_attempts_kept():
     assert FAILURE.search(kept_sections(before_any)[0])
 
 
-def test_walked_sweep_keeps_its_turning_points():
+def test_ramped_sweep_keeps_the_rows_after_its_ramp():
     import numpy as np
 
     from cutrail.tables import BenchError, Table
     from cutrail.trim import _at_supply
 
-    walk = np.tile(np.linspace(0, 2, 9), 3)
-    supply = 3.3 - 0.6 * (1 - np.abs(walk - 1))
-    temperature = np.repeat([27.0, 20.3, 13.6], 9)
-    table = Table("walk.dat", ["vsup", "walk", "tempc"], np.column_stack([supply, walk, temperature]))
+    temperature = np.array([40.4, 38.725, 37.05, 27.0, 25.325, 23.65])
+    ramp = np.array([0.0, 0.125, 0.25, 1.0, 1.0, 1.0])
+    supply = 3.3 - 0.6 * ramp
+    table = Table("ramp.dat", ["vsup", "ramp", "tempc"], np.column_stack([supply, ramp, temperature]))
     kept = _at_supply(table, 2.7)
-    assert list(kept["tempc"]) == [27.0, 20.3, 13.6] and np.allclose(kept["vsup"], 2.7)
+    assert list(kept["tempc"]) == [27.0, 25.325, 23.65] and np.allclose(kept["vsup"], 2.7)
 
-    plain = Table("plain.dat", ["vsup", "walk", "tempc"], np.column_stack([np.full(3, 3.3), np.zeros(3), [27.0, 20.3, 13.6]]))
+    plain = Table("plain.dat", ["vsup", "ramp", "tempc"], np.column_stack([np.full(3, 3.3), np.ones(3), [27.0, 20.3, 13.6]]))
     assert len(_at_supply(plain, 3.3)) == 3
     with pytest.raises(BenchError, match="did not run at 2.7 V"):
         _at_supply(plain, 2.7)
 
+    # a supply that leaves the sweep's value after the ramp
+    drifted = table.data.copy()
+    drifted[4, 0] = 2.75
+    with pytest.raises(BenchError, match="did not run at 2.7 V"):
+        _at_supply(Table("drift.dat", table.names, drifted), 2.7)
 
-def test_attempts_walk_only_away_from_the_trim_supply():
-    from cutrail.trim import FINE_STEPS, attempts
 
-    analyses = [analysis for _, analysis in attempts(2.7, 0, -40, 10)]
-    assert analyses[0].startswith("dc temp 27 -40") and analyses[1].startswith("dc vwalk 0 2 0.125 temp 27 -40")
-    assert analyses[2].endswith(f"{-67 / (10 * FINE_STEPS):.9g}")
-    assert [analysis.split()[1] for _, analysis in attempts(3.3, 0, 125, 14)] == ["temp", "temp"]
+def test_attempts_ramp_only_away_from_the_trim_supply():
+    from cutrail.trim import attempts, ramp_start
+
+    cold = attempts(2.7, 0, -40, 10)
+    assert [analysis for _, analysis in cold] == ["dc temp 27 -40.0000067 -6.7", "dc temp 40.4 -40.000001675 -1.675",
+                                                  "dc temp 40.4 -40.0000004187 -0.41875"]
+    assert not any("ramp" in line for line in cold[0][0])
+    for start, _ in cold[1:]:
+        assert "alterparam ramp_depth = -0.6" in start and "alterparam ramp_start = 40.4" in start
+        assert "alterparam vdd = 3.3" in start and "alter vsup dc = 3.3" in start
+
+    hot = attempts(3.6, 5e-3, 125, 14)
+    assert hot[1][1] == "dc temp 13 125.00000175 1.75" and "alterparam ramp_depth = 0.3" in hot[1][0]
+    assert ramp_start(125, 14) == pytest.approx(13) and ramp_start(-40, 10) == pytest.approx(40.4)
+
+    nominal = attempts(3.3, 0, -40, 10)
+    assert [analysis for _, analysis in nominal] == ["dc temp 27 -40.0000067 -6.7", "dc temp 27 -40.000001675 -1.675"]
+    assert not any("ramp" in line for start, _ in nominal for line in start)
+
+
+def hampered(tmp_path, condition):
+    """The stand-in with a node that has no DC solution while condition holds."""
+    netlist = tmp_path / "hampered.spice"
+    trap = f"BTRAP trap VSS I = {condition} ? 1m * (1 + v(trap) * v(trap)) : 0\nRTRAP trap VSS 1k\n"
+    netlist.write_text((CASE / "leaves.spice").read_text().replace(".ends bgr_core", trap + ".ends bgr_core"))
+    return netlist
+
+
+def test_ramp_reaches_a_supply_whose_hints_fail(tmp_path):
+    # The trap holds only while the hints are those for 2.7 V, so every 2.7 V sweep fails its
+    # first attempt and its ramp from the hints for 3.3 V must reach all its points.
+    done = run_trim(tmp_path, hampered(tmp_path, "vdd < 3"))
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert figures["retried_points"] == "4"
+    assert figures["code"] == "22"
+
+    sweep = [stand_in_vout(22, temperature, supply, load)
+             for temperature in TEMPERATURES for supply in SUPPLIES for load in (0, 5e-3)]
+    assert float(figures["vout_max_v"]) == pytest.approx(max(sweep), abs=1e-6)
+    assert float(figures["vout_min_v"]) == pytest.approx(min(sweep), abs=1e-6)
+    rows = (tmp_path / "trim_sweep_0ma_2.7v_cold.dat").read_text().splitlines()
+    assert len(rows) == 1 + 8 + 40 + 1
+
+
+def test_trim_fails_when_no_attempt_reaches_the_points(tmp_path):
+    done = run_trim(tmp_path, hampered(tmp_path, "v(VDD) < 3"))
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "operating point" in done.stderr

@@ -22,25 +22,39 @@ Better hints for the fast process at low temperature are the next step.
 ## Retries without the fallback
 
 The sweeps at 2.7 and 3.6 V had held the trim pins at 3.3 V, because the deck set them from the
-search's supply. At 2.7 V the pins then sat 0.6 V above VDD. Each sweep now drives them at its own
-supply, and the bench refuses a sweep whose pins sit more than 1% away from either rail.
+search's supply. At 2.7 V the pins then sat 0.6 V above VDD. The pins now follow the supply node
+through a behavioural source, and the bench refuses a sweep whose pins sit more than 1% away from
+either rail.
 
-We then tried to reach the failing points by continuation. A DC supply sweep from the converged point
-at 3.3 V reached 2.7 V in every sample, but a temperature sweep started after it failed where the
-first had. Every new analysis applies the hints again and starts its first Newton solve from fresh
-junction voltages, and gmin stepping clears the previous solution, so a solution is carried only
-inside one analysis. The bench therefore disables ngspice's transient operating point, so that a
-point that does not converge ends its sweep short, and tries each short sweep again in the same
-process. The second attempt is one nested sweep, with the temperature outside and a walk of the supply
-from 3.3 V to the sweep's supply and back inside, so that only 3.3 V points change temperature. The
-third does the same with temperature steps four times finer. The figure retried_points counts the
-attempts after the first.
+The bench disables ngspice's transient operating point, so that a point that does not converge ends
+its sweep short, and tries the sweep again in the same process. Our first retries walked the supply
+in a nested sweep, with the temperature outside and a walk from 3.3 V to the sweep's supply and back
+inside. They rescued no sample. ngspice solves the first point of every analysis, and of every outer
+step of a nested one, afresh from the operating-point hints with the junctions set to their starting
+values. Only the inner variable of one analysis carries a solution from point to point. Each
+temperature step of the walk was therefore a fresh solve at a cold temperature, where the hints are
+weakest, and that is where the walks failed.
 
-At fast with 30 samples (`signoff sim signoff/ldo.toml trim --corner fast --samples 30`, schematic)
-28 samples measure, against 27 before. Samples 1 and 6 now converge at the first attempt, which we
-put down to the pins at the sweep's supply, and sample 17 no longer does. The attempts after the first
-rescued none of the samples in this draw. Samples 17 and 29 fail every attempt in the 2.7 V sweeps
-towards -40 C. Their first attempt fails at 27 C, and in sample 17 the walks fail on a temperature
-step at 3.3 V between -33 and -40 C, although the plain 3.3 V sweep of the same sample converges there. Over the 28 samples the mean + 3 sigma of the highest VOUT is
-1.2221 V and the mean - 3 sigma of the lowest is 1.1812 V, inside the rows, and output_high,
-output_low and output_untrimmed stay open at fast for the two samples.
+### Ramped sweeps
+
+With the regulator cells in the tree, the fast corner with 30 samples (`signoff sim signoff/ldo.toml
+trim --corner fast --samples 30`, schematic) left samples 2, 3, 18 and 29 unmeasured. In each, the
+first point of a 2.7 V sweep, at 27 C from the hints for 2.7 V, did not converge, and no attempt
+got past it. A DC supply sweep from the converged point at 3.3 V reaches 2.7 V in every sample.
+
+The retries now make the supply a function of the temperature inside one temperature sweep. A
+ramped sweep starts from the hints for 3.3 V at 8 of its steps beyond 27 C on the far side of its
+stop, at 40.4 C for the cold side and 13 C for the hot side. A behavioural source moves the supply
+linearly from 3.3 V there to the sweep's own supply at 27 C and holds it from there to the stop, so
+every point after the first starts from the one before. The bench keeps only the rows at the sweep's
+supply after the ramp. The second attempt takes steps four times finer than the first, and the third
+sixteen times finer. At 3.3 V the retry only takes steps four times finer. The figure retried_points
+counts the attempts after the first, and a sample that fails its last attempt is still refused.
+
+| Corner, 30 samples | Measured | retried_points | Seconds a sample |
+|---|---|---|---|
+| fast, walks | 26 | 0 to 4 | 22 |
+| fast, ramps | 30 | 0 to 2 | 13 |
+
+All four samples that failed before now measure at the first ramped attempt. The ramped sweeps
+lie on the curves of the plain sweeps at 3.3 and 3.6 V, offset only by the line and load terms.
