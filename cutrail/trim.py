@@ -128,7 +128,7 @@ def attempts(supply, load, stop, steps):
 
 
 def ramp_start(stop, steps):
-    """Where a ramped sweep starts, RAMP_STEPS of its finer steps beyond 27 C from its stop."""
+    """Where a ramped sweep starts: RAMP_STEPS steps of the second attempt past 27 C, away from the stop."""
     return TRIM_TEMPERATURE - (stop - TRIM_TEMPERATURE) / (steps * FINE_STEPS) * RAMP_STEPS
 
 

@@ -51,10 +51,20 @@ supply after the ramp. The second attempt takes steps four times finer than the 
 sixteen times finer. At 3.3 V the retry only takes steps four times finer. The figure retried_points
 counts the attempts after the first, and a sample that fails its last attempt is still refused.
 
-| Corner, 30 samples | Measured | retried_points | Seconds a sample |
-|---|---|---|---|
-| fast, walks | 26 | 0 to 4 | 22 |
-| fast, ramps | 30 | 0 to 2 | 13 |
+We ran `signoff sim signoff/ldo.toml trim --corner C --samples 30` on the schematic before and after
+the change. The seconds are the CPU time of the whole run over its 31 runs, taken with two cores
+while other jobs shared the machine, so they scatter by about 15%.
 
-All four samples that failed before now measure at the first ramped attempt. The ramped sweeps
-lie on the curves of the plain sweeps at 3.3 and 3.6 V, offset only by the line and load terms.
+| Corner | Samples measured, before | after | retried_points, after | Seconds a sample, before | after |
+|---|---|---|---|---|---|
+| tt | 30 | 30 | 0 in every sample | 11.9 | 12.8 |
+| slow | 30 | 30 | 0 in every sample | 10.5 | 8.9 |
+| fast | 26 | 30 | 2 in samples 2, 4, 18 and 29, 0 in the others | 21.6 | 13.2 |
+
+All four fast samples that needed a retry measured at the first ramped attempt and took about 21 s
+each, against 68 to 121 s for the walks that failed. Their ramped sweeps lie on the curves of the
+plain sweeps at 3.3 and 3.6 V, offset only by the line and load terms. Sample 3 now converges at the
+first attempt and sample 4 needs the ramp, so the fresh solve at 2.7 V from the hints stays marginal
+on the fast process, and the change of the pin sources moves its first iterations. A sample that
+needs no retry runs the same analyses as before. The retry at 3.3 V still starts from the hints at
+27 C, so a first point that failed there would still void the sample. No sample has needed it yet.
