@@ -59,7 +59,7 @@ while other jobs shared the machine, so they scatter by about 15%.
 |---|---|---|---|---|---|
 | tt | 30 | 30 | 0 in every sample | 11.9 | 12.8 |
 | slow | 30 | 30 | 0 in every sample | 10.5 | 8.9 |
-| fast | 26 | 30 | 2 in samples 2, 4, 18 and 29, 0 in the others | 21.6 | 13.2 |
+| fast | 26 | 30 | 2 in samples 2, 4, 18 and 29, 0 in the others | 21.6 | 13.2 and 14.9 in two runs |
 
 All four fast samples that needed a retry measured at the first ramped attempt and took about 21 s
 each, against 68 to 121 s for the walks that failed. Their ramped sweeps lie on the curves of the
