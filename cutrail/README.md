@@ -23,7 +23,7 @@ The temperature comes from a `tempc` column where the table has one, otherwise f
 
 | Bench | Files | Figures |
 |---|---|---|
-| reg | reg_tran.dat (time iload and the check columns) | vout_0ma_v, vout_5ma_v, vout_err_pct |
+| reg | reg_tran.dat (time iload and the check columns), reg_dc.dat (vsup iload and the check columns) | vout_0ma_v, vout_5ma_v, vout_err_pct, load_reg_mv_per_ma, line_reg_0ma_mv_per_v, line_reg_5ma_mv_per_v |
 | startup | startup_noload.dat, startup_load.dat (time vsup and the check columns) | settle_us, vref_settle_us, vout_peak_v |
 | step | step_tran.dat (time iload and the check columns) | undershoot_mv, overshoot_mv, settle_rise_us, settle_fall_us |
 | power | power_tran.dat (time isupply and the check columns) | power_uw |
@@ -32,8 +32,10 @@ The temperature comes from a `tempc` column where the table has one, otherwise f
 | bgloop | the same files for ptat and ctat | pm_ptat_deg, pm_ctat_deg, fc_ptat_hz, fc_ctat_hz |
 | codes | codes.txt (code vout), op tables | span_pct, step_max_pct, nonmonotonic_steps |
 | restart | restart_steady.dat (time vsup and the check columns), which must start in the zero-current state with the kick firing | vout_final_v, vref_final_v |
+| slowramp | slowramp_R.dat for R in 10us 100us 1ms (time vsup and the check columns) | vout_peak_R_v, ptat_peak_R, vout_final_v |
 | supply | supply_0ma.dat, supply_5ma.dat (time vsup and the check columns) | excursion_0ma_mv, excursion_5ma_mv, excursion_mv, vout_peak_v |
 | toggle | toggle_R_L.dat for R in 1mhz 10mhz and L in 0ma 5ma (time vsup and the check columns) | deviation_pct, deviation_mv, mean_shift_mv |
+| noise | noise_L.dat (frequency density) and op_L.dat for L in 0ma 5ma | density_F_L_nv for F in 1k 10k 100k, rms_L_uv from 10 Hz to 100 kHz |
 | sense | sense_5ma_v.dat, sense_5ma_i.dat, the same for open_5ma, op_5ma.dat | gain_max_L, gain_max_L_hz, phase_max_L_deg, positive_gain_max_L for L in 5ma open_5ma |
 
 The loop files come from Middlebrook's double injection at a node split into y, the driver's side, and x, the side it drives. The voltage run has its AC source from y to x with + at x and writes `vx vy`. The current run injects into the node and writes `ix iy`, the currents from the node into the x side and into the y side. Loads 0ma, 100ua and 5ma are required, and the others are measured when present. The sense bench uses the same injection files at the sense input, with the main loop closed (5ma) and held open (open_5ma).
@@ -51,6 +53,15 @@ The trim runs in one ngspice process so that a mismatch sample keeps one draw th
 | vout_err_pct | largest distance of VOUT from 1.200 V over the sweeps |
 | vout_max_v, vout_min_v | extremes of VOUT over the sweeps |
 | vref_drift_ppm | box drift of VREF from -40 to 125 C at 3.3 V and no load |
+| vout_drift_ppm | box drift of VOUT over the same sweep |
+| load_shift_mv | VOUT at 5 mA less VOUT at no load, at 27 C and 3.3 V |
+| retried_points | points that needed a second or third attempt |
+
+A sweep that stops short is tried again in the same process. At 3.3 V the retry takes finer temperature steps. At 2.7 and 3.6 V it starts from the 3.3 V hints just past 27 C and ramps the supply to the sweep's own value by 27 C, so that every point starts from the one before, first with four and then with sixteen times finer steps. Only the rows at the sweep's own supply are kept, and a sample whose last attempt fails is refused.
+
+## Stress bench
+
+`python3 -m cutrail.stress` is a command bench. It runs the 10 us start-up ramp at no load and 5 mA, VDD stepping between 2.7 and 3.6 V with 10 ns edges at no load and 5 mA, and the zero-state restart, maps every MOS and npn13G2 of the flattened netlist to its terminal nets, and prints the largest |Vgs|, |Vgd| and |Vds| of each MOS class and the largest junction voltages of the npn13G2. `stress_devices.txt` in the run folder lists every device, worst first, with the case that gave each figure.
 
 ## Tests
 
