@@ -85,8 +85,12 @@ def check_zero_state(table):
         raise BenchError(f"{table.path}: the run did not start from the zero-current state ({' '.join(f'{name} {row[name]:.4g} V' for name in high)})")
 
 
-def check_point(table, index, temperature=None):
-    """Raise unless row index of the table is a running regulator's operating point."""
+def check_point(table, index, temperature=None, trimmed=True):
+    """Raise unless row index of the table is a running regulator's operating point.
+
+    An untrimmed point, at an end code of the trim, may lie outside the trim range by design,
+    so its reference and output are not held to it.
+    """
     row = table.row(index)
     where = f"{table.path} row {index % len(table) + 1}"
     missing = [name for name in CHECK_COLUMNS if name not in row]
@@ -105,7 +109,7 @@ def check_point(table, index, temperature=None):
         raise BenchError(f"{where}: vptat is {row['vptat']:.4g} V, expected {expected:.4g} V ±{PTAT_TOLERANCE:.0%} at {temperature:g} C")
 
     # reference and output in the trim range
-    for name, nominal in (("vref", VREF_NOMINAL), ("vout", VOUT_NOMINAL)):
+    for name, nominal in (("vref", VREF_NOMINAL), ("vout", VOUT_NOMINAL)) if trimmed else ():
         if abs(row[name] - nominal) > TRIM_RANGE * nominal:
             raise BenchError(f"{where}: {name} is {row[name]:.4g} V, outside {nominal:.3f} V ±{TRIM_RANGE:.0%}")
 

@@ -171,3 +171,19 @@ def integrated_noise(frequency, density, low, high):
     points = np.concatenate([[low], frequency[inside], [high]])
     power = np.interp(points, frequency, density ** 2)
     return float(np.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(points)) / 2))
+
+
+def value_at_crossing(signal, values, level, rising):
+    """values where signal first crosses level in the given direction, interpolated between samples.
+
+    The signal must start on the near side of the level, so that a detector that has already
+    switched at the first sample gives no figure.
+    """
+    if signal.size < 2 or signal.size != values.size:
+        raise BenchError("the sweep is too short or its columns differ in length")
+    above = signal >= level if rising else signal <= level
+    if above[0]:
+        raise BenchError(f"the signal starts {'above' if rising else 'below'} {level:g}")
+    index = _first(above, f"{'rising' if rising else 'falling'} crossing of {level:g}")
+    share = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return float(values[index - 1] + share * (values[index] - values[index - 1]))

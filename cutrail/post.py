@@ -32,6 +32,8 @@ STEP_SETTLE_BAND = 0.01
 
 RAMP_LABELS = ("10us", "100us", "1ms")
 
+DETECTOR_CODES = (0, 31)
+
 
 class RunFolder:
     """A bench's run folder, counting the operating points it has checked."""
@@ -44,8 +46,8 @@ class RunFolder:
     def read(self, name, *columns):
         return read_table(self.path / name, columns)
 
-    def check(self, table, index=-1):
-        check_point(table, index, self.temperature)
+    def check(self, table, index=-1, trimmed=True):
+        check_point(table, index, self.temperature, trimmed)
         self.checked += 1
 
     def check_all(self, table):
@@ -325,7 +327,38 @@ def toggle(run):
 
 
 
-BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, slowramp, supply, toggle, noise)}
+def detector(run):
+    """Trip and release currents of the start-up detector against the lowest running PTAT copy,
+    and the kick devices' largest current while the supply steps.
+
+    A current drawn from the sense node rises and falls again, so the sense copy's current less the
+    drawn one, where KICK crosses half the supply, is the detector's threshold. The trip is its first
+    rise. The kick can pulse and hover while the drawn current is high, so the release is its last
+    fall, found as the first rise in the falling half read backwards.
+    """
+    running, trips, releases = [], [], []
+    for code in DETECTOR_CODES:
+        point = run.read(f"running_code{code}.dat", "irun", *CHECK_COLUMNS)
+        run.check(point, trimmed=False)
+        running.append(float(point["irun"][-1]))
+        table = run.read(f"detector_code{code}.dat", "drawn", "isense", "vkick", "vdd")
+        peak = int(np.argmax(table["drawn"]))
+        level = float(table["vdd"][0]) / 2
+        with measuring(table.path):
+            trips.append(measure.value_at_crossing(table["vkick"][:peak + 1], table["isense"][:peak + 1], level, True))
+            releases.append(measure.value_at_crossing(table["vkick"][peak:][::-1], table["isense"][peak:][::-1], level, True))
+    step = run.read("detector_step.dat", "time", "vsup", "ikick", *CHECK_COLUMNS)
+    run.check(step, 0, trimmed=False)
+    run.check(step, -1, trimmed=False)
+    lowest, trip, release = min(running), max(trips), max(releases)
+    if min(lowest, trip, release) <= 0:
+        raise BenchError(f"{run.path}: a running, trip or release current is not positive")
+    return {"running_min_ua": lowest * 1e6, "trip_ua": trip * 1e6, "release_ua": release * 1e6,
+            "trip_ratio": lowest / trip, "release_ratio": lowest / release,
+            "kick_peak_na": float(np.max(np.abs(step["ikick"]))) * 1e9}
+
+
+BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, slowramp, supply, toggle, noise, detector)}
 
 
 def figures(bench, folder, temperature=None):

@@ -30,6 +30,16 @@ def test_each_quantity_fails_outside_its_window(tmp_path, name, value, words):
         check_point(table(tmp_path, **{name: value}), -1, 27)
 
 
+def test_untrimmed_point_skips_only_the_trim_range(tmp_path):
+    check_point(table(tmp_path, vout=1.124, vref=0.562), -1, 27, trimmed=False)
+    with pytest.raises(BenchError, match="vout"):
+        check_point(table(tmp_path, vout=1.124), -1, 27)
+    with pytest.raises(BenchError, match="kick is on"):
+        check_point(table(tmp_path, vout=1.124, vkick=1.2), -1, 27, trimmed=False)
+    with pytest.raises(BenchError, match="vptat"):
+        check_point(table(tmp_path, vptat=0.060), -1, 27, trimmed=False)
+
+
 def test_kick_threshold_is_a_tenth_of_a_volt(tmp_path):
     check_point(table(tmp_path, vkick=0.09), -1, 27)
     with pytest.raises(BenchError, match="kick"):

@@ -77,3 +77,27 @@ def test_integrated_noise_needs_the_whole_band():
         measure.integrated_noise(frequency, np.ones(31), 10, 1e5)
     with pytest.raises(BenchError, match="do not rise"):
         measure.integrated_noise(frequency[::-1], np.ones(31), 100, 1e5)
+
+
+def test_value_at_crossing_interpolates_either_way():
+    current = np.linspace(0, 1e-6, 11)
+    kick = np.where(current >= 0.45e-6, 3.3, 0.0)
+    assert measure.value_at_crossing(kick, current, 1.65, rising=True) == pytest.approx(0.45e-6)
+    falling = np.linspace(3.3, 0, 12)
+    assert measure.value_at_crossing(falling, np.arange(12.0), 1.2, rising=False) == pytest.approx(7.0)
+
+
+def test_value_at_crossing_takes_the_first_in_its_direction():
+    signal = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    values = np.array([10.0, 20.0, 30.0, 40.0, 50.0])
+    assert measure.value_at_crossing(signal, values, 1.0, rising=True) == pytest.approx(15.0)
+    assert measure.value_at_crossing(signal[1:], values[1:], 1.0, rising=False) == pytest.approx(25.0)
+
+
+def test_value_at_crossing_needs_a_crossing_from_the_near_side():
+    with pytest.raises(BenchError, match="starts above"):
+        measure.value_at_crossing(np.full(5, 3.3), np.arange(5.0), 1.65, rising=True)
+    with pytest.raises(BenchError, match="no rising crossing"):
+        measure.value_at_crossing(np.zeros(5), np.arange(5.0), 1.65, rising=True)
+    with pytest.raises(BenchError, match="differ in length"):
+        measure.value_at_crossing(np.zeros(5), np.arange(4.0), 1.65, rising=True)

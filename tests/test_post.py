@@ -4,7 +4,7 @@ import pytest
 from benchdata import good_point, run_folder, two_pole, two_pole_answer, write_injection, write_op, write_table
 from cutrail import measure, post
 from cutrail.checks import expected_vptat
-from cutrail.tables import BenchError
+from cutrail.tables import BenchError, read_table
 
 RAMP = 10e-6
 
@@ -703,3 +703,75 @@ def test_ptat_check_uses_the_corner_temperature(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "125")
     assert post.main(["reg", str(folder)]) == 1
     assert "vptat" in capsys.readouterr().err
+
+
+# detector
+
+def write_detector(folder, running=(2.6e-6, 3.1e-6), trips=(0.30e-6, 0.32e-6), releases=(0.50e-6, 0.48e-6), kick_peak=4e-9):
+    """Ramps whose KICK switches at the given sense currents, and a supply step with a kick current bump."""
+    for code, irun, trip, release in zip(post.DETECTOR_CODES, running, trips, releases):
+        write_table(folder / f"running_code{code}.dat", {**good_point(), "irun": [irun]})
+        drawn = 0.97 * irun * np.concatenate([np.linspace(0, 1, 301), np.linspace(1, 0, 301)[1:]])
+        isense = irun - drawn
+        rising = np.arange(drawn.size) <= 300
+        kick = np.where(rising, np.where(isense <= trip, 3.3, 0.0), np.where(isense < release, 3.3, 0.0))
+        write_table(folder / f"detector_code{code}.dat",
+                    {"drawn": drawn, "isense": isense, "vkick": kick, "vsense": 3.3 - kick, "vdd": np.full(drawn.size, 3.3)})
+    time = np.linspace(0, 55e-6, 551)
+    columns = {"time": time, "vsup": np.where((time > 5e-6) & (time < 30e-6), 3.6, 2.7), **good_point(time.size),
+               "ikick": 1e-12 + kick_peak * bump(time - 5e-6, 0.2e-6)}
+    write_table(folder / "detector_step.dat", columns)
+
+
+def test_detector_ratios_and_kick(tmp_path):
+    folder = run_folder(tmp_path)
+    write_detector(folder)
+    figures = post.figures("detector", folder, 27)
+    step = 0.97 * 2.6e-6 / 300
+    assert figures["running_min_ua"] == pytest.approx(2.6)
+    assert figures["trip_ua"] == pytest.approx(0.32, abs=step * 1e6)
+    assert figures["release_ua"] == pytest.approx(0.50, abs=step * 1e6)
+    assert figures["trip_ratio"] == pytest.approx(2.6 / 0.32, rel=0.03)
+    assert figures["release_ratio"] == pytest.approx(2.6 / 0.50, rel=0.03)
+    assert figures["kick_peak_na"] == pytest.approx(4.0, rel=0.01)
+
+
+def test_detector_release_is_the_last_fall(tmp_path):
+    folder = run_folder(tmp_path)
+    write_detector(folder)
+    table = read_table(folder / "detector_code0.dat")
+    kick = table["vkick"].copy()
+    kick[305] = 0.0
+    write_table(folder / "detector_code0.dat", {name: (kick if name == "vkick" else table[name]) for name in table.names})
+    assert post.figures("detector", folder, 27)["release_ua"] == pytest.approx(0.50, rel=0.03)
+
+
+def test_detector_worst_in_either_order(tmp_path):
+    folder = run_folder(tmp_path)
+    write_detector(folder, running=(3.1e-6, 2.6e-6), trips=(0.32e-6, 0.30e-6), releases=(0.48e-6, 0.50e-6))
+    figures = post.figures("detector", folder, 27)
+    assert figures["running_min_ua"] == pytest.approx(2.6)
+    assert figures["trip_ua"] == pytest.approx(0.32, rel=0.03)
+    assert figures["release_ua"] == pytest.approx(0.50, rel=0.03)
+
+
+def test_detector_that_never_fires_or_never_releases_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_detector(folder, trips=(0.30e-6, 0.0))
+    with pytest.raises(BenchError, match="no rising crossing"):
+        post.figures("detector", folder, 27)
+    write_detector(folder, releases=(0.50e-6, 10e-6))
+    with pytest.raises(BenchError, match="starts above"):
+        post.figures("detector", folder, 27)
+
+
+def test_detector_needs_every_file_and_a_released_kick(tmp_path):
+    folder = run_folder(tmp_path)
+    write_detector(folder)
+    (folder / "detector_code31.dat").unlink()
+    with pytest.raises(BenchError, match="missing"):
+        post.figures("detector", folder, 27)
+    write_detector(folder)
+    (folder / "detector_step.dat").write_text("time vsup ikick\n0 2.7 oops\n")
+    with pytest.raises(BenchError, match="not a number|no column"):
+        post.figures("detector", folder, 27)

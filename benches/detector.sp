@@ -1,0 +1,91 @@
+cutrail_ldo start-up detector, trip and release against the running PTAT current, and the kick on supply steps
+.include cells/bgr.spice
+.include cells/cutrail_ldo.spice
+.include benches/nodeset.spice
+
+* VSTEP stays at 0 V until the last transient sets the step to 0.9 V.
+.param step=0
+VSUP BASE 0 DC {vdd}
+VSTEP VSUP BASE PWL(0 0 5u 0 5.01u {step} 30u {step} 30.01u 0 55u 0)
+RSUP VSUP VDD 1
+
+VT4 PIN4 0 DC 0
+VT3 PIN3 0 DC 0
+VT2 PIN2 0 DC 0
+VT1 PIN1 0 DC 0
+VT0 PIN0 0 DC 0
+RT4 PIN4 TRIM4 1k
+RT3 PIN3 TRIM3 1k
+RT2 PIN2 TRIM2 1k
+RT1 PIN1 TRIM1 1k
+RT0 PIN0 TRIM0 1k
+
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
+XCL VOUT 0 cap_cmim w=816u l=816u
+ILOAD VOUT 0 DC 0
+
+* A current drawn from the sense node stands in for a lower PTAT copy, so the detector sees the sense
+* copy's current less IDRAW while the core runs at its own operating point. The deck sets its ramp.
+IDRAW xdut.xbgr.xstart.sense DRAWN PWL(0 0 100u 0 200u 0)
+VDRAWN DRAWN 0 DC 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* hints at the run's temperature
+alterparam nodeset_temp = $temp
+reset
+
+op
+let level = v(vsup)
+set supply = "$&level"
+
+foreach code 0 31
+
+  * each code from a fresh circuit and its own operating point
+  reset
+  save vdd vout vsup xdut.vref xdut.xbgr.xcore.r xdut.xbgr.kick xdut.xbgr.xstart.sense vdrawn#branch @n.xdut.xbgr.xcore.xmp2.nsg13_hv_pmos[ids] @n.xdut.xbgr.xstart.xms.nsg13_hv_pmos[ids]
+  let pin = $supply*$code/31
+  alter VT4 dc = $&pin
+  alter VT3 dc = $&pin
+  alter VT2 dc = $&pin
+  alter VT1 dc = $&pin
+  alter VT0 dc = $&pin
+
+  * running PTAT copy at this code
+  op
+  let vref = v(xdut.vref)
+  let vptat = v(xdut.xbgr.xcore.r)
+  let vkick = v(xdut.xbgr.kick)
+  let irun = abs(@n.xdut.xbgr.xcore.xmp2.nsg13_hv_pmos[ids])
+  wrdata running_code{$code}.dat vdd vout vref vptat vkick irun
+
+  * The drawn current rises over 100 us until the kick fires and falls again until it releases.
+  * A transient keeps the detector's state through both halves, which separate DC sweeps do not.
+  * At the top the detector's share is 3% of the running copy, well below either threshold.
+  let top = 0.97*irun
+  alter @idraw[pwl] = [ 0 0 100u $&top 200u 0 ]
+  tran 0.5u 200u
+  let drawn = i(vdrawn)
+  let isense = abs(@n.xdut.xbgr.xstart.xms.nsg13_hv_pmos[ids]) - drawn
+  let vkick = v(xdut.xbgr.kick)
+  let vsense = v(xdut.xbgr.xstart.sense)
+  wrdata detector_code{$code}.dat drawn isense vkick vsense vdd
+end
+
+* supply steps at 5 mA and code 0, from the running state at 2.7 V
+alterparam vdd = 2.7
+alterparam step = 0.9
+alterparam nodeset_load = 5m
+reset
+alter ILOAD dc = 5m
+save vsup vdd vout xdut.vref xdut.xbgr.xcore.r xdut.xbgr.kick @n.xdut.xbgr.xstart.xkp.nsg13_hv_nmos[ids] @n.xdut.xbgr.xstart.xkc.nsg13_hv_nmos[ids]
+tran 10n 55u
+let vref = v(xdut.vref)
+let vptat = v(xdut.xbgr.xcore.r)
+let vkick = v(xdut.xbgr.kick)
+let ikick = abs(@n.xdut.xbgr.xstart.xkp.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbgr.xstart.xkc.nsg13_hv_nmos[ids])
+wrdata detector_step.dat vsup vdd vout vref vptat vkick ikick
+.endc
+.end

@@ -1,0 +1,23 @@
+# Start-up pull-down stack floated above the rail
+
+The start-up detector's weak pull-down was a stack of eight sg13_hv NMOS of 0.5/50 um with their gates at
+VDD, between the sense node and VSS. While VDD is below threshold the inner nodes weak1 to weak7 have no DC
+path, and the gate capacitance of the long channels carried them up with the supply. In the slow start-up
+at 3.6 V they reached 3.9 to 5.8 V and briefly reversed XMW1. At fast the stress bench saw 3.62 V on the
+stack and 3.611 V on XPI, whose gate sits on the sense node, with the gate 11 mV below VSS in the restart.
+The kit's PCells also draw no channel longer than 10 um.
+
+The pull-down is now a string of rppd from the sense node to VSS, 4.9 MOhm in five sections. Every node of
+a resistor string has a DC path to VSS at any supply, and no node can rise above the sense node. The
+current it draws at the inverter's threshold sets the trip, and that current now follows the threshold,
+a fixed share of VDD, instead of the square of VDD less the NMOS threshold. The spread over corners and
+supply is therefore smaller than the stack's, 0.2 to 0.6 uA. Once the core runs, XMS holds the sense node
+at VDD, so the string draws 0.55 to 0.8 uA, within the 1 uA that the plan allows the start-up.
+
+The hysteresis switch XMH shorts the last section while the kick is on. The remaining 3.05 MOhm then has to
+be overcome before the kick releases, at 1.6 times the trip current, as before.
+
+The string is 9.6 mm of 0.5 um rppd, about 0.01 mm² with its spacing. A few 10 um NMOS in series with a
+shorter resistor would not save area. With their gates at VDD they conduct far more than 0.5 uA, so the
+resistor must drop nearly all of VDD and stay close to the same length, and the nodes between the NMOS
+would again float below threshold.
