@@ -26,8 +26,15 @@ ILOAD VOUT 0 DC 0
 
 * A current drawn from the sense node stands in for a lower PTAT copy, so the detector sees the sense
 * copy's current less IDRAW while the core runs at its own operating point. The deck sets its ramp.
-IDRAW xdut.xbgr.xstart.sense DRAWN PWL(0 0 100u 0 200u 0)
+IDRAW xdut.xbgr.xstart.sense DRAWN PWL(0 0 2m 0 2.2m 0 4.2m 0)
 VDRAWN DRAWN 0 DC 0
+
+* While the drawn current ramps, 100 uF from each mirror gate to VDD holds the core's current. The
+* kick's pull on GP then cannot raise the sense copy, which would otherwise make the detector and the
+* kick oscillate, and the detector's own thresholds are read both ways. The supply steps run without them.
+.param hold=100u
+CHOLDP xdut.xbgr.gp VDD {hold}
+CHOLDC xdut.xbgr.gc VDD {hold}
 
 .control
 set wr_singlescale
@@ -61,12 +68,13 @@ foreach code 0 31
   let irun = abs(@n.xdut.xbgr.xcore.xmp2.nsg13_hv_pmos[ids])
   wrdata running_code{$code}.dat vdd vout vref vptat vkick irun
 
-  * The drawn current rises over 100 us until the kick fires and falls again until it releases.
-  * A transient keeps the detector's state through both halves, which separate DC sweeps do not.
-  * At the top the detector's share is 3% of the running copy, well below either threshold.
-  let top = 0.97*irun
-  alter @idraw[pwl] = [ 0 0 100u $&top 200u 0 ]
-  tran 0.5u 200u
+  * The drawn current rises over 2 ms until the kick fires, holds for 0.2 ms and falls again until
+  * the kick releases. A transient keeps the detector's state through both halves, which separate DC
+  * sweeps do not. The ramp is slow so that XCS carries under 3% of the current at the thresholds.
+  * At the top the detector's share is 1% of the running copy, below either threshold.
+  let top = 0.99*irun
+  alter @idraw[pwl] = [ 0 0 2m $&top 2.2m $&top 4.2m 0 ]
+  tran 5u 4.2m
   let drawn = i(vdrawn)
   let isense = abs(@n.xdut.xbgr.xstart.xms.nsg13_hv_pmos[ids]) - drawn
   let vkick = v(xdut.xbgr.kick)
@@ -76,6 +84,7 @@ end
 
 * supply steps at 5 mA and code 0, from the running state at 2.7 V
 alterparam vdd = 2.7
+alterparam hold = 1e-18
 alterparam step = 0.9
 alterparam nodeset_load = 5m
 reset

@@ -15,6 +15,12 @@ XRW3 weak2 weak3 VSS rppd w=0.5u l=100u b=14
 XRW4 weak3 weak4 VSS rppd w=0.5u l=100u b=14
 XRW5 weak4 VSS VSS rppd w=0.5u l=120u b=29      ; the part that the hysteresis switch shorts
 
+* ramp hold-off
+* The string pulls the sense node down from the first few hundred millivolts of VDD, so without XCS the kick
+* fires early in a fast ramp. The core then starts while the amplifiers have no headroom, reaches several
+* times its running current near the end of the ramp, and VOUT overshot to 1.56 V at fast on the 10 us ramp.
+XCS sense VDD cap_cmim w=26u l=26u                  ; 1 pF carries 0.36 uA on a 10 us ramp to 3.6 V, more than the string
+
 * hysteresis
 XMH weak4 KICK VSS VSS sg13_hv_nmos w=1u l=1u        ; shorts the last section while the kick is on, release at 1.6 times the trip
 

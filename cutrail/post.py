@@ -333,8 +333,9 @@ def detector(run):
 
     A current drawn from the sense node rises and falls again, so the sense copy's current less the
     drawn one, where KICK crosses half the supply, is the detector's threshold. The trip is its first
-    rise. The kick can pulse and hover while the drawn current is high, so the release is its last
-    fall, found as the first rise in the falling half read backwards.
+    rise up to the end of the drawn current's peak. The kick can pulse and hover while the drawn
+    current is high, so the release is its last fall, found as the first rise in the falling half
+    read backwards.
     """
     running, trips, releases = [], [], []
     for code in DETECTOR_CODES:
@@ -342,7 +343,7 @@ def detector(run):
         run.check(point, trimmed=False)
         running.append(float(point["irun"][-1]))
         table = run.read(f"detector_code{code}.dat", "drawn", "isense", "vkick", "vdd")
-        peak = int(np.argmax(table["drawn"]))
+        peak = table["drawn"].size - 1 - int(np.argmax(table["drawn"][::-1]))
         level = float(table["vdd"][0]) / 2
         with measuring(table.path):
             trips.append(measure.value_at_crossing(table["vkick"][:peak + 1], table["isense"][:peak + 1], level, True))

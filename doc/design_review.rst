@@ -42,7 +42,7 @@ First review
        regulator off in operation.
      - critical
      - The detector drives the kick alone, with hysteresis and a current limit. Nothing gates the pass device.
-     - Partly. The bandgap's trip and release currents were measured at tt, slow and fast in scratch runs while the start-up was sized, not in a project bench. The trip-current bench and the kick-current check during a supply step are not built yet and stand in signoff/pending.
+     - The detector bench at tt, slow and fast: row detector_trip (lowest running PTAT copy over the trip current at codes 0 and 31, 2.7 and 3.6 V) and row detector_kick (kick current while VDD steps between 2.7 and 3.6 V at 5 mA). It prints the release current beside them.
    * - R5
      - PMOS trim switches with their wells at VDD turn off when hot, and VOUT falls by 6 to 11%.
      - critical

@@ -14,6 +14,19 @@ a fixed share of VDD, instead of the square of VDD less the NMOS threshold. The 
 supply is therefore smaller than the stack's, 0.2 to 0.6 uA. Once the core runs, XMS holds the sense node
 at VDD, so the string draws 0.55 to 0.8 uA, within the 1 uA that the plan allows the start-up.
 
+The string pulls the sense node down from the first few hundred millivolts of VDD, where the stack had
+been all but off. On the 10 us ramp at fast and 3.6 V the kick then fired from about 0.6 V of VDD. The core
+started while the amplifiers had no headroom, ran at 3.5 times its final PTAT voltage near the end of the
+ramp, and VOUT overshot to 1.557 V against 1.194 V with the stack. XCS, 1 pF from the sense node to VDD,
+carries 0.36 uA on that ramp, more than the string draws, so the sense node follows VDD up and the kick
+waits as it did with the stack. On slower ramps and at steady VDD the capacitor carries nothing and the
+kick fires as before.
+
+| Run (signoff sim, schematic) | Stack | String | String and XCS |
+|---|---|---|---|
+| startup at fast, 3.6 V, vout_peak_v | 1.194 V | 1.557 V | 1.194 V |
+| startup at fast, 2.7 V, vout_peak_v | 1.218 V | 1.284 V | 1.231 V |
+
 The hysteresis switch XMH shorts the last section while the kick is on. The remaining 3.05 MOhm then has to
 be overcome before the kick releases, at 1.6 times the trip current, as before.
 
