@@ -14,10 +14,11 @@ of R3's current. IBP and IBC swung 223 mV peak to peak and their mean fell 11.6 
 5 mV with no mean shift and the sense node followed VDD, so the start-up detector takes no part.
 
 The bias lines are the gates of the NMOS bias diodes in bgr_amp, held only by a diode at about 1 uA.
-Each VDD edge couples into them through the drain-to-well and gate-to-drain capacitance of the PMOS bias
-copies XMP8 and XMP9. A rising kick is absorbed at once by the diode's rising conductance, and a falling
-kick turns the diode off, so the line recovers only at its bias current. The mean of the bias line
-therefore falls, and with it the amplifiers' tail and sink currents, which moves both loops.
+Each VDD edge kicks them by about 0.1 V against its direction, up on a falling edge and down on a rising
+one. An upward kick decays within about 10 ns as the diode's conductance rises. A downward kick turns the
+diode off, and the line recovers only at its bias current, over about 40 ns. The mean of the bias line
+therefore falls, and with it the amplifiers' tail and sink currents, which moves both loops. We have not
+yet traced which capacitance carries the kick.
 
 Capacitance on the bias lines removes it. These figures come from the scratch deck at slow, 10 MHz,
 no load (schematic), with ideal capacitors on the named nodes.
@@ -27,12 +28,25 @@ no load (schematic), with ideal capacitors on the named nodes.
 | none | -6.85 mV | -13.70 mV | 223 mV |
 | 20 pF from GP and from GC to VDD | -4.63 mV | -9.25 mV | 223 mV |
 | 0.3 pF from IBP and from IBC to VSS | -2.34 mV | -4.69 mV | 60.5 mV |
+| 0.5 pF from IBP and from IBC to VSS | -1.66 mV | -3.33 mV | 38.5 mV |
 | 1 pF from IBP and from IBC to VSS | -1.10 mV | -2.21 mV | 19.6 mV |
 | 2 pF from IBP and from IBC to VSS | -0.82 mV | -1.66 mV | 9.7 mV |
 | 20 pF from IBP and from IBC to VSS | -0.60 mV | -1.21 mV | 1.0 mV |
 | 1 pF on the bias lines and 20 pF on the gates | -0.47 mV | -0.94 mV | 19.5 mV |
 
-The change belongs in bgr_core, next to the bias copies: a cap_cmim of 26 by 26 um (1 pF) from IBP to
-VSS and another from IBC to VSS. In a scratch copy of the cells with those two capacitors, the toggle
-bench at slow gave a largest mean shift of VOUT of -2.48 mV over both rates and loads, and the bandgap
-loop bench at tt gave phase margins of 72.7 and 91.1 degrees for the PTAT and CTAT loops.
+The change belongs in bgr_core, next to the bias copies, but capacitance on the bias lines slows the
+amplifiers' bias at start-up and raises VOUT's peak on the 10 us ramp at fast. These figures come from
+scratch copies of the cells with cap_cmim on both lines (signoff sim startup and toggle, schematic).
+
+| Bias-line capacitors | startup at fast, 2.7 V, vout_peak_v | at fast, 3.6 V | VOUT mean shift at slow |
+|---|---|---|---|
+| none | 1.231 V | 1.194 V | -13.70 mV, scratch deck |
+| 0.3 pF, 14 by 14 um | 1.317 V | 1.194 V | -4.69 mV, scratch deck |
+| 0.5 pF, 18 by 18 um | 1.341 V | 1.194 V | -3.33 mV, scratch deck |
+| 1 pF, 26 by 26 um | 1.348 V | 1.445 V | -2.48 mV, toggle bench |
+| 1 pF, with XKBP and XKBC at 10 um | 1.365 V | 1.301 V | |
+
+With 1 pF the bandgap loop bench at tt gave phase margins of 72.7 and 91.1 degrees for the PTAT and CTAT
+loops. A feed of the bias lines during the kick that is twice as strong made the peak worse, so the
+bias lines need a start-up path of their own before they can carry enough capacitance to remove the
+rectification.
