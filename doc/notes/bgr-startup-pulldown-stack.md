@@ -34,3 +34,15 @@ The string is 9.6 mm of 0.5 um rppd, about 0.01 mm² with its spacing. A few 10 
 shorter resistor would not save area. With their gates at VDD they conduct far more than 0.5 uA, so the
 resistor must drop nearly all of VDD and stay close to the same length, and the nodes between the NMOS
 would again float below threshold.
+
+The detector bench reads the thresholds in the regulator with both mirror gates held, at codes 0 and 31.
+The running PTAT copy is the lowest at code 0, and the trip and release currents are the highest at 3.6 V.
+
+| Run (signoff sim detector, schematic) | Lowest running copy | Trip | Release | Running over trip |
+|---|---|---|---|---|
+| tt, 2.7 V | 3.34 uA | 0.213 uA | 0.363 uA | 15.7 |
+| tt, 3.6 V | 3.34 uA | 0.278 uA | 0.458 uA | 12.0 |
+| slow, 2.7 V | 2.36 uA | 0.194 uA | 0.331 uA | 12.1 |
+| slow, 3.6 V | 2.36 uA | 0.248 uA | 0.412 uA | 9.5 |
+| fast, 2.7 V | 4.91 uA | 0.236 uA | 0.396 uA | 20.8 |
+| fast, 3.6 V | 4.91 uA | 0.323 uA | 0.505 uA | 15.2 |
