@@ -9,10 +9,11 @@ The kit's PCells also draw no channel longer than 10 um.
 
 The pull-down is now a string of rppd from the sense node to VSS, 4.9 MOhm in five sections. Every node of
 a resistor string has a DC path to VSS at any supply, and no node can rise above the sense node. The
-current it draws at the inverter's threshold sets the trip, and that current now follows the threshold,
-a fixed share of VDD, instead of the square of VDD less the NMOS threshold. The spread over corners and
-supply is therefore smaller than the stack's, 0.2 to 0.6 uA. Once the core runs, XMS holds the sense node
-at VDD, so the string draws 0.55 to 0.8 uA, within the 1 uA that the plan allows the start-up.
+current it draws at the inverter's threshold sets the trip, and that current now follows the threshold, a
+fixed share of VDD, instead of the square of VDD less the NMOS threshold. The trip current therefore spans
+only 0.19 to 0.32 uA over the corners and supply, where the stack's pull-down spanned 0.16 to 0.6 uA. Once
+the core runs, XMS holds the sense node at VDD, so the string draws 0.55 to 0.8 uA, within the 1 uA that
+the plan allows the start-up.
 
 The string pulls the sense node down from the first few hundred millivolts of VDD, where the stack had
 been all but off. On the 10 us ramp at fast and 3.6 V the kick then fired from about 0.6 V of VDD. The core
