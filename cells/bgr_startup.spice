@@ -18,7 +18,7 @@ XRW5 weak4 VSS VSS rppd w=0.5u l=120u b=29      ; the part that the hysteresis s
 * ramp hold-off
 * The string pulls the sense node down from the first few hundred millivolts of VDD, so without XCS the kick
 * fires early in a fast ramp. The core then starts while the amplifiers have no headroom, reaches several
-* times its running current near the end of the ramp, and VOUT overshot to 1.56 V at fast on the 10 us ramp.
+* times its running current near the end of the ramp, and VOUT overshoots by a third at fast.
 XCS sense VDD cap_cmim w=26u l=26u                  ; 1 pF carries 0.36 uA on a 10 us ramp to 3.6 V, more than the string
 
 * hysteresis
