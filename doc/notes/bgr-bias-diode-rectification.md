@@ -1,26 +1,32 @@
 # Bandgap rectified a 10 MHz supply toggle at its amplifier bias diodes
 
-With VDD toggling between 3.6 and 3.3 V at 10 MHz with 1 ns edges through the 1 Ohm rail resistance, VREF's
-mean over the toggle fell 6.85 mV and VOUT's 13.70 mV at slow, at no load and at 5 mA alike. The DC line
-sensitivity accounts for almost none of it. At slow VOUT moves 0.024 mV between 3.6 V and the toggle's
-mean of 3.45 V.
+With VDD toggling between 3.6 and 3.3 V at 10 MHz with 1 ns edges through the 1 Ohm rail resistance,
+VREF's mean over the toggle fell 6.85 mV and VOUT's 13.70 mV at slow, at no load and at 5 mA alike. The DC
+line sensitivity accounts for almost none of it. At slow VOUT moves 0.024 mV between 3.6 V and the
+toggle's mean of 3.45 V.
 
 We found the node with a scratch copy of the toggle deck that saved the mirror gates GP and GC, the
 cascode bias VCP, the filtered bias, the amplifiers' bias lines IBP and IBC and first stages, the stacks
 and the start-up detector, and took each node's mean over the second half of the toggle against its
-settled value. Only the PTAT voltage across R1 and the bias lines moved by more than the rail allows.
-The PTAT voltage fell 3.1 mV (3.7%), the core current with it, and VREF followed through the PTAT share
-of R3's current. IBP and IBC swung 223 mV peak to peak and their mean fell 11.6 mV. The kick gate moved
-5 mV with no mean shift and the sense node followed VDD, so the start-up detector takes no part.
+settled value, referred to VDD for the nodes that sit near it. The bias lines IBP and IBC swung 223 mV
+peak to peak and their mean fell 11.6 mV, and the amplifiers' first stages followed them by 11.3 mV. The
+PTAT voltage across R1 fell 3.1 mV (3.7%), the core current with it, and VREF followed through the PTAT
+share of R3's current. The mirror gates and VCP moved by 4.5 mV or less. The kick gate moved 5 mV with no
+mean shift and the sense node followed VDD, so the start-up detector takes no part.
 
-The bias lines are the gates of the NMOS bias diodes in bgr_amp, held only by a diode at about 1 uA.
-Each VDD edge kicks them by about 0.1 V against its direction, up on a falling edge and down on a rising
-one. An upward kick decays within about 10 ns as the diode's conductance rises. A downward kick turns the
-diode off, and the line recovers only at its bias current, over about 40 ns. The mean of the bias line
-therefore falls, and with it the amplifiers' tail and sink currents, which moves both loops. We have not
-yet traced which capacitance carries the kick.
+The bias lines are the gates of the NMOS bias diodes in bgr_amp, held only by a diode at about 1 uA. Each
+VDD edge kicks them by about 0.1 V against its direction, up on a falling edge and down on a rising one.
+An upward kick decays within about 10 ns as the diode's conductance rises. A downward kick turns the diode
+off, and the line recovers only at its bias current, over about 40 ns. The mean of the bias line therefore
+falls, and with it the amplifiers' tail and sink currents, which moves both loops.
 
-Capacitance on the bias lines removes it. These figures come from the scratch deck at slow, 10 MHz,
+The kick comes from the bias floor devices XFP and XFC in bgr_core, PMOS of 0.5/80 um with their gates at
+VSS. Their source-gate voltage is the whole of VDD, so their 40 um² of inversion charge follows every
+edge, and part of it leaves through the drain into the bias line, outward when VDD falls and inward when
+it rises. With ideal 0.5 uA sources in place of both, IBP swung 12 mV peak to peak and the shifts fell to
+-0.48 mV for VREF and -0.96 mV for VOUT (scratch deck, slow, 10 MHz, no load).
+
+Capacitance on the bias lines also removes it. These figures come from the scratch deck at slow, 10 MHz,
 no load (schematic), with ideal capacitors on the named nodes.
 
 | Change | VREF mean shift | VOUT mean shift | IBP peak to peak |
@@ -34,9 +40,9 @@ no load (schematic), with ideal capacitors on the named nodes.
 | 20 pF from IBP and from IBC to VSS | -0.60 mV | -1.21 mV | 1.0 mV |
 | 1 pF on the bias lines and 20 pF on the gates | -0.47 mV | -0.94 mV | 19.5 mV |
 
-The change belongs in bgr_core, next to the bias copies, but capacitance on the bias lines slows the
-amplifiers' bias at start-up and raises VOUT's peak on the 10 us ramp at fast. These figures come from
-scratch copies of the cells with cap_cmim on both lines (signoff sim startup and toggle, schematic).
+Capacitance on the bias lines, however, slows the amplifiers' bias at start-up and raises VOUT's peak on
+the 10 us ramp at fast. These figures come from scratch copies of the cells with cap_cmim on both lines
+(signoff sim startup and toggle, schematic).
 
 | Bias-line capacitors | startup at fast, 2.7 V, vout_peak_v | at fast, 3.6 V | VOUT mean shift at slow |
 |---|---|---|---|
@@ -47,6 +53,19 @@ scratch copies of the cells with cap_cmim on both lines (signoff sim startup and
 | 1 pF, with XKBP and XKBC at 10 um | 1.365 V | 1.301 V | |
 
 With 1 pF the bandgap loop bench at tt gave phase margins of 72.7 and 91.1 degrees for the PTAT and CTAT
-loops. A feed of the bias lines during the kick that is twice as strong made the peak worse, so the
-bias lines need a start-up path of their own before they can carry enough capacitance to remove the
+loops. A feed of the bias lines during the kick that is twice as strong made the peak worse, so the bias
+lines need a start-up path of their own before they can carry enough capacitance to remove the
 rectification.
+
+The better change is at the source. With both floor devices at 1/10 um and their gates on VCP, which
+follows VDD through XCVCP, the floor's source-gate voltage no longer moves with the supply, and the
+devices keep within the kit's 10 um. In a scratch copy of the cells (schematic) that gave the following.
+
+| Run | Floor gates at VSS, 0.5/80 um | Floor gates on VCP, 1/10 um |
+|---|---|---|
+| scratch deck at slow, 10 MHz, no load, VREF mean shift | -6.85 mV | -0.45 mV |
+| the same, VOUT mean shift | -13.70 mV | -0.91 mV |
+| the same, IBP peak to peak | 223 mV | 11 mV |
+| startup at fast, 2.7 V, vout_peak_v | 1.231 V | 1.208 V |
+| startup at fast, 3.6 V, vout_peak_v | 1.194 V | 1.194 V |
+| bgloop at tt, PTAT and CTAT phase margin | 70.5 and 91.1 degrees | 62.6 and 84.6 degrees |
