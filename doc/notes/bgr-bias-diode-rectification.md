@@ -66,6 +66,11 @@ devices keep within the kit's 10 um. In a scratch copy of the cells (schematic) 
 | scratch deck at slow, 10 MHz, no load, VREF mean shift | -6.85 mV | -0.45 mV |
 | the same, VOUT mean shift | -13.70 mV | -0.91 mV |
 | the same, IBP peak to peak | 223 mV | 11 mV |
+| toggle at slow, mean_shift_mv, both rates and loads | not run | -0.97 mV |
 | startup at fast, 2.7 V, vout_peak_v | 1.231 V | 1.208 V |
 | startup at fast, 3.6 V, vout_peak_v | 1.194 V | 1.194 V |
 | bgloop at tt, PTAT and CTAT phase margin | 70.5 and 91.1 degrees | 62.6 and 84.6 degrees |
+
+The start-up figures in both tables were taken with the resistor string and the 1 pF XCS in the start-up
+detector, described in the note "Start-up pull-down stack floats above the rail", whose own figure for
+startup at fast and 2.7 V is 1.231 V against 1.218 V with the stack.
