@@ -57,9 +57,10 @@ loops. A feed of the bias lines during the kick that is twice as strong made the
 lines need a start-up path of their own before they can carry enough capacitance to remove the
 rectification.
 
-The better change is at the source. With both floor devices at 1/10 um and their gates on VCP, which
-follows VDD through XCVCP, the floor's source-gate voltage no longer moves with the supply, and the
-devices keep within the kit's 10 um. In a scratch copy of the cells (schematic) that gave the following.
+The change belongs at the source. We tried both floor devices at 1/10 um with their gates on VCP, which
+follows VDD through XCVCP, so that the floor's source-gate voltage no longer moves with the supply and the
+devices keep within the kit's 10 um. In a scratch copy of the cells (schematic) that removed the
+rectification but wrecked the start-up at tt and slow, so it is not the fix either.
 
 | Run | Floor gates at VSS, 0.5/80 um | Floor gates on VCP, 1/10 um |
 |---|---|---|
@@ -70,7 +71,13 @@ devices keep within the kit's 10 um. In a scratch copy of the cells (schematic) 
 | startup at fast, 2.7 V, vout_peak_v | 1.231 V | 1.208 V |
 | startup at fast, 3.6 V, vout_peak_v | 1.194 V | 1.194 V |
 | bgloop at tt, PTAT and CTAT phase margin | 70.5 and 91.1 degrees | 62.6 and 84.6 degrees |
+| startup at tt, 2.7 and 3.6 V, vout_peak_v | 1.205 and 1.200 V | 2.690 and 3.378 V |
+| startup at slow, 2.7 and 3.6 V, vout_peak_v | 1.207 and 1.206 V | 1.870 and 3.588 V |
+| restart at tt and slow, vout_restart_min_v | 1.2001 and 1.2033 V | 1.2001 and 1.2033 V |
 
+A floor that keeps the amplifiers biased at low core current and whose gate charge does not follow VDD is
+still to be found. Its gate needs a bias that is referred to VDD and defined in the zero-current state,
+which VCP is not.
 The start-up figures in both tables were taken with the resistor string and the 1 pF XCS in the start-up
 detector, described in the note "Start-up pull-down stack floats above the rail", whose own figure for
 startup at fast and 2.7 V is 1.231 V against 1.218 V with the stack.
