@@ -15,3 +15,4 @@
 .nodeset v(xdut.xbgr.xctat.first)={vdd-0.92} v(xdut.xbgr.xctat.load)={vdd-0.92} v(xdut.xbgr.xctat.zero)={vdd-0.92}
 .nodeset v(xdut.xbgr.ibp)=0.82 v(xdut.xbgr.ibc)=0.82 v(xdut.xbgr.xcore.nbias)=0.82
 .nodeset v(xdut.xbgr.xcore.stacked)={vdd-0.8} v(xdut.xbgr.xcore.summed)=0.6 v(xdut.vref)=0.6
+.nodeset v(xdut.xbgr.xcore.hold)=0 v(xdut.xbgr.xcore.late)=0 v(xdut.xbgr.xcore.sensed)={vdd}

@@ -130,8 +130,17 @@ XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS
 XMF filtered VSS GP VDD sg13_hv_pmos w=0.5u l=16u     ; about 1 MOhm in triode
 XMN filtered VDD GP VSS sg13_hv_nmos w=0.5u l=16u     ; keeps the filter conducting with GP near ground
 XCF filtered VDD cap_cmim w=44u l=44u                ; 2.9 pF, pole near 50 kHz, filtered follows VDD within 2.5%
+
 XMP8 IBP filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the PTAT amplifier
 XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifier
+
+* bias limit
+* With GP pulled low at a low supply the copies once delivered tens of uA, the output stage sinks then
+* overpowered their pull-ups and held GP low. Two PMOS diodes keep the filtered node within two
+* thresholds of VDD and limit the copies at a low supply. A resistor in each copy's source did this
+* better, but left the operating point at fast to the transient fallback.
+XCD1 clamped clamped VDD VDD sg13_hv_pmos w=2u l=1u   ; short, so the clamp beats the filter's 1 MOhm
+XCD2 filtered filtered clamped VDD sg13_hv_pmos w=2u l=1u   ; off at the running 0.9 V across the copies
 
 * amplifier bias floor
 * The copies scale with the PTAT current, so after the kick releases at a few percent of it the amplifiers
@@ -147,6 +156,37 @@ XFC IBC VSS VDD VDD sg13_hv_pmos w=0.5u l=80u
 XKA VDD KICK A VSS sg13_hv_nmos w=0.5u l=10u          ; about 1 uA into stack A
 XKBP VDD KICK IBP VSS sg13_hv_nmos w=0.5u l=20u     ; long, so the amplifiers start near their running bias
 XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
+
+* supply hold
+* Below about 2Vbe plus 0.5 V of VDD the CTAT leg has no headroom, and the mirror copies once pushed
+* several times their current into R3 while VDD rose slowly. While hold is high the summing node sits at
+* ground and the core starts as before behind it. A divider of VDD drives a bandgap comparator, whose
+* trip level is a Vbe with a small PTAT part, so the release follows the core's 2Vbe over temperature
+* and needs no PMOS threshold.
+XRH1 VDD tap VSS rppd w=0.5u l=83.5u b=11        ; 517 kOhm, top of the divider
+XRH2 tap lower VSS rppd w=0.5u l=69.8u           ; 36 kOhm, shorted while held for hysteresis
+XRH3 lower VSS VSS rppd w=0.5u l=89.1u b=5       ; 276 kOhm
+XQH1 mirrored tap emitters VSS npn13G2 Nx=1 selft=0   ; unit device of the comparator
+XQH2 sensed tap delta VSS npn13G2 Nx=8 selft=0        ; eight times the area, wins at low current
+XRHD delta emitters VSS rppd w=0.5u l=58.2u b=5  ; 180 kOhm, the two sides balance near 0.3 uA
+XRHE emitters VSS VSS rppd w=0.5u l=56.5u b=5    ; 175 kOhm, adds the PTAT part of the trip level
+XPH1 mirrored mirrored VDD VDD sg13_hv_pmos w=1u l=4u   ; mirror, sensed goes high once the unit device wins
+XPH2 sensed mirrored VDD VDD sg13_hv_pmos w=1u l=4u   ; long, for a clean ratio at sub-uA
+XNH hold sensed VSS VSS sg13_hv_nmos w=1u l=1u   ; inverter, hold is high while sensed is low
+XPHI hold sensed VDD VDD sg13_hv_pmos w=1u l=1u  ; small, sensed swings rail to rail
+XMY tap hold lower VSS sg13_hv_nmos w=1u l=1u    ; hysteresis switch
+
+* release delay
+* At fast the core starts by itself near 1.6 V of VDD, just below the release, and its CTAT leg
+* overshoots for several microseconds. A slow inverter keeps the summing node at ground for 5 to 10 us
+* after the release, and resets at once when hold rises.
+XNL1 late sensed slow1 VSS sg13_hv_nmos w=0.5u l=10u   ; four in series for a sub-uA discharge
+XNL2 slow1 sensed slow2 VSS sg13_hv_nmos w=0.5u l=10u
+XNL3 slow2 sensed slow3 VSS sg13_hv_nmos w=0.5u l=10u
+XNL4 slow3 sensed VSS VSS sg13_hv_nmos w=0.5u l=10u
+XPL late sensed VDD VDD sg13_hv_pmos w=1u l=1u       ; fast reset
+XCL late VSS cap_cmim w=52u l=52u                ; 4 pF, 5 to 10 us of delay
+XHS summed late VSS VSS sg13_hv_nmos w=4u l=1u   ; summing node to ground while held, 0.1 V at three times the mirror current
 
 * supply edge coupling
 * The cascode gates follow VDD by design, and their gate-drain capacitance kicks VREF on every supply edge.
@@ -177,4 +217,15 @@ C13 filtered VSS 10f
 C14 IBIAS VSS 10f
 C15 IBP VSS 10f
 C16 IBC VSS 10f
+C18 tap VSS 10f
+C19 lower VSS 5f
+C20 hold VSS 5f
+C21 sensed VSS 5f
+C22 mirrored VSS 5f
+C23 emitters VSS 5f
+C24 delta VSS 5f
+C25 clamped VSS 2f
+C26 slow1 VSS 2f
+C27 slow2 VSS 2f
+C28 slow3 VSS 2f
 .ends bgr_core

@@ -54,3 +54,7 @@ each converged directly with one set of hints and only through the transient fal
 cells are therefore back at the first cut's circuit. The next attempt should take the hold level from a
 reference that does not fall with the PMOS threshold, for instance 2Vbe plus a resistor drop carrying a
 PTAT current, and solve the hold's operating point before the rest of the bandgap.
+
+The supply hold now in the core follows that advice in a different form. Its release comes from a
+bandgap comparator on a divider of VDD, and it holds the summing node rather than the mirrors. The note
+"Bandgap supply hold" describes it.
