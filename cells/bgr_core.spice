@@ -130,17 +130,8 @@ XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS
 XMF filtered VSS GP VDD sg13_hv_pmos w=0.5u l=16u     ; about 1 MOhm in triode
 XMN filtered VDD GP VSS sg13_hv_nmos w=0.5u l=16u     ; keeps the filter conducting with GP near ground
 XCF filtered VDD cap_cmim w=44u l=44u                ; 2.9 pF, pole near 50 kHz, filtered follows VDD within 2.5%
-
 XMP8 IBP filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the PTAT amplifier
 XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifier
-
-* bias limit
-* With GP pulled low at a low supply the copies once delivered tens of uA, the output stage sinks then
-* overpowered their pull-ups and held GP low. Two PMOS diodes keep the filtered node within two
-* thresholds of VDD and limit the copies at a low supply. A resistor in each copy's source did this
-* better, but left the operating point at fast to the transient fallback.
-XCD1 clamped clamped VDD VDD sg13_hv_pmos w=2u l=1u   ; short, so the clamp beats the filter's 1 MOhm
-XCD2 filtered filtered clamped VDD sg13_hv_pmos w=2u l=1u   ; off at the running 0.9 V across the copies
 
 * amplifier bias floor
 * The copies scale with the PTAT current, so after the kick releases at a few percent of it the amplifiers
@@ -224,8 +215,7 @@ C21 sensed VSS 5f
 C22 mirrored VSS 5f
 C23 emitters VSS 5f
 C24 delta VSS 5f
-C25 clamped VSS 2f
-C26 slow1 VSS 2f
-C27 slow2 VSS 2f
-C28 slow3 VSS 2f
+C25 slow1 VSS 2f
+C26 slow2 VSS 2f
+C27 slow3 VSS 2f
 .ends bgr_core

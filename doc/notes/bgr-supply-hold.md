@@ -23,7 +23,6 @@ threshold enters it.
 | XNH, XPHI | inverter, hold is high while sensed is low |
 | XNL1 to XNL4, XPL, XCL | slow inverter, late falls 5 to 10 us after the release |
 | XHS | summing node to ground while late is high |
-| XCD1, XCD2 | clamp of the filtered bias node, two PMOS thresholds below VDD |
 
 The hold acts on the summing node only. The mirrors, the amplifiers and the kick run as before behind it,
 so the core is already settled when VREF is let go, and VREF then rises through its RC filter. The
@@ -44,12 +43,12 @@ tt. Turning the bias copies off during the hold had the same effect.
 A divider against a single Vbe, without the PTAT part, released at 2.5 V at slow and 1.4 V at fast,
 because a Vbe at 0.5 uA has a steeper relative slope than the core's 2Vbe at 2 uA a unit.
 
-The bias latch (the output stage sinks pulling GP low through the bias copies) outlived the release at
-slow. A 100 kOhm resistor in each copy's source ended it, but the bgloop and power benches at fast then
-failed their operating point through gmin and source stepping, with or without the hold. The two PMOS
-diodes XCD1 and XCD2 take its place. They carry nothing at the running 0.9 V across the copies and limit
-the copies at low supply, but not enough at slow, where the latch still ends near 2.2 V. The release at
-slow was therefore set above it, at 2.33 V.
+The bias latch, in which the output stage sinks pull GP low through the bias copies, outlives a release
+near 2.2 V at slow. A 100 kOhm resistor in each copy's source ended it, but the bgloop and power benches
+at fast then failed their operating point through gmin and source stepping, with or without the hold.
+Two PMOS diodes from VDD to the filtered bias node limited the copies without that, but they raised the
+supply bench's excursion at fast and 5 mA from 27.9 to 30.2 mV, past its 30 mV row. The copies are
+therefore as before, and the release at slow is set above the end of the latch, at 2.33 V.
 
 At fast the core starts by itself near 1.6 V of VDD, just below the release, and its CTAT leg overshoots
 for several microseconds. Without the slow inverter the 100 us ramp at fast still reached 1.37 V.
@@ -59,9 +58,9 @@ for several microseconds. Without the slow inverter the 100 us ramp at fast stil
 | Ramp, `signoff sim signoff/ldo.toml slowramp` (schematic) | slow | tt | fast |
 |---|---|---|---|
 | 10 us | 1.207 V | 1.200 V | 1.194 V |
-| 100 us | 1.208 V | 1.205 V | 1.197 V |
-| 1 ms | 1.208 V | 1.201 V | 1.194 V |
+| 100 us | 1.208 V | 1.205 V | 1.198 V |
+| 1 ms | 1.208 V | 1.200 V | 1.194 V |
 
-Behind the hold the PTAT current still reaches 4.5 times its running value on the 1 ms ramp at tt and 6.7
-times at slow, because the clamp only partly caps the bias latch. VOUT does not see it, but the supply
-current during the ramp does.
+Behind the hold the PTAT current still reaches 5 times its running value on the 1 ms ramp at tt and 7
+times at slow, because the bias latch is not capped. VOUT does not see it, but the supply current during
+the ramp does.
