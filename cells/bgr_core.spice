@@ -137,8 +137,11 @@ XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifie
 * The copies scale with the PTAT current, so after the kick releases at a few percent of it the amplifiers
 * starve and the output stage sinks run away before the first stages recover. A fixed floor keeps both
 * amplifiers fast at low core current and adds nothing to their offset, because tail and sink scale together.
-XFP IBP VSS VDD VDD sg13_hv_pmos w=0.5u l=80u        ; 0.3 to 0.8 uA over corners and supply, 0.12 uA was too little at fast
-XFC IBC VSS VDD VDD sg13_hv_pmos w=0.5u l=80u
+* The floor is a resistor from VDD. A PMOS floor with its gate at VSS carried inversion charge that followed
+* every VDD edge into the bias lines, and their diodes rectified a 10 MHz supply toggle into a 14 mV fall
+* of VOUT's mean.
+XFP VDD IBP VSS rppd w=0.5u l=242u b=31        ; 4 MOhm, 0.42 to 0.78 uA over corners and supply, 0.12 uA was too little at fast
+XFC VDD IBC VSS rppd w=0.5u l=242u b=31
 
 * start-up aids
 * While the kick is on, source followers lift node A into the amplifiers' input range and feed both amplifier
@@ -157,10 +160,17 @@ XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
 XRH1 VDD tap VSS rppd w=0.5u l=83.5u b=11        ; 517 kOhm, top of the divider
 XRH2 tap lower VSS rppd w=0.5u l=69.8u           ; 36 kOhm, shorted while held for hysteresis
 XRH3 lower VSS VSS rppd w=0.5u l=89.1u b=5       ; 276 kOhm
-XQH1 mirrored tap emitters VSS npn13G2 Nx=1 selft=0   ; unit device of the comparator
-XQH2 sensed tap delta VSS npn13G2 Nx=8 selft=0        ; eight times the area, wins at low current
+XQH1 collector1 tap emitters VSS npn13G2 Nx=1 selft=0   ; unit device of the comparator
+XQH2 collector2 tap delta VSS npn13G2 Nx=8 selft=0        ; eight times the area, wins at low current
 XRHD delta emitters VSS rppd w=0.5u l=58.2u b=5  ; 180 kOhm, the two sides balance near 0.3 uA
 XRHE emitters VSS VSS rppd w=0.5u l=56.5u b=5    ; 175 kOhm, adds the PTAT part of the trip level
+* The two comparator npn13G2 are the only ones whose collectors are not tied to their bases. NMOS
+* cascodes hold each collector near the shared base, one PMOS source-gate voltage above the tap less
+* one NMOS gate-source voltage, so Vce stays near a Vbe and neither device saturates at any supply.
+XRC VDD cascode VSS rppd w=0.5u l=161u b=17        ; 1.5 MOhm, about 1 uA into the follower at 3.3 V
+XPC cascode tap VSS VDD sg13_hv_pmos w=1u l=4u     ; follower, draws no current from the divider tap
+XNC1 mirrored cascode collector1 VSS sg13_hv_nmos w=1u l=1u   ; collector follows the tap
+XNC2 sensed cascode collector2 VSS sg13_hv_nmos w=1u l=1u
 XPH1 mirrored mirrored VDD VDD sg13_hv_pmos w=1u l=4u   ; mirror, sensed goes high once the unit device wins
 XPH2 sensed mirrored VDD VDD sg13_hv_pmos w=1u l=4u   ; long, for a clean ratio at sub-uA
 XNH hold sensed VSS VSS sg13_hv_nmos w=1u l=1u   ; inverter, hold is high while sensed is low
@@ -213,6 +223,9 @@ C19 lower VSS 5f
 C20 hold VSS 5f
 C21 sensed VSS 5f
 C22 mirrored VSS 5f
+C28 cascode VSS 5f
+C29 collector1 VSS 2f
+C30 collector2 VSS 2f
 C23 emitters VSS 5f
 C24 delta VSS 5f
 C25 slow1 VSS 2f
