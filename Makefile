@@ -24,13 +24,13 @@ demo: setup
 	done
 	$(PYTHON) -m cutrail.plots $(RUNS) doc/plots
 
-# each block's shortest bench at the crossings, outside CI, for doc/crossings.md
+# the shortest bench of the bandgap, the regulator and the start-up at the crossings, outside CI, for doc/crossings.md
 CROSSINGS := build/crossings
 CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,slow_mos_bcs,fast_mos_wcs
 
 crossings: setup
 	rm -rf $(CROSSINGS)
-	for bench in bgloop psrr; do \
+	for bench in bgloop psrr restart; do \
 		signoff sim crossings/ldo_crossings.toml $$bench --corner $(CROSSING_CORNERS) --out $(CROSSINGS)/$$bench; \
 	done
 	$(PYTHON) -m cutrail.crossings $(CROSSINGS) > $(CROSSINGS)/table.md

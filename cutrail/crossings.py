@@ -1,7 +1,8 @@
 """The crossings table from the runs that `make crossings` leaves.
 
 Each bench's runs sit in RUNS/BENCH/spec/BENCH/CORNER, and each run's figures are the
-"name = value" lines of its post.log. A run that printed none is listed with its error.
+"name = value" lines of its post.log. A run that printed none is listed with its error, and a
+run whose simulation stopped before the post with the first error of its run.log.
 """
 
 import re
@@ -24,7 +25,7 @@ def read_run(folder):
     """The run's figures as (name, text) pairs, or its last error line."""
     log = Path(folder, "post.log")
     if not log.is_file():
-        raise BenchError(f"{log}: missing")
+        return [], _simulation_error(folder)
     lines = [line for line in log.read_text(errors="replace").splitlines() if line.strip()]
     figures = [match.groups() for match in map(FIGURE.match, lines) if match]
     if figures and len(figures) == len(lines):
@@ -32,6 +33,17 @@ def read_run(folder):
     if not lines:
         return [], "no output"
     return [], lines[-1].strip()
+
+
+def _simulation_error(folder):
+    """The first error of a run whose simulation stopped before its post ran."""
+    log = Path(folder, "run.log")
+    if not log.is_file():
+        raise BenchError(f"{Path(folder, 'post.log')}: missing, and no run.log")
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if "error" in line.lower()]
+    if not errors:
+        raise BenchError(f"{Path(folder, 'post.log')}: missing, and {log} names no error")
+    return errors[0]
 
 
 def rows(runs):

@@ -115,3 +115,126 @@ Second review
      - major
      - The mirror and cascode gates track VDD edges, and the kick fires whenever the sensed current stays low.
      - The supply bench, whose final operating point must pass the check after VDD falls from 3.6 to 2.7 V in 10 ns, and row supply_step_peak. The mirror and cascode gate lines follow VDD through capacitors to VDD, and the kick is driven by the sensed current alone.
+
+Review of the first landing
+---------------------------
+
+The built regulator was read netlist by netlist and waveform by waveform, and the shortest runs that
+show each fault were made on a copy. These findings are numbered T1 onwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - On a 1 ms supply ramp the bandgap amplifiers run out of input headroom between about 1.3 and
+       2.3 V, pull the mirror gates low, and the core carries five to seven times its running current.
+       VOUT follows VDD to 2.25 V at slow.
+     - critical
+     - A supply hold in bgr_core holds the summing node at ground until VDD passes a level that follows the
+       core's 2Vbe (a divider of VDD against a small bandgap comparator, 2.33 V at slow, about 2.1 V at tt
+       and 1.77 V at fast, with 8% hysteresis) and for 5 to 10 us after it. The core starts behind the hold
+       as before, so VREF is released from a running core through its RC filter.
+     - The slowramp bench with 10 us, 100 us and 1 ms ramps at every corner: rows ramp_peak_10us,
+       ramp_peak_100us and ramp_peak_1ms (VOUT at most 1.32 V) and slow_ramp, with the largest PTAT current
+       over the running one printed for each ramp.
+   * - T2
+     - restart, startup and slowramp all pass with every kick device removed, because restart started the
+       amplifiers' bias and inner nodes at 0 V, which pulls GP down without the kick.
+     - major
+     - The restart bench clamps both mirror gates and the pass gate at VDD through the operating point,
+       so the whole regulator starts from its zero-current DC solution, and releases them with a 1 us
+       edge. Its post requires the zero-current start and the kick to fire. The missing-kick fault deletes
+       XKP, XKC and the start-up aids on KICK.
+     - Row restart at every corner (and at fast, -40 C, in the crossings), and the planted fault
+       missing_kick, which leaves VOUT at 7 uV at tt and fails the row.
+   * - T3
+     - The error amplifier's no-load offset is trimmed out by the PTAT weight and returns with load and as
+       drift (11 mV of load shift and 30 to 100 ppm/C in single samples at tt).
+     - major
+     - The folding sinks carry 1.5 uA at gm/Id near 4 on 3/10 um, the adaptive sinks 3.5 times the
+       sense current on 70/5 um, the PMOS mirror is 160/2 um, and the cascode bias comes from a fixed
+       1 uA. The sigma of the offset's load shift fell from 3.3 mV to 0.8 to 1.0 mV.
+     - Rows output_high and output_low (3 sigma of 30 samples at tt, slow and fast), and the trim
+       bench's load_shift_mv and vout_drift_ppm for each sample. The 300-sample runs are recorded in
+       doc/notes/trim-300-samples.md.
+   * - T4
+     - About one mismatch sample in ten at fast reaches a DC point only through ngspice's transient
+       fallback, so the output rows are not measured there.
+     - major
+     - A sweep that stops short is tried again in the same ngspice process, with the transient
+       fallback switched off. Away from 3.3 V the retry ramps the supply from the 3.3 V point inside one
+       temperature sweep, so that every point starts from the one before.
+     - Rows output_high, output_low and output_untrimmed with all 30 samples measured at every
+       corner, and the trim bench's retried_points.
+   * - T5
+     - A 1 MHz toggle of VDD between 3.3 and 3.0 V at 5 mA takes VOUT to 1.1686 V at fast, and 10 MHz
+       ripple between 3.6 and 3.3 V moves VREF's mean by 6.7 mV at slow. A 0.9 V step in 10 ns leaves VOUT
+       52 mV low for 2 us, and no row held it.
+     - major
+     - XFF (0.73 pF from VDD to FOLDN) feeds each supply edge to the pass gate through the cascode.
+       The amplifier bias floors in bgr_core are 4 MOhm rppd from VDD instead of PMOS with their gates at
+       VSS, whose inversion charge followed each edge into the bias diodes and was rectified there.
+     - Row supply_toggle (VOUT within 2.5% of 1.20 V through both toggles at 0 and 5 mA, every corner),
+       with the mean shift printed, and row supply_step_excursion (at most 30 mV for the 0.9 V step in
+       10 ns).
+   * - T6
+     - After the 0.5 to 5 mA step VOUT overshoots 30 to 38 mV and settles over about 5 us.
+     - minor
+     - The slow tail came from the input pair's gate capacitance coupling the moving tail node into the
+       filtered VREF. The pair is now 80/0.5 um, a quarter of its former gate area.
+     - The step bench prints settle_rise_us and settle_fall_us (into 1% of VOUT) beside row undershoot,
+       at every corner.
+   * - T7
+     - The reg bench swept the load with the supply's PWL at its t = 0 value, 0 V, so the regulation plot
+       showed VOUT at -30 V.
+     - minor
+     - The reg bench sweeps load and supply on a DC grid at the supply's DC value, checks every point,
+       and prints load and line regulation. The regulation plot is drawn from that grid.
+     - Row function_typical and the reg bench's load_reg_mv_per_ma, line_reg_0ma_mv_per_v and
+       line_reg_5ma_mv_per_v (tests/test_post.py, tests/test_plots.py).
+   * - T8
+     - The restart bench stopped with 'Timestep too small' at ff, -40 C and 3.6 V.
+     - minor
+     - The zero-state start of T2 with a 1 TOhm shunt on every node, which gives the cold operating
+       point a path to ground at nodes that only leakage sets.
+     - Row restart run at fast with --at temp=-40, and the fast_cold crossing in doc/crossings.md.
+   * - T9
+     - Both bgr_amp tail sinks had 0.17 V across them against a saturation voltage of 0.31 V at fast.
+     - minor
+     - Not fixed. Widening the bias, tail and sink devices fourfold sent the fast bgloop run to the
+       transient fallback.
+     - Listed in signoff/pending with its figure.
+   * - T10
+     - At 3.6 V, 18 devices saw |Vgs| and 43 saw |Vgd| above the kit's 3.3 V rating, and the trim inverters
+       and switches were drawn at L = 0.45 um.
+     - major
+     - Every HV NMOS is at L of 0.6 um or more and every HV PMOS at 0.5 um or more. In ldo_ea and
+       ldo_pass no gate sees more than 3.3 V from its source. The devices that still see up to 3.6 V
+       are named in the README.
+     - The stress bench at every corner: rows stress_nmos_gate, stress_pmos_gate, stress_nmos_vds,
+       stress_pmos_vds and the npn13G2 junction rows, with stress_devices.txt per device. The gate rows
+       are open in signoff/pending.
+   * - T11
+     - Nodes inside the long NMOS stacks (weak1 to weak7, HOLDLOW) had no DC path below threshold and
+       floated to 3.9 to 8.2 V in start-up.
+     - minor
+     - In ldo_ea, HOLD goes to VSS through a diode and 1.5 MOhm of rppd, so every node has a DC path.
+       The start-up detector's NMOS stack in bgr_startup is not changed yet, because an rppd string in its
+       place made the kick fire early on the 10 us ramp.
+     - The stress bench, in which the gate hold no longer appears among the worst devices. The
+       detector stack is listed in signoff/pending with its figure.
+   * - T12
+     - With the main loop held open at 5 mA and fast, the adaptive-bias path through ISENSE is positive
+       feedback with a loop gain of 0.68 to 0.81, before mismatch of its sinks.
+     - minor
+     - The redesign of T3 keeps the adaptive loop's gain at 0.005 with the main loop closed. With the
+       main loop held open it is largest at DC, where the amplifier's output resistance turns any
+       mismatch of the two halves into gate swing, and it exceeds one in 13 of 30 samples at fast.
+     - The sense bench: row sense_loop (at most 0.1 over 30 samples at fast, main loop closed). The
+       open-loop figure is listed in signoff/pending.

@@ -31,3 +31,20 @@ def test_no_runs_fail(tmp_path, capsys):
         crossings.table(tmp_path)
     assert crossings.main([str(tmp_path)]) == 1
     assert "no bench runs" in capsys.readouterr().err
+
+
+def test_a_simulation_that_stopped_is_a_failure_with_its_error(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text("Circuit: x\nError: Transient op failed, timestep too small\nmore\n")
+    assert crossings.read_run(folder) == ([], "Error: Transient op failed, timestep too small")
+
+
+def test_a_run_without_logs_or_error_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(BenchError, match="no run.log"):
+        crossings.read_run(folder)
+    (folder / "run.log").write_text("Circuit: x\nall fine\n")
+    with pytest.raises(BenchError, match="names no error"):
+        crossings.read_run(folder)

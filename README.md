@@ -27,10 +27,24 @@ a DC temperature sweep of the core with the kit's models. The five TRIM pins swi
 through thick-oxide NMOS to VSS, so a trim at 27 C sets the PTAT weight, and with it both the level and
 the drift. An RC after the summing node filters VREF against supply steps.
 
+The core cannot regulate below about 2Vbe plus 0.5 V of VDD, and on a slow supply ramp it once ran at
+several times its current there and lifted VREF and VOUT with it. A supply hold therefore keeps the
+summing node at ground until VDD passes a level that follows the core's 2Vbe, and for 5 to 10 us after
+that. A divider of VDD drives a small bandgap comparator of two npn13G2, whose collectors sit on NMOS
+cascodes so that neither sees more than about a Vbe. The release lies at 2.33 V at slow and 1.77 V at
+fast, with 8% hysteresis, so a running regulator never re-arms it. The core and the start-up kick run
+behind the hold as before. The start-up detector senses a copy of the PTAT current and fires a
+current-limited kick on the mirror gates while that current is low. Its trip current stays five times
+or more below the lowest running copy at every corner and at codes 0 and 31.
+
 The regulator is a PMOS-input folded-cascode error amplifier driving a 1.32 mm sg13_hv PMOS pass device,
 with an rppd divider of gain two. The loop is compensated by 10 pF from VOUT into the folded cascode's
 low-impedance node, with no capacitor from VOUT to the pass gate, and the amplifier's bias rises with
-load through a 1:264 replica of the pass device. The design review's findings and the test that covers
+load through a 1:264 replica of the pass device. The folding sinks run at low gm/Id on long devices
+against a no-load tail that is not small beside them, so the amplifier's offset hardly moves between
+no load and 5 mA, and the no-load trim holds at full load. A 0.73 pF capacitor from VDD into the output
+side's folding node carries each supply edge to the pass gate through the cascode, so the gate follows
+VDD when the neighbouring logic toggles the rail. The design review's findings and the test that covers
 each are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes/.
 
 | Port | Direction | Range | Notes |
