@@ -75,9 +75,28 @@ rectification but wrecked the start-up at tt and slow, so it is not the fix eith
 | startup at slow, 2.7 and 3.6 V, vout_peak_v | 1.207 and 1.206 V | 1.870 and 3.588 V |
 | restart at tt and slow, vout_restart_min_v | 1.2001 and 1.2033 V | 1.2001 and 1.2033 V |
 
-A floor that keeps the amplifiers biased at low core current and whose gate charge does not follow VDD is
-still to be found. Its gate needs a bias that is referred to VDD and defined in the zero-current state,
-which VCP is not.
+## Fix
+
+A floor that keeps the amplifiers biased at low core current, whose charge does not follow VDD and which
+is defined in the zero-current state needs no gate at all. XFP and XFC are now 4 MOhm of rppd each, from
+VDD to the bias lines, which gives 0.42 to 0.78 uA over the corners and supply, the range of the PMOS floor.
+A resistor's current follows a 0.3 V edge by only 8%, and linearly, so the bias diodes see nothing to
+rectify. The runs below are of the whole regulator with the supply hold of the note "Bandgap supply hold"
+(signoff sim, schematic).
+
+| Run | PMOS floor, gates at VSS | rppd floor from VDD |
+|---|---|---|
+| toggle at slow, mean_shift_mv | -13.7 mV | -0.95 mV |
+| toggle at slow, deviation_pct | 1.15% | 0.48% |
+| toggle at tt and fast, mean_shift_mv | -7.4 and -1.5 mV | -0.61 and -0.41 mV |
+| supply step excursion at slow, tt and fast | 29.3, 27.4 and 27.9 mV | 15.3, 16.0 and 21.6 mV |
+| startup at fast, 2.7 and 3.6 V, vout_peak_v | 1.217 and 1.194 V | 1.195 and 1.194 V |
+| startup at slow, 2.7 V, settle_us | 16.6 us | 17.1 us |
+| bgloop at slow, PTAT and CTAT phase margin | 75.4 and 96.0 degrees | 76.0 and 96.0 degrees |
+| psrr_10k at slow | 45.0 dB | 51.2 dB |
+| power at tt | 386.4 uW | 389.5 uW |
+
+Each floor is 15,500 squares of 0.5 um rppd, 7.7 mm of stripe, which the drawn core must place.
 The start-up figures in both tables were taken with the resistor string and the 1 pF XCS in the start-up
 detector, described in the note "Start-up pull-down stack floats above the rail", whose own figure for
 startup at fast and 2.7 V is 1.231 V against 1.218 V with the stack.

@@ -64,3 +64,16 @@ for several microseconds. Without the slow inverter the 100 us ramp at fast stil
 Behind the hold the PTAT current still reaches 5 times its running value on the 1 ms ramp at tt and 7
 times at slow, because the bias latch is not capped. VOUT does not see it, but the supply current during
 the ramp does.
+
+## Comparator collectors
+
+In the first version of the hold the comparator's collectors sat on the PMOS mirror, so the unit device
+saw 1.37 V and the eight-unit device 2.57 V from collector to emitter at fast in the stress bench's
+restart, against the card's vce_max of 1.6 V and a BVCEO of 1.4 to 1.6 V in the kit's process
+specification (npn13G2 section). NMOS cascodes (XNC1, XNC2) now hold each collector near the shared
+base. Their gates sit on a PMOS follower of the tap (XPC, fed by 1.5 MOhm of rppd), so the collector
+follows the tap at one PMOS source-gate voltage less one NMOS gate-source voltage. A cascode gate on a
+fixed 2Vbe kept Vce low but let both devices saturate hot, with 0.70 V forward across the base-collector
+junction at fast. With the follower the stress bench reads at most 0.88 V of Vce and 0.41 V of forward
+base-collector voltage, both at fast (signoff sim stress, schematic), and the ramp peaks are unchanged
+(slowramp at slow, tt and fast, 1.210 V at most).
