@@ -67,6 +67,29 @@ each are in doc/design_review.rst, and each design failure met on the way has a 
 bgr_core has three ports beyond the plan. IBP and IBC carry the amplifiers' bias currents, and KICK lets
 the core feed stack A and both amplifier biases while the start-up kick is on.
 
+## Device voltages
+
+The kit's process specification (HV-NMOS and HV-PMOS sections) rates the thick-oxide MOS at a VGS of 3.3 V
+at 27 C, for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every device here is drawn at those lengths or
+longer, but the IP runs up to 3.6 V, and some gates still see the whole supply. The stress bench prints
+the largest |Vgs|, |Vgd| and |Vds| of every device over the start-up ramps, the 10 ns supply steps and the
+restart from the zero-current state. At the fast corner (3.6 V) these exceed 3.3 V:
+
+| Cell | Devices | Largest | When |
+|---|---|---|---|
+| bgr_core | trim inverters and switches (XNI, XPI, XNO, XPO, XMT) | 3.60 V | always, their gates swing rail to rail |
+| bgr_core | supply-hold inverters (XNH, XPHI, XNL1 to XNL4, XPL) | 3.51 V | always, their gates swing rail to rail |
+| bgr_core | kick aids XKA, XKBP and XKBC | 3.60 V gate to drain | always, with the kick off |
+| bgr_startup | weak pull-down XMW1 to XMW8, XMH, detector XNI and XPI, kick XKP and XKC | 3.62 V | always, and the stack's inner nodes float (T11, open) |
+| bgr_core | filter XMF, mirror cascodes, cascode bias XMP5 and XMN6 | 3.59 V | in the zero-current state only |
+| bgr_amp | input devices XMI2 | 3.60 V gate to drain | in the zero-current state only |
+| ldo_pass | pass devices and replica | 3.60 V gate to drain | while the gate is held at VDD before VOUT rises |
+| ldo_ea | cascodes XMCN and XMCP, bias devices, XMPU | 3.31 to 3.42 V | in the zero-current state only |
+
+In regulation, no analog gate in ldo_ea or ldo_pass has more than 3.3 V from gate to source, and no
+npn13G2 sees more than 1.09 V from collector to emitter. The rows stress_nmos_gate and stress_pmos_gate
+hold the gates at the supply's 3.6 V and stay open in signoff/pending, with their figures.
+
 ## Results
 
 All figures come from one `signoff run signoff/ldo.toml` on the schematic, with estimated wire loads and
