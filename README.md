@@ -145,13 +145,15 @@ The project needs these on the machine:
 |---|---|
 | signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with the kit's OSDI models |
-| IHP SG13G2 kit under $PDK_ROOT | models and, later, layout |
+| IHP SG13G2 kit under $PDK_ROOT | models, and layout once the core is drawn |
 | Python 3 with numpy, matplotlib and pytest | measurements, the trim procedure, plots and tests (requirements.txt) |
 
 `make demo` sets up the Python packages, runs the typical-corner start-up, regulation and loop-gain
 benches and writes the three plots to doc/plots. `make test` sets up the same packages, runs the tests
 in tests/ and then `signoff run signoff/ldo.toml` whole. CI runs .ci/run, which installs what it needs,
-runs `make test` and prints signoff/pending.
+runs `make test` and prints signoff/pending. `make crossings` runs the bandgap's, the regulator's and the
+start-up's shortest benches at the crossings of process, temperature, supply and the passive corners,
+outside CI, and doc/crossings.md records its last run.
 
 ## Files
 
@@ -159,7 +161,8 @@ runs `make test` and prints signoff/pending.
 |---|---|
 | cells/ | one subcircuit per file, hand-written SPICE |
 | benches/ | ngspice decks for signoff, and the operating-point hints they share |
-| cutrail/ | Python measurements, the trim procedure (a command bench) and the plots |
-| signoff/ | ldo.toml, the copy of the locked limits, and pending |
-| doc/ | design_review.rst, design notes, plots |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| cutrail/ | Python measurements, the trim procedure and the stress scan (command benches), the plots and the crossings table |
+| signoff/ | ldo.toml, the copies of the locked limits, and pending |
+| crossings/ | the configuration of the crossings, kept outside signoff/ because CI runs every configuration there |
+| doc/ | design_review.rst, design notes, crossings.md, plots |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
