@@ -92,44 +92,79 @@ hold the gates at the supply's 3.6 V and stay open in signoff/pending, with thei
 
 ## Results
 
-All figures come from one `signoff run signoff/ldo.toml` on the schematic, with estimated wire loads and
-without a drawn layout. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case passives and
-bipolars) and fast (ff, 3.6 V, 125 C, best case). Worst means the worst value over the corners that the
-row runs at.
+All figures below come from one run of .ci/run (`signoff run signoff/ldo.toml`) on a clean clone, on the
+schematic with estimated wire loads and without a drawn layout, unless a row names another run. Corners
+are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case passives and bipolars) and fast (ff, 3.6 V,
+125 C, best case). Worst means the worst value over the corners that the row runs at. The verdict of that
+run is SIGNOFF OPEN, with every open row in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, VOUT error at code 16 | at most 2.5% | 0.028% | tt | met |
-| function_corners, VOUT error after trim | at most 2.5% | 0.210% | slow | met |
-| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2234 V | slow | open, 2 samples at fast do not converge |
-| output_low, 3 sigma of 30 samples | at least 1.17 V | 1.1805 V | slow | open, as output_high |
+| function_typical, VOUT error at code 16 | at most 2.5% | 0.010% | tt | met |
+| function_corners, VOUT error after trim | at most 2.5% | 0.147% | slow | met |
+| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2092 V | fast | met |
+| output_low, 3 sigma of 30 samples | at least 1.17 V | 1.1895 V | slow | met |
 | drift, box method after trim | at most 60 ppm/C | 10.2 ppm/C | slow | met |
-| trim_span_27c | at least 12% | 12.162% | fast | met |
-| trim_step_27c | at most 0.4% | 0.3975% | fast | met |
-| psrr_10k at 5 mA | at least 40 dB | 44.3 dB | slow | met |
-| pm_0ma | at least 45 deg | 55.5 deg | fast | met |
-| pm_100ua | at least 45 deg | 63.8 deg | fast | met |
-| pm_5ma | at least 45 deg | 68.9 deg | fast | met |
-| pm_gate_0ma, loop broken at the pass gate | at least 45 deg | 50.9 deg | fast | met |
-| pm_gate_100ua | at least 45 deg | 61.4 deg | slow | met |
-| pm_gate_5ma | at least 45 deg | 52.6 deg | slow | met |
-| pm_ptat_loop | at least 45 deg | 67.6 deg | fast | met |
-| pm_ctat_loop | at least 45 deg | 81.8 deg | fast | met |
-| undershoot, 0.5 to 5 mA in 1 us | at most 300 mV | 64.8 mV | fast | met |
-| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 18.8 us | slow, 2.7 V | met |
-| bandgap_startup, VREF within 2% | at most 50 us | 18.7 us | slow, 2.7 V | met |
-| startup_peak, VOUT during the ramp | at most 1.32 V | 1.254 V | slow, 2.7 V | met |
-| restart, final VOUT from the zero-current state at steady VDD, kick required | at least 1.128 V | 1.196 V | fast | met |
-| slow_ramp, final VOUT after a 1 ms ramp | at least 1.128 V | 1.196 V | fast | met |
-| supply_step_peak, VDD 3.6 to 2.7 V and back in 10 ns | at most 1.32 V | 1.263 V | tt | met |
-| power at 3.3 V, 27 C, no load | at most 650 uW | 365 uW | tt | met |
-| psrr_1m at 5 mA (stretch) | at least 20 dB | 30.3 dB | fast | met |
+| trim_span at 27 C and 3.3 V | at least 12% | 12.161% | fast | met |
+| trim_step at 27 C and 3.3 V | at most 0.4% | 0.3975% | fast | met |
+| psrr_10k at 5 mA | at least 40 dB | 51.2 dB | slow | met |
+| pm_0ma | at least 45 deg | 64.9 deg | fast | met |
+| pm_100ua | at least 45 deg | 74.3 deg | fast | met |
+| pm_5ma | at least 45 deg | 71.5 deg | fast | met |
+| pm_gate_0ma, loop broken at the pass gate | at least 45 deg | 49.3 deg | slow | met |
+| pm_gate_100ua | at least 45 deg | 46.7 deg | slow | met |
+| pm_gate_5ma | at least 45 deg | 48.1 deg | slow | met |
+| pm_ptat_loop | at least 45 deg | 70.4 deg | fast | met |
+| pm_ctat_loop | at least 45 deg | 85.7 deg | fast | met |
+| undershoot, 0.5 to 5 mA in 1 us | at most 300 mV | 71.6 mV | fast | met |
+| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 17.1 us | slow, 2.7 V | met |
+| bandgap_startup, VREF within 2% | at most 50 us | 12.6 us | slow, 2.7 V | met |
+| power at 3.3 V, 27 C, no load | at most 650 uW | 389 uW | tt | met |
+| startup_peak, VOUT during the 10 us ramp | at most 1.32 V | 1.207 V | slow, 2.7 V | met |
+| ramp_peak_10us, ramp_peak_100us, ramp_peak_1ms | at most 1.32 V | 1.210 V | slow, 100 us | met |
+| slow_ramp, final VOUT after a 1 ms ramp | at least 1.128 V | 1.194 V | fast | met |
+| restart, final VOUT from the zero-current state, kick required | at least 1.128 V | 1.194 V | fast | met |
+| detector_trip, lowest running PTAT copy over the trip current | at least 3 | 5.06 | slow, 3.6 V | met |
+| detector_kick, kick current after release in a 5 mA supply step | at most 10 nA | 0.002 nA | fast | met |
+| supply_step_peak, VDD 3.6 to 2.7 V and back in 10 ns | at most 1.32 V | 1.219 V | slow | met |
+| supply_step_excursion, the same steps | at most 30 mV | 21.6 mV | fast | met |
+| supply_toggle, 1 MHz and 10 MHz rail toggles | at most 2.5% | 0.93% | fast | met |
+| sense_loop, adaptive-bias loop gain, 30 samples | at most 0.1 | 0.0048 | fast | met |
+| stress_nmos_gate | at most 3.6 V | 3.620 V | fast | open |
+| stress_pmos_gate | at most 3.6 V | 3.611 V | fast | open |
+| stress_nmos_vds, stress_pmos_vds | at most 5.3 V | 4.04 V | slow | met |
+| stress on the npn13G2 (Vbe, Veb, Vce at most 1.6 V, Vcb at most 5.1 V) | | 1.09 V Vce | slow | met |
+| psrr_1m at 5 mA (stretch) | at least 20 dB | 57.5 dB | tt | met |
+| output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.2552 V | slow | missed |
 | model_agreement | at most 4 mV | | | not built |
 
-The locked rows trim_span and trim_step run at each corner's own temperature and supply, because signoff
-does not let the codes bench set 27 C itself. They read 9.35% at slow and 0.536% at fast there, and the
-27 C rows above stand in for them. signoff/pending lists every open row and every part not built yet,
-with its reason.
+The two gate-stress rows are open because devices whose gates swing rail to rail see the whole 3.6 V
+supply, a few tenths of a millivolt more on the 10 ns supply edges, and the start-up detector's weak
+pull-down stack 3.62 V (the section above). The planted faults, a missing kick and two trim bits that
+drive each other's switches, each fail their row (restart and trim_step) in the same run.
+
+The same run prints these figures beside the rows.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| load regulation, 0 to 5 mA | 0.053 mV/mA | | |
+| line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.11 and -0.07 mV/V | | |
+| settling into 1% after the load step's rise and fall | 1.12 and 1.12 us | 1.10 and 1.10 us | 1.18 and 1.16 us |
+| VOUT's mean shift during the supply toggles | -0.61 mV | -0.95 mV | -0.41 mV |
+| supply step excursion at no load and 5 mA | 15.7 and 16.0 mV | 15.3 and 13.4 mV | 16.3 and 21.6 mV |
+
+Output noise comes from `signoff sim signoff/ldo.toml noise --corner X` (schematic), which sign-off does
+not run because no row holds it.
+
+| Output noise at 5 mA | tt | slow | fast |
+|---|---|---|---|
+| density at 1 kHz | 933 nV/√Hz | 833 nV/√Hz | 1099 nV/√Hz |
+| density at 10 kHz | 499 nV/√Hz | 464 nV/√Hz | 589 nV/√Hz |
+| density at 100 kHz | 299 nV/√Hz | 239 nV/√Hz | 412 nV/√Hz |
+| integral from 10 Hz to 100 kHz | 146 uV rms | 130 uV rms | 179 uV rms |
+
+The trim bench with 300 samples at each corner, outside CI, is recorded in doc/notes/trim-300-samples.md,
+and the crossings of process, temperature, supply and the passive corners in doc/crossings.md.
 
 The plots below come from `make demo` (schematic, tt).
 
