@@ -25,6 +25,6 @@ Two figures miss. The untrimmed band at slow reaches 1.2507 V against the stretc
 the slow corner's passives and bipolars put the nominal untrimmed VOUT at 1.2063 V, and 3 sigma of the
 stacks' mismatch is 43.5 mV. The stretch row gates nothing, and the trim covers the band. Ten of the 900
 samples drift more than 60 ppm/C after trim. The drift row judges nominal devices only, so this is no
-row's failure, but it shows what is left after the error amplifier's offset was made small. It is mostly
-the PTAT amplifier's offset and the CTAT weight's mismatch, which the one-temperature trim turns into
-drift. The error budget will split it by contributor.
+row's failure, but it shows what is left after the error amplifier's offset was made small. The plan's budget puts
+the largest remaining parts in the PTAT amplifier's offset and the CTAT weight's mismatch, which the
+one-temperature trim turns into drift. We have not split it by contributor yet; the error budget will.
