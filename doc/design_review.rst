@@ -137,8 +137,8 @@ show each fault were made on a copy. These findings are numbered T1 onwards.
        VOUT follows VDD to 2.25 V at slow.
      - critical
      - A supply hold in bgr_core holds the summing node at ground until VDD passes a level that follows the
-       core's 2Vbe (a divider of VDD against a small bandgap comparator, 2.33 V at slow, about 2.1 V at tt
-       and 1.77 V at fast, with 8% hysteresis) and for 5 to 10 us after it. The core starts behind the hold
+       core's 2Vbe (a divider of VDD against a small bandgap comparator, which released at 2.33 V at slow
+       and 1.77 V at fast before its collectors were cascoded, with 8% hysteresis) and for 5 to 10 us after it. The core starts behind the hold
        as before, so VREF is released from a running core through its RC filter.
      - The slowramp bench with 10 us, 100 us and 1 ms ramps at every corner: rows ramp_peak_10us,
        ramp_peak_100us and ramp_peak_1ms (VOUT at most 1.32 V) and slow_ramp, with the largest PTAT current
