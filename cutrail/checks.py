@@ -79,9 +79,9 @@ def in_zero_state(row):
 
 def check_zero_state(table):
     """Raise unless the first row is the regulator's zero-current state."""
-    high = _above_zero_state(table.row(0))
+    row = table.row(0)
+    high = _above_zero_state(row)
     if high:
-        row = table.row(0)
         raise BenchError(f"{table.path}: the run did not start from the zero-current state ({' '.join(f'{name} {row[name]:.4g} V' for name in high)})")
 
 

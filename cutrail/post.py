@@ -24,14 +24,10 @@ REGULATION_LOAD = 5e-3
 LINE_SUPPLIES = (2.7, 3.6)
 NOISE_SPOTS = (("1k", 1e3), ("10k", 1e4), ("100k", 1e5))
 NOISE_BAND = (10, 1e5)
-
 SENSE_LABELS = ("5ma", "open_5ma")
 TOGGLE_FILES = tuple(f"toggle_{rate}_{load}.dat" for rate in ("1mhz", "10mhz") for load in ("0ma", "5ma"))
 STEP_SETTLE_BAND = 0.01
-
-
 RAMP_LABELS = ("10us", "100us", "1ms")
-
 DETECTOR_CODES = (0, 31)
 
 
@@ -316,7 +312,6 @@ def toggle(run):
     shift = max(shifts, key=abs)
     return {"deviation_pct": max(deviations) / VOUT_NOMINAL * 100, "deviation_mv": max(deviations) * 1000,
             "mean_shift_mv": shift * 1000}
-
 
 
 def detector(run):

@@ -286,7 +286,7 @@ def simulate(folder, header, netlist, root):
         raise BenchError(f"{search.path}: {len(search)} rows, expected {SEARCH_ROWS}")
     for index in range(len(search)):
         check_point(search, index)
-    return search, read_sweeps(folder, search), retried_points(log.read_text(errors="replace"))
+    return search, read_sweeps(folder, search), retried_points(text)
 
 
 def _sections(log):
