@@ -5,7 +5,8 @@ cutrail_ldo bandgap loop gains by double injection at the PTAT and CTAT mirror g
 * bgr and cutrail_ldo's own wiring, repeated here with each amplifier output brought out apart from
 * the gates it drives
 .subckt bandgap_open VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE
-XCORE VDD VSS GPCORE GCCORE A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK bgr_core
+XCORE VDD VSS GPCORE GCCORE VCP A B C SUMMED PTAT IBIAS DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_core
+XSUPPORT VDD VSS GPCORE VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_support
 XPTAT VDD VSS B A GPAMP IBP bgr_amp miller_side=40u
 XCTAT VDD VSS C A GCAMP IBC bgr_amp miller_side=85u
 XSTART VDD VSS GPCORE GCCORE KICK bgr_startup
@@ -50,7 +51,7 @@ reset
 
 op
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata op_ptat.dat vdd vout vref vptat vkick
 wrdata op_ctat.dat vdd vout vref vptat vkick

@@ -34,7 +34,7 @@ let code = 0
 * default code
 op
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata op_codes.dat vdd vout vref vptat vkick
 let level = v(vsup)

@@ -52,7 +52,7 @@ foreach code 0 31
 
   * each code from a fresh circuit and its own operating point
   reset
-  save vdd vout vsup xdut.vref xdut.xbgr.xcore.r xdut.xbgr.kick xdut.xbgr.xstart.sense vdrawn#branch @n.xdut.xbgr.xcore.xmp2.nsg13_hv_pmos[ids] @n.xdut.xbgr.xstart.xms.nsg13_hv_pmos[ids]
+  save vdd vout vsup xdut.vref xdut.xbgr.ptat xdut.xbgr.kick xdut.xbgr.xstart.sense vdrawn#branch @n.xdut.xea.xmnb.nsg13_hv_nmos[ids] @n.xdut.xbgr.xstart.xms.nsg13_hv_pmos[ids]
   let pin = $supply*$code/31
   alter VT4 dc = $&pin
   alter VT3 dc = $&pin
@@ -63,9 +63,9 @@ foreach code 0 31
   * running PTAT copy at this code
   op
   let vref = v(xdut.vref)
-  let vptat = v(xdut.xbgr.xcore.r)
+  let vptat = v(xdut.xbgr.ptat)
   let vkick = v(xdut.xbgr.kick)
-  let irun = abs(@n.xdut.xbgr.xcore.xmp2.nsg13_hv_pmos[ids])
+  let irun = abs(@n.xdut.xea.xmnb.nsg13_hv_nmos[ids])
   wrdata running_code{$code}.dat vdd vout vref vptat vkick irun
 
   * The drawn current rises over 2 ms until the kick fires, holds for 0.2 ms and falls again until
@@ -89,10 +89,10 @@ alterparam step = 0.9
 alterparam nodeset_load = 5m
 reset
 alter ILOAD dc = 5m
-save vsup vdd vout xdut.vref xdut.xbgr.xcore.r xdut.xbgr.kick @n.xdut.xbgr.xstart.xkp.nsg13_hv_nmos[ids] @n.xdut.xbgr.xstart.xkc.nsg13_hv_nmos[ids]
+save vsup vdd vout xdut.vref xdut.xbgr.ptat xdut.xbgr.kick @n.xdut.xbgr.xstart.xkp.nsg13_hv_nmos[ids] @n.xdut.xbgr.xstart.xkc.nsg13_hv_nmos[ids]
 tran 10n 55u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 let ikick = abs(@n.xdut.xbgr.xstart.xkp.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbgr.xstart.xkc.nsg13_hv_nmos[ids])
 wrdata detector_step.dat vsup vdd vout vref vptat vkick ikick

@@ -51,7 +51,7 @@ foreach label 0ma 100ua 500ua 1ma 5ma
   alter ILOAD dc = $&load
   op
   let vref = v(xdut.vref)
-  let vptat = v(xdut.xbgr.xcore.r)
+  let vptat = v(xdut.xbgr.ptat)
   let vkick = v(xdut.xbgr.kick)
   wrdata op_{$label}.dat vdd vout vref vptat vkick
 

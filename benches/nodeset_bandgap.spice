@@ -6,13 +6,13 @@
 .param nodeset_gp={vdd-0.89+0.81e-3*(nodeset_temp-27)}
 .param nodeset_gc={vdd-1.075+2.05e-3*(nodeset_temp-27)}
 
-.nodeset v(xdut.xbgr.xcore.filtered)={nodeset_gp}
-.nodeset v(xdut.xbgr.xcore.vcp)={vdd-1.435+2.89e-3*(nodeset_temp-27)}
+.nodeset v(xdut.xbgr.xsupport.filtered)={nodeset_gp}
+.nodeset v(xdut.xbgr.vcp)={vdd-1.435+2.89e-3*(nodeset_temp-27)}
 .nodeset v(xdut.xbgr.a)={nodeset_2vbe} v(xdut.xbgr.b)={nodeset_2vbe} v(xdut.xbgr.c)={nodeset_2vbe}
-.nodeset v(xdut.xbgr.xcore.r)={0.1095*(nodeset_temp+273.15)/300.15}
+.nodeset v(xdut.xbgr.ptat)={0.1095*(nodeset_temp+273.15)/300.15}
 .nodeset v(xdut.xbgr.kick)=0 v(xdut.xbgr.xstart.sense)={vdd-0.01}
 .nodeset v(xdut.xbgr.xptat.first)={vdd-0.92} v(xdut.xbgr.xptat.load)={vdd-0.92} v(xdut.xbgr.xptat.zero)={vdd-0.92}
 .nodeset v(xdut.xbgr.xctat.first)={vdd-0.92} v(xdut.xbgr.xctat.load)={vdd-0.92} v(xdut.xbgr.xctat.zero)={vdd-0.92}
-.nodeset v(xdut.xbgr.ibp)=0.82 v(xdut.xbgr.ibc)=0.82 v(xdut.xbgr.xcore.nbias)=0.82
-.nodeset v(xdut.xbgr.xcore.stacked)={vdd-0.8} v(xdut.xbgr.xcore.summed)=0.6 v(xdut.vref)=0.6
-.nodeset v(xdut.xbgr.xcore.hold)=0 v(xdut.xbgr.xcore.late)=0 v(xdut.xbgr.xcore.sensed)={vdd}
+.nodeset v(xdut.xbgr.ibp)=0.82 v(xdut.xbgr.ibc)=0.82 v(xdut.xbgr.xsupport.nbias)=0.82
+.nodeset v(xdut.xbgr.xsupport.stacked)={vdd-0.8} v(xdut.xbgr.summed)=0.6 v(xdut.vref)=0.6
+.nodeset v(xdut.xbgr.xsupport.hold)=0 v(xdut.xbgr.xsupport.late)=0 v(xdut.xbgr.xsupport.sensed)={vdd}

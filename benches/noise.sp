@@ -29,7 +29,7 @@ alterparam nodeset_load = 0
 reset
 op
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata op_0ma.dat vdd vout vref vptat vkick
 noise v(vout) VSUP dec 50 10 100k
@@ -43,7 +43,7 @@ reset
 alter ILOAD dc = 5m
 op
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata op_5ma.dat vdd vout vref vptat vkick
 noise v(vout) VSUP dec 50 10 100k

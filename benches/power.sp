@@ -26,14 +26,14 @@ reset
 
 op
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata op_power.dat vdd vout vref vptat vkick
 
 * the idle current is taken from a transient, not from the operating point
 tran 20n 20u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 let isupply = -i(vsup)
 wrdata power_tran.dat vdd isupply vout vref vptat vkick

@@ -31,7 +31,7 @@ reset
 
 tran 0.1u 250u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 let iload = i(vamm)
 wrdata reg_tran.dat vdd vout vref vptat vkick iload
@@ -43,7 +43,7 @@ reset
 dc ILOAD 5m 0 -0.25m VSUP 2.7 3.6 0.1
 let vsup = v(vsup)
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 let iload = i(vamm)
 wrdata reg_dc.dat vsup iload vdd vout vref vptat vkick

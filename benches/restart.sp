@@ -36,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 tran 0.1u 152u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata restart_steady.dat vsup vdd vout vref vptat vkick
 .endc

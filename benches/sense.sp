@@ -48,7 +48,7 @@ alterparam nodeset_load = 5m
 reset
 op
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata op_5ma.dat vdd vout vref vptat vkick
 

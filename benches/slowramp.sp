@@ -24,7 +24,7 @@ set wr_vecnames
 * 10 us
 tran 0.1u 150u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata slowramp_10us.dat vsup vdd vout vref vptat vkick
 
@@ -33,7 +33,7 @@ alterparam ramp = 100u
 reset
 tran 0.1u 250u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata slowramp_100us.dat vsup vdd vout vref vptat vkick
 
@@ -42,7 +42,7 @@ alterparam ramp = 1m
 reset
 tran 1u 1.15m
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata slowramp_1ms.dat vsup vdd vout vref vptat vkick
 .endc

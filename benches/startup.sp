@@ -25,7 +25,7 @@ set wr_vecnames
 * no load
 tran 0.1u 110u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata startup_noload.dat vsup vdd vout vref vptat vkick
 
@@ -34,7 +34,7 @@ reset
 alter RLOAD = 240
 tran 0.1u 110u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata startup_load.dat vsup vdd vout vref vptat vkick
 .endc

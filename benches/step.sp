@@ -29,13 +29,13 @@ alterparam nodeset_load = 0.5m
 reset
 op
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata op_step.dat vdd vout vref vptat vkick
 
 tran 10n 100u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 let iload = i(vamm)
 wrdata step_tran.dat vout iload vdd vref vptat vkick

@@ -29,7 +29,7 @@ reset
 
 tran 5n 110u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata supply_0ma.dat vsup vout vdd vref vptat vkick
 
@@ -37,7 +37,7 @@ reset
 alter ILOAD dc = 5m
 tran 5n 110u
 let vref = v(xdut.vref)
-let vptat = v(xdut.xbgr.xcore.r)
+let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata supply_5ma.dat vsup vout vdd vref vptat vkick
 .endc

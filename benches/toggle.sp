@@ -23,7 +23,7 @@ ILOAD VOUT 0 DC 0
 .control
 set wr_singlescale
 set wr_vecnames
-save vsup vout vdd xdut.vref xdut.xbgr.xcore.r xdut.xbgr.kick
+save vsup vout vdd xdut.vref xdut.xbgr.ptat xdut.xbgr.kick
 
 compose loads values 0 5m
 compose highs values 3.3 3.6
@@ -50,7 +50,7 @@ foreach toggle 1mhz 10mhz
 
     tran 2n 35u
     let vref = v(xdut.vref)
-    let vptat = v(xdut.xbgr.xcore.r)
+    let vptat = v(xdut.xbgr.ptat)
     let vkick = v(xdut.xbgr.kick)
     wrdata toggle_{$toggle}_{$label}.dat vsup vout vdd vref vptat vkick
     destroy all

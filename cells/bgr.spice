@@ -2,8 +2,9 @@
 
 .subckt bgr VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-* core, trim and bias
-XCORE VDD VSS GP GC A B C VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP IBC KICK bgr_core
+* matched core, then its bias, trim drivers, start-up aids and filters
+XCORE VDD VSS GP GC VCP A B C SUMMED PTAT IBIAS DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_core
+XSUPPORT VDD VSS GP VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_support
 
 * loop amplifiers
 XPTAT VDD VSS B A GP IBP bgr_amp miller_side=40u

@@ -40,7 +40,7 @@ PROBES = {
     "vdd": "v(vdd)",
     "vout": "v(vout)",
     "vref": "v(xdut.vref)",
-    "vptat": "v(xdut.xbgr.xcore.r)",
+    "vptat": "v(xdut.xbgr.ptat)",
     "vkick": "v(xdut.xbgr.kick)",
 }
 COLUMNS = ("code", "tempc", "supply", "iload", *PROBES)

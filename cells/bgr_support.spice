@@ -1,0 +1,139 @@
+* bgr_support
+* The bandgap's bias, trim drivers, start-up aids, supply hold and filters. They need no matching, so this
+* leaf stays a schematic while bgr_core is drawn.
+
+.subckt bgr_support VDD VSS GP VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4
+
+* trim drivers
+XNI0 inverted0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; small, the trim code is static
+XPI0 inverted0 TRIM0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO0 DRIVE0 inverted0 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; second stage keeps TRIM high as switch on
+XPO0 DRIVE0 inverted0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNI1 inverted1 TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPI1 inverted1 TRIM1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO1 DRIVE1 inverted1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPO1 DRIVE1 inverted1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNI2 inverted2 TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPI2 inverted2 TRIM2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO2 DRIVE2 inverted2 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPO2 DRIVE2 inverted2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNI3 inverted3 TRIM3 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPI3 inverted3 TRIM3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO3 DRIVE3 inverted3 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPO3 DRIVE3 inverted3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNI4 inverted4 TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPI4 inverted4 TRIM4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNO4 DRIVE4 inverted4 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPO4 DRIVE4 inverted4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+
+* cascode bias
+XMP5 nbias GP VDD VDD sg13_hv_pmos w=5u l=4u    ; no cascode, so VCP comes up as soon as GP is pulled low
+XMN5 nbias nbias VSS VSS sg13_hv_nmos w=2u l=4u     ; long, so XMN6 holds 1 uA as VCP follows VDD
+XMN6 VCP nbias VSS VSS sg13_hv_nmos w=2u l=4u
+XMD6 stacked stacked VDD VDD sg13_hv_pmos w=14u l=2u  ; moderate overdrive, so VCP tracks the threshold
+XMD7 VCP VCP stacked stacked sg13_hv_pmos w=14u l=2u ; two diodes keep the mirrors 0.3 V or more out of triode at every corner
+XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS, VCP follows a VDD edge within 4%
+
+* amplifier bias
+* The bias copies see GP through a low-pass filter referred to VDD. Taken straight from GP, the bias current
+* moves the amplifier's output stage sink and closes a positive feedback path that cancels the phase margin.
+* The filtered node must follow VDD edges, because its error sets both amplifiers' tail and sink
+* currents and the loops then need several microseconds to recover. XCF is therefore large against the
+* node's 70 fF to VSS, and the filter devices are short enough to keep the pole and the start-up time.
+XMF filtered VSS GP VDD sg13_hv_pmos w=0.5u l=16u     ; about 1 MOhm in triode
+XMN filtered VDD GP VSS sg13_hv_nmos w=0.5u l=16u     ; keeps the filter conducting with GP near ground
+XCF filtered VDD cap_cmim w=44u l=44u                ; 2.9 pF, pole near 50 kHz, filtered follows VDD within 2.5%
+XMP8 IBP filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the PTAT amplifier
+XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifier
+
+* amplifier bias floor
+* The copies scale with the PTAT current, so after the kick releases at a few percent of it the amplifiers
+* starve and the output stage sinks run away before the first stages recover. A fixed floor keeps both
+* amplifiers fast at low core current and adds nothing to their offset, because tail and sink scale together.
+* The floor is a resistor from VDD. A PMOS floor with its gate at VSS carried inversion charge that followed
+* every VDD edge into the bias lines, and their diodes rectified a 10 MHz supply toggle into a 14 mV fall
+* of VOUT's mean.
+XFP VDD IBP VSS rppd w=0.5u l=242u b=31        ; 4 MOhm, 0.42 to 0.78 uA over corners and supply, 0.12 uA was too little at fast
+XFC VDD IBC VSS rppd w=0.5u l=242u b=31
+
+* start-up aids
+* While the kick is on, source followers lift node A into the amplifiers' input range and feed both amplifier
+* bias diodes directly. With A and B near ground both input pairs are off, and an output stage left on by its
+* initial state can hold GP above the kick. Feeding the bias past the filter leaves no charge behind on it.
+XKA VDD KICK A VSS sg13_hv_nmos w=0.5u l=10u          ; about 1 uA into stack A
+XKBP VDD KICK IBP VSS sg13_hv_nmos w=0.5u l=20u     ; long, so the amplifiers start near their running bias
+XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
+
+* supply hold
+* Below about 2Vbe plus 0.5 V of VDD the CTAT leg has no headroom, and the mirror copies once pushed
+* several times their current into R3 while VDD rose slowly. While hold is high the summing node sits at
+* ground and the core starts as before behind it. A divider of VDD drives a bandgap comparator, whose
+* trip level is a Vbe with a small PTAT part, so the release follows the core's 2Vbe over temperature
+* and needs no PMOS threshold.
+XRH1 VDD tap VSS rppd w=0.5u l=83.5u b=11        ; 517 kOhm, top of the divider
+XRH2 tap lower VSS rppd w=0.5u l=69.8u           ; 36 kOhm, shorted while held for hysteresis
+XRH3 lower VSS VSS rppd w=0.5u l=89.1u b=5       ; 276 kOhm
+XQH1 collector1 tap emitters VSS npn13G2 Nx=1 selft=0   ; unit device of the comparator
+XQH2 collector2 tap delta VSS npn13G2 Nx=8 selft=0        ; eight times the area, wins at low current
+XRHD delta emitters VSS rppd w=0.5u l=58.2u b=5  ; 180 kOhm, the two sides balance near 0.3 uA
+XRHE emitters VSS VSS rppd w=0.5u l=56.5u b=5    ; 175 kOhm, adds the PTAT part of the trip level
+* The two comparator npn13G2 are the only ones whose collectors are not tied to their bases. NMOS
+* cascodes hold each collector near the shared base, one PMOS source-gate voltage above the tap less
+* one NMOS gate-source voltage, so Vce stays near a Vbe and neither device saturates at any supply.
+XRC VDD cascode VSS rppd w=0.5u l=161u b=17        ; 1.5 MOhm, about 1 uA into the follower at 3.3 V
+XPC cascode tap VSS VDD sg13_hv_pmos w=1u l=4u     ; follower, draws no current from the divider tap
+XNC1 mirrored cascode collector1 VSS sg13_hv_nmos w=1u l=1u   ; collector follows the tap
+XNC2 sensed cascode collector2 VSS sg13_hv_nmos w=1u l=1u
+XPH1 mirrored mirrored VDD VDD sg13_hv_pmos w=1u l=4u   ; mirror, sensed goes high once the unit device wins
+XPH2 sensed mirrored VDD VDD sg13_hv_pmos w=1u l=4u   ; long, for a clean ratio at sub-uA
+XNH hold sensed VSS VSS sg13_hv_nmos w=1u l=1u   ; inverter, hold is high while sensed is low
+XPHI hold sensed VDD VDD sg13_hv_pmos w=1u l=1u  ; small, sensed swings rail to rail
+XMY tap hold lower VSS sg13_hv_nmos w=1u l=1u    ; hysteresis switch
+
+* release delay
+* At fast the core starts by itself near 1.6 V of VDD, just below the release, and its CTAT leg
+* overshoots for several microseconds. A slow inverter keeps the summing node at ground for 5 to 10 us
+* after the release, and resets at once when hold rises.
+XNL1 late sensed slow1 VSS sg13_hv_nmos w=0.5u l=10u   ; four in series for a sub-uA discharge
+XNL2 slow1 sensed slow2 VSS sg13_hv_nmos w=0.5u l=10u
+XNL3 slow2 sensed slow3 VSS sg13_hv_nmos w=0.5u l=10u
+XNL4 slow3 sensed VSS VSS sg13_hv_nmos w=0.5u l=10u
+XPL late sensed VDD VDD sg13_hv_pmos w=1u l=1u       ; fast reset
+XCL late VSS cap_cmim w=52u l=52u                ; 4 pF, 5 to 10 us of delay
+XHS SUMMED late VSS VSS sg13_hv_nmos w=4u l=1u   ; summing node to ground while held, 0.1 V at three times the mirror current
+
+* supply edge coupling
+* The cascode gates follow VDD by design, and their gate-drain capacitance kicks VREF on every supply edge.
+* A capacitor at the summing node absorbs that charge.
+XCV SUMMED VSS cap_cmim w=36u l=36u                  ; 1.9 pF, pole with R3 near 1.6 MHz
+
+* reference filter
+* The mirror currents still move by 25% for about a microsecond after a VDD edge. The error amplifier's
+* input draws no current, so a series RC passes the DC value and removes that spike and the 1 MHz ripple.
+XRF SUMMED VREF VSS rppd w=0.5u l=81.4u b=11           ; about 500 kOhm in twelve sections
+XCRF VREF VSS cap_cmim w=52u l=52u                   ; 4 pF, pole near 80 kHz, 2 us more at start-up
+
+
+* estimated wire loads
+C1 VREF VSS 20f
+C2 VCP VSS 15f
+C3 stacked VSS 5f
+C4 nbias VSS 5f
+C5 filtered VSS 10f
+C6 IBP VSS 10f
+C7 IBC VSS 10f
+C8 tap VSS 10f
+C9 lower VSS 5f
+C10 hold VSS 5f
+C11 sensed VSS 5f
+C12 mirrored VSS 5f
+C13 cascode VSS 5f
+C14 collector1 VSS 2f
+C15 collector2 VSS 2f
+C16 emitters VSS 5f
+C17 delta VSS 5f
+C18 slow1 VSS 2f
+C19 slow2 VSS 2f
+C20 slow3 VSS 2f
+.ends bgr_support
