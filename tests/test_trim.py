@@ -53,7 +53,7 @@ def test_trim_on_the_stand_in(tmp_path):
 
 def test_trim_of_a_bandgap_that_never_starts_prints_nothing(tmp_path):
     stuck = tmp_path / "stuck.spice"
-    stuck.write_text((CASE / "leaves.spice").read_text().replace("BPTAT r VSS V = ", "BPTAT r VSS V = 0 * "))
+    stuck.write_text((CASE / "leaves.spice").read_text().replace("BPTAT PTAT VSS V = ", "BPTAT PTAT VSS V = 0 * "))
     done = run_trim(tmp_path, stuck)
     assert done.returncode == 1
     assert done.stdout == ""

@@ -1,10 +1,10 @@
 * Test stand-in for the trim bench, not the product: behavioural bandgap core and load capacitor.
 
-.subckt bgr_core VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt bgr_core VDD VSS VREF PTAT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * PTAT voltage across R1
-BPTAT r VSS V = 2 * 1.018 * 8.617333262e-5 * (temper + 273.15) * ln(8)
-RPTAT r VSS 100k
+BPTAT PTAT VSS V = 2 * 1.018 * 8.617333262e-5 * (temper + 273.15) * ln(8)
+RPTAT PTAT VSS 100k
 
 * code from the pins
 BCODE code VSS V = (v(TRIM0) > v(VDD) / 2 ? 1 : 0) + (v(TRIM1) > v(VDD) / 2 ? 2 : 0) + (v(TRIM2) > v(VDD) / 2 ? 4 : 0)
