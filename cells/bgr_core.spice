@@ -50,23 +50,23 @@ XQB31 bm bm PTAT VSS npn13G2 Nx=1 selft=0
 XQB32 bm bm PTAT VSS npn13G2 Nx=1 selft=0
 
 * R1 fixed part
-XR1 PTAT VSS VSS rppd w=1u l=215.55u             ; the network is 27.4 kOhm at code 16, one LSB is 1.057% of its conductance
+XR1 PTAT VSS VSS rppd w=1u l=29.71u b=6          ; the network is 27.4 kOhm at code 16, one LSB is 1.057% of its conductance
 
 * R1 trim, bits 4 and 3 add parallel branches
-XRT4 PTAT tap4 VSS rppd w=0.5u l=318.50u               ; sixteen LSB of conductance with its switch
+XRT4 PTAT tap4 VSS rppd w=0.5u l=31.20u b=9            ; sixteen LSB of conductance with its switch
 XMT4 tap4 DRIVE4 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2   ; rated length, widened to keep 140 Ohm on, 0.09% of its branch
-XRT3 PTAT tap3 VSS rppd w=0.5u l=637.54u               ; eight LSB of conductance with its switch
+XRT3 PTAT tap3 VSS rppd w=0.5u l=31.19u b=19           ; eight LSB of conductance with its switch
 XMT3 tap3 DRIVE3 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2
 
 * R1 trim, bits 2 to 0 short the foot of a fixed branch
-XRT2 PTAT tap2 VSS rppd w=0.5u l=393.57u               ; 200 kOhm always in, so the low bits need no MOhm branch
-XRS2 tap2 VSS VSS rppd w=0.5u l=176.10u             ; shorting it adds four LSB
+XRT2 PTAT tap2 VSS rppd w=0.5u l=32.13u b=11           ; 200 kOhm always in, so the low bits need no MOhm branch
+XRS2 tap2 VSS VSS rppd w=0.5u l=28.74u b=5          ; shorting it adds four LSB
 XMT2 tap2 DRIVE2 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2  ; on resistance counted in the step size
-XRT1 PTAT tap1 VSS rppd w=0.5u l=393.57u
-XRS1 tap1 VSS VSS rppd w=0.5u l=71.97u              ; shorting it adds two LSB
+XRT1 PTAT tap1 VSS rppd w=0.5u l=32.13u b=11
+XRS1 tap1 VSS VSS rppd w=0.5u l=35.62u b=1          ; shorting it adds two LSB
 XMT1 tap1 DRIVE1 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2
-XRT0 PTAT tap0 VSS rppd w=0.5u l=393.57u
-XRS0 tap0 VSS VSS rppd w=0.5u l=32.98u         ; shorting it adds one LSB
+XRT0 PTAT tap0 VSS rppd w=0.5u l=32.13u b=11
+XRS0 tap0 VSS VSS rppd w=0.5u l=32.98u b=0     ; shorting it adds one LSB
 XMT0 tap0 DRIVE0 VSS VSS sg13_hv_nmos w=14u l=0.6u ng=2
 
 * PTAT mirror, cascoded
@@ -80,16 +80,16 @@ XMP4 p4 GP VDD VDD sg13_hv_pmos w=20u l=4u
 XMC4 IBIAS VCP p4 VDD sg13_hv_pmos w=20u l=1u
 
 * CTAT mirror, degenerated and cascoded
-XRD6 VDD s6 VSS rppd w=1u l=77.58u             ; 20 kOhm halves the CTAT loop gain
+XRD6 VDD s6 VSS rppd w=1u l=25.01u b=2         ; 20 kOhm halves the CTAT loop gain
 XMP6 p6 GC s6 VDD sg13_hv_pmos w=50u l=4u      ; 7 uA, wide to keep out of triode at fast
 XMC6 C VCP p6 VDD sg13_hv_pmos w=35u l=1u           ; same density as XMC1, so one VCP serves both
-XRD7 VDD s7 VSS rppd w=1u l=77.58u
+XRD7 VDD s7 VSS rppd w=1u l=25.01u b=2
 XMP7 p7 GC s7 VDD sg13_hv_pmos w=50u l=4u
 XMC7 SUMMED VCP p7 VDD sg13_hv_pmos w=35u l=1u
 
 * R2 and R3
-XR2 C VSS VSS rppd w=1u l=696.5u               ; R2/R1 = 6.53 from the drift sweep
-XR3 SUMMED VSS VSS rppd w=1u l=199.96u         ; VREF 0.600 V at code 16
+XR2 C VSS VSS rppd w=1u l=30.45u b=21          ; R2/R1 = 6.53 from the drift sweep
+XR3 SUMMED VSS VSS rppd w=1u l=32.27u b=5      ; VREF 0.600 V at code 16
 
 
 * estimated wire loads
