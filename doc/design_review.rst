@@ -136,7 +136,7 @@ show each fault were made on a copy. These findings are numbered T1 onwards.
        2.3 V, pull the mirror gates low, and the core carries five to seven times its running current.
        VOUT follows VDD to 2.25 V at slow.
      - critical
-     - A supply hold in bgr_core holds the summing node at ground until VDD passes a level that follows the
+     - A supply hold in bgr_support (then in bgr_core) holds the summing node at ground until VDD passes a level that follows the
        core's 2Vbe (a divider of VDD against a small bandgap comparator, which released at 2.33 V at slow
        and 1.77 V at fast before its collectors were cascoded, with 8% hysteresis) and for 5 to 10 us after it. The core starts behind the hold
        as before, so VREF is released from a running core through its RC filter.
@@ -178,7 +178,7 @@ show each fault were made on a copy. These findings are numbered T1 onwards.
        52 mV low for 2 us, and no row held it.
      - major
      - XFF (0.73 pF from VDD to FOLDN) feeds each supply edge to the pass gate through the cascode.
-       The amplifier bias floors in bgr_core are 4 MOhm rppd from VDD instead of PMOS with their gates at
+       The amplifier bias floors in bgr_support (then in bgr_core) are 4 MOhm rppd from VDD instead of PMOS with their gates at
        VSS, whose inversion charge followed each edge into the bias diodes and was rectified there.
      - Row supply_toggle (VOUT within 2.5% of 1.20 V through both toggles at 0 and 5 mA, every corner),
        with the mean shift printed, and row supply_step_excursion (at most 30 mV for the 0.9 V step in

@@ -57,7 +57,8 @@ each are in doc/design_review.rst, and each design failure met on the way has a 
 
 | Cell | Ports in order |
 |---|---|
-| bgr_core | VDD VSS GP GC A B C VREF IBIAS TRIM0 to TRIM4 IBP IBC KICK |
+| bgr_core | VDD VSS GP GC VCP A B C SUMMED PTAT IBIAS DRIVE0 to DRIVE4 |
+| bgr_support | VDD VSS GP VCP A SUMMED VREF IBP IBC KICK TRIM0 to TRIM4 DRIVE0 to DRIVE4 |
 | bgr_amp | VDD VSS INP INN OUT IBIAS |
 | bgr_startup | VDD VSS GP GC KICK |
 | ldo_ea | VDD VSS INP INN OUT CC IBIAS ISENSE |
@@ -65,8 +66,13 @@ each are in doc/design_review.rst, and each design failure met on the way has a 
 | bgr | VDD VSS VREF IBIAS TRIM0 to TRIM4 |
 | cutrail_ldo | VDD VSS VOUT TRIM0 to TRIM4 |
 
-bgr_core has three ports beyond the plan. IBP and IBC carry the amplifiers' bias currents, and KICK lets
-the core feed stack A and both amplifier biases while the start-up kick is on.
+The plan's bgr_core is two leaves. bgr_core holds what must match and is drawn: both npn stacks, the R1
+trim network with its switches, R2, R3, and the PTAT and CTAT mirrors with their cascodes. bgr_support
+holds the cascode bias, the trim drivers, the amplifier bias, the start-up aids, the supply hold, the
+capacitors and the VREF filter, and stays a schematic. Between them run the cascode gate VCP, the summing
+node SUMMED and the five switch gates DRIVE0 to DRIVE4. PTAT, the top of R1, is a port so that the
+benches can read the PTAT voltage of the drawn core. IBP and IBC carry the amplifiers' bias currents, and
+KICK lets bgr_support feed stack A and both amplifier biases while the start-up kick is on.
 
 ## Device voltages
 
@@ -78,11 +84,11 @@ restart from the zero-current state. At the fast corner (3.6 V) these exceed 3.3
 
 | Cell | Devices | Largest | When |
 |---|---|---|---|
-| bgr_core | trim inverters and switches (XNI, XPI, XNO, XPO, XMT) | 3.60 V | always, their gates swing rail to rail |
-| bgr_core | supply-hold inverters (XNH, XPHI, XNL1 to XNL4, XPL) | 3.51 V | always, their gates swing rail to rail |
-| bgr_core | kick aids XKA, XKBP and XKBC | 3.60 V gate to drain | always, with the kick off |
+| bgr_support, bgr_core | trim inverters (XNI, XPI, XNO, XPO) and switches XMT | 3.60 V | always, their gates swing rail to rail |
+| bgr_support | supply-hold inverters (XNH, XPHI, XNL1 to XNL4, XPL) | 3.51 V | always, their gates swing rail to rail |
+| bgr_support | kick aids XKA, XKBP and XKBC | 3.60 V gate to drain | always, with the kick off |
 | bgr_startup | weak pull-down XMW1 to XMW8, XMH, detector XNI and XPI, kick XKP and XKC | 3.62 V | always, and the stack's inner nodes float (T11, open) |
-| bgr_core | filter XMF, mirror cascodes, cascode bias XMP5 and XMN6 | 3.59 V | in the zero-current state only |
+| bgr_support, bgr_core | filter XMF, cascode bias XMP5 and XMN6, mirror cascodes | 3.59 V | in the zero-current state only |
 | bgr_amp | input devices XMI2 | 3.60 V gate to drain | in the zero-current state only |
 | ldo_pass | pass devices and replica | 3.60 V gate to drain | while the gate is held at VDD before VOUT rises |
 | ldo_ea | cascodes XMCN and XMCP, bias devices, XMPU | 3.31 to 3.42 V | in the zero-current state only |
