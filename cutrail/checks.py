@@ -33,6 +33,7 @@ KICK_FIRED_SHARE = 0.9
 ZERO_STATE_VOLTS = 0.05
 
 CHECK_COLUMNS = ("vptat", "vref", "vout", "vkick", "vdd")
+REGULATOR_OUTPUTS = (("vref", VREF_NOMINAL), ("vout", VOUT_NOMINAL))
 
 
 def check_log(path):
@@ -85,15 +86,17 @@ def check_zero_state(table):
         raise BenchError(f"{table.path}: the run did not start from the zero-current state ({' '.join(f'{name} {row[name]:.4g} V' for name in high)})")
 
 
-def check_point(table, index, temperature=None, trimmed=True):
+def check_point(table, index, temperature=None, trimmed=True, outputs=REGULATOR_OUTPUTS):
     """Raise unless row index of the table is a running regulator's operating point.
 
     An untrimmed point, at an end code of the trim, may lie outside the trim range by design,
-    so its reference and output are not held to it.
+    so its reference and output are not held to it. outputs names the columns held to the trim
+    range with their nominal values, and a bench of the bandgap alone gives VREF only.
     """
     row = table.row(index)
     where = f"{table.path} row {index % len(table) + 1}"
-    missing = [name for name in CHECK_COLUMNS if name not in row]
+    required = ("vptat", *(name for name, _ in outputs), "vkick", "vdd")
+    missing = [name for name in required if name not in row]
     if missing:
         raise BenchError(f"{table.path}: no column {' '.join(missing)} for the operating-point check")
 
@@ -109,7 +112,7 @@ def check_point(table, index, temperature=None, trimmed=True):
         raise BenchError(f"{where}: vptat is {row['vptat']:.4g} V, expected {expected:.4g} V ±{PTAT_TOLERANCE:.0%} at {temperature:g} C")
 
     # reference and output in the trim range
-    for name, nominal in (("vref", VREF_NOMINAL), ("vout", VOUT_NOMINAL)) if trimmed else ():
+    for name, nominal in outputs if trimmed else ():
         if abs(row[name] - nominal) > TRIM_RANGE * nominal:
             raise BenchError(f"{where}: {name} is {row[name]:.4g} V, outside {nominal:.3f} V ±{TRIM_RANGE:.0%}")
 

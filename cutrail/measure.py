@@ -129,15 +129,15 @@ def crossover(frequency, loop):
     return float(frequency_at), float(180 + phase_at)
 
 
-def box_drift(temperature, values, reference=27.0):
-    """Box-method drift in ppm per kelvin, referred to the value at the reference temperature."""
+def box_drift(temperature, values, reference=27.0, nominal=None):
+    """Box-method drift in ppm per kelvin, referred to nominal, or else to the value at the reference temperature."""
     order = np.argsort(temperature)
     temperature, values = temperature[order], values[order]
     span = temperature[-1] - temperature[0]
     if span <= 0 or not temperature[0] <= reference <= temperature[-1]:
         raise BenchError(f"the temperature sweep does not span {reference:g} C")
-    at_reference = np.interp(reference, temperature, values)
-    return float((np.max(values) - np.min(values)) / (at_reference * span) * 1e6)
+    level = np.interp(reference, temperature, values) if nominal is None else nominal
+    return float((np.max(values) - np.min(values)) / (level * span) * 1e6)
 
 
 def code_steps(codes, vout, nominal):

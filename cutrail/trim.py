@@ -54,12 +54,22 @@ FINENESS = (1, FINE_STEPS, FINE_STEPS ** 2)
 ATTEMPT = "SWEEP ATTEMPT"
 
 # ngspice goes on after most errors inside a control block, so we search its log for them.
+CONTROL_START = (
+    ".control",
+    "set wr_singlescale",
+    "set wr_vecnames",
+    "",
+    "* A failed operating point must stop its analysis rather than end in a transient.",
+    "optran 1 1 1 0 10u 0",
+    "",
+)
+
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|Transient op started|simulation\(s\) aborted|"
                      r"Timestep too small|no such (command|vector)|Unable to open|^Undefined parameter|"
                      r"Too (few|many) parameters for subcircuit|is not a valid .* line", re.M)
 
 
-def _set_trim_pins():
+def set_trim_pins():
     lines = []
     for bit in range(5):
         lines.append(f"let level = floor($code / {2 ** bit}) - 2 * floor($code / {2 ** (bit + 1)})")
@@ -67,15 +77,19 @@ def _set_trim_pins():
     return lines
 
 
-def _record(plot):
-    values = {"code": "$code", "tempc": "$temperature", "supply": "$supply", "iload": "$load", **PROBES}
+def record(plot, values):
+    """Control lines that store each expression of values in the next row of a table plot."""
     lines = [f"let {{${plot}}}.{name}[{{${plot}}}.row] = {value}" for name, value in values.items()]
     return lines + [f"let {{${plot}}}.row = {{${plot}}}.row + 1"]
 
 
-def _new_plot(plot, rows):
+def new_plot(plot, rows, columns):
     lines = ["setplot new", f"set {plot} = $curplot"]
-    return lines + [f"let {name} = vector({rows}) * 0" for name in COLUMNS] + ["let row = 0", "let points = 0"]
+    return lines + [f"let {name} = vector({rows}) * 0" for name in columns] + ["let row = 0", "let points = 0"]
+
+
+def _record(plot):
+    return record(plot, {"code": "$code", "tempc": "$temperature", "supply": "$supply", "iload": "$load", **PROBES})
 
 
 def sweep_name(load, side, supply):
@@ -92,8 +106,15 @@ def load_resistance(load):
     return VOUT_NOMINAL / load if load > 0 else 1e9
 
 
-def _reset_at(supply, load, temperature=TRIM_TEMPERATURE):
-    """Operating-point hints for this supply, load and temperature, then what reset restores."""
+def reset_at(supply, load, temperature=TRIM_TEMPERATURE):
+    """Operating-point hints for this supply, load and temperature, then what reset restores.
+
+    A load of None is a deck of the bandgap alone, which has neither the load resistor nor the
+    regulator's hints.
+    """
+    if load is None:
+        return [f"alterparam vdd = {supply}", f"alterparam nodeset_temp = {temperature}", "reset", f"alter vsup dc = {supply}",
+                f"option temp={temperature}", f"set supply = {supply}"]
     return [f"alterparam vdd = {supply}", f"alterparam nodeset_load = {load}", f"alterparam nodeset_temp = {temperature}",
             "reset", f"alter vsup dc = {supply}", f"alter rload = {load_resistance(load):.9g}", f"option temp={temperature}",
             f"set supply = {supply}"]
@@ -114,7 +135,7 @@ def attempts(supply, load, stop, steps):
         # a stop a hair past the last point keeps rounding from dropping it
         return f"dc temp {start:.12g} {stop + step * 1e-6:.12g} {step:.12g}"
 
-    from_hints = [*_reset_at(supply, load), *_set_trim_pins()]
+    from_hints = [*reset_at(supply, load), *set_trim_pins()]
     if abs(supply - TRIM_SUPPLY) < 1e-9:
         return [(from_hints, temperatures(TRIM_TEMPERATURE, 1)), (from_hints, temperatures(TRIM_TEMPERATURE, FINE_STEPS))]
 
@@ -122,7 +143,7 @@ def attempts(supply, load, stop, steps):
     for fine in FINENESS[1:]:
         start = ramp_start(stop, steps)
         ramped = [f"alterparam ramp_depth = {supply - TRIM_SUPPLY:.9g}", f"alterparam ramp_start = {start:.9g}",
-                  *_reset_at(TRIM_SUPPLY, load), *_set_trim_pins()]
+                  *reset_at(TRIM_SUPPLY, load), *set_trim_pins()]
         tried.append((ramped, temperatures(start, fine)))
     return tried
 
@@ -132,10 +153,8 @@ def ramp_start(stop, steps):
     return TRIM_TEMPERATURE - (stop - TRIM_TEMPERATURE) / (steps * FINE_STEPS) * RAMP_STEPS
 
 
-def _sweep(load, supply, side, stop, steps):
-    """Control lines for one temperature sweep, with its retries."""
-    name = sweep_name(load, side, supply)
-
+def sweep(name, probes, supply, stop, steps, load=None):
+    """Control lines for one temperature sweep into the table name, with its retries."""
     # points turns 1 once an attempt reaches the sweep's last temperature
     lines = ["let {$search}.points = 0"]
     for number, (start, analysis) in enumerate(attempts(supply, load, stop, steps), start=1):
@@ -145,9 +164,29 @@ def _sweep(load, supply, side, stop, steps):
             lines += body
         else:
             lines += ["let reached = {$search}.points", "if reached eq 0", *("  " + line for line in body), "end"]
-    probes = {**PROBES, **SWEEP_PINS, **SWEEP_EXTRAS}
+    probes = {**probes, **SWEEP_PINS, **SWEEP_EXTRAS}
     return lines + [*(f"let {vector} = {probe}" for vector, probe in probes.items() if vector != "vdd"),
                     f"wrdata {name} {' '.join(probes)}", "alterparam ramp_depth = 0", f"alterparam ramp_start = {TRIM_TEMPERATURE}"]
+
+
+def sources():
+    """The supply, the analysis temperature as a voltage and the trim pins, for a DUT on VDD and TRIM0 to TRIM4."""
+    lines = [
+        "* A ramped sweep moves the supply by ramp_depth between ramp_start and 27 C, and holds it beyond.",
+        f".param ramp_depth = 0 ramp_start = {TRIM_TEMPERATURE}",
+        "VSUP SUPPLY 0 DC 3.3",
+        f"BRAMP RAMP 0 V = abs(ramp_start - {TRIM_TEMPERATURE}) < 1e-9 ? 1 : "
+        f"min(max((temper - ramp_start) / ({TRIM_TEMPERATURE} - ramp_start), 0), 1)",
+        "BSHIFT SUP SUPPLY V = ramp_depth * v(ramp)",
+        "RSUP SUP VDD 1",
+        "* the analysis temperature as a voltage",
+        "BTEMP TEMPERATURE 0 V = temper",
+    ]
+    # The pins follow the supply, so that they stay at the rails through a ramp.
+    for bit in range(5):
+        lines += [f"VSELECT{bit} SELECT{bit} 0 DC 0", f"BTRIM{bit} LEVEL{bit} 0 V = v(sup) * v(select{bit})",
+                  f"RTRIM{bit} LEVEL{bit} TRIM{bit} 1k"]
+    return lines
 
 
 def deck(header, netlist, root):
@@ -160,35 +199,14 @@ def deck(header, netlist, root):
         f'.include "{netlist}"',
         *cells,
         "",
-        "* A ramped sweep moves the supply by ramp_depth between ramp_start and 27 C, and holds it beyond.",
-        f".param ramp_depth = 0 ramp_start = {TRIM_TEMPERATURE}",
-        "VSUP SUPPLY 0 DC 3.3",
-        f"BRAMP RAMP 0 V = abs(ramp_start - {TRIM_TEMPERATURE}) < 1e-9 ? 1 : "
-        f"min(max((temper - ramp_start) / ({TRIM_TEMPERATURE} - ramp_start), 0), 1)",
-        "BSHIFT SUP SUPPLY V = ramp_depth * v(ramp)",
-        "RSUP SUP VDD 1",
-        "* the analysis temperature as a voltage",
-        "BTEMP TEMPERATURE 0 V = temper",
+        *sources(),
         "XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo",
         "RLOAD VOUT 0 1e9",
         "XLOAD VOUT 0 cap_cmim w=816u l=816u",
-    ]
-    # The pins follow the supply, so that they stay at the rails through a ramp.
-    for bit in range(5):
-        lines += [f"VSELECT{bit} SELECT{bit} 0 DC 0", f"BTRIM{bit} LEVEL{bit} 0 V = v(sup) * v(select{bit})",
-                  f"RTRIM{bit} LEVEL{bit} TRIM{bit} 1k"]
-
-    lines += [
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "",
-        "* A failed operating point must stop its analysis rather than end in a transient.",
-        "optran 1 1 1 0 10u 0",
-        "",
+        *CONTROL_START,
         "* search table",
-        *_new_plot("search", SEARCH_ROWS),
+        *new_plot("search", SEARCH_ROWS, COLUMNS),
         f"compose ratio values {ratios}",
         "",
         "* untrimmed point",
@@ -196,8 +214,8 @@ def deck(header, netlist, root):
         f"set supply = {TRIM_SUPPLY}",
         "set load = 0",
         f"set temperature = {TRIM_TEMPERATURE}",
-        *_reset_at(TRIM_SUPPLY, 0),
-        *_set_trim_pins(),
+        *reset_at(TRIM_SUPPLY, 0),
+        *set_trim_pins(),
         "op",
         *_record("search"),
         "",
@@ -225,7 +243,7 @@ def deck(header, netlist, root):
         "    let trial = 31",
         "  end",
         '  set code = "$&trial"',
-        *("  " + line for line in _set_trim_pins()),
+        *("  " + line for line in set_trim_pins()),
         "  op",
         *("  " + line for line in _record("search")),
         "end",
@@ -254,7 +272,7 @@ def deck(header, netlist, root):
     for load in LOADS:
         for supply in SUPPLIES:
             for side, stop, steps in SIDES:
-                lines += _sweep(load, supply, side, stop, steps)
+                lines += sweep(sweep_name(load, side, supply), PROBES, supply, stop, steps, load)
     lines += [
         ".endc",
         ".end",
@@ -265,11 +283,22 @@ def deck(header, netlist, root):
 def simulate(folder, header, netlist, root):
     """Write and run the deck in folder, and return its search and sweep tables and its retried points."""
     folder = Path(folder)
-    (folder / "trim.sp").write_text(deck(Path(header).resolve(), Path(netlist).resolve(), Path(root).resolve()))
-    log = folder / "trim.log"
+    text = run_deck(folder, "trim", deck(Path(header).resolve(), Path(netlist).resolve(), Path(root).resolve()))
+    search = read_table(folder / "trim_search.dat", COLUMNS)
+    if len(search) != SEARCH_ROWS:
+        raise BenchError(f"{search.path}: {len(search)} rows, expected {SEARCH_ROWS}")
+    for index in range(len(search)):
+        check_point(search, index)
+    return search, read_sweeps(folder, search), retried_points(text)
+
+
+def run_deck(folder, name, text):
+    """Write the deck name.sp in folder and run it, and return its log unless a failure shows in the attempts kept."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
     # Line buffering keeps the attempt markers in order with ngspice's messages.
     with open(log, "w") as output:
-        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "trim.sp"], cwd=folder, stdout=output,
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise BenchError(f"{log}: ngspice exited with {done.returncode}")
@@ -280,13 +309,7 @@ def simulate(folder, header, netlist, root):
         failure = FAILURE.search(section)
         if failure:
             raise BenchError(f"{log}: {section[failure.start():].strip().splitlines()[0]}")
-
-    search = read_table(folder / "trim_search.dat", COLUMNS)
-    if len(search) != SEARCH_ROWS:
-        raise BenchError(f"{search.path}: {len(search)} rows, expected {SEARCH_ROWS}")
-    for index in range(len(search)):
-        check_point(search, index)
-    return search, read_sweeps(folder, search), retried_points(text)
+    return text
 
 
 def _sections(log):
@@ -325,11 +348,11 @@ def read_sweeps(folder, search):
         for supply in SUPPLIES:
             for side, _, steps in SIDES:
                 table = read_table(Path(folder) / sweep_name(load, side, supply), (*PROBES, *SWEEP_PINS, *SWEEP_EXTRAS))
-                table = _at_supply(table, supply)
+                table = at_supply(table, supply)
                 expected = [steps * fine + 1 for fine in FINENESS]
                 if len(table) not in expected:
                     raise BenchError(f"{table.path}: {len(table)} rows at {supply:g} V, expected one of {expected}")
-                if _pin_code(table, supply) != chosen:
+                if pin_code(table, supply) != chosen:
                     raise BenchError(f"{table.path}: the trim pins did not hold code {chosen:g}")
 
                 # both sides start at 27 C, and we keep that point once
@@ -343,7 +366,7 @@ def read_sweeps(folder, search):
     return sweep
 
 
-def _at_supply(table, supply):
+def at_supply(table, supply):
     """The rows of a sweep at its own supply: every row of a plain sweep, the rows after the ramp of a ramped one."""
     ramped = np.abs(table["ramp"] - 1) < 1e-6
     rows = ramped & (np.abs(table["vsup"] - supply) < 1e-6)
@@ -352,7 +375,7 @@ def _at_supply(table, supply):
     return Table(table.path, table.names, table.data[rows])
 
 
-def _pin_code(table, supply):
+def pin_code(table, supply):
     """The code that the trim pins held, or None where a pin sat away from both rails of the sweep's supply."""
     code = 0
     for bit, name in enumerate(SWEEP_PINS):

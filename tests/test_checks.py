@@ -40,6 +40,17 @@ def test_untrimmed_point_skips_only_the_trim_range(tmp_path):
         check_point(table(tmp_path, vptat=0.060), -1, 27, trimmed=False)
 
 
+def test_bandgap_point_needs_no_vout_but_still_holds_vref(tmp_path):
+    from cutrail.bandgap import OUTPUTS
+
+    columns = {"time": [0.0], **{name: values for name, values in good_point().items() if name != "vout"}}
+    check_point(read_table(write_table(tmp_path / "bandgap.dat", columns)), -1, 27, outputs=OUTPUTS)
+    with pytest.raises(BenchError, match="vref"):
+        check_point(read_table(write_table(tmp_path / "bandgap.dat", {**columns, "vref": [0.64]})), -1, 27, outputs=OUTPUTS)
+    with pytest.raises(BenchError, match="no column vout"):
+        check_point(read_table(write_table(tmp_path / "bandgap.dat", columns)), -1, 27)
+
+
 def test_kick_threshold_is_a_tenth_of_a_volt(tmp_path):
     check_point(table(tmp_path, vkick=0.09), -1, 27)
     with pytest.raises(BenchError, match="kick"):

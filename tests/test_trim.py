@@ -66,19 +66,19 @@ def test_trim_fails_when_ngspice_cannot_read_the_netlist(tmp_path):
     assert done.stdout == ""
 
 
-def test_pin_code_reads_the_trim_pins_and_refuses_a_pin_between_the_rails():
+def testpin_code_reads_the_trim_pins_and_refuses_a_pin_between_the_rails():
     import numpy as np
 
     from cutrail.tables import Table
-    from cutrail.trim import SWEEP_PINS, _pin_code
+    from cutrail.trim import SWEEP_PINS, pin_code
 
     def pins(levels):
         return Table("sweep.dat", list(SWEEP_PINS), np.array([levels, levels]))
 
-    assert _pin_code(pins([3.3, 0, 0, 0, 3.3]), 3.3) == 17
-    assert _pin_code(pins([0, 0, 0, 0, 3.3]), 3.3) == 16
-    assert _pin_code(pins([3.3, 0, 1.6, 0, 3.3]), 3.3) is None
-    assert _pin_code(pins([3.3, 0, 0, 0, 3.3]), 2.7) is None
+    assert pin_code(pins([3.3, 0, 0, 0, 3.3]), 3.3) == 17
+    assert pin_code(pins([0, 0, 0, 0, 3.3]), 3.3) == 16
+    assert pin_code(pins([3.3, 0, 1.6, 0, 3.3]), 3.3) is None
+    assert pin_code(pins([3.3, 0, 0, 0, 3.3]), 2.7) is None
 
 
 LOG = """Circuit: trim
@@ -118,25 +118,25 @@ def test_ramped_sweep_keeps_the_rows_after_its_ramp():
     import numpy as np
 
     from cutrail.tables import BenchError, Table
-    from cutrail.trim import _at_supply
+    from cutrail.trim import at_supply
 
     temperature = np.array([40.4, 38.725, 37.05, 27.0, 25.325, 23.65])
     ramp = np.array([0.0, 0.125, 0.25, 1.0, 1.0, 1.0])
     supply = 3.3 - 0.6 * ramp
     table = Table("ramp.dat", ["vsup", "ramp", "tempc"], np.column_stack([supply, ramp, temperature]))
-    kept = _at_supply(table, 2.7)
+    kept = at_supply(table, 2.7)
     assert list(kept["tempc"]) == [27.0, 25.325, 23.65] and np.allclose(kept["vsup"], 2.7)
 
     plain = Table("plain.dat", ["vsup", "ramp", "tempc"], np.column_stack([np.full(3, 3.3), np.ones(3), [27.0, 20.3, 13.6]]))
-    assert len(_at_supply(plain, 3.3)) == 3
+    assert len(at_supply(plain, 3.3)) == 3
     with pytest.raises(BenchError, match="did not run at 2.7 V"):
-        _at_supply(plain, 2.7)
+        at_supply(plain, 2.7)
 
     # a supply that leaves the sweep's value after the ramp
     drifted = table.data.copy()
     drifted[4, 0] = 2.75
     with pytest.raises(BenchError, match="did not run at 2.7 V"):
-        _at_supply(Table("drift.dat", table.names, drifted), 2.7)
+        at_supply(Table("drift.dat", table.names, drifted), 2.7)
 
 
 def test_attempts_ramp_only_away_from_the_trim_supply():
