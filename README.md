@@ -164,6 +164,17 @@ not run because no row holds it.
 | density at 100 kHz | 299 nV/√Hz | 239 nV/√Hz | 412 nV/√Hz |
 | integral from 10 Hz to 100 kHz | 146 uV rms | 130 uV rms | 179 uV rms |
 
+The drawn core's configuration, signoff/bgr_core.toml, holds one row, the drift of the bandgap alone
+after a trim of VREF to 0.600 V at 27 C and 3.3 V, at most 60 ppm/C. bgr_core has no layout yet, so its
+figures come from `signoff sim signoff/bgr_core.toml bandgap --corner X` on the schematic. The corners
+set the process and the passives, and the bench holds the supply at 3.3 V.
+
+| Bandgap alone at 3.3 V | tt | slow | fast |
+|---|---|---|---|
+| code | 16 | 15 | 17 |
+| VREF at 27 C | 599.98 mV | 600.75 mV | 600.43 mV |
+| drift, box method | 7.95 ppm/C | 10.20 ppm/C | 9.04 ppm/C |
+
 The trim bench with 300 samples at each corner, outside CI, is recorded in doc/notes/trim-300-samples.md,
 and the crossings of process, temperature, supply and the passive corners in doc/crossings.md.
 
@@ -198,7 +209,7 @@ outside CI, and doc/crossings.md records its last run.
 | cells/ | one subcircuit per file, hand-written SPICE |
 | benches/ | ngspice decks for signoff, and the operating-point hints they share |
 | cutrail/ | Python measurements, the trim procedure and the stress scan (command benches), the plots and the crossings table |
-| signoff/ | ldo.toml, the copies of the locked limits, and pending |
+| signoff/ | ldo.toml, bgr_core.toml for the drawn core, the copies of the locked limits, and pending |
 | crossings/ | the configuration of the crossings, kept outside signoff/ because CI runs every configuration there |
 | doc/ | design_review.rst, design notes, crossings.md, plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -59,10 +59,26 @@ The trim runs in one ngspice process so that a mismatch sample keeps one draw th
 
 A sweep that stops short is tried again in the same process. At 3.3 V the retry takes finer temperature steps. At 2.7 and 3.6 V it starts from the 3.3 V hints just past 27 C and ramps the supply to the sweep's own value by 27 C, so that every point starts from the one before, first with four and then with sixteen times finer steps. Only the rows at the sweep's own supply are kept, and a sample whose last attempt fails is refused.
 
+## Bandgap bench
+
+`python3 -m cutrail.bandgap` is the command bench of the drawn core's configuration, signoff/bgr_core.toml. It simulates the bandgap alone at 3.3 V in one ngspice process, with VREF unloaded and IBIAS sunk by a diode-connected sg13_hv_nmos of the size that ldo_ea uses. At 27 C it measures VREF at all 32 codes, keeps the code whose VREF lies nearest 0.600 V and sweeps temperature at that code from 27 C down to -40 C and up to 125 C. The supply, the trim pins, the operating-point hints, the retries and the log check are those of the trim bench. Every point must pass the operating-point check without the VOUT column. The deck and its tables, `bandgap_search.dat`, `bandgap_sweep_cold.dat` and `bandgap_sweep_hot.dat`, stay in `$SIGNOFF_DIR`.
+
+| Figure | Meaning |
+|---|---|
+| code | the code whose VREF lies nearest 0.600 V at 27 C |
+| vref_untrimmed_v | VREF at code 16, 27 C |
+| vref_27c_v | VREF at the chosen code, 27 C |
+| vref_max_v, vref_max_tempc | highest VREF over the sweep and its temperature |
+| vref_min_v, vref_min_tempc | lowest VREF over the sweep and its temperature |
+| vref_drift_ppm | (vref_max_v - vref_min_v) / (0.600 V · 165 K) |
+| retried_points | points that needed a second attempt |
+
+The trim bench refers its drift to VREF at 27 C rather than to 0.600 V, so at the same code and the same VREF its figure is lower by the share that VREF at 27 C lies above 0.600 V.
+
 ## Stress bench
 
 `python3 -m cutrail.stress` is a command bench. It runs the 10 us start-up ramp at no load and 5 mA, VDD stepping between 2.7 and 3.6 V with 10 ns edges at no load and 5 mA, and the zero-state restart, maps every MOS and npn13G2 of the flattened netlist to its terminal nets, and prints the largest |Vgs|, |Vgd| and |Vds| of each MOS class and the largest junction voltages of the npn13G2. `stress_devices.txt` in the run folder lists every device, worst first, with the case that gave each figure.
 
 ## Tests
 
-Install `requirements.txt` and run `python3 -m pytest tests` from the project root. The trim tests run ngspice on the behavioural stand-in in `tests/cases/trim`, whose answer is known in closed form.
+Install `requirements.txt` and run `python3 -m pytest tests` from the project root. The trim and bandgap tests run ngspice on the behavioural stand-ins in `tests/cases/trim` and `tests/cases/bandgap`, whose answers are known in closed form.
