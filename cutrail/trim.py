@@ -53,7 +53,6 @@ FINE_STEPS = 4
 FINENESS = (1, FINE_STEPS, FINE_STEPS ** 2)
 ATTEMPT = "SWEEP ATTEMPT"
 
-# ngspice goes on after most errors inside a control block, so we search its log for them.
 CONTROL_START = (
     ".control",
     "set wr_singlescale",
@@ -64,6 +63,7 @@ CONTROL_START = (
     "",
 )
 
+# ngspice goes on after most errors inside a control block, so we search its log for them.
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|Transient op started|simulation\(s\) aborted|"
                      r"Timestep too small|no such (command|vector)|Unable to open|^Undefined parameter|"
                      r"Too (few|many) parameters for subcircuit|is not a valid .* line", re.M)
