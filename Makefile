@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 RUNS := build/signoff/ldo.sim
 
-.PHONY: setup test pytest signoff demo plots crossings clean
+.PHONY: setup test pytest signoff demo plots crossings rules clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -35,6 +35,10 @@ crossings: setup
 	done
 	$(PYTHON) -m cutrail.crossings $(CROSSINGS) > $(CROSSINGS)/table.md
 	cat $(CROSSINGS)/table.md
+
+# the project's own LU.b and wide-line spacing check of the drawn core, which make layout writes
+rules:
+	$(PYTHON) layout/rules.py build/gds/bgr_core.gds bgr_core
 
 clean:
 	rm -rf build

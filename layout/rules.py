@@ -1,0 +1,301 @@
+"""Two of the kit's layout rules, measured on a drawn GDS with klayout.db.
+
+LU.b asks that every part of an N+ area outside an NWell lie within 20 um of a contacted substrate tie,
+and the wide-line rules widen the space beside wide metal over a long parallel run. Layers, wells, N+
+active and the wide parts of a metal are derived as the kit's KLayout deck derives them. Each
+violation is listed with its place, and the exit status is non-zero on any violation or unusable input.
+"""
+
+import math
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+TIE_REACH = 20.0
+
+# rule, metal, a line is wide above this width, over a run above this length, space needed (um)
+SPACING_RULES = [("M1.e", "Metal1", 0.3, 1.0, 0.22), ("M1.f", "Metal1", 10.0, 10.0, 0.6)]
+for level in range(2, 6):
+    SPACING_RULES += [(f"M{level}.e", f"Metal{level}", 0.39, 1.0, 0.24),
+                      (f"M{level}.f", f"Metal{level}", 10.0, 10.0, 0.6)]
+SPACING_RULES.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
+
+# The circle that grows each tie is a polygon of this many sides drawn inside it, so a distance is
+# read at most 0.4 nm long at 20 um, and exactly along the axes and diagonals.
+CIRCLE_SIDES = 512
+
+
+class RuleError(Exception):
+    """The layout cannot be checked."""
+
+
+@dataclass
+class Violation:
+    rule: str
+    x: float
+    y: float
+    figure: float
+    limit: float
+    text: str
+
+    def brief(self):
+        if math.isinf(self.figure):
+            return "with no substrate tie"
+        if self.rule == "LU.b":
+            return f"{self.figure:.3f} um from a tie (at most {self.limit:g} um)"
+        return f"space {self.figure:.3f} um (at least {self.limit:g} um)"
+
+
+def layer_numbers(pdk_root=None):
+    """Layer and datatype of each named layer, from the kit's layer properties."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuleError("PDK_ROOT is not set, so the kit's layer map cannot be read")
+    path = Path(pdk_root) / LAYER_PROPERTIES
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise RuleError(f"cannot read the kit's layer map {path}: {error}") from error
+
+    numbers = {}
+    for entry in tree.getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        layer, datatype = source.split("@")[0].split("/")
+        numbers[name.strip()] = (int(layer), int(datatype))
+    return numbers
+
+
+def open_layout(path, cell_name=None):
+    """The layout and its top cell, or RuleError for a file or cell that cannot be checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"no GDS at {path}")
+    if path.stat().st_size == 0:
+        raise RuleError(f"{path} is empty")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RuleError(f"cannot read {path}: {error}") from error
+
+    if cell_name:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise RuleError(f"{path} has no cell {cell_name}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(top.name for top in tops) or "none"
+            raise RuleError(f"{path} has {len(tops)} top cells ({names}); name the one to check")
+        cell = tops[0]
+    if cell.bbox().empty():
+        raise RuleError(f"cell {cell.name} in {path} holds no shapes")
+    return layout, cell
+
+
+class Drawing:
+    """Flattened, merged layers of one cell, by the kit's layer names."""
+
+    def __init__(self, layout, cell, numbers):
+        self.layout, self.cell, self.numbers = layout, cell, numbers
+        self.dbu = layout.dbu
+
+    def __getitem__(self, name):
+        if name not in self.numbers:
+            raise RuleError(f"the kit's layer map has no layer {name}")
+        index = self.layout.find_layer(*self.numbers[name])
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def units(self, microns):
+        return round(microns / self.dbu)
+
+    def microns(self, units):
+        return units * self.dbu
+
+
+def circle(radius):
+    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_SIDES)),
+                                round(radius * math.sin(2 * math.pi * k / CIRCLE_SIDES)))
+                       for k in range(CIRCLE_SIDES)])
+
+
+def within(ties, radius):
+    """Everything within radius (database units) of the ties."""
+    return ties.minkowski_sum(circle(radius)).merged() if radius > 0 else ties.dup()
+
+
+def latchup(drawing):
+    """LU.b: the N+ areas outside an NWell that reach more than 20 um from every substrate tie."""
+    # wells and actives as the kit's deck derives them
+    chip = db.Region(drawing.cell.bbox())
+    digisub = drawing["DigiSub.drawing"]
+    pwell = chip - drawing["PWell.block"] - drawing["NWell.drawing"] - (digisub - digisub.sized(-1))
+    active = drawing["Activ.drawing"]
+    n_active = (active - (drawing["pSD.drawing"] + drawing["nSD.block"])) & pwell
+    p_active = (active & drawing["pSD.drawing"]) & pwell
+
+    # A P+ area with no contact ties nothing, so only contacted ones count.
+    ties = p_active.overlapping(drawing["Cont.drawing"])
+
+    reach = drawing.units(TIE_REACH)
+    covered = within(ties, reach)
+    violations = []
+    for area in n_active.each():
+        area = db.Region(area)
+        if (area - covered).is_empty():
+            continue
+        distance, place = farthest_point(area, ties, reach)
+        if distance is None:
+            text = "N+ area with no substrate tie in the layout"
+            figure = math.inf
+        else:
+            figure = drawing.microns(distance)
+            text = f"N+ {figure:.3f} um from the nearest substrate tie (at most {TIE_REACH:g} um)"
+        violations.append(Violation("LU.b", drawing.microns(place.x), drawing.microns(place.y), figure, TIE_REACH, text))
+    return violations
+
+
+def farthest_point(area, ties, reach):
+    """Largest distance from a point of the area to the ties, and that point, both in database units.
+
+    The distance is bisected to one database unit between the reach that leaves part of the area
+    uncovered and an upper bound from one point of the nearest tie.
+    """
+    box = area.bbox()
+    if ties.is_empty():
+        return None, box.center()
+
+    nearest = min(ties.each(), key=lambda tie: box_gap(tie.bbox(), box))
+    anchor = next(nearest.each_point_hull())
+    corners = [box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)]
+    high = math.ceil(max(corner.distance(anchor) for corner in corners)) + 1
+    low = reach
+    local = ties.interacting(db.Region(box.enlarged(high, high)))
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (area - within(local, middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high, (area - within(local, low)).bbox().center()
+
+
+def box_gap(first, second):
+    dx = max(0, first.left - second.right, second.left - first.right)
+    dy = max(0, first.bottom - second.top, second.bottom - first.top)
+    return math.hypot(dx, dy)
+
+
+def opening(metal, width):
+    """The parts of a metal wider than width, by shrinking and growing by half of it as the deck does."""
+    return metal.sized(-(width // 2)).sized(width // 2)
+
+
+def facing_length(edge, other):
+    """Length over which an edge and the projection of another onto it overlap."""
+    length = edge.length()
+    if length == 0:
+        return 0.0
+    ux, uy = (edge.p2.x - edge.p1.x) / length, (edge.p2.y - edge.p1.y) / length
+    along = [(p.x - edge.p1.x) * ux + (p.y - edge.p1.y) * uy for p in (other.p1, other.p2)]
+    return max(0.0, min(length, max(along)) - max(0.0, min(along)))
+
+
+def wide_run(pair, wide_edges):
+    """Longest run over which a side of a wide part faces the other edge of the pair."""
+    run = 0.0
+    for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
+        for part in (db.Edges([edge]) & wide_edges).each():
+            run = max(run, facing_length(part, other))
+    return run
+
+
+def wide_spacing(drawing):
+    """M1.e, M1.f, Mn.e, Mn.f and TM2.bR: space beside wide lines over a long parallel run."""
+    found = {}
+    for rule, metal_name, width, run, space in SPACING_RULES:
+        metal = drawing[f"{metal_name}.drawing"]
+        if metal.is_empty():
+            continue
+
+        # TopMetal2 is not held to TM2.bR inside an inductor
+        lines = metal - drawing["IND.drawing"] if rule == "TM2.bR" else metal
+        wide = opening(lines, drawing.units(width))
+        if wide.is_empty():
+            continue
+
+        # A check between the metal and its own wide parts lets each wide line shield its twin in the
+        # other layer, so two wide lines side by side would pass. We check the metal's own spaces and
+        # keep the pairs where a wide side faces the gap.
+        wide_edges = wide.edges()
+        pairs = metal.space_check(drawing.units(space), False, db.Region.Projection)
+        for pair in pairs.each():
+            length = wide_run(pair, wide_edges)
+            if length <= drawing.units(run):
+                continue
+            gap, length = drawing.microns(pair.distance()), drawing.microns(length)
+            box = pair.bbox()
+            key = (metal_name, box.left, box.bottom, box.right, box.top)
+            if key in found and found[key].limit >= space:
+                continue
+            centre = box.center()
+            text = (f"{metal_name} space {gap:.3f} um over a {length:.3f} um run beside a line wider than "
+                    f"{width:g} um (at least {space:g} um)")
+            found[key] = Violation(rule, drawing.microns(centre.x), drawing.microns(centre.y), gap, space, text)
+    return list(found.values())
+
+
+def check(path, cell_name=None, pdk_root=None):
+    """Violations of LU.b and of the wide-line spacing rules, by rule group."""
+    layout, cell = open_layout(path, cell_name)
+    drawing = Drawing(layout, cell, layer_numbers(pdk_root))
+    return {"LU.b": latchup(drawing), "wide-line": wide_spacing(drawing)}
+
+
+def worst(group, violations):
+    """The violation farthest past its figure: the largest distance for LU.b, the largest shortfall of space otherwise."""
+    if not violations:
+        return None
+    if group == "LU.b":
+        return max(violations, key=lambda violation: violation.figure)
+    return max(violations, key=lambda violation: violation.limit - violation.figure)
+
+
+def report(groups):
+    lines = []
+    for group, violations in groups.items():
+        count = f"{len(violations)} violation" + ("" if len(violations) == 1 else "s")
+        top = worst(group, violations)
+        summary = f"worst {top.rule} {top.brief()} at ({top.x:.3f}, {top.y:.3f}) um" if top else "clean"
+        lines.append(f"{group:<10} {count:<14} {summary}")
+        for violation in sorted(violations, key=lambda violation: (violation.rule, violation.x, violation.y)):
+            lines.append(f"    {violation.rule} at ({violation.x:.3f}, {violation.y:.3f}) um: {violation.text}")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: rules.py GDS [CELL]", file=sys.stderr)
+        return 2
+    try:
+        groups = check(argv[1], argv[2] if len(argv) == 3 else None)
+    except RuleError as error:
+        print(f"rules: {error}", file=sys.stderr)
+        return 2
+    print(report(groups))
+    return 1 if any(groups.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
