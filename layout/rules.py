@@ -1,9 +1,9 @@
 """Two of the kit's layout rules, measured on a drawn GDS with klayout.db.
 
 LU.b asks that every part of an N+ area outside an NWell lie within 20 um of a contacted substrate tie,
-and the wide-line rules widen the space beside wide metal over a long parallel run. Layers, wells, N+
-active and the wide parts of a metal are derived as the kit's KLayout deck derives them. Each
-violation is listed with its place, and the exit status is non-zero on any violation or unusable input.
+and the wide-line rules widen the space beside wide metal over a long parallel run. Wells, N+ active
+and the wide parts of a metal are derived as the kit's KLayout deck derives them, but distances are
+measured to a true circle and from every part of an area, as the layout rules state them.
 """
 
 import math
@@ -26,9 +26,10 @@ for level in range(2, 6):
                       (f"M{level}.f", f"Metal{level}", 10.0, 10.0, 0.6)]
 SPACING_RULES.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
 
-# The circle that grows each tie is a polygon of this many sides drawn inside it, so a distance is
-# read at most 0.4 nm long at 20 um, and exactly along the axes and diagonals.
+# The circle that grows each tie is a polygon of this many sides drawn just inside it, so a distance
+# measured at no corner may read 2 nm long near 20 um. Corners are measured exactly.
 CIRCLE_SIDES = 512
+COARSE_SIDES = 16
 
 
 class RuleError(Exception):
@@ -123,15 +124,21 @@ class Drawing:
         return units * self.dbu
 
 
-def circle(radius):
-    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_SIDES)),
-                                round(radius * math.sin(2 * math.pi * k / CIRCLE_SIDES)))
-                       for k in range(CIRCLE_SIDES)])
+def circle(radius, sides):
+    # vertices rounded towards the centre keep the polygon inside the circle
+    return db.Polygon([db.Point(int(radius * math.cos(2 * math.pi * k / sides)),
+                                int(radius * math.sin(2 * math.pi * k / sides)))
+                       for k in range(sides)])
 
 
-def within(ties, radius):
-    """Everything within radius (database units) of the ties."""
-    return ties.minkowski_sum(circle(radius)).merged() if radius > 0 else ties.dup()
+def circle_error(radius, sides=CIRCLE_SIDES):
+    """How far the polygon of a circle may fall short of it, in database units."""
+    return math.ceil(radius * (1 - math.cos(math.pi / sides))) + 2
+
+
+def within(ties, radius, sides=CIRCLE_SIDES):
+    """What lies within radius (database units) of the ties, or a little less."""
+    return ties.minkowski_sum(circle(radius, sides)).merged() if radius > 0 else ties.dup()
 
 
 def latchup(drawing):
@@ -147,14 +154,17 @@ def latchup(drawing):
     # A P+ area with no contact ties nothing, so only contacted ones count.
     ties = p_active.overlapping(drawing["Cont.drawing"])
 
+    # A coarse growth inside the circle clears most areas at once, and only the rest are grown finely.
     reach = drawing.units(TIE_REACH)
-    covered = within(ties, reach)
+    doubtful = n_active.interacting(n_active - within(ties, reach, COARSE_SIDES))
     violations = []
-    for area in n_active.each():
+    for area in doubtful.each():
         area = db.Region(area)
-        if (area - covered).is_empty():
+        if uncovered(area, ties, reach).is_empty():
             continue
         distance, place = farthest_point(area, ties, reach)
+        if distance is not None and distance <= reach:
+            continue
         if distance is None:
             text = "N+ area with no substrate tie in the layout"
             figure = math.inf
@@ -168,8 +178,9 @@ def latchup(drawing):
 def farthest_point(area, ties, reach):
     """Largest distance from a point of the area to the ties, and that point, both in database units.
 
-    The distance is bisected to one database unit between the reach that leaves part of the area
-    uncovered and an upper bound from one point of the nearest tie.
+    The area's corners give a first answer, which one growth of the ties confirms. Otherwise the
+    distance is bisected to one database unit between that answer and a bound from a point of the
+    nearest tie.
     """
     box = area.bbox()
     if ties.is_empty():
@@ -177,18 +188,52 @@ def farthest_point(area, ties, reach):
 
     nearest = min(ties.each(), key=lambda tie: box_gap(tie.bbox(), box))
     anchor = next(nearest.each_point_hull())
-    corners = [box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)]
-    high = math.ceil(max(corner.distance(anchor) for corner in corners)) + 1
-    low = reach
+    box_corners = [box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)]
+    high = math.ceil(max(corner.distance(anchor) for corner in box_corners)) + 1
     local = ties.interacting(db.Region(box.enlarged(high, high)))
+
+    # the farthest corner, and of equally far ones the rightmost, then the topmost
+    corners = [(point_distance(point, local), point) for polygon in area.each() for point in polygon.each_point_hull()]
+    distance, corner = max(corners, key=lambda pair: (round(pair[0]), pair[1].x, pair[1].y))
+    reached = math.ceil(distance) + circle_error(distance)
+    if reached < high and uncovered(area, local, reached).is_empty():
+        return distance, corner
+    low = max(reach, math.floor(distance))
 
     while high - low > 1:
         middle = (low + high) // 2
-        if (area - within(local, middle)).is_empty():
+        if uncovered(area, local, middle).is_empty():
             high = middle
         else:
             low = middle
-    return high, (area - within(local, low)).bbox().center()
+
+    # one of the farthest spots, since several may be equally far
+    farthest = next(uncovered(area, local, low).each())
+    return high, farthest.bbox().center()
+
+
+def uncovered(area, ties, radius):
+    """The part of the area farther than radius from the ties, growing only the ties near it."""
+    box = area.bbox()
+    return area - within(ties.interacting(db.Region(box.enlarged(radius, radius))), radius)
+
+
+def point_distance(point, ties):
+    """Distance from a point to the nearest of the ties."""
+    nearest = math.inf
+    for tie in ties.each():
+        if tie.inside(point):
+            return 0.0
+        for edge in tie.each_edge():
+            nearest = min(nearest, segment_distance(point, edge))
+    return nearest
+
+
+def segment_distance(point, edge):
+    dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+    length = dx * dx + dy * dy
+    t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
+    return math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy)
 
 
 def box_gap(first, second):
@@ -238,8 +283,8 @@ def wide_spacing(drawing):
         # A check between the metal and its own wide parts lets each wide line shield its twin in the
         # other layer, so two wide lines side by side would pass. We check the metal's own spaces and
         # keep the pairs where a wide side faces the gap.
-        wide_edges = wide.edges()
-        pairs = metal.space_check(drawing.units(space), False, db.Region.Projection)
+        pairs = metal.space_check(drawing.units(space), False, db.Region.Projection).interacting(wide)
+        wide_edges = wide.edges().interacting(pairs.polygons(1))
         for pair in pairs.each():
             length = wide_run(pair, wide_edges)
             if length <= drawing.units(run):
@@ -264,7 +309,7 @@ def check(path, cell_name=None, pdk_root=None):
 
 
 def worst(group, violations):
-    """The violation farthest past its figure: the largest distance for LU.b, the largest shortfall of space otherwise."""
+    """The violation farthest past its figure, by distance for LU.b and by shortfall of space otherwise."""
     if not violations:
         return None
     if group == "LU.b":

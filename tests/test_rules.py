@@ -79,7 +79,7 @@ def test_exit_status_and_listing(tmp_path):
     assert result.returncode == 1
     listed = [line for line in result.stdout.splitlines() if line.startswith("    M1.e at")]
     assert len(listed) == 2
-    assert "M1.e at (0.495, 1.000) um" in result.stdout.splitlines()[1]
+    assert result.stdout.splitlines()[1].endswith("at (0.495, 1.000) um")
 
 
 def test_unusable_input_fails(tmp_path):
