@@ -280,9 +280,9 @@ def wide_spacing(drawing):
         if wide.is_empty():
             continue
 
-        # A check between the metal and its own wide parts lets each wide line shield its twin in the
-        # other layer, so two wide lines side by side would pass. We check the metal's own spaces and
-        # keep the pairs where a wide side faces the gap.
+        # A check of the metal against its own wide parts, as the deck makes it, loses every gap with
+        # wide metal on both sides to shielding. We check the metal's own spaces instead and keep the
+        # pairs where a wide side faces the gap.
         pairs = metal.space_check(drawing.units(space), False, db.Region.Projection).interacting(wide)
         wide_edges = wide.edges().interacting(pairs.polygons(1))
         for pair in pairs.each():
