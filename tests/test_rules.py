@@ -116,3 +116,18 @@ def test_two_top_cells_need_a_name(tmp_path):
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(rules.RuleError, match="layer map"):
         rules.layer_numbers(str(tmp_path))
+
+
+def test_shapes_in_a_rotated_subcell_are_placed_in_the_top_cell(tmp_path):
+    shapes = read_case(ROOT / "tests" / "cases" / "rules" / "lu_right_outside.txt")[0]
+    shapes += read_case(ROOT / "tests" / "cases" / "rules" / "m1_right_outside.txt")[0]
+    layout = db.Layout()
+    layout.read(str(draw(shapes, tmp_path / "child.gds", "child")))
+    top = layout.create_cell("top")
+    top.insert(db.DCellInstArray(layout.cell("child").cell_index(), db.DTrans(db.DTrans.R90, db.DVector(100, 50))))
+    layout.write(str(tmp_path / "top.gds"))
+
+    groups = rules.check(tmp_path / "top.gds", "top")
+    latchup, spacing = rules.worst("LU.b", groups["LU.b"]), rules.worst("wide-line", groups["wide-line"])
+    assert (latchup.figure, latchup.x, latchup.y) == pytest.approx((20.010, 100, 71.010), abs=0.002)
+    assert (spacing.figure, spacing.x, spacing.y) == pytest.approx((0.219, 99, 50.5095), abs=0.002)

@@ -182,14 +182,16 @@ The project needs these on the machine:
 | signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 kit under $PDK_ROOT | models, and layout once the core is drawn |
-| Python 3 with numpy, matplotlib and pytest | measurements, the trim procedure, plots and tests (requirements.txt) |
+| Python 3 with numpy, matplotlib, pytest and klayout | measurements, the trim procedure, plots, the layout rule script and tests (requirements.txt) |
 
 `make demo` sets up the Python packages, runs the typical-corner start-up, regulation and loop-gain
 benches and writes the three plots to doc/plots. `make test` sets up the same packages, runs the tests
 in tests/ and then `signoff run signoff/ldo.toml` whole. CI runs .ci/run, which installs what it needs,
 runs `make test` and prints signoff/pending. `make crossings` runs the bandgap's, the regulator's and the
 start-up's shortest benches at the crossings of process, temperature, supply and the passive corners,
-outside CI, and doc/crossings.md records its last run.
+outside CI, and doc/crossings.md records its last run. `make rules` checks the drawn core's LU.b and
+wide-line spacing with the project's own script, which doc/notes/rule-script.md compares with the kit's
+deck.
 
 ## Files
 
