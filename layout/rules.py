@@ -138,7 +138,13 @@ def circle_error(radius, sides=CIRCLE_SIDES):
 
 def within(ties, radius, sides=CIRCLE_SIDES):
     """What lies within radius (database units) of the ties, or a little less."""
-    return ties.minkowski_sum(circle(radius, sides)).merged() if radius > 0 else ties.dup()
+    if radius <= 0:
+        return ties.dup()
+
+    # Summed over convex pieces, a tie ring grows many times faster than as a polygon with a hole.
+    pieces = ties.decompose_convex_to_region()
+    pieces.merged_semantics = False
+    return pieces.minkowski_sum(circle(radius, sides)).merged()
 
 
 def latchup(drawing):

@@ -77,15 +77,18 @@ rppd and a pmosHV.
 | N+ areas whose far edges lie 25 and 30 um from a tie, in both orders | 2 violations, 30.000 um | 2 violations |
 | N+ strip from 4 to 44 um beside a tie | 44.000 um | clean |
 | N+ strip between two ties 58 um apart | 29.000 um | clean |
+| N+ area 1 um square in the middle of a tie ring 60 um square | 29.000 um, at its centre | 1 violation |
 | small N+ area at 22.5 degrees off a tie's corner, 21.0 um away at its near corner | 21.261 um | clean |
 | N+ area 4 um from a P+ area that has no contact | no tie | clean |
 | N+ area inside an NWell, 28 um from the tie | clean | clean |
 | PCell cell, nmosHV 40 um from its ptap1 | 40.050 um | 1 violation |
 | PCell cell, npn13G2 collector 28 um from the nearest ptap1 | 28.431 um | clean |
+| 8 by 8 npn13G2 at a 7 um pitch inside a contacted tie ring | 6 violations, 26.775 um | clean |
+| the same with one contact on each npn13G2's own ring | clean | clean |
 
 The two agree wherever a single wide line faces a narrower neighbour, at each threshold to the nanometre,
-and on N+ areas that lie wholly beyond 20 um. They disagree in five ways, and we hold the script to be
-right in each.
+and on N+ areas that lie wholly beyond 20 um. They disagree on the verdict in four ways, and we hold the
+script to be right in each.
 
 The deck reports nothing when both sides of a gap are wide, as for two wide lines side by side or a notch
 in a wide shape. It checks Metal1 against its own wide part, and in that two-layer check the shielding
@@ -93,8 +96,7 @@ of facing edges hides such a gap. The same check in klayout.db finds the gap wit
 misses it with shielding on. The rules name M1.e, M1.f, Mn.e and Mn.f as the space of lines of
 which at least one is wide (SG13G2 Layout Rules, 5.16 Metal1 and 5.17 Metal(n=2-5)), so two wide lines
 are held to it all the more. A notch is not named there, while M1.b and Mn.b name space and notch
-together. We hold a notch to the wide-line figure as well, since the metal on both sides of it is the
-same as that of two lines.
+together. We hold a notch to the wide-line figure as well, which is the stricter reading.
 
 The deck flags an N+ area only when no part of it comes within 20 um of a tie. LU.b asks for the
 maximum space from any portion of N+Activ inside PWell to a tie (SG13G2 Layout Rules, 7.2.2 Additional
@@ -111,15 +113,13 @@ contacts. A P+ area without one conducts no substrate current to VSS and protect
 latch-up. The case that matters here is the npn13G2, whose PCell draws its substrate ring as Activ and pSD
 without contacts, the NPN substrate tie of 6.1.3 Design Rules. Its collector strip is N+ active outside
 NWell by the derived layers, and the deck passes it because the ring surrounds it. The script asks for a
-contacted tie within 20 um of every collector, so in the drawn core's npn13G2 array we need contacts in
-the rings or ties between the columns, since a tie ring around an array 60 um wide leaves the middle
-30 um away.
+contacted tie within 20 um of every collector. In an array of 8 by 8 npn13G2 at a 7 um pitch inside a
+contacted tie ring, the six collectors nearest the middle lie 20.1 to 26.8 um from the ring. One
+contact on each device's own ring clears them, and we expect the drawn core's array to need the same.
 
-The deck reports a gap that fails both M1.e and M1.f twice, and the script once against the larger
-figure. The count differs there but not the verdict.
-
-TM2.bR is a recommended rule (4.1 Design Rule Terminology), which the deck runs unless its recommended
-rules are switched off. The script always checks it.
+Two smaller differences remain. The deck reports a gap that fails both M1.e and M1.f twice, and the
+script once against the larger figure. TM2.bR is a recommended rule (4.1 Design Rule Terminology),
+which the deck runs unless its recommended rules are switched off, while the script always checks it.
 
 ## Not covered
 
