@@ -37,7 +37,7 @@ crossings: setup
 	cat $(CROSSINGS)/table.md
 
 # the project's own LU.b and wide-line spacing check of the drawn core, which make layout writes
-rules:
+rules: setup
 	$(PYTHON) layout/rules.py build/gds/bgr_core.gds bgr_core
 
 clean:

@@ -169,11 +169,10 @@ def latchup(drawing):
         if uncovered(area, ties, reach).is_empty():
             continue
         distance, place = farthest_point(area, ties, reach)
-        if distance is not None and distance <= reach:
-            continue
         if distance is None:
-            text = "N+ area with no substrate tie in the layout"
-            figure = math.inf
+            figure, text = math.inf, "N+ area with no substrate tie in the layout"
+        elif distance <= reach:
+            continue
         else:
             figure = drawing.microns(distance)
             text = f"N+ {figure:.3f} um from the nearest substrate tie (at most {TIE_REACH:g} um)"
@@ -214,8 +213,8 @@ def farthest_point(area, ties, reach):
             low = middle
 
     # one of the farthest spots, since several may be equally far
-    farthest = next(uncovered(area, local, low).each())
-    return high, farthest.bbox().center()
+    rest = uncovered(area, local, low)
+    return high, corner if rest.is_empty() else next(rest.each()).bbox().center()
 
 
 def uncovered(area, ties, radius):
