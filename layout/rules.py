@@ -93,6 +93,8 @@ def open_layout(path, cell_name=None):
             raise RuleError(f"{path} has no cell {cell_name}")
     else:
         tops = layout.top_cells()
+        if not tops:
+            raise RuleError(f"{path} holds no cell")
         if len(tops) != 1:
             names = ", ".join(top.name for top in tops) or "none"
             raise RuleError(f"{path} has {len(tops)} top cells ({names}); name the one to check")

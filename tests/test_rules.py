@@ -91,10 +91,14 @@ def test_unusable_input_fails(tmp_path):
     layout = db.Layout()
     layout.create_cell("case")
     layout.write(str(blank))
+    cellless = tmp_path / "cellless.gds"
+    db.Layout().write(str(cellless))
     drawn = draw([("Metal1.drawing", 0, 0, 1, 1)], tmp_path / "drawn.gds")
+    truncated = tmp_path / "truncated.gds"
+    truncated.write_bytes(drawn.read_bytes()[:len(drawn.read_bytes()) // 2])
 
-    for arguments, message in [((tmp_path / "missing.gds",), "no GDS"), ((garbled,), "cannot read"),
-                               ((empty,), "is empty"), ((blank,), "holds no shapes"),
+    for arguments, message in [((tmp_path / "missing.gds",), "no GDS"), ((garbled,), "cannot read"), ((truncated,), "cannot read"),
+                               ((empty,), "is empty"), ((cellless,), "holds no cell"), ((blank,), "holds no shapes"),
                                ((drawn, "other"), "has no cell other")]:
         result = run(*arguments)
         assert result.returncode == 2 and message in result.stderr, (arguments, result.stderr)
