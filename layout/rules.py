@@ -237,16 +237,17 @@ def point_distance(point, ties):
 
 
 def segment_distance(point, edge):
-    dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
-    length = dx * dx + dy * dy
-    t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
-    return math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy)
+    run_x, run_y = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+    offset_x, offset_y = point.x - edge.p1.x, point.y - edge.p1.y
+    squared = run_x * run_x + run_y * run_y
+    fraction = 0.0 if squared == 0 else max(0.0, min(1.0, (offset_x * run_x + offset_y * run_y) / squared))
+    return math.hypot(offset_x - fraction * run_x, offset_y - fraction * run_y)
 
 
 def box_gap(first, second):
-    dx = max(0, first.left - second.right, second.left - first.right)
-    dy = max(0, first.bottom - second.top, second.bottom - first.top)
-    return math.hypot(dx, dy)
+    across = max(0, first.left - second.right, second.left - first.right)
+    up = max(0, first.bottom - second.top, second.bottom - first.top)
+    return math.hypot(across, up)
 
 
 def opening(metal, width):
@@ -259,8 +260,8 @@ def facing_length(edge, other):
     length = edge.length()
     if length == 0:
         return 0.0
-    ux, uy = (edge.p2.x - edge.p1.x) / length, (edge.p2.y - edge.p1.y) / length
-    along = [(p.x - edge.p1.x) * ux + (p.y - edge.p1.y) * uy for p in (other.p1, other.p2)]
+    unit_x, unit_y = (edge.p2.x - edge.p1.x) / length, (edge.p2.y - edge.p1.y) / length
+    along = [(point.x - edge.p1.x) * unit_x + (point.y - edge.p1.y) * unit_y for point in (other.p1, other.p2)]
     return max(0.0, min(length, max(along)) - max(0.0, min(along)))
 
 
