@@ -103,8 +103,8 @@ maximum space from any portion of N+Activ inside PWell to a tie (SG13G2 Layout R
 Rules for Substrate and NWell Ties), so a strip that starts near a tie and runs on beyond 20 um fails.
 
 The deck grows the ties 40 times by 0.5 um with cut corners, which makes an octagon around each corner.
-It reaches 20 um along the axes and diagonals but about 21.65 um at 22.5 degrees. A distance is the same in
-every direction, so the script grows by a circle.
+It reaches 20 um along the axes and diagonals but about 21.65 um at 22.5 degrees. A distance is the
+same in every direction, so the script grows by a circle.
 
 The deck counts any P+ active outside an NWell as a tie, with or without a contact. The layout rules
 define a substrate tie as Activ and pSD inside PWell (4.2 Special Layer Configuration), but LU.c1 and
