@@ -178,7 +178,8 @@ def latchup(drawing):
         else:
             figure = drawing.microns(distance)
             text = f"N+ {figure:.3f} um from the nearest substrate tie (at most {TIE_REACH:g} um)"
-        violations.append(Violation("LU.b", drawing.microns(place.x), drawing.microns(place.y), figure, TIE_REACH, text))
+        x, y = drawing.microns(place.x), drawing.microns(place.y)
+        violations.append(Violation("LU.b", x, y, figure, TIE_REACH, text))
     return violations
 
 
