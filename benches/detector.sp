@@ -3,10 +3,12 @@ cutrail_ldo start-up detector, trip and release against the running PTAT current
 .include cells/cutrail_ldo.spice
 .include benches/nodeset.spice
 
-* VSTEP stays at 0 V until the last transient sets the step to 0.9 V.
-.param step=0
+* VSTEP stays at 0 V and ILOAD at zero until the last transient sets the step to 0.9 V and the load to
+* 5 mA. The load ramps up inside that transient, after its operating point at no load, because the
+* operating point at 5 mA and code 0 failed at slow after a mere reordering of the netlist.
+.param step=0 load=0
 VSUP BASE 0 DC {vdd}
-VSTEP VSUP BASE PWL(0 0 5u 0 5.01u {step} 30u {step} 30.01u 0 55u 0)
+VSTEP VSUP BASE PWL(0 0 10u 0 10.01u {step} 35u {step} 35.01u 0 60u 0)
 RSUP VSUP VDD 1
 
 VT4 PIN4 0 DC 0
@@ -22,7 +24,7 @@ RT0 PIN0 TRIM0 1k
 
 XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
 XCL VOUT 0 cap_cmim w=816u l=816u
-ILOAD VOUT 0 DC 0
+ILOAD VOUT 0 PWL(0 0 1u 0 2u {load} 60u {load})
 
 * A current drawn from the sense node stands in for a lower PTAT copy, so the detector sees the sense
 * copy's current less IDRAW while the core runs at its own operating point. The deck sets its ramp.
@@ -86,11 +88,10 @@ end
 alterparam vdd = 2.7
 alterparam hold = 1e-18
 alterparam step = 0.9
-alterparam nodeset_load = 5m
+alterparam load = 5m
 reset
-alter ILOAD dc = 5m
 save vsup vdd vout xdut.vref xdut.xbgr.ptat xdut.xbgr.kick @n.xdut.xbgr.xstart.xkp.nsg13_hv_nmos[ids] @n.xdut.xbgr.xstart.xkc.nsg13_hv_nmos[ids]
-tran 10n 55u
+tran 10n 60u
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
