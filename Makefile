@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 RUNS := build/signoff/ldo.sim
 
-.PHONY: setup test pytest signoff demo plots crossings clean
+.PHONY: setup test pytest signoff demo plots crossings layout layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -35,6 +35,14 @@ crossings: setup
 	done
 	$(PYTHON) -m cutrail.crossings $(CROSSINGS) > $(CROSSINGS)/table.md
 	cat $(CROSSINGS)/table.md
+
+# the drawn bandgap core and its picture
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/bgr_core.py build/gds/bgr_core.gds
+
+layout-plot: layout
+	$(PYTHON) layout/picture.py build/gds/bgr_core.gds doc/plots/bgr_core_layout.png
 
 clean:
 	rm -rf build

@@ -91,16 +91,4 @@ XMC7 SUMMED VCP p7 VDD sg13_hv_pmos w=35u l=1u
 XR2 C VSS VSS rppd w=1u l=30.45u b=21          ; R2/R1 = 6.53 from the drift sweep
 XR3 SUMMED VSS VSS rppd w=1u l=32.27u b=5      ; VREF 0.600 V at code 16
 
-
-* estimated wire loads
-C1 A VSS 20f
-C2 B VSS 20f
-C3 C VSS 20f
-C4 SUMMED VSS 20f
-C5 GP VSS 20f
-C6 GC VSS 20f
-C7 PTAT VSS 20f
-C8 am VSS 10f
-C9 bm VSS 15f
-C10 IBIAS VSS 10f
 .ends bgr_core
