@@ -324,39 +324,48 @@ def tap_strip(drawing, kind, x0, x1, y, net):
     drawing.taps.append((net, centre, x0))
 
 
-def finish(drawing):
+def finish(drawing, x_limit):
     """Spines for nets on more than one band, then every track, the tap ties and the port labels."""
-    reach = {}
-    for band in drawing.bands:
-        for net in band.y:
-            reach.setdefault(net, []).append(band)
-    for net, _, _ in drawing.taps:
-        reach.setdefault(net, [])
-    spined = [net for net in reach if len(reach[net]) > 1 or net in {n for n, _, _ in drawing.taps}]
-    spined.sort(key=lambda net: (net not in ("VSS", "VDD"), net))
-    for i, net in enumerate(spined):
-        drawing.spine_x[net] = 1.0 + i * PITCH
-
     spans = {}
     for band in drawing.bands:
+        for net, y in band.y.items():
+            spans.setdefault(net, []).append(y)
+    for net, y, _ in drawing.taps:
+        spans.setdefault(net, []).append(y)
+    spans = {net: ys for net, ys in spans.items() if len(ys) > 1 or net in ("VSS", "VDD")}
+
+    # supplies outermost, then nets whose runs do not overlap share a column
+    columns = [[], []]
+    for net in sorted(spans, key=lambda net: (net not in ("VSS", "VDD"), min(spans[net]), net)):
+        low, high = min(spans[net]) - 1.0, max(spans[net]) + 1.0
+        if net in ("VSS", "VDD"):
+            column = ("VSS", "VDD").index(net)
+        else:
+            column = next((i for i in range(2, len(columns))
+                           if all(high < a or low > b for a, b in columns[i])), len(columns))
+            if column == len(columns):
+                columns.append([])
+        columns[column].append((low, high))
+        drawing.spine_x[net] = 1.0 + column * PITCH
+    assert 1.0 + len(columns) * PITCH < x_limit, len(columns)
+
+    for band in drawing.bands:
+        band.span = {}
         for net, y in band.y.items():
             xs = list(band.x[net])
             if net in drawing.spine_x:
                 xs.append(drawing.spine_x[net])
                 drawing.via(drawing.spine_x[net], y, 3, 4)
-                spans.setdefault(net, []).append(y)
             left, right = min(xs), max(xs)
             if right - left < 2.0:
                 right = left + 2.0
             drawing.box("Metal3", left - PAD / 2, y - TRACK / 2, right + PAD / 2, y + TRACK / 2)
-            band.span = getattr(band, "span", {})
             band.span[net] = (left, right)
 
     for net, y, x0 in drawing.taps:
         x = drawing.spine_x[net]
         drawing.box("Metal1", x - PAD / 2, y - 0.25, x0 + 1.0, y + 0.25)
         drawing.via(x, y, 1, 4)
-        spans.setdefault(net, []).append(y)
 
     for net, ys in spans.items():
         x = drawing.spine_x[net]
@@ -376,36 +385,34 @@ def build(out):
     devices = read_netlist(NETLIST)
     drawing = Drawing()
     drawing.taps = []
-    x0 = 24.0
+    x0 = 14.0
+
+    # trim switches between substrate ties, then the R1 string they short
+    tap_strip(drawing, "ptap1", x0, x0 + 20.0, 0.5, "VSS")
+    _, cursor = switch_row(drawing, devices, x0, 2.0)
+    tap_strip(drawing, "ptap1", x0, x0 + 20.0, cursor + 0.5, "VSS")
+    _, cursor = resistor_row(drawing, devices, TRIM_RESISTORS, x0, cursor + 2.0)
 
     # npn array between substrate ties
-    right, top = npn_array(drawing, devices, x0, 2.5)
-    tap_strip(drawing, "ptap1", x0, right, 0.5, "VSS")
-    tap_strip(drawing, "ptap1", x0, right, top + 0.3, "VSS")
+    tap_strip(drawing, "ptap1", x0, x0 + 8 * NPN_PITCH[0], cursor + 1.0, "VSS")
+    right, cursor = npn_array(drawing, devices, x0, cursor + 3.0)
+    tap_strip(drawing, "ptap1", x0, right, cursor + 0.3, "VSS")
 
-    # trim switches, then a tie within reach of their N+
-    _, cursor = switch_row(drawing, devices, x0, top + 2.0)
-    tap_strip(drawing, "ptap1", x0, x0 + 30.0, cursor + 0.5, "VSS")
-
-    # resistor rows
-    _, cursor = resistor_row(drawing, devices, TRIM_RESISTORS, x0, cursor + 2.5)
-    _, cursor = resistor_row(drawing, devices, OTHER_RESISTORS, x0, cursor + 1.0)
-
-    # mirror rows in one NWell, each above a well tie
-    well_bottom = cursor + 3.0
+    # mirror rows in one NWell, each above a well tie, cascodes of stacks A and B first
+    well_bottom = cursor + 2.5
     cursor = well_bottom + 1.0
     right = x0
-    rows = [(CTAT_CASCODE_ROW, 1), (CTAT_ROWS[0], 1), (CTAT_ROWS[1], 1), (PTAT_CASCODE_ROW, 1),
-            (PTAT_ROW, 1)]
-    for row, _ in rows:
-        lengths = {microns(devices[name][2]["l"]) for name in row if name}
-        row_width = len(row) * (0.68 + lengths.pop() + 0.6) - 0.6
-        tap_strip(drawing, "ntap1", x0, x0 + row_width, cursor, "VDD")
+    for row in (PTAT_CASCODE_ROW, PTAT_ROW, CTAT_ROWS[0], CTAT_ROWS[1], CTAT_CASCODE_ROW):
+        length = microns(devices[next(name for name in row if name)][2]["l"])
+        tap_strip(drawing, "ntap1", x0, x0 + len(row) * (length + 1.28) - 0.6, cursor, "VDD")
         row_right, cursor = mos_row(drawing, devices, row, x0, cursor + 1.5, "VDD", "p")
         right = max(right, row_right)
     drawing.box("NWell", x0 - 1.5, well_bottom, right + 1.5, cursor)
 
-    finish(drawing)
+    # R2, R3 and the CTAT degeneration above the well
+    resistor_row(drawing, devices, OTHER_RESISTORS, x0, cursor + 2.0)
+
+    finish(drawing, x0 - 1.5)
     drawing.layout.write(out)
 
 
