@@ -17,9 +17,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "cells", "bgr_core.spice")
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path.append(KIT)
-sys.path.append(os.path.join(KIT, "pycell4klayout-api", "source", "python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
@@ -55,18 +52,18 @@ NPN_PITCH = (7.2, 7.6)
 # Metal3 tracks across each array row, offsets from the unit's origin
 NPN_TRACKS = {"VSS": -2.75, "PTAT": -1.75, "bm": -0.75, "am": 0.25, "B": 1.25, "A": 2.25}
 
-# Mirror rows as finger sequences. Dummies are None.
+# Mirror rows as finger sequences with their finger width in um, dummies as None. M6 and M7 take
+# 5 um fingers and their cascodes 3.5 um, so that each device has an even count and a common centroid.
 PTAT_ROW = [None, "XMP1", "XMP2", "XMP3", "XMP4", "XMP4", "XMP3", "XMP2", "XMP1", None]
 PTAT_CASCODE_ROW = [None, "XMC1", "XMC2", "XMC3", "XMC4", "XMC4", "XMC3", "XMC2", "XMC1", None]
-CTAT_ROWS = [
-    [None] + ["XMP6", "XMP7"] * 5 + [None],
-    [None] + ["XMP7", "XMP6"] * 5 + [None],
+CTAT_HALF = ["XMC6", "XMC7", "XMC7", "XMC6", "XMC6", "XMC7", "XMC7", "XMC6", "XMC6", "XMC7"]
+MIRROR_ROWS = [
+    (PTAT_CASCODE_ROW, 10.0),
+    (PTAT_ROW, 10.0),
+    ([None] + ["XMP6", "XMP7"] * 5 + [None], 5.0),
+    ([None] + ["XMP7", "XMP6"] * 5 + [None], 5.0),
+    ([None] + CTAT_HALF + CTAT_HALF[::-1] + [None], 3.5),
 ]
-CTAT_CASCODE_ROW = [None] + ["XMC6", "XMC7", "XMC7", "XMC6"] * 2 + ["XMC6", "XMC7"] \
-    + ["XMC7", "XMC6"] + ["XMC6", "XMC7", "XMC7", "XMC6"] * 2 + [None]
-# finger widths: 10 um for the PTAT mirror, and ten fingers a device for M6, M7 and their cascodes
-FINGER = {"XMP1": 10, "XMP2": 10, "XMP3": 10, "XMP4": 10, "XMC1": 10, "XMC2": 10, "XMC3": 10,
-          "XMC4": 10, "XMP6": 5, "XMP7": 5, "XMC6": 3.5, "XMC7": 3.5}
 
 SWITCH_ROW = ["XMT0", "XMT1", "XMT2", "XMT3", "XMT4"]
 TRIM_RESISTORS = ["XR1", "XRT4", "XRT3", "XRT2", "XRS2", "XRT1", "XRS1", "XRT0", "XRS0"]
@@ -100,6 +97,7 @@ class Drawing:
         self.top = self.layout.create_cell("bgr_core")
         self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.bands = []
+        self.taps = []
         self.spine_x = {}
 
     def box(self, layer, x0, y0, x1, y1):
@@ -109,9 +107,9 @@ class Drawing:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def place(self, name, params, x, y, rotation=0):
+    def place(self, name, params, x, y):
         cell = self.layout.create_cell(name, "SG13_dev", params)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
         return cell
 
     def via(self, x, y, lower, upper):
@@ -156,12 +154,23 @@ def lower_rise(count):
     return 1.0 + (count - 1) * PITCH + 0.8
 
 
-def mos_row(drawing, devices, row, x0, cursor, dummy_net, polarity):
+def check_fingers(devices):
+    """Every mirror device's fingers add up to its width in the netlist."""
+    drawn = {}
+    for row, finger in MIRROR_ROWS:
+        for name in filter(None, row):
+            drawn[name] = drawn.get(name, 0.0) + finger
+    for name, width in drawn.items():
+        wanted = microns(devices[name][2]["w"])
+        if abs(width - wanted) > 1e-6:
+            raise SystemExit(f"{name}: fingers add up to {width} um, the netlist has {wanted} um")
+
+
+def mos_row(drawing, devices, row, width, x0, cursor, dummy_net, polarity):
     """Single-finger PCells side by side; fingers of one device share its nets."""
     lengths = {microns(devices[name][2]["l"]) for name in row if name}
-    widths = {FINGER[name] for name in row if name}
-    assert len(lengths) == 1 and len(widths) == 1, row
-    length, width = lengths.pop(), widths.pop()
+    assert len(lengths) == 1, row
+    length = lengths.pop()
     active = 0.3 + length + 0.38
     gap = 0.6
 
@@ -268,7 +277,7 @@ def resistor_row(drawing, devices, names, x0, cursor):
 
 
 def npn_array(drawing, devices, x0, y0):
-    """The 8 x 8 array, bottom row at y0. Returns its top."""
+    """The 8 x 8 array with its lower left corner at (x0, y0)."""
     units = {code: [] for code in "AaUL"}
     collectors = {devices[name][0][0] for name in devices if devices[name][1] == "npn13G2"}
     for name, (nodes, model, _) in devices.items():
@@ -381,10 +390,18 @@ def finish(drawing, x_limit):
         drawing.label("Metal3.label", net, (left + right) / 2, band.y[net])
 
 
+def load_kit():
+    """Register the kit's PCell library SG13_dev."""
+    sys.path.append(KIT)
+    sys.path.append(os.path.join(KIT, "pycell4klayout-api", "source", "python"))
+    import sg13g2_pycell_lib  # noqa: F401
+
+
 def build(out):
+    load_kit()
     devices = read_netlist(NETLIST)
+    check_fingers(devices)
     drawing = Drawing()
-    drawing.taps = []
     x0 = 14.0
 
     # trim switches between substrate ties, then the R1 string they short
@@ -402,10 +419,10 @@ def build(out):
     well_bottom = cursor + 2.5
     cursor = well_bottom + 1.0
     right = x0
-    for row in (PTAT_CASCODE_ROW, PTAT_ROW, CTAT_ROWS[0], CTAT_ROWS[1], CTAT_CASCODE_ROW):
+    for row, finger in MIRROR_ROWS:
         length = microns(devices[next(name for name in row if name)][2]["l"])
         tap_strip(drawing, "ntap1", x0, x0 + len(row) * (length + 1.28) - 0.6, cursor, "VDD")
-        row_right, cursor = mos_row(drawing, devices, row, x0, cursor + 1.5, "VDD", "p")
+        row_right, cursor = mos_row(drawing, devices, row, finger, x0, cursor + 1.5, "VDD", "p")
         right = max(right, row_right)
     drawing.box("NWell", x0 - 1.5, well_bottom, right + 1.5, cursor)
 
