@@ -10,13 +10,16 @@ setup:
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# the regulator, then the drawn core on its own
+signoff: layout
+	status=0; \
+	for config in $(CONFIG) signoff/bgr_core.toml; do signoff run $$config || status=1; done; \
+	exit $$status
 
 test: pytest signoff
 
 # typical-corner start-up, regulation and loop gain, with their plots
-demo: setup
+demo: setup layout
 	rm -rf $(RUNS)
 	for bench in reg startup loop; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \

@@ -91,6 +91,29 @@ In regulation, no analog gate in ldo_ea or ldo_pass has more than 3.3 V from gat
 npn13G2 sees more than 1.09 V from collector to emitter. The rows stress_nmos_gate and stress_pmos_gate
 hold the gates at the supply's 3.6 V and stay open in signoff/pending, with their figures.
 
+## Layout
+
+bgr_core is drawn by layout/bgr_core.py, a klayout.db script that places the kit's PCells with the sizes
+and nets of the instance lines in cells/bgr_core.spice and wires them with straight runs. `make layout`
+writes build/gds/bgr_core.gds and `make layout-plot` the picture below. Every terminal reaches a Metal3
+track beside its row on a Metal2 stub, and nets that span rows run on Metal4 spines at the left edge. The
+rest of the bandgap stays a schematic.
+
+| Part | Drawing |
+|---|---|
+| npn13G2 array | 8 x 8 units at 7.2 x 7.6 um, a ring of 28 dummies with every terminal on VSS. Stack A's two levels sit on the two diagonals of the centre 2 x 2, and stack B's levels fill the rest in a checkerboard, so each level is point-symmetric about the centre. |
+| PTAT mirror | XMP1 to XMP4 as 10 um fingers in the order D 1 2 3 4 4 3 2 1 D, their cascodes the same in the next row |
+| CTAT mirror | XMP6 and XMP7 as 5 um fingers in two rows that are point-symmetric together, XMC6 and XMC7 as 3.5 um fingers in one mirror-symmetric row, dummies at both ends |
+| resistors | the R1 string in one row and XRD6, XRD7, R2 and R3 in another, each serpentine as its instance line gives it, stripes upright, a grounded dummy stripe at each end |
+| trim switches | XMT0 to XMT4 as their two-finger PCells, between two substrate ties |
+| ties | ptap1 strips beside the switches and the array, an ntap1 strip under each mirror row in the one NWell |
+
+`signoff run signoff/bgr_core.toml --only drc,lvs,pex` passes with zero DRC errors and an LVS match. The
+core is 87 x 257 um (bgr_core.area_um2 = 22327) with 1056 fF of wiring capacitance (bgr_core.wiring_fF),
+and signoff/ldo.toml simulates the regulator with the core from its extraction.
+
+![bgr_core layout](doc/plots/bgr_core_layout.png)
+
 ## Results
 
 All figures below come from one run of .ci/run (`signoff run signoff/ldo.toml`) on a clean clone, on the
@@ -181,12 +204,12 @@ The project needs these on the machine:
 |---|---|
 | signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with the kit's OSDI models |
-| IHP SG13G2 kit under $PDK_ROOT | models, and layout once the core is drawn |
-| Python 3 with numpy, matplotlib and pytest | measurements, the trim procedure, plots and tests (requirements.txt) |
+| IHP SG13G2 kit under $PDK_ROOT | models, and the PCells and rule decks of the drawn core |
+| Python 3 with numpy, matplotlib, pytest and klayout | measurements, the trim procedure, plots, tests and the layout script (requirements.txt) |
 
 `make demo` sets up the Python packages, runs the typical-corner start-up, regulation and loop-gain
 benches and writes the three plots to doc/plots. `make test` sets up the same packages, runs the tests
-in tests/ and then `signoff run signoff/ldo.toml` whole. CI runs .ci/run, which installs what it needs,
+in tests/, draws the core and then runs `signoff run` whole on signoff/ldo.toml and signoff/bgr_core.toml. CI runs .ci/run, which installs what it needs,
 runs `make test` and prints signoff/pending. `make crossings` runs the bandgap's, the regulator's and the
 start-up's shortest benches at the crossings of process, temperature, supply and the passive corners,
 outside CI, and doc/crossings.md records its last run.
@@ -198,7 +221,8 @@ outside CI, and doc/crossings.md records its last run.
 | cells/ | one subcircuit per file, hand-written SPICE |
 | benches/ | ngspice decks for signoff, and the operating-point hints they share |
 | cutrail/ | Python measurements, the trim procedure and the stress scan (command benches), the plots and the crossings table |
-| signoff/ | ldo.toml, the copies of the locked limits, and pending |
+| layout/ | the script that draws bgr_core and the one that plots a GDS |
+| signoff/ | ldo.toml, bgr_core.toml for the drawn core, the copies of the locked limits, and pending |
 | crossings/ | the configuration of the crossings, kept outside signoff/ because CI runs every configuration there |
 | doc/ | design_review.rst, design notes, crossings.md, plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
