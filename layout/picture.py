@@ -19,6 +19,7 @@ LAYERS = [
     ("pSD", (14, 0), "#c9a0dc", 0.12),
     ("ThickGateOx", (44, 0), "#999999", 0.10),
     ("GatPoly", (5, 0), "#d62828", 0.65),
+    ("PolyRes", (128, 0), "#b5651d", 0.55),
     ("Metal1", (8, 0), "#2f6fd6", 0.45),
     ("Metal2", (10, 0), "#8c5cc8", 0.45),
     ("Metal3", (30, 0), "#e07b1f", 0.40),
@@ -30,7 +31,11 @@ def main(source, target, window=None):
     layout = db.Layout()
     layout.read(source)
     top = layout.top_cell()
-    figure, axes = plt.subplots(figsize=(6, 6), dpi=110)
+    box = top.dbbox()
+    if window is None:
+        window = (box.left - 1, box.bottom - 1, box.right + 1, box.top + 1)
+    aspect = (window[3] - window[1]) / (window[2] - window[0])
+    figure, axes = plt.subplots(figsize=(7.5 / max(aspect, 1.0) + 2.4, 7.5 * min(aspect, 1.0) + 1.0), dpi=100)
     for name, (layer, datatype), colour, alpha in LAYERS:
         index = layout.find_layer(layer, datatype)
         if index is None:
@@ -43,18 +48,13 @@ def main(source, target, window=None):
             polygons.append(points)
         axes.add_collection(PolyCollection(polygons, facecolor=colour, edgecolor="none", alpha=alpha,
                                            label=name))
-    box = top.dbbox()
-    if window:
-        axes.set_xlim(window[0], window[2])
-        axes.set_ylim(window[1], window[3])
-    else:
-        axes.set_xlim(box.left - 1, box.right + 1)
-        axes.set_ylim(box.bottom - 1, box.top + 1)
+    axes.set_xlim(window[0], window[2])
+    axes.set_ylim(window[1], window[3])
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{top.name}, {box.width():.0f} x {box.height():.0f} um")
-    axes.legend(loc="upper right", fontsize=6, framealpha=0.8)
+    axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
 
