@@ -56,13 +56,13 @@ NPN_TRACKS = {"VSS": -2.75, "PTAT": -1.75, "bm": -0.75, "am": 0.25, "B": 1.25, "
 # 5 um fingers and their cascodes 3.5 um, so that each device has an even count and a common centroid.
 PTAT_ROW = [None, "XMP1", "XMP2", "XMP3", "XMP4", "XMP4", "XMP3", "XMP2", "XMP1", None]
 PTAT_CASCODE_ROW = [None, "XMC1", "XMC2", "XMC3", "XMC4", "XMC4", "XMC3", "XMC2", "XMC1", None]
-CTAT_HALF = ["XMC6", "XMC7", "XMC7", "XMC6", "XMC6", "XMC7", "XMC7", "XMC6", "XMC6", "XMC7"]
+CTAT_CASCODE_HALF = ["XMC6", "XMC7", "XMC7", "XMC6", "XMC6", "XMC7", "XMC7", "XMC6", "XMC6", "XMC7"]
 MIRROR_ROWS = [
     (PTAT_CASCODE_ROW, 10.0),
     (PTAT_ROW, 10.0),
     ([None] + ["XMP6", "XMP7"] * 5 + [None], 5.0),
     ([None] + ["XMP7", "XMP6"] * 5 + [None], 5.0),
-    ([None] + CTAT_HALF + CTAT_HALF[::-1] + [None], 3.5),
+    ([None] + CTAT_CASCODE_HALF + CTAT_CASCODE_HALF[::-1] + [None], 3.5),
 ]
 
 SWITCH_ROW = ["XMT0", "XMT1", "XMT2", "XMT3", "XMT4"]
@@ -166,8 +166,8 @@ def check_fingers(devices):
             raise SystemExit(f"{name}: fingers add up to {width} um, the netlist has {wanted} um")
 
 
-def mos_row(drawing, devices, row, width, x0, cursor, dummy_net, polarity):
-    """Single-finger PCells side by side; fingers of one device share its nets."""
+def mos_row(drawing, devices, row, width, x0, cursor):
+    """Single-finger pmosHV side by side; fingers of one device share its nets, dummies sit on VDD."""
     lengths = {microns(devices[name][2]["l"]) for name in row if name}
     assert len(lengths) == 1, row
     length = lengths.pop()
@@ -177,7 +177,7 @@ def mos_row(drawing, devices, row, width, x0, cursor, dummy_net, polarity):
     fingers = []
     for name in row:
         if name is None:
-            fingers.append((dummy_net, dummy_net, dummy_net))
+            fingers.append(("VDD", "VDD", "VDD"))
         else:
             drain, gate, source, _ = devices[name][0]
             fingers.append((source, gate, drain))
@@ -187,10 +187,9 @@ def mos_row(drawing, devices, row, width, x0, cursor, dummy_net, polarity):
     lower = Band(drawing, lower_nets, y0 - 1.0, -PITCH)
     upper = Band(drawing, upper_nets, y0 + width + 1.2, PITCH)
 
-    cell = "pmosHV" if polarity == "p" else "nmosHV"
     x = x0
     for source, gate, drain in fingers:
-        drawing.place(cell, {"w": f"{width}u", "l": f"{length}u", "ng": 1}, x, y0)
+        drawing.place("pmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": 1}, x, y0)
         gate_x = x + 0.34 + length / 2
         drawing.box("GatPoly", x + 0.34, y0 + width, x + 0.34 + length, y0 + width + 0.8)
         drawing.square("Cont", gate_x, y0 + width + GATE_PAD_Y, 0.16)
@@ -201,8 +200,7 @@ def mos_row(drawing, devices, row, width, x0, cursor, dummy_net, polarity):
         x += active + gap
     right = x - gap
 
-    if polarity == "p":
-        drawing.box("pSD", x0 - 0.18, y0 - 0.4, right + 0.18, y0 + width + 0.4)
+    drawing.box("pSD", x0 - 0.18, y0 - 0.4, right + 0.18, y0 + width + 0.4)
     drawing.box("ThickGateOx", x0 - 0.62, y0 - 0.62, right + 0.62, y0 + width + 1.2)
     return right, y0 + width + 1.2 + (len(upper_nets) - 1) * PITCH + 0.8
 
@@ -422,7 +420,7 @@ def build(out):
     for row, finger in MIRROR_ROWS:
         length = microns(devices[next(name for name in row if name)][2]["l"])
         tap_strip(drawing, "ntap1", x0, x0 + len(row) * (length + 1.28) - 0.6, cursor, "VDD")
-        row_right, cursor = mos_row(drawing, devices, row, finger, x0, cursor + 1.5, "VDD", "p")
+        row_right, cursor = mos_row(drawing, devices, row, finger, x0, cursor + 1.5)
         right = max(right, row_right)
     drawing.box("NWell", x0 - 1.5, well_bottom, right + 1.5, cursor)
 
