@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 RUNS := build/signoff/ldo.sim
 
-.PHONY: setup test pytest signoff demo plots crossings layout layout-plot clean
+.PHONY: setup test pytest signoff demo plots crossings layout extract layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -11,7 +11,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # the regulator, then the drawn core on its own
-signoff: layout
+signoff: extract
 	status=0; \
 	for config in $(CONFIG) signoff/bgr_core.toml; do signoff run $$config || status=1; done; \
 	exit $$status
@@ -19,7 +19,7 @@ signoff: layout
 test: pytest signoff
 
 # typical-corner start-up, regulation and loop gain, with their plots
-demo: setup layout
+demo: setup extract
 	rm -rf $(RUNS)
 	for bench in reg startup loop; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -43,6 +43,11 @@ crossings: setup
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/bgr_core.py build/gds/bgr_core.gds
+
+# the netlist that the benches simulate, with the dummies dropped and the fingers joined
+extract: layout
+	signoff extract signoff/bgr_core.toml bgr_core
+	$(PYTHON) layout/lean_netlist.py build/extracted/bgr_core.spice build/extracted/bgr_core_lean.spice
 
 layout-plot: layout
 	$(PYTHON) layout/picture.py build/gds/bgr_core.gds doc/plots/bgr_core_layout.png
