@@ -110,7 +110,9 @@ rest of the bandgap stays a schematic.
 
 `signoff run signoff/bgr_core.toml --only drc,lvs,pex` passes with zero DRC errors and an LVS match. The
 core is 87 x 257 um (bgr_core.area_um2 = 22327) with 1056 fF of wiring capacitance (bgr_core.wiring_fF),
-and signoff/ldo.toml simulates the regulator with the core from its extraction.
+and signoff/ldo.toml simulates the regulator with the core from its extraction. `make extract` writes
+that netlist from Magic's without the dummies and with each device's fingers joined, which simulates
+three times faster with the same figures (doc/notes/bgr-core-extracted-sim-time.md).
 
 ![bgr_core layout](doc/plots/bgr_core_layout.png)
 
