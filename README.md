@@ -209,12 +209,13 @@ The project needs these on the machine:
 | IHP SG13G2 kit under $PDK_ROOT | models, and the PCells and rule decks of the drawn core |
 | Python 3 with numpy, matplotlib, pytest and klayout | measurements, the trim procedure, plots, tests and the layout script (requirements.txt) |
 
-`make demo` sets up the Python packages, runs the typical-corner start-up, regulation and loop-gain
-benches and writes the three plots to doc/plots. `make test` sets up the same packages, runs the tests
-in tests/, draws and extracts the core and then runs `signoff run` whole on signoff/ldo.toml and signoff/bgr_core.toml. CI runs .ci/run, which installs what it needs,
-runs `make test` and prints signoff/pending. `make crossings` runs the bandgap's, the regulator's and the
-start-up's shortest benches at the crossings of process, temperature, supply and the passive corners,
-outside CI, and doc/crossings.md records its last run.
+`make demo` sets up the Python packages, draws and extracts the core, runs the typical-corner start-up,
+regulation and loop-gain benches and writes the three plots to doc/plots. `make test` sets up the same
+packages, runs the tests in tests/, draws and extracts the core and then runs `signoff run` whole on
+signoff/ldo.toml and signoff/bgr_core.toml. CI runs .ci/run, which installs what it needs, runs `make
+test` and prints signoff/pending. `make crossings` runs the bandgap's, the regulator's and the start-up's
+shortest benches at the crossings of process, temperature, supply and the passive corners on the
+schematics, outside CI, and doc/crossings.md records its last run.
 
 ## Files
 
