@@ -126,10 +126,10 @@ class Drawing:
 class Band:
     """Metal3 tracks beside a row, one a net. Terminals reach them by Metal2 stubs."""
 
-    def __init__(self, drawing, nets, y_first, step):
+    def __init__(self, drawing, tracks):
         self.drawing = drawing
-        self.y = {net: y_first + step * i for i, net in enumerate(nets)}
-        self.x = {net: [] for net in nets}
+        self.y = dict(tracks)
+        self.x = {net: [] for net in tracks}
         drawing.bands.append(self)
 
     def stub(self, net, x, y, metal=1):
@@ -141,12 +141,14 @@ class Band:
         self.drawing.via(x, track, 2, 3)
         self.x[net].append(x)
 
-    def height(self):
-        return abs(max(self.y.values()) - min(self.y.values())) + PAD
-
 
 def band_nets(nets):
     return list(dict.fromkeys(nets))
+
+
+def stacked(nets, y_first, step):
+    """Tracks one pitch apart from y_first, upward for a positive step."""
+    return {net: y_first + step * i for i, net in enumerate(nets)}
 
 
 def lower_rise(count):
@@ -184,8 +186,8 @@ def mos_row(drawing, devices, row, width, x0, cursor):
     lower_nets = band_nets([n for s, g, d in fingers for n in (s, d)])
     upper_nets = band_nets([g for s, g, d in fingers])
     y0 = cursor + lower_rise(len(lower_nets))
-    lower = Band(drawing, lower_nets, y0 - 1.0, -PITCH)
-    upper = Band(drawing, upper_nets, y0 + width + 1.2, PITCH)
+    lower = Band(drawing, stacked(lower_nets, y0 - 1.0, -PITCH))
+    upper = Band(drawing, stacked(upper_nets, y0 + width + 1.2, PITCH))
 
     x = x0
     for source, gate, drain in fingers:
@@ -215,8 +217,8 @@ def switch_row(drawing, devices, x0, cursor):
     upper_nets = band_nets([f[1] for f in fingers])
     width_max = max(microns(f[3]["w"]) / int(f[3]["ng"]) for f in fingers)
     y0 = cursor + lower_rise(len(lower_nets))
-    lower = Band(drawing, lower_nets, y0 - 1.0, -PITCH)
-    upper = Band(drawing, upper_nets, y0 + width_max + 1.2, PITCH)
+    lower = Band(drawing, stacked(lower_nets, y0 - 1.0, -PITCH))
+    upper = Band(drawing, stacked(upper_nets, y0 + width_max + 1.2, PITCH))
 
     x = x0
     for drain, gate, source, params in fingers:
@@ -246,7 +248,7 @@ def resistor_row(drawing, devices, names, x0, cursor):
         + [("dummy", devices[names[-1]])]
     nets = band_nets(["VSS"] + [n for name, (nodes, _, _) in entries[1:-1] for n in nodes[:2]])
     y0 = cursor + 1.2 + (len(nets) - 1) * PITCH + 0.8
-    band = Band(drawing, nets, y0 - 1.2, -PITCH)
+    band = Band(drawing, stacked(nets, y0 - 1.2, -PITCH))
 
     x = x0
     top = y0
@@ -287,6 +289,8 @@ def npn_array(drawing, devices, x0, y0):
         else:
             units["U" if upper else "L"].append(name)
 
+    # units take the places of their code in reading order; the PCell's origin is its emitter,
+    # 3.35 um from its left edge and 3.33 um above its bottom edge
     rows = [line.split() for line in ARRAY.strip().splitlines()]
     dx, dy = NPN_PITCH
     for i, row in enumerate(rows):
@@ -304,8 +308,7 @@ def npn_array(drawing, devices, x0, y0):
             assert collector == base
             stubs.append((x, y, collector, emitter))
             used.update((collector, emitter))
-        band = Band(drawing, [net for net in NPN_TRACKS if net in used], 0, 0)
-        band.y = {net: y + NPN_TRACKS[net] for net in band.y}
+        band = Band(drawing, {net: y + offset for net, offset in NPN_TRACKS.items() if net in used})
         for x, y, collector, emitter in stubs:
             # emitter Metal2 straight to its track
             band.stub(emitter, x, y - 0.5 if band.y[emitter] < y else y + 0.5, metal=2)
