@@ -46,8 +46,8 @@ layout:
 
 # the netlist that the benches simulate, with the dummies dropped and the fingers joined
 extract: layout
-	signoff extract signoff/bgr_core.toml bgr_core
-	$(PYTHON) layout/lean_netlist.py build/extracted/bgr_core.spice build/extracted/bgr_core_lean.spice
+	signoff extract -D simulated= signoff/bgr_core.toml bgr_core
+	$(PYTHON) layout/lean_netlist.py build/extracted/bgr_core.spice cells/bgr_core.spice build/extracted/bgr_core_lean.spice
 
 layout-plot: layout
 	$(PYTHON) layout/picture.py build/gds/bgr_core.gds doc/plots/bgr_core_layout.png

@@ -3,14 +3,16 @@
 Magic extracts every dummy and every finger of the core as a device of its own, which made the
 regulator's benches three to four times slower than on the schematic. A device whose terminals all sit
 on one net carries no current and is dropped. Devices with the same model, nets and sizes become one
-instance with m, which ngspice multiplies exactly. Every capacitor stays.
+instance with m, which ngspice multiplies exactly. Every capacitor stays. Instance options that no
+layout carries, such as selft, come from the schematic where all its devices of a model agree.
 
-    python3 layout/lean_netlist.py IN.spice OUT.spice
+    python3 layout/lean_netlist.py IN.spice SCHEMATIC.spice OUT.spice
 """
 
 import sys
 
 TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "npn13g2": 4, "rppd": 3}
+SIMULATION_ONLY = ("selft",)
 
 
 def device(line):
@@ -25,7 +27,28 @@ def device(line):
     return words[1:at], model, words[at + 1:]
 
 
-def lean(lines):
+def schematic_options(lines):
+    """model -> {option: value} for the simulation-only options that every instance of it shares."""
+    seen = {}
+    for line in lines:
+        parsed = device(line.split(";")[0])
+        if parsed is None:
+            continue
+        _, model, params = parsed
+        values = dict(param.lower().split("=", 1) for param in params if "=" in param)
+        options = seen.setdefault(model.lower(), [])
+        options.append({name: values.get(name) for name in SIMULATION_ONLY})
+    shared = {}
+    for model, options in seen.items():
+        for name in SIMULATION_ONLY:
+            values = {option[name] for option in options}
+            if len(values) == 1 and None not in values:
+                shared.setdefault(model, {})[name] = values.pop()
+    return shared
+
+
+def lean(lines, options=None):
+    options = options or {}
     out = []
     joined = {}
     dropped = 0
@@ -49,6 +72,9 @@ def lean(lines):
                 multiplier = int(param[2:])
             else:
                 kept.append(param)
+        present = {param.lower().split("=", 1)[0] for param in kept}
+        kept += [f"{name}={value}" for name, value in options.get(model.lower(), {}).items()
+                 if name not in present]
         key = (model, tuple(nets), tuple(kept))
         if key in joined:
             joined[key][1] += multiplier
@@ -60,12 +86,35 @@ def lean(lines):
         name = out[index][0]
         words = [name, *nets, model, *params] + ([f"m={multiplier}"] if multiplier > 1 else [])
         out[index] = " ".join(words) + "\n"
-    return out, dropped
+    return drop_floating(out), dropped
 
 
-def main(source, target):
+def drop_floating(lines):
+    """Lines without the capacitors and ties of nets that reach no port and no device.
+
+    Magic leaves the poly body of each rppd as a net of its own, tied to ground through 1e15 Ohm. Its
+    capacitance to the substrate is already in the kit's rppd model, and the nearly open nodes stopped
+    the operating point of the bgloop bench at slow."""
+    connected = {"0"}
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            connected.update(words[2:])
+        parsed = device(line)
+        if parsed:
+            connected.update(parsed[0])
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "CcRr" and not set(words[1:3]) <= connected:
+            continue
+        kept.append(line)
+    return kept
+
+
+def main(source, schematic, target):
     lines = open(source).readlines()
-    out, dropped = lean(lines)
+    out, dropped = lean(lines, schematic_options(open(schematic).readlines()))
     if not any(device(line) for line in out):
         raise SystemExit(f"{source}: no devices")
     with open(target, "w") as handle:
@@ -75,4 +124,4 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

@@ -21,6 +21,17 @@ X7 B A B VSS npn13g2 nx=1
 X8 VSS VSS VDD rppd l=10u w=1u b=0
 X9 A VSS VSS rppd l=10u w=1u b=0
 C0 A VSS 1e-15
+C1 net_body VSS 2e-14
+C2 net_body A 1e-16
+Rfloat0 net_body 0 1e15
+.ends core
+"""
+
+SCHEMATIC = """.subckt core VDD VSS A B
+XQ1 A A B VSS npn13G2 Nx=1 selft=0        ; reason
+XQ2 B A B VSS npn13G2 Nx=1 selft=0
+XM1 p1 GP VDD VDD sg13_hv_pmos w=20u l=4u
+XR1 A VSS VSS rppd w=1u l=10u b=0
 .ends core
 """
 
@@ -40,6 +51,26 @@ def test_dummies_drop_and_fingers_join():
     assert out[0] == "* test\n" and out[-1] == ".ends core\n"
 
 
+def test_resistor_bodies_drop():
+    out, _ = lean_netlist.lean(NETLIST.splitlines(keepends=True))
+    assert not any("net_body" in line for line in out)
+    assert sum(line.startswith("C") for line in out) == 1
+
+
+def test_schematic_options_reach_the_npn_only():
+    options = lean_netlist.schematic_options(SCHEMATIC.splitlines(keepends=True))
+    assert options == {"npn13g2": {"selft": "0"}}
+    out, _ = lean_netlist.lean(NETLIST.splitlines(keepends=True), options)
+    rows = devices(out)
+    assert rows[2][-1] == "selft=0" and rows[3][-1] == "selft=0"
+    assert not any("selft" in " ".join(row) for row in rows[:2] + rows[4:])
+
+
+def test_options_that_differ_are_not_copied():
+    schematic = SCHEMATIC.replace("XQ2 B A B VSS npn13G2 Nx=1 selft=0", "XQ2 B A B VSS npn13G2 Nx=1 selft=1")
+    assert lean_netlist.schematic_options(schematic.splitlines(keepends=True)) == {}
+
+
 def test_wrong_terminal_count_fails():
     with pytest.raises(SystemExit, match="terminals"):
         lean_netlist.lean(["X0 p1 GP VDD sg13_hv_pmos w=10u l=4u\n"])
@@ -49,4 +80,10 @@ def test_netlist_without_devices_fails(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text(".subckt core A B\nC0 A B 1e-15\n.ends core\n")
     with pytest.raises(SystemExit, match="no devices"):
-        lean_netlist.main(str(source), str(tmp_path / "out.spice"))
+        lean_netlist.main(str(source), str(source), str(tmp_path / "out.spice"))
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        lean_netlist.main(os.path.join(ROOT, "cells", "bgr_core.spice"), str(tmp_path / "none.spice"),
+                          str(tmp_path / "out.spice"))

@@ -109,10 +109,12 @@ rest of the bandgap stays a schematic.
 | ties | ptap1 strips beside the switches and the array, an ntap1 strip under each mirror row in the one NWell |
 
 `signoff run signoff/bgr_core.toml --only drc,lvs,pex` passes with zero DRC errors and an LVS match. The
-core is 87 x 257 um (bgr_core.area_um2 = 22327) with 1056 fF of wiring capacitance (bgr_core.wiring_fF),
-and signoff/ldo.toml simulates the regulator with the core from its extraction. `make extract` writes
-that netlist from Magic's without the dummies and with each device's fingers joined, which simulates
-three times faster with the same figures (doc/notes/bgr-core-extracted-sim-time.md).
+core is 87 x 257 um (bgr_core.area_um2 = 22327). Magic extracts 1056 fF of wiring capacitance, of which
+the simulated netlist keeps 710 fF (bgr_core.wiring_fF). Both configurations simulate the core from that
+netlist, which `make extract` writes from Magic's. It drops the dummies and the resistor bodies that
+Magic leaves as nets of their own, joins each device's fingers and restores the npn13G2's selft=0, so it
+simulates three times faster than Magic's and finds the operating point at every corner
+(doc/notes/bgr-core-extracted-sim-time.md, doc/notes/bgr-core-extracted-operating-point.md).
 
 These figures come from `signoff sim signoff/ldo.toml BENCH --corner X`, on the extracted core and, with
 `--schematic`, on the schematic without estimated wire loads.
