@@ -121,10 +121,10 @@ These figures come from `signoff sim signoff/ldo.toml BENCH --corner X`, on the 
 
 | Bench | Figure | Corner | Schematic | Extracted core |
 |---|---|---|---|---|
-| reg | VOUT at no load and 5 mA | tt | 1.19969 and 1.19985 V | 1.19949 and 1.19967 V |
-| reg | VOUT error at code 16 | tt | 0.026% | 0.043% |
-| restart | final VOUT | tt, slow, fast | 1.2000, 1.2032, 1.1940 V | 1.1998, 1.2031, 1.1937 V |
-| codes | trim span and largest step | tt | 12.162% and 0.3975% | 12.153% and 0.3975% |
+| reg | VOUT error at code 16 | tt | 0.026% | 0.027% |
+| restart | final VOUT | tt, slow, fast | 1.2000, 1.2032, 1.1940 V | 1.2000, 1.2032, 1.1939 V |
+| codes | trim span and largest step | tt | 12.162% and 0.3975% | 12.162% and 0.3967% |
+| bgloop | PTAT and CTAT loop phase margins | slow | 76.4 and 97.1 deg | 75.7 and 95.8 deg |
 | bgloop | PTAT and CTAT loop phase margins | fast | 70.8 and 86.4 deg | 70.1 and 85.6 deg |
 
 ![bgr_core layout](doc/plots/bgr_core_layout.png)
