@@ -2,9 +2,11 @@
 
 Magic extracts every dummy and every finger of the core as a device of its own, which made the
 regulator's benches three to four times slower than on the schematic. A device whose terminals all sit
-on one net carries no current and is dropped. Devices with the same model, nets and sizes become one
-instance with m, which ngspice multiplies exactly. Every capacitor stays. Instance options that no
-layout carries, such as selft, come from the schematic where all its devices of a model agree.
+on one net carries no current and is dropped. MOS fingers with the same nets and sizes become one
+instance with m, which ngspice multiplies exactly and the kit's mismatch model scales with. Each
+npn13G2 stays a device of its own, since the kit draws its area mismatch once an instance. Every wiring
+capacitor stays. Instance options that no layout carries, such as selft, come from the schematic where
+all its devices of a model agree.
 
     python3 layout/lean_netlist.py IN.spice SCHEMATIC.spice OUT.spice
 """
@@ -13,6 +15,7 @@ import sys
 
 TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "npn13g2": 4, "rppd": 3}
 SIMULATION_ONLY = ("selft",)
+JOINED = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def device(line):
@@ -76,6 +79,10 @@ def lean(lines, options=None):
         kept += [f"{name}={value}" for name, value in options.get(model.lower(), {}).items()
                  if name not in present]
         key = (model, tuple(nets), tuple(kept))
+        if model.lower() not in JOINED:
+            out.append(" ".join([line.split()[0], *nets, model, *kept]
+                                + ([f"m={multiplier}"] if multiplier > 1 else [])) + "\n")
+            continue
         if key in joined:
             joined[key][1] += multiplier
             continue

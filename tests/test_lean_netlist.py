@@ -18,6 +18,7 @@ X4 p1 GP VDD VDD sg13_hv_pmos w=5u l=4u
 X5 A A B VSS npn13g2 nx=1
 X6 VSS VSS VSS VSS npn13g2 nx=1
 X7 B A B VSS npn13g2 nx=1
+X10 B A B VSS npn13g2 nx=1
 X8 VSS VSS VDD rppd l=10u w=1u b=0
 X9 A VSS VSS rppd l=10u w=1u b=0
 C0 A VSS 1e-15
@@ -44,9 +45,9 @@ def test_dummies_drop_and_fingers_join():
     out, dropped = lean_netlist.lean(NETLIST.splitlines(keepends=True))
     assert dropped == 3
     rows = devices(out)
-    assert [row[0] for row in rows] == ["X0", "X4", "X5", "X7", "X9"]
+    assert [row[0] for row in rows] == ["X0", "X4", "X5", "X7", "X10", "X9"]
     assert rows[0][-1] == "m=5"
-    assert "m=" not in " ".join(rows[1] + rows[2] + rows[3])
+    assert "m=" not in " ".join(rows[1] + rows[2] + rows[3] + rows[4])
     assert any(line.startswith("C0 A VSS") for line in out)
     assert out[0] == "* test\n" and out[-1] == ".ends core\n"
 
@@ -62,8 +63,8 @@ def test_schematic_options_reach_the_npn_only():
     assert options == {"npn13g2": {"selft": "0"}}
     out, _ = lean_netlist.lean(NETLIST.splitlines(keepends=True), options)
     rows = devices(out)
-    assert rows[2][-1] == "selft=0" and rows[3][-1] == "selft=0"
-    assert not any("selft" in " ".join(row) for row in rows[:2] + rows[4:])
+    assert [row[-1] for row in rows[2:5]] == ["selft=0"] * 3
+    assert not any("selft" in " ".join(row) for row in rows[:2] + rows[5:])
 
 
 def test_options_that_differ_are_not_copied():

@@ -112,7 +112,7 @@ rest of the bandgap stays a schematic.
 core is 87 x 257 um (bgr_core.area_um2 = 22327). Magic extracts 1056 fF of wiring capacitance, of which
 the simulated netlist keeps 710 fF (bgr_core.wiring_fF). Both configurations simulate the core from that
 netlist, which `make extract` writes from Magic's. It drops the dummies and the resistor bodies that
-Magic leaves as nets of their own, joins each device's fingers and restores the npn13G2's selft=0, so it
+Magic leaves as nets of their own, joins the MOS fingers and restores the npn13G2's selft=0, so it
 simulates three times faster than Magic's and finds the operating point at every corner
 (doc/notes/bgr-core-extracted-sim-time.md, doc/notes/bgr-core-extracted-operating-point.md).
 
@@ -121,7 +121,7 @@ These figures come from `signoff sim signoff/ldo.toml BENCH --corner X`, on the 
 
 | Bench | Figure | Corner | Schematic | Extracted core |
 |---|---|---|---|---|
-| reg | VOUT error at code 16 | tt | 0.026% | 0.027% |
+| reg | VOUT error at code 16 | tt | 0.026% | 0.015% |
 | restart | final VOUT | tt, slow, fast | 1.2000, 1.2032, 1.1940 V | 1.2000, 1.2032, 1.1939 V |
 | codes | trim span and largest step | tt | 12.162% and 0.3975% | 12.162% and 0.3967% |
 | bgloop | PTAT and CTAT loop phase margins | slow | 76.4 and 97.1 deg | 75.7 and 95.8 deg |
