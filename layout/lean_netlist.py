@@ -30,6 +30,32 @@ def device(line):
     return words[1:at], model, words[at + 1:]
 
 
+def schematic_order(lines):
+    """Models in the order the schematic first uses them."""
+    order = []
+    for line in lines:
+        parsed = device(line.split(";")[0])
+        if parsed and parsed[1].lower() not in order:
+            order.append(parsed[1].lower())
+    return order
+
+
+def in_order(lines, order):
+    """Device lines grouped by model in the given order, each group kept as it was, all in the place
+    of the first device line.
+
+    The operating point of the bgloop bench at slow converged with the devices in the schematic's
+    order and fell back to a transient operating point with the same netlist in Magic's order."""
+    devices = [line for line in lines if device(line)]
+    if not devices:
+        return lines
+    rank = {model: i for i, model in enumerate(order)}
+    devices.sort(key=lambda line: rank.get(device(line)[1].lower(), len(rank)))
+    first = next(i for i, line in enumerate(lines) if device(line))
+    rest = [line for line in lines[first:] if not device(line)]
+    return lines[:first] + devices + rest
+
+
 def schematic_options(lines):
     """model -> {option: value} for the simulation-only options that every instance of it shares."""
     seen = {}
@@ -121,7 +147,9 @@ def drop_floating(lines):
 
 def main(source, schematic, target):
     lines = open(source).readlines()
-    out, dropped = lean(lines, schematic_options(open(schematic).readlines()))
+    reference = open(schematic).readlines()
+    out, dropped = lean(lines, schematic_options(reference))
+    out = in_order(out, schematic_order(reference))
     if not any(device(line) for line in out):
         raise SystemExit(f"{source}: no devices")
     with open(target, "w") as handle:

@@ -88,3 +88,13 @@ def test_missing_schematic_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         lean_netlist.main(os.path.join(ROOT, "cells", "bgr_core.spice"), str(tmp_path / "none.spice"),
                           str(tmp_path / "out.spice"))
+
+
+def test_devices_follow_the_schematics_model_order():
+    order = lean_netlist.schematic_order(SCHEMATIC.splitlines(keepends=True))
+    assert order == ["npn13g2", "sg13_hv_pmos", "rppd"]
+    out, _ = lean_netlist.lean(NETLIST.splitlines(keepends=True))
+    ordered = lean_netlist.in_order(out, order)
+    assert [row[0] for row in devices(ordered)] == ["X5", "X7", "X10", "X0", "X4", "X9"]
+    assert ordered[:2] == out[:2] and ordered[-1] == ".ends core\n"
+    assert sorted(ordered) == sorted(out)

@@ -121,9 +121,9 @@ These figures come from `signoff sim signoff/ldo.toml BENCH --corner X`, on the 
 
 | Bench | Figure | Corner | Schematic | Extracted core |
 |---|---|---|---|---|
-| reg | VOUT error at code 16 | tt | 0.026% | 0.015% |
-| restart | final VOUT | tt, slow, fast | 1.2000, 1.2032, 1.1940 V | 1.2000, 1.2032, 1.1939 V |
-| codes | trim span and largest step | tt | 12.162% and 0.3975% | 12.162% and 0.3967% |
+| reg | VOUT error at code 16 | tt | 0.026% | 0.013% |
+| restart | final VOUT | tt, slow, fast | 1.2000, 1.2032, 1.1940 V | 1.2000, 1.2032, 1.1940 V |
+| codes | trim span and largest step | tt | 12.162% and 0.3975% | 12.162% and 0.3975% |
 | bgloop | PTAT and CTAT loop phase margins | slow | 76.4 and 97.1 deg | 75.7 and 95.8 deg |
 | bgloop | PTAT and CTAT loop phase margins | fast | 70.8 and 86.4 deg | 70.1 and 85.6 deg |
 
