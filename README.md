@@ -124,6 +124,8 @@ These figures come from `signoff sim signoff/ldo.toml BENCH --corner X`, on the 
 | reg | VOUT error at code 16 | tt | 0.026% | 0.013% |
 | restart | final VOUT | tt, slow, fast | 1.2000, 1.2032, 1.1940 V | 1.2000, 1.2032, 1.1940 V |
 | codes | trim span and largest step | tt | 12.162% and 0.3975% | 12.162% and 0.3975% |
+| trim | output_high and output_low, 3 sigma of 30 samples | tt | 1.2085 and 1.1902 V | 1.2071 and 1.1883 V |
+| trim | sigma of the untrimmed VOUT, 30 samples | tt | 15.7 mV | 14.8 mV |
 | bgloop | PTAT and CTAT loop phase margins | slow | 76.4 and 97.1 deg | 75.7 and 95.8 deg |
 | bgloop | PTAT and CTAT loop phase margins | fast | 70.8 and 86.4 deg | 70.1 and 85.6 deg |
 
