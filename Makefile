@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 RUNS := build/signoff/ldo.sim
 
-.PHONY: setup test pytest signoff demo plots crossings rules clean
+.PHONY: setup test pytest signoff demo plots crossings layout extract layout-plot rules clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -10,13 +10,16 @@ setup:
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# the regulator, then the drawn core on its own
+signoff: extract
+	status=0; \
+	for config in $(CONFIG) signoff/bgr_core.toml; do signoff run $$config || status=1; done; \
+	exit $$status
 
-test: pytest signoff
+test: pytest rules signoff
 
 # typical-corner start-up, regulation and loop gain, with their plots
-demo: setup
+demo: setup extract
 	rm -rf $(RUNS)
 	for bench in reg startup loop; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -36,8 +39,21 @@ crossings: setup
 	$(PYTHON) -m cutrail.crossings $(CROSSINGS) > $(CROSSINGS)/table.md
 	cat $(CROSSINGS)/table.md
 
+# the drawn bandgap core and its picture
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/bgr_core.py build/gds/bgr_core.gds
+
+# the netlist that the benches simulate, with the dummies dropped and the fingers joined
+extract: layout
+	signoff extract -D simulated= signoff/bgr_core.toml bgr_core
+	$(PYTHON) layout/lean_netlist.py build/extracted/bgr_core.spice cells/bgr_core.spice build/extracted/bgr_core_lean.spice
+
+layout-plot: layout
+	$(PYTHON) layout/picture.py build/gds/bgr_core.gds doc/plots/bgr_core_layout.png
+
 # the project's own LU.b and wide-line spacing check of the drawn core, which make layout writes
-rules: setup
+rules: setup layout
 	$(PYTHON) layout/rules.py build/gds/bgr_core.gds bgr_core
 
 clean:

@@ -97,6 +97,46 @@ In regulation, no analog gate in ldo_ea or ldo_pass has more than 3.3 V from gat
 npn13G2 sees more than 1.09 V from collector to emitter. The rows stress_nmos_gate and stress_pmos_gate
 hold the gates at the supply's 3.6 V and stay open in signoff/pending, with their figures.
 
+## Layout
+
+bgr_core is drawn by layout/bgr_core.py, a klayout.db script that places the kit's PCells with the sizes
+and nets of the instance lines in cells/bgr_core.spice and wires them with straight runs. `make layout`
+writes build/gds/bgr_core.gds and `make layout-plot` the picture below. Every terminal reaches a Metal3
+track beside its row on a Metal2 stub, and nets that span rows run on Metal4 spines at the left edge. The
+rest of the bandgap stays a schematic.
+
+| Part | Drawing |
+|---|---|
+| npn13G2 array | 8 x 8 units at 7.2 x 7.6 um, a ring of 28 dummies with every terminal on VSS. Stack A's two levels sit on the two diagonals of the centre 2 x 2, and stack B's levels fill the rest in a checkerboard, so each level is point-symmetric about the centre. |
+| PTAT mirror | XMP1 to XMP4 as 10 um fingers in the order D 1 2 3 4 4 3 2 1 D, their cascodes the same in the next row |
+| CTAT mirror | XMP6 and XMP7 as 5 um fingers in two rows that are point-symmetric together, XMC6 and XMC7 as 3.5 um fingers in one mirror-symmetric row, dummies at both ends |
+| resistors | the R1 string in one row and XRD6, XRD7, R2 and R3 in another, each serpentine as its instance line gives it, stripes upright, a grounded dummy stripe at each end |
+| trim switches | XMT0 to XMT4 as their two-finger PCells, between two substrate ties |
+| ties | ptap1 strips beside the switches and the array, an ntap1 strip under each mirror row in the one NWell |
+
+`signoff run signoff/bgr_core.toml --only drc,lvs,pex` passes with zero DRC errors and an LVS match. The
+core is 87 x 257 um (bgr_core.area_um2 = 22327). Magic extracts 1056 fF of wiring capacitance, of which
+the simulated netlist keeps 710 fF (bgr_core.wiring_fF). Both configurations simulate the core from that
+netlist, which `make extract` writes from Magic's. It drops the dummies and the resistor bodies that
+Magic leaves as nets of their own, joins the MOS fingers and restores the npn13G2's selft=0, so it
+simulates three times faster than Magic's and finds the operating point at every corner
+(doc/notes/bgr-core-extracted-sim-time.md, doc/notes/bgr-core-extracted-operating-point.md).
+
+These figures come from `signoff sim signoff/ldo.toml BENCH --corner X`, on the extracted core and, with
+`--schematic`, on the schematic without estimated wire loads.
+
+| Bench | Figure | Corner | Schematic | Extracted core |
+|---|---|---|---|---|
+| reg | VOUT error at code 16 | tt | 0.026% | 0.013% |
+| restart | final VOUT | tt, slow, fast | 1.2000, 1.2032, 1.1940 V | 1.2000, 1.2032, 1.1940 V |
+| codes | trim span and largest step | tt | 12.162% and 0.3975% | 12.162% and 0.3975% |
+| trim | output_high and output_low, 3 sigma of 30 samples | tt | 1.2085 and 1.1902 V | 1.2071 and 1.1883 V |
+| trim | sigma of the untrimmed VOUT, 30 samples | tt | 15.7 mV | 14.8 mV |
+| bgloop | PTAT and CTAT loop phase margins | slow | 76.4 and 97.1 deg | 75.7 and 95.8 deg |
+| bgloop | PTAT and CTAT loop phase margins | fast | 70.8 and 86.4 deg | 70.1 and 85.6 deg |
+
+![bgr_core layout](doc/plots/bgr_core_layout.png)
+
 ## Results
 
 All figures below come from one run of .ci/run (`signoff run signoff/ldo.toml`) on a clean clone, on the
@@ -198,17 +238,18 @@ The project needs these on the machine:
 |---|---|
 | signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with the kit's OSDI models |
-| IHP SG13G2 kit under $PDK_ROOT | models, and layout once the core is drawn |
-| Python 3 with numpy, matplotlib, pytest and klayout | measurements, the trim procedure, plots, the layout rule script and tests (requirements.txt) |
+| IHP SG13G2 kit under $PDK_ROOT | models, and the PCells and rule decks of the drawn core |
+| Python 3 with numpy, matplotlib, pytest and klayout | measurements, the trim procedure, plots, tests, the layout script and the layout rule script (requirements.txt) |
 
-`make demo` sets up the Python packages, runs the typical-corner start-up, regulation and loop-gain
-benches and writes the three plots to doc/plots. `make test` sets up the same packages, runs the tests
-in tests/ and then `signoff run signoff/ldo.toml` whole. CI runs .ci/run, which installs what it needs,
-runs `make test` and prints signoff/pending. `make crossings` runs the bandgap's, the regulator's and the
-start-up's shortest benches at the crossings of process, temperature, supply and the passive corners,
-outside CI, and doc/crossings.md records its last run. `make rules` checks the drawn core's LU.b and
-wide-line spacing with the project's own script, which doc/notes/rule-script.md compares with the kit's
-deck.
+`make demo` sets up the Python packages, draws and extracts the core, runs the typical-corner start-up,
+regulation and loop-gain benches and writes the three plots to doc/plots. `make test` sets up the same
+packages, runs the tests in tests/, draws the core and checks it with the project's own LU.b and
+wide-line spacing script (`make rules`, compared with the kit's deck in doc/notes/rule-script.md),
+extracts it, and then runs `signoff run` whole on signoff/ldo.toml and signoff/bgr_core.toml. CI runs
+.ci/run, which installs what it needs, runs `make test` and prints signoff/pending. `make crossings`
+runs the bandgap's, the regulator's and the start-up's shortest benches at the crossings of process,
+temperature, supply and the passive corners on the schematics, outside CI, and doc/crossings.md
+records its last run.
 
 ## Files
 
@@ -217,6 +258,7 @@ deck.
 | cells/ | one subcircuit per file, hand-written SPICE |
 | benches/ | ngspice decks for signoff, and the operating-point hints they share |
 | cutrail/ | Python measurements, the trim procedure and the stress scan (command benches), the plots and the crossings table |
+| layout/ | the script that draws bgr_core, the one that plots a GDS, the simulated netlist's clean-up and the own rule script |
 | signoff/ | ldo.toml, bgr_core.toml for the drawn core, the copies of the locked limits, and pending |
 | crossings/ | the configuration of the crossings, kept outside signoff/ because CI runs every configuration there |
 | doc/ | design_review.rst, design notes, crossings.md, plots |
