@@ -49,6 +49,9 @@ d L U L U L U d
 d d d d d d d d
 """
 NPN_PITCH = (7.2, 7.6)
+# A substrate tie runs between the two middle rows. With ties only above and below, the collectors of
+# the middle rows lay up to 28.6 um from a tie against LU.b's 20 um.
+NPN_MIDDLE_GAP = 2.0
 # Metal3 tracks across each array row, offsets from the unit's origin
 NPN_TRACKS = {"VSS": -2.75, "PTAT": -1.75, "bm": -0.75, "am": 0.25, "B": 1.25, "A": 2.25}
 
@@ -293,8 +296,9 @@ def npn_array(drawing, devices, x0, y0):
     # 3.35 um from its left edge and 3.33 um above its bottom edge
     rows = [line.split() for line in ARRAY.strip().splitlines()]
     dx, dy = NPN_PITCH
+    half = len(rows) // 2
     for i, row in enumerate(rows):
-        y = y0 + (len(rows) - 1 - i) * dy + 3.33
+        y = y0 + (len(rows) - 1 - i) * dy + 3.33 + (NPN_MIDDLE_GAP if i < half else 0.0)
         used = set()
         stubs = []
         for j, code in enumerate(row):
@@ -319,7 +323,12 @@ def npn_array(drawing, devices, x0, y0):
             drawing.box("Metal1", x + 1.95, min(y - 1.26, track - 0.2), x + 2.35, max(y + 1.25, track + 0.2))
             band.stub(collector, x + 2.15, track)
     assert not any(units.values()), units
-    return x0 + len(rows[0]) * dx, y0 + len(rows) * dy
+
+    # middle tie, centred in the widened space between the halves
+    space_bottom = y0 + (half - 1) * dy + 7.11
+    space_top = y0 + half * dy + NPN_MIDDLE_GAP
+    tap_strip(drawing, "ptap1", x0, x0 + len(rows[0]) * dx, (space_bottom + space_top) / 2 - 0.39, "VSS")
+    return x0 + len(rows[0]) * dx, y0 + len(rows) * dy + NPN_MIDDLE_GAP
 
 
 def tap_strip(drawing, kind, x0, x1, y, net):
