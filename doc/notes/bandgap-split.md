@@ -8,8 +8,8 @@ two-core CI run just before the split.
 
 | Rows | Largest change |
 |---|---|
-| the 113 figures without mismatch samples | 0.076%, bandgap_startup at slow (12.555 to 12.564 us) |
-| reg, codes, trim at 0 samples, psrr, loop, bgloop, power, stress | below 1e-4 relative |
+| bandgap_startup, startup, supply_toggle (transient timing) | 0.08%, bandgap_startup at slow (12.555 to 12.564 us) |
+| every other figure without mismatch samples | below 4e-5 relative |
 | output_high, output_low, output_untrimmed, sense_loop (30 samples) | up to 1.1 mV in 3 sigma |
 | detector at slow | no value, see below |
 
