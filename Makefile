@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 RUNS := build/signoff/ldo.sim
 
-.PHONY: setup test pytest signoff demo plots crossings layout extract layout-plot rules clean
+.PHONY: setup test pytest signoff demo plots crossings layout extract layout-plot rules schematic compare clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -55,6 +55,16 @@ layout-plot: layout
 # the project's own LU.b and wide-line spacing check of the drawn core, which make layout writes
 rules: setup layout
 	$(PYTHON) layout/rules.py build/gds/bgr_core.gds bgr_core
+
+# every bench of the regulator on the schematics, beside the whole run on the extracted core
+SCHEMATIC := build/signoff/ldo.schematic
+BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
+
+schematic: setup
+	signoff sim $(CONFIG) $(BENCHES) --schematic --out $(SCHEMATIC)
+
+compare:
+	$(PYTHON) -m cutrail.compare $(CONFIG) $(SCHEMATIC)/spec/values.csv build/signoff/ldo/spec/values.csv
 
 clean:
 	rm -rf build
