@@ -103,16 +103,18 @@ bgr_core is drawn by layout/bgr_core.py, a klayout.db script that places the kit
 and nets of the instance lines in cells/bgr_core.spice and wires them with straight runs. `make layout`
 writes build/gds/bgr_core.gds and `make layout-plot` the picture below. Every terminal reaches a Metal3
 track beside its row on a Metal2 stub, and nets that span rows run on Metal4 spines at the left edge. The
-rest of the bandgap stays a schematic.
+rest of the bandgap and the regulator stay schematics. Before they are drawn, the devices longer than the
+kit's 10 um PCell limit must be split in series: XMF, XMN, XKBP and XKBC in bgr_support, the input pair of
+bgr_amp, and XMW1 to XMW8, XKP and XKC in bgr_startup.
 
 | Part | Drawing |
 |---|---|
-| npn13G2 array | 8 x 8 units at 7.2 x 7.6 um, a ring of 28 dummies with every terminal on VSS. Stack A's two levels sit on the two diagonals of the centre 2 x 2, and stack B's levels fill the rest in a checkerboard, so each level is point-symmetric about the centre. |
+| npn13G2 array | 8 x 8 units at 7.2 x 7.6 um, a ring of 28 dummies with every terminal on VSS. Stack A's two levels sit on the two diagonals of the centre 2 x 2, and stack B's levels fill the rest in a checkerboard, so each level is point-symmetric about the centre. A substrate tie runs between the two middle rows. |
 | PTAT mirror | XMP1 to XMP4 as 10 um fingers in the order D 1 2 3 4 4 3 2 1 D, their cascodes the same in the next row |
 | CTAT mirror | XMP6 and XMP7 as 5 um fingers in two rows that are point-symmetric together, XMC6 and XMC7 as 3.5 um fingers in one mirror-symmetric row, dummies at both ends |
 | resistors | the R1 string in one row and XRD6, XRD7, R2 and R3 in another, each serpentine as its instance line gives it, stripes upright, a grounded dummy stripe at each end |
 | trim switches | XMT0 to XMT4 as their two-finger PCells, between two substrate ties |
-| ties | ptap1 strips beside the switches and the array, an ntap1 strip under each mirror row in the one NWell |
+| ties | ptap1 strips beside the switches, above, below and across the middle of the array, an ntap1 strip under each mirror row in the one NWell |
 
 `signoff run signoff/bgr_core.toml --only drc,lvs,pex` passes with zero DRC errors and an LVS match. The
 core is 87 x 257 um (bgr_core.area_um2 = 22327). Magic extracts 1056 fF of wiring capacitance, of which
