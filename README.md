@@ -116,6 +116,13 @@ bgr_amp, and XMW1 to XMW8, XKP and XKC in bgr_startup.
 | trim switches | XMT0 to XMT4 as their two-finger PCells, between two substrate ties |
 | ties | ptap1 strips beside the switches, above, below and across the middle of the array, an ntap1 strip under each mirror row in the one NWell |
 
+The resistors are strips of one width for each kind (1 um for R1's fixed part, R2, R3 and the CTAT
+degeneration, 0.5 um for the trim branches) and of nearly one length, 25 to 36 um, each resistor drawn as
+the kit's serpentine of equal stripes. They are not cut from one unit stripe. A unit of 30 um would set
+R2 to within 1.2%, which moves the drift by about 15 ppm/C a percent, and the trim steps need their
+branch conductances to about 0.1% to keep the largest step under 0.4% (0.3975% now). Each stripe length
+therefore keeps its resistor's effective length as designed, to within the 10 nm grid.
+
 `signoff run signoff/bgr_core.toml --only drc,lvs,pex` passes with zero DRC errors and an LVS match. The
 core is 87 x 257 um (bgr_core.area_um2 = 22327). Magic extracts 1056 fF of wiring capacitance, of which
 the simulated netlist keeps 710 fF (bgr_core.wiring_fF). Both configurations simulate the core from that
