@@ -118,10 +118,11 @@ bgr_amp, and XMW1 to XMW8, XKP and XKC in bgr_startup.
 
 The resistors are strips of one width for each kind (1 um for R1's fixed part, R2, R3 and the CTAT
 degeneration, 0.5 um for the trim branches) and of nearly one length, 25 to 36 um, each resistor drawn as
-the kit's serpentine of equal stripes. They are not cut from one unit stripe. A unit of 30 um would set
-R2 to within 1.2%, which moves the drift by about 15 ppm/C a percent, and the trim steps need their
-branch conductances to about 0.1% to keep the largest step under 0.4% (0.3975% now). Each stripe length
-therefore keeps its resistor's effective length as designed, to within the 10 nm grid.
+the kit's serpentine of equal stripes. They are not cut from one unit stripe. A whole number of 30 um
+stripes sets R2 only to within 2.2%, and R2 made 1% longer raises the bandgap's drift at tt from 7.95 to
+42.0 ppm/C (`signoff sim signoff/bgr_core.toml bandgap --corner tt --schematic`). The trim steps also need
+their branch conductances to about 0.1% to keep the largest step under 0.4% (0.3975% now). Each stripe
+length therefore keeps its resistor's effective length as designed, to within the 10 nm grid.
 
 `signoff run signoff/bgr_core.toml --only drc,lvs,pex` passes with zero DRC errors and an LVS match. The
 core is 87 x 257 um (bgr_core.area_um2 = 22327). Magic extracts 1056 fF of wiring capacitance, of which
