@@ -221,9 +221,12 @@ not run because no row holds it.
 | integral from 10 Hz to 100 kHz | 146 uV rms | 130 uV rms | 179 uV rms |
 
 The drawn core's configuration, signoff/bgr_core.toml, holds one row, the drift of the bandgap alone
-after a trim of VREF to 0.600 V at 27 C and 3.3 V, at most 60 ppm/C. bgr_core has no layout yet, so its
-figures come from `signoff sim signoff/bgr_core.toml bandgap --corner X` on the schematic. The corners
-set the process and the passives, and the bench holds the supply at 3.3 V.
+after a trim of VREF to 0.600 V at 27 C and 3.3 V, at most 60 ppm/C. Its bench simulates bgr_core from
+its extraction and the other bandgap leaves as schematics (`signoff sim signoff/bgr_core.toml bandgap
+--corner X`). The corners set the process and the passives, and the bench holds the supply at 3.3 V.
+The figures equal those on the schematic to the digits shown. Sign-off holds a row of this kind to the
+layout of every leaf it lists, so the row stays in signoff/pending, met, while bgr_support, bgr_amp and
+bgr_startup are schematics.
 
 | Bandgap alone at 3.3 V | tt | slow | fast |
 |---|---|---|---|
