@@ -17,15 +17,16 @@ XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
 
 XCL VOUT 0 cap_cmim w=816u l=816u
 VAMM VOUT LOAD 0
-ILOAD LOAD 0 PWL(0 0.5m 20u 0.5m 21u 5m 60u 5m 61u 0.5m)
+* The load starts at zero and reaches 0.5 mA by 2 us, and the transient keeps its data from 5 us on.
+* The operating point at 0.5 mA failed at slow on the extracted core, as the detector's did at 5 mA.
+ILOAD LOAD 0 PWL(0 0 1u 0 2u 0.5m 20u 0.5m 21u 5m 60u 5m 61u 0.5m)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* hints at the corner's temperature and the starting load
+* hints at the corner's temperature, at no load
 alterparam nodeset_temp = $temp
-alterparam nodeset_load = 0.5m
 reset
 op
 let vref = v(xdut.vref)
@@ -33,7 +34,7 @@ let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata op_step.dat vdd vout vref vptat vkick
 
-tran 10n 100u
+tran 10n 100u 5u
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)

@@ -19,7 +19,7 @@ sample k is a different circuit before and after. The shifts lie well inside the
 sigma from 30 samples.
 
 The detector bench at slow lost its operating point at 5 mA on the split netlist, with the circuit
-unchanged. That run now ramps its load up inside the transient (doc/notes/detector-step-operating-point.md).
+unchanged. That run now ramps its load up inside the transient (doc/notes/loaded-operating-point.md).
 
 The core's resistors were then written as the serpentines that the layout draws, l for one stripe and b
 for the bends, with the same effective length to within the 10 nm grid. VOUT at tt moved by 34 uV

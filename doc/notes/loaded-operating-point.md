@@ -1,4 +1,4 @@
-# Detector bench lost its operating point at 5 mA
+# Operating points under load lost after a reordering
 
 After the bandgap was split into bgr_core and bgr_support, the whole sign-off run on the schematic gave
 the same figures as before the split, except that the detector bench at slow stopped. Its last run, the
@@ -12,3 +12,9 @@ The bench now solves its operating point at no load, as in every run before it, 
 zero to 5 mA within that transient, 1 to 2 us in. The supply steps follow at 10 and 35 us, when VOUT has
 recovered from the ramp. The trip, release and kick figures at slow and fast came out the same as before
 (signoff sim detector at slow, 2.7 V and fast, 3.6 V, schematic).
+
+The step bench met the same failure at slow once the regulator simulated the drawn core's extraction:
+its operating point at 0.5 mA went to the transient fallback and stopped. It now also solves at no load,
+ramps the load to 0.5 mA by 2 us and keeps its data from 5 us on, 15 us before the step. Undershoot,
+overshoot and settling came out as before at tt, slow and fast (56.1, 48.0 and 71.6 mV of undershoot,
+signoff sim step, extracted core).
