@@ -48,15 +48,20 @@ XMQN OUT VBPC TOPN VDD sg13_hv_pmos w=60u l=0.5u ng=6      ; matched to XMQP, ke
 * cascode bias
 XMNF VBF IBIAS VSS VSS sg13_hv_nmos w=2u l=10u ng=1        ; 1 uA IBIAS share for the fixed PMOS bias
 XMPF VBF VBF VDD VDD sg13_hv_pmos w=5u l=2u ng=1           ; diode for XMPNC and XMPR
-XMPNC VBNC VBF VDD VDD sg13_hv_pmos w=5u l=2u ng=1          ; 1 uA at every load
-XMBNC VBNC VBNC VSS VSS sg13_hv_nmos w=1u l=10u ng=1       ; twice the sinks' density, the folding nodes sit 0.26 to 0.62 V
+XMPNC VBNCDIODE VBF VDD VDD sg13_hv_pmos w=5u l=2u ng=1     ; 1 uA at every load
+XMBNC VBNCDIODE VBNCDIODE VSS VSS sg13_hv_nmos w=1u l=10u ng=1 ; twice the sinks' density, the folding nodes sit 0.26 to 0.62 V
 XMNPC VBPC IBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1    ; 0.25 uA IBIAS share sets VBPC at no load
 XMNPCA VBPC VBS VSS VSS sg13_hv_nmos w=2u l=5u ng=1        ; 0.1x sense, more drives XMQN into triode at fast
 XMBPC VBPC VBPC VDD VDD sg13_hv_pmos w=2.5u l=3u ng=1      ; splits the headroom between XMMN and XMQN at fast
 
 * Both cascode gates sit on high-impedance diodes and are decoupled. Left bare, the
 * folding nodes couple into them through Cgs and the cascodes stop being low impedance.
-XCDN VBNC VSS cap_cmim w=26u l=26u                         ; 1 pF, at least six times the cascodes' Cgs
+* The NMOS cascode gate is also low-passed from its diode. On a start from the zero-current
+* state IBIAS overshoots for about 2 us, and VBNC followed it to 1.7 V at fast. That lifted
+* both folding nodes to the tail, the input pair lost its drain voltage, and the gate stayed
+* low while VOUT ran to 1.9 V.
+XRBN VBNCDIODE VBNC VSS rppd w=0.5u l=97u b=29             ; 1.5 MOhm, carries no DC current
+XCDN VBNC VSS cap_cmim w=37u l=37u                         ; 2 pF, 3 us with XRBN, longer than the IBIAS overshoot
 XCDP VDD VBPC cap_cmim w=26u l=26u                         ; 1 pF, at least six times the cascodes' Cgs
 
 * gate hold
@@ -82,6 +87,7 @@ CW3 MIRROR VSS 20f
 CW4 OUT VSS 20f
 CW5 TAIL VSS 10f
 CW6 VBNC VSS 10f
+CW13 VBNCDIODE VSS 5f
 CW7 VBPC VSS 10f
 CW8 VBP VSS 10f
 CW9 VBS VSS 10f

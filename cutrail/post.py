@@ -29,6 +29,7 @@ TOGGLE_FILES = tuple(f"toggle_{rate}_{load}.dat" for rate in ("1mhz", "10mhz") f
 STEP_SETTLE_BAND = 0.01
 RAMP_LABELS = ("10us", "100us", "1ms")
 DETECTOR_CODES = (0, 31)
+RESTART_RELEASE = 2e-6
 
 
 class RunFolder:
@@ -240,13 +241,19 @@ def codes(run):
 
 
 def restart(run):
-    """Final VOUT and VREF of a start from the zero-current state at steady VDD.
+    """Final VOUT and VREF of a start from the zero-current state at steady VDD, and VOUT's peak on the way.
 
     The run must begin in that state and the kick must fire before the final point counts.
     """
     table = run.read("restart_steady.dat", "time", "vsup", *CHECK_COLUMNS)
     check_zero_state(table)
     check_kick_fired(table)
+
+    # peak once the bench's clamps let go
+    released = table["time"] >= RESTART_RELEASE
+    if not np.any(released):
+        raise BenchError(f"{table.path}: ends before the clamps let go at {RESTART_RELEASE * 1e6:g} us")
+    peak = float(np.max(table["vout"][released]))
 
     # A regulator that never leaves the zero-current state is this bench's failing result,
     # so its final values are printed and the row fails on them.
@@ -255,7 +262,7 @@ def restart(run):
     else:
         run.check(table)
     final = table.row(-1)
-    return {"vout_final_v": final["vout"], "vref_final_v": final["vref"]}
+    return {"vout_final_v": final["vout"], "vref_final_v": final["vref"], "vout_peak_v": peak}
 
 
 def slowramp(run):

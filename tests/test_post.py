@@ -375,13 +375,22 @@ def write_final(folder, name, vout, vref, excursion=0.0):
     write_table(folder / name, columns)
 
 
-def write_restart(folder, vout, vref, kick=3.3, start=0.0, vptat=None):
-    """A start from the zero-current state: the kick pulses to the given level, VOUT rises from start."""
-    time = np.linspace(0, 150e-6, 1501)
+def write_restart(folder, vout, vref, kick=3.3, start=0.0, vptat=None, bumps=(), spike=None, end=150e-6):
+    """A start from the zero-current state: the kick pulses to the given level, VOUT rises from start.
+
+    Each bump is a (time, height) pair added to VOUT, and a spike (first, last, level) sets VOUT
+    to level from first to last.
+    """
+    time = np.linspace(0, end, int(round(end / 0.1e-6)) + 1)
     columns = {"time": time, "vsup": np.full(time.size, 3.3), **good_point(time.size)}
     columns["vkick"] = np.where(time < 5e-6, kick, 0.0)
     for name in ("vout", "vptat", "vref"):
         columns[name] = np.where(time < 5e-6, start, columns[name])
+    for at, height in bumps:
+        columns["vout"] = columns["vout"] + height * bump(time - at, 1e-6)
+    if spike is not None:
+        first, last, level = spike
+        columns["vout"] = np.where((time >= first - 1e-12) & (time <= last + 1e-12), level, columns["vout"])
     columns["vout"][-1] = vout
     columns["vref"][-1] = vref
     if vptat is not None:
@@ -392,7 +401,8 @@ def write_restart(folder, vout, vref, kick=3.3, start=0.0, vptat=None):
 def test_restart_reads_the_final_point(tmp_path):
     folder = run_folder(tmp_path)
     write_restart(folder, 1.198, 0.601)
-    assert post.figures("restart", folder, 27) == {"vout_final_v": pytest.approx(1.198), "vref_final_v": pytest.approx(0.601)}
+    assert post.figures("restart", folder, 27) == {"vout_final_v": pytest.approx(1.198), "vref_final_v": pytest.approx(0.601),
+                                                   "vout_peak_v": pytest.approx(1.2)}
 
 
 def test_restart_without_its_file(tmp_path):
@@ -420,7 +430,8 @@ def test_restart_needs_the_zero_current_start(tmp_path):
 def test_restart_that_stays_off_prints_its_final_values(tmp_path):
     folder = run_folder(tmp_path)
     write_restart(folder, 7e-6, 2e-6, vptat=1e-6)
-    assert post.figures("restart", folder, 27) == {"vout_final_v": pytest.approx(7e-6), "vref_final_v": pytest.approx(2e-6)}
+    assert post.figures("restart", folder, 27) == {"vout_final_v": pytest.approx(7e-6), "vref_final_v": pytest.approx(2e-6),
+                                                   "vout_peak_v": pytest.approx(1.2)}
 
 
 def test_restart_that_ends_half_way_fails(tmp_path):
@@ -430,6 +441,28 @@ def test_restart_that_ends_half_way_fails(tmp_path):
         post.figures("restart", folder, 27)
     write_restart(folder, 0.6, 0.3, vptat=1e-6)
     with pytest.raises(BenchError, match="vptat is"):
+        post.figures("restart", folder, 27)
+
+
+@pytest.mark.parametrize("bumps", [((8e-6, 0.7), (30e-6, 0.05)), ((8e-6, 0.05), (30e-6, 0.7))])
+def test_restart_peak_is_the_larger_overshoot(tmp_path, bumps):
+    folder = run_folder(tmp_path)
+    write_restart(folder, 1.2, 0.6, bumps=bumps)
+    assert post.figures("restart", folder, 27)["vout_peak_v"] == pytest.approx(1.9, abs=1e-3)
+
+
+def test_restart_peak_starts_when_the_clamps_let_go(tmp_path):
+    folder = run_folder(tmp_path)
+    write_restart(folder, 1.2, 0.6, spike=(1e-6, 1.9e-6, 1.5))
+    assert post.figures("restart", folder, 27)["vout_peak_v"] == pytest.approx(1.2)
+    write_restart(folder, 1.2, 0.6, spike=(1e-6, 2e-6, 1.5))
+    assert post.figures("restart", folder, 27)["vout_peak_v"] == pytest.approx(1.5)
+
+
+def test_restart_that_ends_before_the_release_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_restart(folder, 7e-6, 2e-6, vptat=1e-6, end=1.5e-6)
+    with pytest.raises(BenchError, match="before the clamps let go"):
         post.figures("restart", folder, 27)
 
 

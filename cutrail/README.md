@@ -31,7 +31,7 @@ The temperature comes from a `tempc` column where the table has one, otherwise f
 | loop | loop_L_v.dat, loop_L_i.dat and op_L.dat for L in 0ma 100ua 500ua 1ma 5ma and gate_L | pm_L_deg, fc_L_hz, pm_gate_L_deg, gain_10k_5ma_db |
 | bgloop | the same files for ptat and ctat | pm_ptat_deg, pm_ctat_deg, fc_ptat_hz, fc_ctat_hz |
 | codes | codes.txt (code vout), op tables | span_pct, step_max_pct, nonmonotonic_steps |
-| restart | restart_steady.dat (time vsup and the check columns), which must start in the zero-current state with the kick firing | vout_final_v, vref_final_v |
+| restart | restart_steady.dat (time vsup and the check columns), which must start in the zero-current state with the kick firing | vout_final_v, vref_final_v, vout_peak_v (from 2 us, when the clamps let go) |
 | slowramp | slowramp_R.dat for R in 10us 100us 1ms (time vsup and the check columns) | vout_peak_R_v, ptat_peak_R, vout_final_v |
 | supply | supply_0ma.dat, supply_5ma.dat (time vsup and the check columns) | excursion_0ma_mv, excursion_5ma_mv, excursion_mv, vout_peak_v |
 | toggle | toggle_R_L.dat for R in 1mhz 10mhz and L in 0ma 5ma (time vsup and the check columns) | deviation_pct, deviation_mv, mean_shift_mv |

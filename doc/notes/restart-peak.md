@@ -1,0 +1,43 @@
+# VOUT overshoot on the restart from the zero-current state
+
+The restart bench starts the whole regulator from its zero-current state at a steady supply. At fast,
+with no load, VOUT ran to 1.906 V about 5.6 us in and took some 10 us to come back to 1.194 V. The plan
+holds VOUT to 1.32 V during every start-up for the load's thin-oxide devices, and the restart post now
+prints this peak as restart_peak, from 2 us on, when the bench's clamps begin to let go.
+
+## Cause
+
+VREF rose to 0.62 V without overshoot at fast, so the reference was not what lifted VOUT. The error
+amplifier pulled the pass gate from VDD to 2.9 V as the bias came up, and the pass device put 2.7 mA
+into the 1 nF. VFB crossed VREF 0.8 us later, but the gate stayed near 3.05 V for another 0.6 us and
+came back to VDD only at 6 us.
+
+The bandgap core's PTAT current overshoots after the kick at a steady supply, because the supply hold's
+release delay ran out long before. IBIAS reached 1.38 V on its diode, against 0.93 V in regulation, for
+about 2 us. The NMOS cascode bias VBNC is a diode fed from the same IBIAS share and followed it from
+1.15 V to 1.7 V. Both folding nodes then sat a cascode Vgs below VBNC, at 1.2 V, which is where the tail
+sits with VREF and VFB below 0.6 V. The input pair had no drain voltage left, the mirror carried 1 to
+2 uA, and nothing pulled the gate up until IBIAS and VBNC came back.
+
+## Fix
+
+VBNC is now low-passed from its diode by 1.5 MOhm of rppd (XRBN) into the decoupling capacitor, which
+grew from 1 pF to 2 pF. The 3 us time constant is longer than the IBIAS overshoot, so VBNC rises
+smoothly to its running value, and the folding nodes stay below the tail while the amplifier starts.
+The resistor carries no DC current and the cascode gate sees a lower impedance at high frequency than
+before.
+
+## Attempts
+
+Each peak is the restart bench's (signoff sim, restart, schematic), no load, 1 nF.
+
+| Attempt | tt | slow | fast |
+|---|---|---|---|
+| none, as found | 1.208 V | 1.216 V | 1.906 V |
+| 1, VBNC low-passed by 1.5 MOhm and 2 pF | 1.227 V | 1.220 V | 1.258 V |
+
+The peak rose at tt and slow. There VREF itself overshoots to 0.73 V and 0.72 V about 6 us in, and
+decays with the reference filter over some 10 us. Before the fix the amplifier followed too slowly to
+pass that overshoot on, and with VBNC rising more slowly it follows it a little further now. The
+overshoot of VREF on this start is the bandgap's, and a regulator that followed it fully would reach
+about 1.46 V at tt.
