@@ -36,8 +36,9 @@ Each peak is the restart bench's (signoff sim, restart, schematic), no load, 1 n
 | none, as found | 1.208 V | 1.216 V | 1.906 V |
 | 1, VBNC low-passed by 1.5 MOhm and 2 pF | 1.227 V | 1.220 V | 1.258 V |
 
-The peak rose at tt and slow. There VREF itself overshoots to 0.73 V and 0.72 V about 6 us in, and
-decays with the reference filter over some 10 us. Before the fix the amplifier followed too slowly to
-pass that overshoot on, and with VBNC rising more slowly it follows it a little further now. The
-overshoot of VREF on this start is the bandgap's, and a regulator that followed it fully would reach
-about 1.46 V at tt.
+The peak rose at tt and slow. There VREF itself overshoots to 0.73 V and 0.72 V about 6 us in and
+decays with the reference filter over some 10 us. VOUT comes up later, as the loop follows, and reaches
+its peak on that decay, about 15 us in at tt and 20 us in at slow. The remaining peak there is the
+bandgap's overshoot on this start passed through the loop. A loop fast enough to follow VREF from its
+first microsecond would take VOUT to about 1.46 V at tt, so the reference's start-up at a steady supply
+deserves its own look before the loop is made any faster.
