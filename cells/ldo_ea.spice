@@ -61,7 +61,7 @@ XMBPC VBPC VBPC VDD VDD sg13_hv_pmos w=2.5u l=3u ng=1      ; splits the headroom
 * both folding nodes to the tail, the input pair lost its drain voltage, and the gate stayed
 * low while VOUT ran to 1.9 V.
 XRBN VBNCDIODE VBNC VSS rppd w=0.5u l=97u b=29             ; 1.5 MOhm, carries no DC current
-XCDN VBNC VSS cap_cmim w=37u l=37u                         ; 2 pF, 3 us with XRBN, longer than the IBIAS overshoot
+XCDN VBNC VSS cap_cmim w=26u l=26u                         ; 1 pF, 1.5 us with XRBN, and 2 pF cost 6 dB of PSRR at 1 MHz
 XCDP VDD VBPC cap_cmim w=26u l=26u                         ; 1 pF, at least six times the cascodes' Cgs
 
 * gate hold

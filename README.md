@@ -45,7 +45,7 @@ load through a 1:264 replica of the pass device. The folding sinks run at low gm
 against a no-load tail that is not small beside them, so the amplifier's offset hardly moves between
 no load and 5 mA, and the no-load trim holds at full load. A 0.73 pF capacitor from VDD into the output
 side's folding node carries each supply edge to the pass gate through the cascode, so the gate follows
-VDD when the neighbouring logic toggles the rail. The NMOS cascode bias is low-passed over about 3 us, so the
+VDD when the neighbouring logic toggles the rail. The NMOS cascode bias is low-passed over about 1.5 us, so the
 overshoot of IBIAS on a restart from the zero-current state does not lift the folding nodes onto the
 tail and leave the pass gate low. The design review's findings and the test that covers
 each are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes/.

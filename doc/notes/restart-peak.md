@@ -21,20 +21,29 @@ sits with VREF and VFB below 0.6 V. The input pair had no drain voltage left, th
 
 ## Fix
 
-VBNC is now low-passed from its diode by 1.5 MOhm of rppd (XRBN) into the decoupling capacitor, which
-grew from 1 pF to 2 pF. The 3 us time constant is longer than the IBIAS overshoot, so VBNC rises
-smoothly to its running value, and the folding nodes stay below the tail while the amplifier starts.
-The resistor carries no DC current and the cascode gate sees a lower impedance at high frequency than
-before.
+VBNC is now low-passed from its diode by 1.5 MOhm of rppd (XRBN) into its 1 pF decoupling capacitor.
+The 1.5 us time constant spans most of the IBIAS overshoot, so VBNC rises smoothly to its running value
+and the folding nodes stay below the tail while the amplifier starts. The resistor carries no DC
+current.
 
 ## Attempts
 
-Each peak is the restart bench's (signoff sim, restart, schematic), no load, 1 nF.
+Each peak is the restart bench's (signoff sim, restart, schematic), no load, 1 nF. The PSRR at 1 MHz
+and 5 mA is the psrr bench's at fast.
 
-| Attempt | tt | slow | fast |
-|---|---|---|---|
-| none, as found | 1.208 V | 1.216 V | 1.906 V |
-| 1, VBNC low-passed by 1.5 MOhm and 2 pF | 1.227 V | 1.220 V | 1.258 V |
+| Attempt | tt | slow | fast | PSRR at 1 MHz |
+|---|---|---|---|---|
+| none, as found | 1.208 V | 1.216 V | 1.906 V | 53.3 dB |
+| 1, VBNC low-passed by 1.5 MOhm into 2 pF | 1.227 V | 1.220 V | 1.258 V | 38.2 dB |
+| 2, XMPNC's gate low-passed from VBF by 1.5 MOhm and 1 pF to VDD, VBNC as found | | | 1.235 V | 25.3 dB |
+| 3, VBNC low-passed by 1.5 MOhm into the existing 1 pF | 1.223 V | 1.223 V | 1.250 V | 44.2 dB |
+
+The 53 dB at 1 MHz as found sits in a narrow notch. At 300 kHz and 3 MHz the same bench gave 32 dB and
+33 dB, and the lowest PSRR between 10 kHz and 10 MHz was 30.3 dB near 200 kHz. Its depth and place
+depend on the supply ripple that VBNC carries, against the ripple that XFF and XCG bring to the gate. Attempt 1 halved
+VBNC's ripple with its larger capacitor and moved the notch, attempt 2 put ripple onto the VBNC current
+and gave 24.6 dB near 1.6 MHz, and attempt 3 keeps the lowest PSRR over the band at 29.8 dB. We kept
+attempt 3.
 
 The peak rose at tt and slow. There VREF itself overshoots to 0.73 V and 0.72 V about 6 us in and
 decays with the reference filter over some 10 us. VOUT comes up later, as the loop follows, and reaches
