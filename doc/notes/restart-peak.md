@@ -45,6 +45,11 @@ VBNC's ripple with its larger capacitor and moved the notch, attempt 2 put rippl
 and gave 24.6 dB near 1.6 MHz, and attempt 3 keeps the lowest PSRR over the band at 29.8 dB. We kept
 attempt 3.
 
+With attempt 3, the other benches that the cascode bias can move stayed within a few percent of their
+figures as found (signoff sim, schematic, tt, slow and fast). The largest change is the supply step at
+fast and 5 mA, whose excursion grew from 21.6 mV to 23.6 mV against the 30 mV row, while the ringing
+after each edge at no load fell.
+
 The peak rose at tt and slow. There VREF itself overshoots to 0.73 V and 0.72 V about 6 us in and
 decays with the reference filter over some 10 us. VOUT comes up later, as the loop follows, and reaches
 its peak on that decay, about 15 us in at tt and 20 us in at slow. The remaining peak there is the
