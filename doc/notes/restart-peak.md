@@ -52,7 +52,7 @@ after each edge at no load fell.
 
 The peak rose at tt and slow. There VREF itself overshoots to 0.73 V and 0.72 V about 6 us in and
 decays with the reference filter over some 10 us. VOUT comes up later, as the loop follows, and reaches
-its peak on that decay, about 15 us in at tt and 20 us in at slow. The remaining peak there is the
+its peak on that decay, about 14 us in at tt. The remaining peak there is the
 bandgap's overshoot on this start passed through the loop. A loop fast enough to follow VREF from its
 first microsecond would take VOUT to about 1.46 V at tt, so the reference's start-up at a steady supply
 deserves its own look before the loop is made any faster.
