@@ -238,3 +238,40 @@ show each fault were made on a copy. These findings are numbered T1 onwards.
        mismatch of the two halves into gate swing, and it exceeds one in 13 of 30 samples at fast.
      - The sense bench: row sense_loop (at most 0.1 over 30 samples at fast, main loop closed). The
        open-loop figure is listed in signoff/pending.
+
+Found while drawing the core
+----------------------------
+
+These came from the runs of the drawn core rather than from a review of the plan. They are numbered D1
+onwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - On the restart from the zero-current state at fast, VOUT ran to 1.906 V with no load. The
+       overshoot of IBIAS after the kick lifted the error amplifier's NMOS cascode bias, and the input
+       pair lost its drain voltage while the pass gate was low.
+     - major
+     - The cascode bias reaches the cascode gates through 1.5 MOhm of rppd into its 1 pF
+       (doc/notes/restart-peak.md). The peak is now 1.250 V at fast.
+     - The restart bench at every corner: project row restart_peak, at most 1.32 V.
+   * - D2
+     - The npn13G2 collectors in the middle rows of the array lay up to 28.6 um from a substrate tie.
+       The kit's deck passes them, the rule asks it of every part of an N+ area.
+     - minor
+     - A ptap1 strip between the array's middle rows (doc/notes/bgr-core-npn-array-ties.md).
+     - ``make rules`` in CI, the project's own LU.b measurement, with its tests on drawn cases.
+   * - D3
+     - The operating points of the detector's supply steps at 5 mA and of the load step at 0.5 mA failed
+       at slow after instances were reordered, the circuit unchanged.
+     - minor
+     - Both benches solve at no load and ramp the load inside the transient
+       (doc/notes/loaded-operating-point.md).
+     - Rows detector_trip, detector_kick and undershoot at every corner.
