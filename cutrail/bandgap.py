@@ -6,7 +6,6 @@ that code. The deck, the operating-point hints, the log check and the retries of
 stops short are the trim bench's, with the regulator left out.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,11 +13,10 @@ import numpy as np
 
 from cutrail import measure
 from cutrail.checks import VREF_NOMINAL, check_point
-from cutrail.post import format_figure
 from cutrail.tables import BenchError, Table, read_table
 from cutrail.trim import (CONTROL_START, FINENESS, SIDES, SWEEP_EXTRAS, SWEEP_PINS, TRIM_SUPPLY,
                           TRIM_TEMPERATURE, at_supply, new_plot, pin_code, record, reset_at, retried_points, run_deck,
-                          set_trim_pins, sources, sweep)
+                          run_command, set_trim_pins, sources, sweep)
 from cutrail.trim_table import DEFAULT_CODE
 
 PARENT_CELLS = ("cells/bgr.spice",)
@@ -170,18 +168,7 @@ def simulate(folder, header, netlist, root):
 
 
 def main():
-    try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"{' '.join(missing)} not set")
-        search, sweep, retries = simulate(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                          Path.cwd())
-        lines = [format_figure(name, value) for name, value in figures(search, sweep, retries).items()]
-    except BenchError as error:
-        print(f"cutrail.bandgap: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run_command("cutrail.bandgap", simulate, figures)
 
 
 if __name__ == "__main__":

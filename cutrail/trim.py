@@ -425,19 +425,23 @@ def figures(search, sweep, retries=0):
     }
 
 
-def main():
+def run_command(name, simulate, figures):
+    """Entry of a command bench: simulate in $SIGNOFF_DIR, print the figures, or say why not and fail."""
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        missing = [variable for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(variable)]
         if missing:
             raise BenchError(f"{' '.join(missing)} not set")
-        search, sweep, retries = simulate(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                          Path.cwd())
-        lines = [format_figure(name, value) for name, value in figures(search, sweep, retries).items()]
+        results = simulate(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd())
+        lines = [format_figure(figure, value) for figure, value in figures(*results).items()]
     except BenchError as error:
-        print(f"cutrail.trim: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main():
+    return run_command("cutrail.trim", simulate, figures)
 
 
 if __name__ == "__main__":
