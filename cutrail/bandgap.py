@@ -14,8 +14,8 @@ import numpy as np
 from cutrail import measure
 from cutrail.checks import VREF_NOMINAL, check_point
 from cutrail.tables import BenchError, Table, read_table
-from cutrail.trim import (CONTROL_START, FINENESS, SIDES, SWEEP_EXTRAS, SWEEP_PINS, TRIM_SUPPLY,
-                          TRIM_TEMPERATURE, at_supply, new_plot, pin_code, record, reset_at, retried_points, run_deck,
+from cutrail.trim import (CONTROL_START, SIDES, TRIM_SUPPLY, choose_nearest,
+                          TRIM_TEMPERATURE, new_plot, read_side, record, reset_at, retried_points, run_deck,
                           run_command, set_trim_pins, sources, sweep)
 from cutrail.trim_table import DEFAULT_CODE
 
@@ -74,17 +74,7 @@ def deck(header, netlist, root):
         "* nearest 0.600 V",
         "setplot $search",
         f"wrdata {SEARCH} {' '.join(COLUMNS)}",
-        "let least = 1e9",
-        "let index = 0",
-        f"while index < {len(CODES)}",
-        f"  let miss = abs(vref[index] - {VREF_NOMINAL})",
-        "  if miss < least",
-        "    let least = miss",
-        "    let chosen = code[index]",
-        "  end",
-        "  let index = index + 1",
-        "end",
-        'set code = "$&chosen"',
+        *choose_nearest("vref", VREF_NOMINAL, 0, len(CODES)),
         "",
         "* sweeps with the chosen code",
     ]
@@ -115,13 +105,7 @@ def read_sweep(folder, code):
     """Both temperature sweeps as one table, which must hold code throughout."""
     rows = {}
     for side, _, steps in SIDES:
-        table = read_table(Path(folder) / sweep_name(side), (*PROBES, *SWEEP_PINS, *SWEEP_EXTRAS))
-        table = at_supply(table, TRIM_SUPPLY)
-        expected = [steps * fine + 1 for fine in FINENESS]
-        if len(table) not in expected:
-            raise BenchError(f"{table.path}: {len(table)} rows, expected one of {expected}")
-        if pin_code(table, TRIM_SUPPLY) != code:
-            raise BenchError(f"{table.path}: the trim pins did not hold code {code}")
+        table = read_side(Path(folder) / sweep_name(side), steps, TRIM_SUPPLY, code, PROBES)
 
         # both sides start at 27 C, and we keep that point once
         for index in range(len(table)):

@@ -250,17 +250,7 @@ def deck(header, netlist, root):
         "",
         "* nearest of the three",
         "setplot $search",
-        "let least = 1e9",
-        "let index = 1",
-        f"while index < {SEARCH_ROWS}",
-        f"  let miss = abs(vout[index] - {VOUT_NOMINAL})",
-        "  if miss < least",
-        "    let least = miss",
-        "    let chosen = code[index]",
-        "  end",
-        "  let index = index + 1",
-        "end",
-        'set code = "$&chosen"',
+        *choose_nearest("vout", VOUT_NOMINAL, 1, SEARCH_ROWS),
         "",
         "* sweeps with the chosen code",
         "setplot $search",
@@ -340,6 +330,34 @@ def retried_points(log):
     return sum(1 for sweep, attempt, _ in _sections(log) if sweep is not None and attempt > 1)
 
 
+def choose_nearest(vector, target, first, stop):
+    """Control lines that set $code to the code whose vector value lies nearest target, from row first on."""
+    return [
+        "let least = 1e9",
+        f"let index = {first}",
+        f"while index < {stop}",
+        f"  let miss = abs({vector}[index] - {target})",
+        "  if miss < least",
+        "    let least = miss",
+        "    let chosen = code[index]",
+        "  end",
+        "  let index = index + 1",
+        "end",
+        'set code = "$&chosen"',
+    ]
+
+
+def read_side(path, steps, supply, code, probes=PROBES):
+    """One side of a temperature sweep, with as many rows as a sweep of its steps and the trim pins at code."""
+    table = at_supply(read_table(path, (*probes, *SWEEP_PINS, *SWEEP_EXTRAS)), supply)
+    expected = [steps * fine + 1 for fine in FINENESS]
+    if len(table) not in expected:
+        raise BenchError(f"{table.path}: {len(table)} rows at {supply:g} V, expected one of {expected}")
+    if pin_code(table, supply) != code:
+        raise BenchError(f"{table.path}: the trim pins did not hold code {code:g}")
+    return table
+
+
 def read_sweeps(folder, search):
     """All temperature sweeps as one table with the columns of the search table."""
     chosen = _chosen(search)
@@ -347,13 +365,7 @@ def read_sweeps(folder, search):
     for load in LOADS:
         for supply in SUPPLIES:
             for side, _, steps in SIDES:
-                table = read_table(Path(folder) / sweep_name(load, side, supply), (*PROBES, *SWEEP_PINS, *SWEEP_EXTRAS))
-                table = at_supply(table, supply)
-                expected = [steps * fine + 1 for fine in FINENESS]
-                if len(table) not in expected:
-                    raise BenchError(f"{table.path}: {len(table)} rows at {supply:g} V, expected one of {expected}")
-                if pin_code(table, supply) != chosen:
-                    raise BenchError(f"{table.path}: the trim pins did not hold code {chosen:g}")
+                table = read_side(Path(folder) / sweep_name(load, side, supply), steps, supply, chosen)
 
                 # both sides start at 27 C, and we keep that point once
                 for index in range(len(table)):
