@@ -78,21 +78,30 @@ def worst(entries, low, high):
 
 
 def table(limits, schematic, extracted):
-    """Markdown lines: each row that both runs measured, worst on the schematic and on the extracted core."""
+    """Markdown lines: each row that either run measured, worst on the schematic and on the extracted core.
+
+    A run that gave no value at a condition where the other run did says so in its cell, because its
+    worst is then taken over fewer conditions."""
     lines = ["| Row | Limit | Schematic | Extracted core |", "|---|---|---|---|"]
-    shared = [row for row in limits if row in schematic and row in extracted]
-    if not shared:
+    measured = [row for row in limits if row in schematic or row in extracted]
+    if not any(row in schematic and row in extracted for row in measured):
         raise BenchError("the two runs share no row")
-    for row in shared:
+    for row in measured:
         low, high, unit, stretch = limits[row]
         if low is not None and high is not None:
             bound = f"{low:g} to {high:g}"
         else:
             bound = f"at most {high:g}" if high is not None else f"at least {low:g}"
+        conditions = [{where for where, _, _ in values.get(row, [])} for values in (schematic, extracted)]
         cells = []
-        for values in (schematic, extracted):
+        for values, own, other in ((schematic, *conditions), (extracted, *conditions[::-1])):
+            if row not in values:
+                cells.append("no value")
+                continue
             value, where, _ = worst(values[row], low, high)
-            cells.append(f"{value:.4g} {unit} ({where})".replace("  ", " "))
+            missing = sorted(other - own)
+            cell = f"{value:.4g} {unit} ({where})"
+            cells.append(cell + (f", no value at {', '.join(missing)}" if missing else ""))
         name = f"{row} (stretch)" if stretch else row
         lines.append(f"| {name} | {bound} {unit} | {cells[0]} | {cells[1]} |".replace("  ", " "))
     return lines

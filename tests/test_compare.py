@@ -69,3 +69,12 @@ def test_runs_with_no_row_in_common_fail(tmp_path):
     other = compare.read_values(write(tmp_path / "b.csv", HEADER + "peak,tt,1.2,V,extracted\n"))
     with pytest.raises(BenchError):
         compare.table(limits, one, other)
+
+
+def test_a_condition_or_a_row_without_value_is_named(tmp_path):
+    limits = compare.read_limits(limits_file(tmp_path))
+    schematic = compare.read_values(write(tmp_path / "s.csv", HEADER + "gain,tt,51.2,dB,schematic\n"))
+    extracted = compare.read_values(write(tmp_path / "e.csv", HEADER + "gain,tt,50.9,dB,extracted\ngain,slow,47.5,dB,extracted\npeak,tt,1.22,V,extracted\n"))
+    lines = compare.table(limits, schematic, extracted)
+    assert lines[2] == "| gain | at least 40 dB | 51.2 dB (tt), no value at slow | 47.5 dB (slow) |"
+    assert lines[3] == "| peak | at most 1.32 V | no value | 1.22 V (tt) |"
