@@ -127,80 +127,125 @@ their branch conductances to about 0.1% to keep the largest step under 0.4% (0.3
 length therefore keeps its resistor's effective length as designed, to within the 10 nm grid.
 
 `signoff run signoff/bgr_core.toml --only drc,lvs,pex` passes with zero DRC errors and an LVS match. The
-core is 87 x 257 um (bgr_core.area_um2 = 22327). Magic extracts 1056 fF of wiring capacitance, of which
-the simulated netlist keeps 710 fF (bgr_core.wiring_fF). Both configurations simulate the core from that
+core is 87 x 259 um (bgr_core.area_um2 = 22500). Magic extracts 1057 fF of wiring capacitance, of which
+the simulated netlist keeps 712 fF (bgr_core.wiring_fF), both from the CI run. Both configurations simulate the core from that
 netlist, which `make extract` writes from Magic's. It drops the dummies and the resistor bodies that
 Magic leaves as nets of their own, joins the MOS fingers and restores the npn13G2's selft=0, so it
 simulates three times faster than Magic's and finds the operating point at every corner
 (doc/notes/bgr-core-extracted-sim-time.md, doc/notes/bgr-core-extracted-operating-point.md).
 
-These figures come from `signoff sim signoff/ldo.toml BENCH --corner X`, on the extracted core and, with
-`--schematic`, on the schematic without estimated wire loads.
+The table below sets each row's worst figure on the extracted core, from the CI run, beside the same
+row on the schematics, from `make schematic` on the same commit (every bench of signoff/ldo.toml with
+`--schematic`). `make compare` writes it from the two runs. bgr_core's schematic carries no estimated
+wire loads, since LVS compares it with the layout. On that schematic the start-up bench at slow and
+2.7 V stopped with a time step too small in stack A's npn13G2 7 us into the ramp, so its three rows
+have no schematic value. The mismatch rows differ by more than the others because the extracted netlist
+lists its devices in another order, and each sample then draws other values for each device.
 
-| Bench | Figure | Corner | Schematic | Extracted core |
-|---|---|---|---|---|
-| reg | VOUT error at code 16 | tt | 0.026% | 0.013% |
-| restart | final VOUT | tt, slow, fast | 1.2000, 1.2032, 1.1940 V | 1.2000, 1.2032, 1.1940 V |
-| codes | trim span and largest step | tt | 12.162% and 0.3975% | 12.162% and 0.3975% |
-| trim | output_high and output_low, 3 sigma of 30 samples | tt | 1.2085 and 1.1902 V | 1.2071 and 1.1883 V |
-| trim | sigma of the untrimmed VOUT, 30 samples | tt | 15.7 mV | 14.8 mV |
-| bgloop | PTAT and CTAT loop phase margins | slow | 76.4 and 97.1 deg | 75.7 and 95.8 deg |
-| bgloop | PTAT and CTAT loop phase margins | fast | 70.8 and 86.4 deg | 70.1 and 85.6 deg |
+| Row | Limit | Schematic | Extracted core |
+|---|---|---|---|
+| function_typical | at most 2.5 % | 0.02197 % (tt) | 0.01286 % (tt) |
+| function_corners | at most 2.5 % | 0.1451 % (tt) | 0.1451 % (tt) |
+| output_high | at most 1.23 V | 1.209 V (slow, 3sigma of 30 samples) | 1.21 V (tt, 3sigma of 30 samples) |
+| output_low | at least 1.17 V | 1.187 V (slow, 3sigma of 30 samples) | 1.188 V (fast, 3sigma of 30 samples) |
+| drift | at most 60 ppm/C | 10.19 ppm/C (slow) | 10.19 ppm/C (slow) |
+| trim_span | at least 12 % | 12.16 % (fast temp=27 vdd=3.3) | 12.16 % (fast temp=27 vdd=3.3) |
+| trim_step | at most 0.4 % | 0.3975 % (tt temp=27 vdd=3.3) | 0.3975 % (tt temp=27 vdd=3.3) |
+| psrr_10k | at least 40 dB | 51.12 dB (slow) | 51.06 dB (slow) |
+| pm_0ma | at least 45 deg | 64.74 deg (fast) | 64.74 deg (fast) |
+| pm_100ua | at least 45 deg | 74.28 deg (fast) | 74.28 deg (fast) |
+| pm_5ma | at least 45 deg | 71.51 deg (fast) | 71.51 deg (fast) |
+| pm_ptat_loop | at least 45 deg | 70.88 deg (fast) | 70.17 deg (fast) |
+| pm_ctat_loop | at least 45 deg | 86.45 deg (fast) | 85.58 deg (fast) |
+| undershoot | at most 300 mV | 72.11 mV (fast) | 72.11 mV (fast) |
+| startup | at most 50 us | no value | 17.7 us (slow vdd=2.7) |
+| bandgap_startup | at most 50 us | no value | 12.47 us (slow vdd=2.7) |
+| power | at most 650 uW | 389.5 uW (tt) | 389.3 uW (tt) |
+| psrr_1m (stretch) | at least 20 dB | 44.33 dB (fast) | 44.16 dB (fast) |
+| output_untrimmed (stretch) | 1.152 to 1.248 V | 1.257 V (slow, 3sigma of 30 samples) | 1.146 V (fast, 3sigma of 30 samples) |
+| startup_peak | at most 1.32 V | no value | 1.209 V (slow vdd=2.7) |
+| pm_gate_0ma | at least 45 deg | 49.86 deg (slow) | 49.86 deg (slow) |
+| pm_gate_100ua | at least 45 deg | 47.08 deg (slow) | 47.08 deg (slow) |
+| pm_gate_5ma | at least 45 deg | 48.22 deg (slow) | 48.22 deg (slow) |
+| restart | at least 1.128 V | 1.194 V (fast) | 1.194 V (fast) |
+| detector_trip | at least 3 | 5.061 (slow vdd=3.6) | 5.061 (slow vdd=3.6) |
+| detector_kick | at most 10 nA | 0.001863 nA (fast) | 0.001863 nA (fast) |
+| slow_ramp | at least 1.128 V | 1.194 V (fast) | 1.194 V (fast) |
+| ramp_peak_10us | at most 1.32 V | 1.209 V (slow) | 1.209 V (slow) |
+| ramp_peak_100us | at most 1.32 V | 1.21 V (slow) | 1.21 V (slow) |
+| ramp_peak_1ms | at most 1.32 V | 1.208 V (slow) | 1.208 V (slow) |
+| supply_step_peak | at most 1.32 V | 1.218 V (slow) | 1.218 V (slow) |
+| restart_peak | at most 1.32 V | 1.249 V (fast) | 1.25 V (fast) |
+| stress_nmos_gate | at most 3.6 V | 3.62 V (fast) | 3.62 V (fast) |
+| stress_pmos_gate | at most 3.6 V | 3.611 V (fast) | 3.611 V (fast) |
+| stress_nmos_vds | at most 5.3 V | 4.062 V (slow) | 4.066 V (slow) |
+| stress_pmos_vds | at most 5.3 V | 3.611 V (fast) | 3.611 V (fast) |
+| stress_npn_vbe | at most 1.6 V | 0.812 V (slow) | 0.8164 V (slow) |
+| stress_npn_veb | at most 1.6 V | 0.001845 V (slow) | 0.004114 V (fast) |
+| stress_npn_vcb | at most 5.1 V | 0.4604 V (fast) | 0.4605 V (fast) |
+| stress_npn_vce | at most 1.6 V | 1.087 V (slow) | 1.087 V (slow) |
+| supply_toggle | at most 2.5 % | 0.8945 % (fast) | 0.8994 % (fast) |
+| supply_step_excursion | at most 30 mV | 23.35 mV (fast) | 23.63 mV (fast) |
+| sense_loop | at most 0.1 | 0.004589 (fast sample 5) | 0.004627 (fast sample 13) |
 
 ![bgr_core layout](doc/plots/bgr_core_layout.png)
 
 ## Results
 
-All figures below come from one run of .ci/run (`signoff run signoff/ldo.toml`) on a clean clone, on the
-schematic with estimated wire loads and without a drawn layout, unless a row names another run. Corners
-are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case passives and bipolars) and fast (ff, 3.6 V,
-125 C, best case). Worst means the worst value over the corners that the row runs at. The verdict of that
-run is SIGNOFF OPEN, with every open row in signoff/pending.
+All figures below come from one run of .ci/run on a clean clone (`signoff run` on signoff/ldo.toml and
+signoff/bgr_core.toml), with bgr_core simulated from its extracted layout and the other cells from their
+schematics, unless a row names another run. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C,
+worst-case passives and bipolars) and fast (ff, 3.6 V, 125 C, best case). Worst means the worst value
+over the corners that the row runs at. The verdict of both configurations is SIGNOFF OPEN, with every open
+row in signoff/pending. The run took 17.7 minutes on four cores.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, VOUT error at code 16 | at most 2.5% | 0.010% | tt | met |
-| function_corners, VOUT error after trim | at most 2.5% | 0.147% | slow | met |
-| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2092 V | fast | met |
-| output_low, 3 sigma of 30 samples | at least 1.17 V | 1.1895 V | slow | met |
+| function_typical, VOUT error at code 16 | at most 2.5% | 0.013% | tt | met |
+| function_corners, VOUT error after trim | at most 2.5% | 0.145% | tt | met |
+| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2097 V | tt | met |
+| output_low, 3 sigma of 30 samples | at least 1.17 V | 1.1879 V | fast | met |
 | drift, box method after trim | at most 60 ppm/C | 10.2 ppm/C | slow | met |
-| trim_span at 27 C and 3.3 V | at least 12% | 12.161% | fast | met |
-| trim_step at 27 C and 3.3 V | at most 0.4% | 0.3975% | fast | met |
-| psrr_10k at 5 mA | at least 40 dB | 51.2 dB | slow | met |
-| pm_0ma | at least 45 deg | 64.9 deg | fast | met |
+| trim_span at 27 C and 3.3 V | at least 12% | 12.158% | fast | met |
+| trim_step at 27 C and 3.3 V | at most 0.4% | 0.3975% | tt | met |
+| psrr_10k at 5 mA | at least 40 dB | 51.1 dB | slow | met |
+| pm_0ma | at least 45 deg | 64.7 deg | fast | met |
 | pm_100ua | at least 45 deg | 74.3 deg | fast | met |
 | pm_5ma | at least 45 deg | 71.5 deg | fast | met |
-| pm_gate_0ma, loop broken at the pass gate | at least 45 deg | 49.3 deg | slow | met |
-| pm_gate_100ua | at least 45 deg | 46.7 deg | slow | met |
-| pm_gate_5ma | at least 45 deg | 48.1 deg | slow | met |
-| pm_ptat_loop | at least 45 deg | 70.4 deg | fast | met |
-| pm_ctat_loop | at least 45 deg | 85.7 deg | fast | met |
-| undershoot, 0.5 to 5 mA in 1 us | at most 300 mV | 71.6 mV | fast | met |
-| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 17.1 us | slow, 2.7 V | met |
-| bandgap_startup, VREF within 2% | at most 50 us | 12.6 us | slow, 2.7 V | met |
+| pm_gate_0ma, loop broken at the pass gate | at least 45 deg | 49.9 deg | slow | met |
+| pm_gate_100ua | at least 45 deg | 47.1 deg | slow | met |
+| pm_gate_5ma | at least 45 deg | 48.2 deg | slow | met |
+| pm_ptat_loop | at least 45 deg | 70.2 deg | fast | met |
+| pm_ctat_loop | at least 45 deg | 85.6 deg | fast | met |
+| undershoot, 0.5 to 5 mA in 1 us | at most 300 mV | 72.1 mV | fast | met |
+| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 17.7 us | slow, 2.7 V | met |
+| bandgap_startup, VREF within 2% | at most 50 us | 12.5 us | slow, 2.7 V | met |
 | power at 3.3 V, 27 C, no load | at most 650 uW | 389 uW | tt | met |
-| startup_peak, VOUT during the 10 us ramp | at most 1.32 V | 1.207 V | slow, 2.7 V | met |
+| startup_peak, VOUT during the 10 us ramp | at most 1.32 V | 1.209 V | slow, 2.7 V | met |
 | ramp_peak_10us, ramp_peak_100us, ramp_peak_1ms | at most 1.32 V | 1.210 V | slow, 100 us | met |
 | slow_ramp, final VOUT after a 1 ms ramp | at least 1.128 V | 1.194 V | fast | met |
 | restart, final VOUT from the zero-current state, kick required | at least 1.128 V | 1.194 V | fast | met |
+| restart_peak, VOUT on that restart | at most 1.32 V | 1.250 V | fast | met |
 | detector_trip, lowest running PTAT copy over the trip current | at least 3 | 5.06 | slow, 3.6 V | met |
 | detector_kick, kick current after release in a 5 mA supply step | at most 10 nA | 0.002 nA | fast | met |
-| supply_step_peak, VDD 3.6 to 2.7 V and back in 10 ns | at most 1.32 V | 1.219 V | slow | met |
-| supply_step_excursion, the same steps | at most 30 mV | 21.6 mV | fast | met |
-| supply_toggle, 1 MHz and 10 MHz rail toggles | at most 2.5% | 0.93% | fast | met |
-| sense_loop, adaptive-bias loop gain, 30 samples | at most 0.1 | 0.0048 | fast | met |
+| supply_step_peak, VDD 3.6 to 2.7 V and back in 10 ns | at most 1.32 V | 1.218 V | slow | met |
+| supply_step_excursion, the same steps | at most 30 mV | 23.6 mV | fast | met |
+| supply_toggle, 1 MHz and 10 MHz rail toggles | at most 2.5% | 0.90% | fast | met |
+| sense_loop, adaptive-bias loop gain, 30 samples | at most 0.1 | 0.0046 | fast | met |
 | stress_nmos_gate | at most 3.6 V | 3.620 V | fast | open |
 | stress_pmos_gate | at most 3.6 V | 3.611 V | fast | open |
-| stress_nmos_vds, stress_pmos_vds | at most 5.3 V | 4.04 V | slow | met |
+| stress_nmos_vds, stress_pmos_vds | at most 5.3 V | 4.07 V | slow | met |
 | stress on the npn13G2 (Vbe, Veb, Vce at most 1.6 V, Vcb at most 5.1 V) | | 1.09 V Vce | slow | met |
-| psrr_1m at 5 mA (stretch) | at least 20 dB | 57.5 dB | tt | met |
-| output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.2552 V | slow | missed |
+| psrr_1m at 5 mA (stretch) | at least 20 dB | 44.2 dB | fast | met |
+| output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.1463 V | fast | missed |
 | model_agreement | at most 4 mV | | | not built |
+| drift of the bandgap alone, signoff/bgr_core.toml | at most 60 ppm/C | 10.2 ppm/C | slow | met, listed |
 
 The two gate-stress rows are open because devices whose gates swing rail to rail see the whole 3.6 V
 supply, a few tenths of a millivolt more on the 10 ns supply edges, and the start-up detector's weak
-pull-down stack 3.62 V (the section above). The planted faults, a missing kick and two trim bits that
-drive each other's switches, each fail their row (restart and trim_step) in the same run.
+pull-down stack 3.62 V (the section above). The planted circuit faults, a missing kick and two trim bits
+that drive each other's switches, each fail their row (restart and trim_step) in the same run, and the
+planted layout fault, an npn unit of stack B wired to stack A, fails LVS of the drawn core.
 
 The same run prints these figures beside the rows.
 
@@ -208,19 +253,19 @@ The same run prints these figures beside the rows.
 |---|---|---|---|
 | load regulation, 0 to 5 mA | 0.053 mV/mA | | |
 | line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.11 and -0.07 mV/V | | |
-| settling into 1% after the load step's rise and fall | 1.12 and 1.12 us | 1.10 and 1.10 us | 1.18 and 1.16 us |
-| VOUT's mean shift during the supply toggles | -0.61 mV | -0.95 mV | -0.41 mV |
-| supply step excursion at no load and 5 mA | 15.7 and 16.0 mV | 15.3 and 13.4 mV | 16.3 and 21.6 mV |
+| settling into 1% after the load step's rise and fall | 1.14 and 1.13 us | 1.11 and 1.11 us | 1.19 and 1.17 us |
+| VOUT's mean shift during the supply toggles | -0.62 mV | -0.97 mV | -0.40 mV |
+| supply step excursion at no load and 5 mA | 14.3 and 16.2 mV | 14.4 and 14.3 mV | 14.1 and 23.6 mV |
 
-Output noise comes from `signoff sim signoff/ldo.toml noise --corner X` (schematic), which sign-off does
-not run because no row holds it.
+Output noise comes from the noise bench in `make schematic` on the same commit as the CI run (schematic,
+`signoff sim signoff/ldo.toml noise --schematic`). Sign-off does not run it, because no row holds it.
 
 | Output noise at 5 mA | tt | slow | fast |
 |---|---|---|---|
-| density at 1 kHz | 933 nV/√Hz | 833 nV/√Hz | 1099 nV/√Hz |
+| density at 1 kHz | 933 nV/√Hz | 833 nV/√Hz | 1098 nV/√Hz |
 | density at 10 kHz | 499 nV/√Hz | 464 nV/√Hz | 589 nV/√Hz |
-| density at 100 kHz | 299 nV/√Hz | 239 nV/√Hz | 412 nV/√Hz |
-| integral from 10 Hz to 100 kHz | 146 uV rms | 130 uV rms | 179 uV rms |
+| density at 100 kHz | 305 nV/√Hz | 244 nV/√Hz | 419 nV/√Hz |
+| integral from 10 Hz to 100 kHz | 146 uV rms | 131 uV rms | 180 uV rms |
 
 The drawn core's configuration, signoff/bgr_core.toml, holds one row, the drift of the bandgap alone
 after a trim of VREF to 0.600 V at 27 C and 3.3 V, at most 60 ppm/C. Its bench simulates bgr_core from

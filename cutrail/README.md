@@ -79,6 +79,14 @@ The trim bench refers its drift to VREF at 27 C rather than to 0.600 V, so at th
 
 `python3 -m cutrail.stress` is a command bench. It runs the 10 us start-up ramp at no load and 5 mA, VDD stepping between 2.7 and 3.6 V with 10 ns edges at no load and 5 mA, and the zero-state restart, maps every MOS and npn13G2 of the flattened netlist to its terminal nets, and prints the largest |Vgs|, |Vgd| and |Vds| of each MOS class and the largest junction voltages of the npn13G2. `stress_devices.txt` in the run folder lists every device, worst first, with the case that gave each figure.
 
+## Comparison of two runs
+
+`python3 -m cutrail.compare CONFIG SCHEMATIC_CSV EXTRACTED_CSV` reads the spec/values.csv of two runs and
+prints, for every row of the configuration and its included limits, the worst value on each netlist with
+the condition that gave it. The worst is the value with the least margin to the row's limits. A run with
+no value at a condition where the other has one says so in its cell. `make compare` runs it on the
+schematic run of `make schematic` and the last `signoff run`.
+
 ## Tests
 
 Install `requirements.txt` and run `python3 -m pytest tests` from the project root. The trim and bandgap tests run ngspice on the behavioural stand-ins in `tests/cases/trim` and `tests/cases/bandgap`, whose answers are known in closed form.
