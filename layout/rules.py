@@ -45,7 +45,7 @@ class Violation:
     limit: float
     text: str
 
-    def brief(self):
+    def measure(self):
         if math.isinf(self.figure):
             return "with no substrate tie"
         if self.rule == "LU.b":
@@ -331,7 +331,7 @@ def report(groups):
     for group, violations in groups.items():
         count = f"{len(violations)} violation" + ("" if len(violations) == 1 else "s")
         top = worst(group, violations)
-        summary = f"worst {top.rule} {top.brief()} at ({top.x:.3f}, {top.y:.3f}) um" if top else "clean"
+        summary = f"worst {top.rule} {top.measure()} at ({top.x:.3f}, {top.y:.3f}) um" if top else "clean"
         lines.append(f"{group:<10} {count:<14} {summary}")
         for violation in sorted(violations, key=lambda violation: (violation.rule, violation.x, violation.y)):
             lines.append(f"    {violation.rule} at ({violation.x:.3f}, {violation.y:.3f}) um: {violation.text}")
