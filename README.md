@@ -197,7 +197,7 @@ signoff/bgr_core.toml), with bgr_core simulated from its extracted layout and th
 schematics, unless a row names another run. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C,
 worst-case passives and bipolars) and fast (ff, 3.6 V, 125 C, best case). Worst means the worst value
 over the corners that the row runs at. The verdict of both configurations is SIGNOFF OPEN, with every open
-row in signoff/pending. The run took 17.7 minutes on four cores.
+row in signoff/pending. The run took 17 minutes on four cores.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
