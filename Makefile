@@ -1,8 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ldo.toml
-RUNS := build/signoff/ldo.sim
 
-.PHONY: setup test pytest signoff demo plots crossings layout extract layout-plot rules schematic compare clean
+.PHONY: setup test pytest signoff datasheet crossings layout extract layout-plot rules schematic compare clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -18,14 +17,12 @@ signoff: extract
 
 test: pytest rules signoff
 
-# typical-corner start-up, regulation and loop gain, with their plots
-demo: setup extract
-	rm -rf $(RUNS)
-	for bench in reg startup loop; do \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-		mkdir -p $(RUNS)/$$bench && cp -r build/signoff/ldo.sim.$$bench/spec/$$bench/* $(RUNS)/$$bench/; \
-	done
-	$(PYTHON) -m cutrail.plots $(RUNS) doc/plots
+# the datasheet's curves and table of characteristics from the last whole run of signoff/ldo.toml
+SPEC := build/signoff/ldo/spec
+
+datasheet:
+	$(PYTHON) -m cutrail.plots $(SPEC) doc/plots
+	$(PYTHON) -m cutrail.datasheet $(SPEC) doc/characteristics.rst
 
 # the shortest bench of the bandgap, the regulator and the start-up at the crossings, outside CI, for doc/crossings.md
 CROSSINGS := build/crossings

@@ -284,7 +284,7 @@ bgr_startup are schematics.
 The trim bench with 300 samples at each corner, outside CI, is recorded in doc/notes/trim-300-samples.md,
 and the crossings of process, temperature, supply and the passive corners in doc/crossings.md.
 
-The plots below come from `make demo` (schematic, tt).
+The plots below come from `make datasheet` on the CI run (extracted core).
 
 | Start-up | Regulation | Loop gain |
 |---|---|---|
@@ -301,8 +301,8 @@ The project needs these on the machine:
 | IHP SG13G2 kit under $PDK_ROOT | models, and the PCells and rule decks of the drawn core |
 | Python 3 with numpy, matplotlib, pytest and klayout | measurements, the trim procedure, plots, tests, the layout script and the layout rule script (requirements.txt) |
 
-`make demo` sets up the Python packages, draws and extracts the core, runs the typical-corner start-up,
-regulation and loop-gain benches and writes the three plots to doc/plots. `make test` sets up the same
+`make datasheet`, after a whole run of signoff/ldo.toml, writes the datasheet's curves to doc/plots and
+its table of characteristics to doc/characteristics.rst. `make test` sets up the Python
 packages, runs the tests in tests/, draws the core and checks it with the project's own LU.b and
 wide-line spacing script (`make rules`, compared with the kit's deck in doc/notes/rule-script.md),
 extracts it, and then runs `signoff run` whole on signoff/ldo.toml and signoff/bgr_core.toml. CI runs
