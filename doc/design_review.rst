@@ -24,7 +24,7 @@ First review
      - critical
      - R2/R1 and R3 come from a DC temperature sweep of the bare core with the kit's models. The trim LSB is
        sized for the kit's PTAT share, and the codes bench sets 27 C and 3.3 V itself.
-     - The trim bench (drift row at tt, slow and fast) and the codes bench (trim_span_27c and trim_step_27c at each process corner). The error-budget test against the card's zero-drift ratio is not built yet and stands in signoff/pending.
+     - The trim bench (drift row at tt, slow and fast) and the codes bench (trim_span_27c and trim_step_27c at each process corner). tests/test_budget.py holds the kit card's zero-drift R2/R1 within 6.6 to 7.5 and the step table to the codes bench's span and largest step.
    * - R2
      - A Miller capacitor from VOUT to the gate gives only 38 dB of rejection at 10 kHz.
      - critical
@@ -82,7 +82,7 @@ First review
      - Amplifier offsets were treated as PTAT, but the trim turns a constant offset into drift.
      - minor
      - Both offsets are in the VOUT budget, and M1 and M2 run in strong inversion.
-     - The output_high and output_low rows at three sigma. The error-budget test with a constant offset is not built yet.
+     - The output_high and output_low rows at three sigma, and tests/test_budget.py, which trims a constant offset in the budget's model and finds -0.327 of it at 125 C.
 
 Second review
 -------------
