@@ -422,12 +422,18 @@ class Row:
                   for part in self.parts]
         return rss(errors)
 
-    def trimmed(self, core, temperature):
-        errors = []
+    def _residuals(self, core, temperature):
         for part in self.parts:
             present = {k: v for k, v in part.items() if k != "trimmed_with"}
-            errors.append(core.residual(temperature, trimmed_with=part.get("trimmed_with"), **present))
-        return rss(errors)
+            yield core.residual(temperature, trimmed_with=part.get("trimmed_with"), **present)
+
+    def trimmed(self, core, temperature):
+        return rss(self._residuals(core, temperature))
+
+    def span(self, core):
+        """Sigma of the trimmed error's change from -40 to 125 C, which sets a sample's drift."""
+        cold, hot = min(TEMPERATURES), max(TEMPERATURES)
+        return rss(h - c for h, c in zip(self._residuals(core, hot), self._residuals(core, cold)))
 
 
 def constant(value):
@@ -492,17 +498,19 @@ def budget(root=kit.ROOT, models=kit.MODELS):
     for row in rows(core, root, models):
         table.append({"name": row.name, "key": row.key, "sigma": row.sigma, "unit": row.unit,
                       "sensitivity": row.sensitivity(core), "untrimmed": row.untrimmed(core),
-                      "trimmed": {temperature: row.trimmed(core, temperature) for temperature in TEMPERATURES}})
+                      "trimmed": {temperature: row.trimmed(core, temperature) for temperature in TEMPERATURES},
+                      "span": row.span(core)})
     rounding = quantisation(core, step_ratios(core))
     table.append({"name": "trim quantisation", "key": None, "sigma": None, "unit": "", "sensitivity": None,
-                  "untrimmed": 0.0, "trimmed": rounding})
+                  "untrimmed": 0.0, "trimmed": rounding, "span": rounding[max(TEMPERATURES)] - rounding[min(TEMPERATURES)]})
 
     totals = {}
     for load, left_out in (("no load", "ea_offset_5ma"), ("5 mA", "ea_offset_0ma")):
         kept = [entry for entry in table if entry["key"] != left_out]
         totals[load] = {"untrimmed": rss(entry["untrimmed"] for entry in kept),
                         "trimmed": {temperature: rss(entry["trimmed"][temperature] for entry in kept)
-                                    for temperature in TEMPERATURES}}
+                                    for temperature in TEMPERATURES},
+                        "span": rss(entry["span"] for entry in kept)}
     return {"nominal": nominal, "rows": table, "totals": totals}
 
 
@@ -514,16 +522,18 @@ def format_sigma(value, unit):
 
 def format_table(result):
     nominal = result["nominal"]
-    header = ("Contributor", "Sigma", "dVOUT/dx", "Untrimmed", "-40 C", "27 C", "125 C")
+    header = ("Contributor", "Sigma", "dVOUT/dx", "Untrimmed", "-40 C", "27 C", "125 C", "125 less -40 C")
     lines = []
     for entry in result["rows"]:
         sigma = format_sigma(entry["sigma"], entry["unit"]) if entry["sigma"] is not None else "half step"
         sensitivity = f"{entry['sensitivity']:.4g} V/{entry['unit'] or '1'}" if entry["sensitivity"] is not None else ""
         trimmed = [f"{entry['trimmed'][t] / nominal * 100:.3f} %" for t in TEMPERATURES]
-        lines.append((entry["name"], sigma, sensitivity, f"{entry['untrimmed'] / nominal * 100:.3f} %", *trimmed))
+        lines.append((entry["name"], sigma, sensitivity, f"{entry['untrimmed'] / nominal * 100:.3f} %", *trimmed,
+                      f"{entry['span'] / nominal * 100:.3f} %"))
     for load, total in result["totals"].items():
         trimmed = [f"{total['trimmed'][t] / nominal * 100:.3f} %" for t in TEMPERATURES]
-        lines.append((f"total, {load}", "", "", f"{total['untrimmed'] / nominal * 100:.3f} %", *trimmed))
+        lines.append((f"total, {load}", "", "", f"{total['untrimmed'] / nominal * 100:.3f} %", *trimmed,
+                      f"{total['span'] / nominal * 100:.3f} %"))
     widths = [max(len(line[column]) for line in (header, *lines)) for column in range(len(header))]
     rule = "  ".join("-" * width for width in widths)
     text = [rule, "  ".join(word.ljust(width) for word, width in zip(header, widths)), rule]

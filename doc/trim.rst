@@ -1,0 +1,139 @@
+Trim procedure
+==============
+
+Each part is trimmed once, at 27 C, by choosing the code on TRIM0 to TRIM4 that brings VOUT nearest
+1.200 V. The code switches rppd branches of R1 in the bandgap core and with them the PTAT weight, which sets
+both VOUT's level and its drift. Code 16 is the untrimmed default, VOUT rises with the code, and one step is
+0.388 to 0.397% of VOUT. The tester measures VOUT at code 16, takes a code from the step table, measures that
+code and its two neighbours, and keeps the nearest. The chip's fuse or register bank then holds the code as
+static levels on the five pins.
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Die temperature
+     - 27 C within 3 C
+   * - VDD
+     - 3.3 V within 10 mV, from a source that settles within 1 us after the regulator's load changes
+   * - Load
+     - none beyond the IP's own divider, VOUT measured by a high-impedance meter
+   * - Load capacitor
+     - the 1 nF cap_cmim on VOUT, as in the application
+
+The step table and the budget's trimmed errors hold for a trim at 27 C. A trim 3 C away moves the error at
+the ends of the range by about 1% of the part's constant errors, 0.006% of VOUT at one sigma. The supply
+hardly matters, since VOUT moves by 0.1 mV between 2.7 and 3.6 V, but the trim and its checks run at one
+supply so that the readings compare.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Pin
+     - Tester
+     - Use
+   * - VDD
+     - force 3.3 V
+     - supply
+   * - VSS
+     - ground
+     - ground, and the meter's low side through its own contact
+   * - VOUT
+     - measure
+     - Kelvin contact to the meter, no current drawn
+   * - TRIM0 to TRIM4
+     - set through the fuse or register bank, or forced to 0 V or VDD
+     - code, TRIM4 the MSB, high sets a bit
+
+Procedure
+---------
+
+1. Apply 3.3 V with code 16 and wait 100 us. The start-up row allows 50 us, and the slowest start measured is
+   17.7 us (slow, 2.7 V, extracted core).
+2. Measure VOUT at code 16. This is the untrimmed value V16.
+3. Take the code c whose table ratio puts V16 times the ratio nearest 1.200 V. The table is RATIOS in
+   ``cutrail/trim_table.py``, and ``nearest_code`` in the same file makes the choice.
+4. Set c, wait, and measure VOUT. Do the same at c - 1 and c + 1, leaving out a neighbour beyond 0 or 31.
+5. Keep the code whose VOUT lies nearest 1.200 V, write it to the fuses, and apply the checks below at that
+   code after the write.
+
+The table predicts VOUT at its code within 0.11% over the 30 samples of the trim bench at tt, so the code
+from step 3 is kept nearly every time. The neighbours cover what the table cannot know: the PTAT share of
+each part, which mismatch moves by up to a few percent, and the branches' own mismatch, which moves a step
+by a fraction of a percent of itself. The trim bench runs these steps on every sample (``cutrail/trim.py``).
+
+Time
+----
+
+A code change settles through the bandgap's loops, its VREF filter and the regulator's loop. In a transient
+at tt with the extracted core (a scratch deck with the trim bench's cells, 100 ns pin edges through 1 kOhm),
+VOUT settled within 0.1 mV of its final value 10.2 us after a change from code 16 to 24 (37.5 mV), and 7.5 us
+after the change from 24 to 23, where four bits switch at once. We wait 20 us after every change, twice
+what we measured. The four readings then take 0.1 ms of settling, and the meter's own integration time is
+the larger part of the trim.
+
+Tester accuracy
+---------------
+
+One step is 4.66 to 4.77 mV. The budget counts the quantisation as uniform over half of the mean step, 2.33 mV
+either side of 1.200 V at 27 C, 0.113% at one sigma. The tester's error comes on top of that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Meter figure
+     - Needed
+     - Why
+   * - Resolution
+     - 0.1 mV or finer
+     - a fortieth of a step, so that the nearest of three codes is never chosen by a rounding of the reading
+   * - Repeatability between readings
+     - 0.1 mV
+     - a wrong neighbour is kept only when two codes lie within this of 1.200 V either side
+   * - Absolute accuracy, reference and contacts included
+     - ±0.3 mV
+     - it shifts every part by the same amount, and at ±0.025% of VOUT it stays an eighth of the half step
+   * - Noise bandwidth
+     - 1 kHz or less
+     - VOUT carries 150 uV rms from 10 Hz to 100 kHz (tt, 5 mA). Below 1 kHz that is about 30 uV.
+
+With these, VOUT after the trim lies within 2.7 mV of 1.200 V at 27 C: half the largest step, 2.39 mV, and
+the meter's 0.3 mV.
+
+Pass and fail
+-------------
+
+The tester fails a part on any of these checks, all at 27 C and 3.3 V without load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Check
+     - Passes when
+   * - VOUT at code 16
+     - 1.132 to 1.283 V, the band from which some code reaches 1.200 V within 2.7 mV
+   * - Step from c - 1 to c and from c to c + 1
+     - each 3.6 to 6.0 mV, rising with the code
+   * - VOUT at the chosen code, after the fuses are written
+     - 1.1973 to 1.2027 V
+   * - Code read back from the fuses
+     - the chosen code
+
+The first check finds a part outside the trim's reach. The budget's untrimmed sigma is 1.21%, so at every
+process corner such a part lies more than 4.4 sigma from the nominal untrimmed VOUT and most likely has a
+defect. The step check
+catches a switch that is stuck or a bit swapped in the fuse wiring, which the codes bench's planted fault
+shows as a step far from 0.39%. The steps themselves lie between 0.388 and 0.397% of 1.200 V at every
+process corner, and the check's band leaves room for the branches' mismatch around that. The last two checks
+close the trim.

@@ -90,3 +90,22 @@ schematic run of `make schematic` and the last `signoff run`.
 ## Tests
 
 Install `requirements.txt` and run `python3 -m pytest tests` from the project root. The trim and bandgap tests run ngspice on the behavioural stand-ins in `tests/cases/trim` and `tests/cases/bandgap`, whose answers are known in closed form.
+
+## Error budget
+
+`python3 -m cutrail.budget` prints the error budget of VOUT, and `python3 -m cutrail.budget --table` the step table that `trim_table.py` holds. Both run on a DC model of bgr_core: the npn13G2 on the kit's VBIC card and temperature law, R1 as the network that the netlist draws with the kit's rppd law, and ideal mirrors, amplifiers and divider into which each mismatch contributor is put. `kit.py` reads the device sizes from cells/ and the mismatch, rppd and VBIC figures from the kit's ngspice library, and a missing instance, parameter or unreadable expression raises ValueError. The switches' on-resistance and the devices' gm and drain current come from operating points of the schematic regulator and are listed at the top of `budget.py`.
+
+`mismatch_sigmas()` returns one sigma of each contributor under the names that the behavioural model takes.
+
+| Name | Unit | Contributor |
+|---|---|---|
+| area_error | relative | stack B's area over stack A's, summed over both levels |
+| ptat_offset, ctat_offset | V | input offset of each bgr_amp |
+| ptat_mirror_error | relative | M1 over M2 |
+| ptat_copy_error | relative | M3 over M2 |
+| ctat_copy_error | relative | M7 over M6, with the degeneration |
+| r1_error, r2_error, r3_error | relative | R1's network at code 16, R2, R3 |
+| ea_offset_0ma, ea_offset_5ma | V | error amplifier offset at VFB, no load and 5 mA |
+| divider_error | relative | the divider's gain |
+
+The trim is applied to the model as production applies it, by scaling R1's conductance until VOUT at 27 C is back at its nominal value. doc/error_budget.rst gives the table and its comparison with the mismatch runs.
