@@ -13,11 +13,10 @@ import sys
 import numpy as np
 
 from cutrail import kit
+from cutrail.trim_table import CODES, DEFAULT_CODE
 
 TRIM_TEMPERATURE = 27.0
 TEMPERATURES = (-40.0, 27.0, 125.0)
-DEFAULT_CODE = 16
-CODES = range(32)
 DIVIDER_GAIN = 2.0
 KELVIN = 273.15
 BOLTZMANN_OVER_CHARGE = 1.380662e-23 / 1.602189e-19
@@ -119,7 +118,7 @@ class Core:
         network, switches, reached, frontier = {}, {}, {"PTAT"}, ["PTAT"]
         while frontier:
             node = frontier.pop()
-            for name, (nets, model, parameters) in self.devices.items():
+            for name, (nets, model, _) in self.devices.items():
                 if model == "rppd":
                     ends = nets[:2]
                 elif model == "sg13_hv_nmos" and nets[1].startswith("DRIVE"):
@@ -194,6 +193,7 @@ class Core:
         if r2_over_r1 is not None:
             r2 = r2_over_r1 / self.r1_conductance(DEFAULT_CODE, TRIM_TEMPERATURE) * r2 / self.resistance("XR2", TRIM_TEMPERATURE)
         r3 = self.resistance("XR3", temperature) * (1 + error("r3_error"))
+        # An area error is summed over both levels, so each level takes half of it.
         stack_a = Npn(self.npn_card, 1 + error("area_a") / 2)
         stack_b = Npn(self.npn_card, 1 + error("area_error") / 2 + error("area_a") / 2)
 
@@ -205,6 +205,8 @@ class Core:
             return top_a - top_b - error("ptat_offset")
 
         low, high = 1e-8, 1e-3
+        if not imbalance(low) > 0 > imbalance(high):
+            raise ValueError(f"no PTAT current between {low:g} and {high:g} A balances the core at {temperature:g} C")
         for _ in range(64):
             middle = math.sqrt(low * high)
             if imbalance(middle) > 0:
@@ -224,11 +226,11 @@ class Core:
         scale = 1.0
         for _ in range(20):
             here = self.vout(TRIM_TEMPERATURE, conductance_scale=scale, **errors)
+            if abs(here - target) < 1e-9:
+                return scale
             slope = (self.vout(TRIM_TEMPERATURE, conductance_scale=scale * 1.001, **errors) - here) / (scale * 0.001)
             scale -= (here - target) / slope
-            if abs(here - target) < 1e-9:
-                break
-        return scale
+        raise ValueError(f"the trim of R1 did not bring VOUT back to {target:.6f} V")
 
     def residual(self, temperature, trimmed_with=None, **errors):
         """VOUT's error at a temperature after the one-temperature trim, against nominal.

@@ -18,7 +18,7 @@ into R3. The mirrors, the amplifiers and the divider are ideal unless an error i
 
 Each error enters the model where it acts in the circuit. An amplifier offset adds to the voltage that its
 loop holds, a mirror error scales its copy, and a resistor error scales its resistor. The trim is applied as
-production applies it: R1's conductance is scaled until VOUT at 27 C returns to its nominal value, and the
+production applies it. R1's conductance is scaled until VOUT at 27 C returns to its nominal value, and the
 error left at another temperature is the row's trimmed figure. An error that is PTAT in form, such as the
 stacks' area ratio or R1 itself, is then trimmed away. A constant one turns into about -0.35 of itself at
 125 C. This is slightly more than the -0.327 of a pure (1 - T/300 K), because the card's NF rises by

@@ -67,9 +67,9 @@ Procedure
    code after the write.
 
 The table predicts VOUT at its code within 0.11% over the 30 samples of the trim bench at tt, so the code
-from step 3 is kept nearly every time. The neighbours cover what the table cannot know: the PTAT share of
-each part, which mismatch moves by up to a few percent, and the branches' own mismatch, which moves a step
-by a fraction of a percent of itself. The trim bench runs these steps on every sample (``cutrail/trim.py``).
+from step 3 is kept nearly every time. The neighbours cover what the table cannot know. Mismatch moves the
+PTAT share of each part by up to a few percent, and the branches' own mismatch moves a step by a fraction
+of a percent of itself. The trim bench runs these steps on every sample (``cutrail/trim.py``).
 
 Time
 ----
@@ -107,8 +107,8 @@ either side of 1.200 V at 27 C, 0.113% at one sigma. The tester's error comes on
      - 1 kHz or less
      - VOUT carries 150 uV rms from 10 Hz to 100 kHz (tt, 5 mA). Below 1 kHz that is about 30 uV.
 
-With these, VOUT after the trim lies within 2.7 mV of 1.200 V at 27 C: half the largest step, 2.39 mV, and
-the meter's 0.3 mV.
+With these, VOUT after the trim lies within 2.7 mV of 1.200 V at 27 C, which is half the largest step of
+2.39 mV and the meter's 0.3 mV.
 
 Pass and fail
 -------------

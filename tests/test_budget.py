@@ -76,6 +76,11 @@ def test_ctat_weight_error_leaves_065_v_over_the_range(core):
     assert (cold - hot) / epsilon == pytest.approx(0.65, rel=0.1)
 
 
+def test_unsolvable_core_fails(core):
+    with pytest.raises(ValueError, match="balances"):
+        core.vout(27, ptat_offset=1.0)
+
+
 def test_rss_known_answer():
     assert budget.rss([3e-3, -4e-3]) == pytest.approx(5e-3)
     with pytest.raises(ValueError):

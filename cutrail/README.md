@@ -93,7 +93,7 @@ Install `requirements.txt` and run `python3 -m pytest tests` from the project ro
 
 ## Error budget
 
-`python3 -m cutrail.budget` prints the error budget of VOUT, and `python3 -m cutrail.budget --table` the step table that `trim_table.py` holds. Both run on a DC model of bgr_core: the npn13G2 on the kit's VBIC card and temperature law, R1 as the network that the netlist draws with the kit's rppd law, and ideal mirrors, amplifiers and divider into which each mismatch contributor is put. `kit.py` reads the device sizes from cells/ and the mismatch, rppd and VBIC figures from the kit's ngspice library, and a missing instance, parameter or unreadable expression raises ValueError. The switches' on-resistance and the devices' gm and drain current come from operating points of the schematic regulator and are listed at the top of `budget.py`.
+`python3 -m cutrail.budget` prints the error budget of VOUT, and `python3 -m cutrail.budget --table` the step table that `trim_table.py` holds. Both run on a DC model of bgr_core. Its npn13G2 follow the kit's VBIC card and temperature law, R1 is the network that the netlist draws with the kit's rppd law, and the mirrors, amplifiers and divider are ideal until a mismatch contributor is put into them. `kit.py` reads the device sizes from cells/ and the mismatch, rppd and VBIC figures from the kit's ngspice library, and a missing instance, parameter or unreadable expression raises ValueError. The switches' on-resistance and the devices' gm and drain current come from operating points of the schematic regulator and are listed at the top of `budget.py`.
 
 `mismatch_sigmas()` returns one sigma of each contributor under the names that the behavioural model takes.
 

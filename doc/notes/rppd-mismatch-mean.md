@@ -2,7 +2,7 @@
 
 While we checked the error budget's rppd sigmas against the kit, we drew 200 seeds of three lone rppd
 resistors under res_typ_mismatch (ngspice op, one seed a run) and compared their conductance with the
-nominal card. The sigmas agreed with the budget's formula within the sampling error: 0.34% against
+nominal card. The sigmas agreed with the budget's formula within the sampling error, 0.34% against
 0.33% for 1 x 30 um, and 0.53% against 0.52% for 0.5 x 30 um. The means did not sit at the nominal
 values. The 1 x 30 um resistor's conductance averaged 0.12% low and the 0.5 x 30 um one 0.08% low, five
 times the standard error of the mean.
