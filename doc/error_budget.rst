@@ -303,5 +303,49 @@ signoff/ldo.toml codes --corner X``, extracted core).
      - 0.3975 %
 
 The table gives a span of 12.155% and steps of 0.388 to 0.397% at a VOUT of 1.200 V at code 16. At slow and
-fast the bipolar corner moves the PTAT share a little, which tilts the ratios by up to 0.028%, a fourteenth
-of a step. The trim's check of the two neighbours takes that up.
+fast the corner's rppd and bipolar cards move the PTAT share a little, which tilts the ratios by up to
+0.028%, a fourteenth of a step. The model run with those cards follows the bench within 0.005% at both
+corners, so the tilt is the cards' and not an error of the table. The trim's check of the two neighbours
+takes it up.
+
+With this table the trim bench gives the figures below (``signoff sim signoff/ldo.toml trim --corner X``,
+extracted core, the nominal run and 30 samples at each corner). At every corner and in every sample the
+table's first candidate is the one that the uniform 0.39% table before it gave, so each run chose the same
+codes and printed the same figures as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Code of the nominal run
+     - 16
+     - 15
+     - 17
+   * - function_corners
+     - 0.1451 %
+     - 0.1421 %
+     - 0.0889 %
+   * - drift
+     - 7.95 ppm/C
+     - 10.19 ppm/C
+     - 9.04 ppm/C
+   * - output_high, 3 sigma of 30 samples
+     - 1.2097 V
+     - 1.2069 V
+     - 1.2071 V
+   * - output_low, 3 sigma of 30 samples
+     - 1.1887 V
+     - 1.1892 V
+     - 1.1879 V
+   * - output_untrimmed, 3 sigma band
+     - 1.1502 to 1.2456 V
+     - 1.1564 to 1.2517 V
+     - 1.1463 to 1.2419 V
+   * - Runs that kept the table's candidate
+     - 30 of 31
+     - 30 of 31
+     - 30 of 31
