@@ -269,9 +269,8 @@ and 11.3 mV from 1.200 V, which is the budget's trimmed three sigma at 125 C, 9.
 so a drift above 60 ppm/C is a sample beyond about 2.5 sigma, one in a hundred, which is what the 300-sample
 run found.
 
-The 30-sample run chose the same code in every sample with the step table of this budget as it did with the
-uniform 0.39% table before it. The table predicted VOUT at its candidate code within 0.11% (0.028% rms), and
-the candidate was kept in 30 of 31 runs, the nominal run included.
+In the 30-sample run the step table predicted VOUT at its candidate code within 0.11% (0.028% rms), and the
+candidate was kept in 30 of 31 runs, the nominal run included.
 
 Step table
 ----------
