@@ -31,6 +31,38 @@ weighted by gm·R/(1 + gm·R). The amplifier offsets are taken as constant over 
 amplifier's offset is the pair difference of Vth and current factor of its input pair, its load or folding
 devices and its mirror, referred to the input through the devices' gm and drain current at tt.
 
+We checked the model against the transistors with a scratch deck of the regulator at tt, extracted core
+and code 16, with a 1 mV source in series with each amplifier's input, and with the code moved to 17 and 20.
+Operating points at -40, 27 and 125 C give these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Transistors
+     - Model
+     - Temperatures
+   * - dVOUT over the PTAT amplifier's offset
+     - -4.038 V/V
+     - -4.035 V/V
+     - the same within 0.02% at all three
+   * - dVOUT over the CTAT amplifier's offset
+     - 0.5747 V/V
+     - 0.5747 V/V
+     - the same within 0.04%
+   * - dVOUT over the error amplifier's offset
+     - 1.999 V/V
+     - 2 V/V
+     - the same within 0.07%
+   * - Change from code 16 to 17 at -40 and 125 C, over its change at 27 C
+     - 0.770, 1.344
+     - 0.771, 1.340
+     -
+
+The amplifiers' offsets therefore act as constants over temperature, and the trim's correction has the
+model's shape within 0.3%.
+
 Against the transistors, the model gives VOUT 1.1936 V at code 16, 0.5% below the schematic regulator,
 because it leaves out the amplifiers' systematic offsets and the mirrors' output conductance. Its
 zero-drift R2/R1 is 6.65, against 6.53 from the transistor sweep that sized the core, so its nominal drift
