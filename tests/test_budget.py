@@ -232,3 +232,17 @@ def test_command_line(capsys):
     assert budget.main(["--bogus"]) == 2
     assert budget.main(["--table"]) == 0
     assert capsys.readouterr().out.startswith("RATIOS = (")
+
+
+def test_box_drift_known_answer_in_both_orders():
+    temperatures = [-40, 27, 125]
+    assert budget.box_drift(temperatures, [1.001, 1.0, 0.999]) == pytest.approx(0.002 / 165 * 1e6)
+    assert budget.box_drift(temperatures, [0.999, 1.0, 1.001]) == pytest.approx(0.002 / 165 * 1e6)
+    assert budget.box_drift(temperatures, [1.0, 1.0, 1.003]) == pytest.approx(0.003 / 165 * 1e6)
+
+
+def test_interpolation_through_three_points():
+    table = {-40.0: 103.1, 27.0: 133.7, 125.0: 187.2}
+    for temperature, value in table.items():
+        assert budget.interpolate(table, temperature) == pytest.approx(value)
+    assert table[27.0] < budget.interpolate(table, 80.0) < table[125.0]
