@@ -25,6 +25,7 @@ BOLTZMANN_OVER_CHARGE = 1.380662e-23 / 1.602189e-19
 # @n[gm] and @n[ids] of each device), as transconductance and drain current in S and A.
 # The switch is XMT4 with its gate at VDD, read as Vds over Ids.
 SWITCH_ON_RESISTANCE = {-40.0: 103.1, 27.0: 133.7, 125.0: 187.2}
+SWITCH_SIZE = {"w": 14e-6, "l": 0.6e-6, "ng": 2}
 CORE_MIRRORS = {
     "XMP1": {-40.0: (30.44e-6, 3.119e-6), 27.0: (30.23e-6, 4.023e-6), 125.0: (29.06e-6, 5.321e-6)},
     "XMP6": {-40.0: (80.10e-6, 8.640e-6), 27.0: (64.24e-6, 7.641e-6), 125.0: (45.86e-6, 6.099e-6)},
@@ -90,6 +91,7 @@ class Core:
     """
 
     def __init__(self, root=kit.ROOT, rppd=None, npn=None):
+        self.root = root
         self.rppd = rppd or kit.Rppd()
         self.npn_card = npn or kit.npn_card()
         self.devices = kit.instances("bgr_core", root)
@@ -136,6 +138,10 @@ class Core:
                         frontier.append(other)
         if not switches or len(set(switches.values())) != 5:
             raise ValueError(f"bgr_core: R1 network has switches for bits {sorted(switches.values())}, expected 0 to 4")
+        for name in switches:
+            geometry = kit.size("bgr_core", name, "sg13_hv_nmos", self.root)
+            if any(not math.isclose(geometry[key], SWITCH_SIZE[key], rel_tol=1e-6) for key in SWITCH_SIZE):
+                raise ValueError(f"bgr_core: {name} is not the size whose on-resistance the budget holds")
         return network, switches
 
     def branch_conductance(self, name, code, temperature, errors):
@@ -317,14 +323,14 @@ def rss(values):
     return math.sqrt(sum(float(value) ** 2 for value in values))
 
 
-def mirror_parts(name, root=kit.ROOT, models=kit.MODELS, degeneration=None):
-    """A copy's current error as parts, each a function of temperature at one sigma.
+def mirror_parts(name, master, root=kit.ROOT, models=kit.MODELS, degeneration=None):
+    """A copy's current error against its master as parts, each a function of temperature at one sigma.
 
     The Vth part follows the master's gm/Id over temperature, and with degeneration its
     resistor's mismatch is a part of its own. The current-factor part is a constant ratio.
     """
     vth, factor = pair_sigmas("bgr_core", name, "pmos", root, models)
-    point = CORE_MIRRORS[name]
+    point = CORE_MIRRORS[master]
     if degeneration is None:
         return [lambda temperature: vth * interpolate({t: gm / current for t, (gm, current) in point.items()}, temperature),
                 lambda temperature: factor]
@@ -345,7 +351,7 @@ def mirror_parts(name, root=kit.ROOT, models=kit.MODELS, degeneration=None):
             lambda temperature: factor / (1 + loop(temperature))]
 
 
-def r1_sigma(core, root=kit.ROOT):
+def r1_sigma(core):
     """Relative sigma of R1's conductance at code 16 from each rppd of its network."""
     nominal = core.r1_conductance(DEFAULT_CODE)
     terms = []
@@ -382,16 +388,16 @@ def mismatch_sigmas(root=kit.ROOT, models=kit.MODELS):
     stacks = stack_sigmas(core, models)
     rppd = core.rppd
     mirrors = {key: rss(part(TRIM_TEMPERATURE) for part in parts) for key, parts in (
-        ("ptat_mirror_error", mirror_parts("XMP1", root, models)),
-        ("ptat_copy_error", mirror_parts("XMP1", root, models)),
-        ("ctat_copy_error", mirror_parts("XMP6", root, models, "XRD6")))}
+        ("ptat_mirror_error", mirror_parts("XMP2", "XMP1", root, models)),
+        ("ptat_copy_error", mirror_parts("XMP3", "XMP1", root, models)),
+        ("ctat_copy_error", mirror_parts("XMP7", "XMP6", root, models, "XRD7")))}
     amplifier = rss(amplifier_offset_terms(root, models).values())
     return {
         "area_error": rss(stacks.values()),
         "ptat_offset": amplifier,
         "ctat_offset": amplifier,
         **mirrors,
-        "r1_error": r1_sigma(core, root),
+        "r1_error": r1_sigma(core),
         "r2_error": rppd.sigma(**{k: core.resistors["XR2"][k] for k in ("w", "l", "b")}),
         "r3_error": rppd.sigma(**{k: core.resistors["XR3"][k] for k in ("w", "l", "b")}),
         "ea_offset_0ma": rss(error_amplifier_terms(0.0, root, models).values()),
@@ -461,11 +467,11 @@ def rows(core=None, root=kit.ROOT, models=kit.MODELS):
         Row("CTAT amplifier offset", "ctat_offset", sigmas["ctat_offset"], "V",
             [{"ctat_offset": value} for value in amplifier.values()]),
         Row("PTAT mirror M1:M2", "ptat_mirror_error", sigmas["ptat_mirror_error"], "",
-            mirror("ptat_mirror_error", mirror_parts("XMP1", root, models))),
+            mirror("ptat_mirror_error", mirror_parts("XMP2", "XMP1", root, models))),
         Row("PTAT copy M3:M2", "ptat_copy_error", sigmas["ptat_copy_error"], "",
-            mirror("ptat_copy_error", mirror_parts("XMP1", root, models))),
+            mirror("ptat_copy_error", mirror_parts("XMP3", "XMP1", root, models))),
         Row("CTAT copy M7:M6", "ctat_copy_error", sigmas["ctat_copy_error"], "",
-            mirror("ctat_copy_error", mirror_parts("XMP6", root, models, "XRD6"))),
+            mirror("ctat_copy_error", mirror_parts("XMP7", "XMP6", root, models, "XRD7"))),
         Row("R1 at code 16", "r1_error", sigmas["r1_error"], "", [{"r1_error": sigmas["r1_error"]}]),
         Row("R2", "r2_error", sigmas["r2_error"], "", [{"r2_error": sigmas["r2_error"]}]),
         Row("R3", "r3_error", sigmas["r3_error"], "", [{"r3_error": sigmas["r3_error"]}]),

@@ -205,6 +205,15 @@ def test_core_without_a_switch_fails(tmp_path):
         budget.Core(tmp_path)
 
 
+def test_core_with_a_resized_switch_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    text = (kit.ROOT / "cells" / "bgr_core.spice").read_text()
+    (tmp_path / "cells" / "bgr_core.spice").write_text(text.replace("XMT3 tap3 DRIVE3 VSS VSS sg13_hv_nmos w=14u",
+                                                                    "XMT3 tap3 DRIVE3 VSS VSS sg13_hv_nmos w=7u"))
+    with pytest.raises(ValueError, match="XMT3"):
+        budget.Core(tmp_path)
+
+
 def test_model_file_without_a_parameter_fails(tmp_path):
     for name in ("sg13g2_moshv_mismatch.lib", "sg13g2_hbt_mod_mismatch.lib"):
         shutil.copy(kit.MODELS / name, tmp_path / name)
