@@ -20,7 +20,7 @@ Conditions
    * - Die temperature
      - 27 C within 3 C
    * - VDD
-     - 3.3 V within 10 mV, from a source that settles within 1 us after the regulator's load changes
+     - 3.3 V within 10 mV
    * - Load
      - none beyond the IP's own divider, VOUT measured by a high-impedance meter
    * - Load capacitor
