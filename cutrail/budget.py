@@ -255,6 +255,21 @@ def step_ratios(core=None):
     return tuple(core.vout(TRIM_TEMPERATURE, code) / default for code in CODES)
 
 
+def step_sigmas(core=None):
+    """One sigma of each code step from the mismatch of R1's rppd, relative to the nominal step."""
+    core = core or Core()
+
+    def steps(errors):
+        return np.diff([core.r1_conductance(code, resistor_errors=errors) for code in CODES])
+
+    nominal = steps({})
+    variance = np.zeros_like(nominal)
+    for name, geometry in core.geometry.items():
+        sigma = core.rppd.sigma(geometry["w"], geometry["l"], geometry["b"])
+        variance += (steps({name: sigma}) - nominal) ** 2
+    return tuple(np.sqrt(variance) / nominal)
+
+
 def box_drift(temperatures, values):
     """Drift by the box method, in ppm/C of the value at 27 C."""
     values = np.asarray(values, dtype=float)
@@ -569,6 +584,10 @@ def main(arguments=None):
         return 1
     print(f"VOUT {result['nominal']:.4f} V at 27 C and code 16 in the model, one sigma as a share of it")
     print(format_table(result))
+    steps = step_sigmas()
+    worst = int(np.argmax(steps))
+    print(f"R1's mismatch moves a trim step by up to {steps[worst] * 100:.2f}% of itself at one sigma, "
+          f"from code {worst} to {worst + 1}")
     return 0
 
 

@@ -339,6 +339,11 @@ fast the corner's rppd and bipolar cards move the PTAT share a little, which til
 corners, so the tilt is the cards' and not an error of the table. The trim's check of the two neighbours
 takes it up.
 
+The mismatch of R1's rppd moves each step by 0.9% of itself at one sigma on average, and by 3.1% at the
+carry from code 15 to 16, where every branch changes. At three sigma that carry's step reaches 0.427% of
+1.200 V in some parts, above the trim_step row's 0.4%, which the row judges on nominal devices only. The
+budget's quantisation row uses the mean step and does not change by it.
+
 With this table the trim bench gives the figures below (``signoff sim signoff/ldo.toml trim --corner X``,
 extracted core, the nominal run and 30 samples at each corner). At every corner and in every sample the
 table's first candidate is the one that the uniform 0.39% table before it gave, so each run chose the same

@@ -68,8 +68,8 @@ Procedure
 
 The table predicts VOUT at its code within 0.11% over the 30 samples of the trim bench at tt, so the code
 from step 3 is kept nearly every time. The neighbours cover what the table cannot know. Mismatch moves the
-PTAT share of each part by up to a few percent, and the branches' own mismatch moves a step by a fraction
-of a percent of itself. The trim bench runs these steps on every sample (``cutrail/trim.py``).
+PTAT share of each part by up to a few percent, and the branches' own mismatch moves a step by up to 3.1% of
+itself at one sigma, at the carry from code 15 to 16. The trim bench runs these steps on every sample (``cutrail/trim.py``).
 
 Time
 ----
@@ -135,5 +135,5 @@ process corner such a part lies more than 4.4 sigma from the nominal untrimmed V
 defect. The step check
 catches a switch that is stuck or a bit swapped in the fuse wiring, which the codes bench's planted fault
 shows as a step far from 0.39%. The steps themselves lie between 0.388 and 0.397% of 1.200 V at every
-process corner, and the check's band leaves room for the branches' mismatch around that. The last two checks
+process corner, and the check's band leaves more than six sigma of the branches' mismatch around that. The last two checks
 close the trim.

@@ -166,6 +166,13 @@ def test_step_table_meets_the_rows():
     assert largest == pytest.approx(0.3975, abs=0.002) and largest <= 0.4
 
 
+def test_step_mismatch_is_largest_at_the_carry(core):
+    steps = budget.step_sigmas(core)
+    assert len(steps) == 31 and min(steps) > 0
+    assert max(steps) == steps[15]
+    assert 0.01 < steps[15] < 0.06
+
+
 def test_nearest_code_either_side():
     # 1.2 lies between codes 20 and 21 of the table
     low, high = 1.2 / RATIOS[20], 1.2 / RATIOS[21]
