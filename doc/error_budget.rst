@@ -217,8 +217,8 @@ keeps at 27 C what its offset changes between the loads, 0.93 mV at VFB.
 
 The area ratio is the largest error before the trim and is trimmed away. After the trim the PTAT amplifier's
 offset leads. bgr_amp's input pair of 100 um² gives 0.99 mV for the pair difference, and its PMOS load adds
-0.84 mV, so the offset is 1.33 mV, not the plan's 1 mV. Against the plan's allowances at three sigma, at
-125 C:
+0.84 mV, so the offset is 1.33 mV, not the plan's 1 mV. The table below sets the budget at three sigma
+and 125 C beside the plan's allowances.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +249,7 @@ Comparison with the mismatch runs
 
 The transistor runs are the trim bench with 30 mismatch samples at tt, run on the extracted core with the
 other cells as schematics (``signoff sim signoff/ldo.toml trim --corner tt``), and the older run of 300
-samples at tt recorded in ``doc/notes/trim-300-samples.md``. That run was made on the schematic before the
+samples at tt recorded in the note "Trim bench with 300 samples". That run was made on the schematic before the
 core was split into bgr_core and bgr_support and drawn. The trimmed figures below are the sample sigma of
 VOUT less the nominal run's at 3.3 V.
 

@@ -108,4 +108,4 @@ Install `requirements.txt` and run `python3 -m pytest tests` from the project ro
 | ea_offset_0ma, ea_offset_5ma | V | error amplifier offset at VFB, no load and 5 mA |
 | divider_error | relative | the divider's gain |
 
-The trim is applied to the model as production applies it, by scaling R1's conductance until VOUT at 27 C is back at its nominal value. doc/error_budget.rst gives the table and its comparison with the mismatch runs.
+The trim is applied to the model as production applies it, by scaling R1's conductance until VOUT at 27 C is back at its nominal value. The document "Error budget of VOUT" gives the table and its comparison with the mismatch runs.

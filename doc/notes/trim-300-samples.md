@@ -27,5 +27,5 @@ stacks' mismatch is 43.5 mV. The stretch row gates nothing, and the trim covers 
 samples drift more than 60 ppm/C after trim. The drift row judges nominal devices only, so this is no
 row's failure, but it shows what is left after the error amplifier's offset was made small. The plan's budget puts
 the largest remaining parts in the PTAT amplifier's offset and the CTAT weight's mismatch, which the
-one-temperature trim turns into drift. doc/error_budget.rst splits it by contributor. The PTAT amplifier's
+one-temperature trim turns into drift. The error budget ("Error budget of VOUT") splits it by contributor. The PTAT amplifier's
 offset leads at both ends of the range, ahead of the error amplifier's offset and the CTAT copy M7:M6.
