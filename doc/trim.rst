@@ -105,7 +105,7 @@ either side of 1.200 V at 27 C, 0.113% at one sigma. The tester's error comes on
      - it shifts every part by the same amount, and at ±0.025% of VOUT it stays an eighth of the half step
    * - Noise bandwidth
      - 1 kHz or less
-     - VOUT carries 150 uV rms from 10 Hz to 100 kHz (tt, 5 mA, schematic before the core was drawn). Below 1 kHz that is about 30 uV.
+     - VOUT carries 146 uV rms from 10 Hz to 100 kHz and 933 nV/√Hz at 1 kHz (noise bench, tt, 5 mA, schematic). Below 1 kHz that is about 30 uV.
 
 With these, VOUT after the trim lies within 2.7 mV of 1.200 V at 27 C, which is half the largest step of
 2.39 mV and the meter's 0.3 mV.
