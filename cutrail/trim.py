@@ -189,8 +189,8 @@ def sources():
     return lines
 
 
-def deck(header, netlist, root):
-    """The ngspice deck for the whole procedure."""
+def deck(header, netlist, root, supplies=SUPPLIES):
+    """The ngspice deck for the whole procedure, with its sweeps at each of supplies."""
     cells = [f'.include "{Path(root, cell)}"' for cell in (*PARENT_CELLS, NODESETS)]
     ratios = " ".join(f"{ratio:.9g}" for ratio in RATIOS)
     lines = [
@@ -260,7 +260,7 @@ def deck(header, netlist, root):
         "* not converge ends its sweep short, and the sweep is tried again another way.",
     ]
     for load in LOADS:
-        for supply in SUPPLIES:
+        for supply in supplies:
             for side, stop, steps in SIDES:
                 lines += sweep(sweep_name(load, side, supply), PROBES, supply, stop, steps, load)
     lines += [
@@ -270,16 +270,16 @@ def deck(header, netlist, root):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, header, netlist, root):
+def simulate(folder, header, netlist, root, supplies=SUPPLIES):
     """Write and run the deck in folder, and return its search and sweep tables and its retried points."""
     folder = Path(folder)
-    text = run_deck(folder, "trim", deck(Path(header).resolve(), Path(netlist).resolve(), Path(root).resolve()))
+    text = run_deck(folder, "trim", deck(Path(header).resolve(), Path(netlist).resolve(), Path(root).resolve(), supplies))
     search = read_table(folder / "trim_search.dat", COLUMNS)
     if len(search) != SEARCH_ROWS:
         raise BenchError(f"{search.path}: {len(search)} rows, expected {SEARCH_ROWS}")
     for index in range(len(search)):
         check_point(search, index)
-    return search, read_sweeps(folder, search), retried_points(text)
+    return search, read_sweeps(folder, search, supplies), retried_points(text)
 
 
 def run_deck(folder, name, text):
@@ -358,12 +358,12 @@ def read_side(path, steps, supply, code, probes=PROBES):
     return table
 
 
-def read_sweeps(folder, search):
+def read_sweeps(folder, search, supplies=SUPPLIES):
     """All temperature sweeps as one table with the columns of the search table."""
     chosen = _chosen(search)
     rows = {}
     for load in LOADS:
-        for supply in SUPPLIES:
+        for supply in supplies:
             for side, _, steps in SIDES:
                 table = read_side(Path(folder) / sweep_name(load, side, supply), steps, supply, chosen)
 

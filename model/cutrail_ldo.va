@@ -1,0 +1,187 @@
+// cutrail_ldo behavioural model
+//
+// The bandgap follows the same equations as the transistor core, with every constant fitted from
+// block runs at one corner by cutrail/model.py. The regulator is an error amplifier with finite gain
+// and offset that drives a pass device into the divider and whatever loads VOUT, so VOUT is a real
+// node. The mismatch parameters default to 0 and are set only by the yield run.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
+    inout VDD, VSS, VOUT;
+    input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
+    electrical VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
+    electrical gate;
+
+    // stacked npn13G2 law
+    parameter real tnom = 27.0;
+    parameter real nf = 1.018 from (0:inf);
+    parameter real tnf = 0.0;
+    parameter real is = 9.6e-17 from (0:inf);
+    parameter real ea = 1.056;
+    parameter real xis = 2.3;
+    parameter real area_ratio = 8 from (0:inf);
+
+    // PTAT voltage across R1, whose emission coefficient also carries the stacks' series resistance
+    parameter real ptat_nf = 1.018 from (0:inf);
+    parameter real ptat_tnf = 0.0;
+
+    // loop amplifiers of the core
+    parameter real ptat_bias = 0.0;
+    parameter real ptat_bias_tc1 = 0.0;
+    parameter real ptat_bias_tc2 = 0.0;
+    parameter real ctat_bias = 0.0;
+    parameter real ctat_bias_tc1 = 0.0;
+    parameter real ctat_bias_tc2 = 0.0;
+    parameter real ptat_gain = 1e4;
+    parameter real ctat_gain = 1e4;
+    parameter real fit_supply = 3.3;
+
+    // R1 network as conductances, and R2, R3
+    parameter real r1_base = 2.25e-5 from (0:inf);
+    parameter real r1_bit0 = 3.8e-7;
+    parameter real r1_bit1 = 7.6e-7;
+    parameter real r1_bit2 = 1.5e-6;
+    parameter real r1_bit3 = 3.0e-6;
+    parameter real r1_bit4 = 6.1e-6;
+    parameter real r1_tc1 = 0.0;
+    parameter real r1_tc2 = 0.0;
+    parameter real r2 = 1.79e5 from (0:inf);
+    parameter real r2_tc1 = 0.0;
+    parameter real r2_tc2 = 0.0;
+    parameter real r3 = 6.0e4 from (0:inf);
+    parameter real r3_tc1 = 0.0;
+    parameter real r3_tc2 = 0.0;
+
+    // mirror copies into R3
+    parameter real ptat_copy = 1.0;
+    parameter real ctat_copy = 1.0;
+
+    // error amplifier, offsets as polynomials in temperature at no load and 5 mA
+    parameter real ea_offset0 = 0.0;
+    parameter real ea_offset0_tc1 = 0.0;
+    parameter real ea_offset0_tc2 = 0.0;
+    parameter real ea_offset5 = 0.0;
+    parameter real ea_offset5_tc1 = 0.0;
+    parameter real ea_offset5_tc2 = 0.0;
+    parameter real ea_gain = 3000 from (0:inf);
+    parameter real ea_gm = 2e-5 from (0:inf);
+    parameter real ea_gate = 2.0;
+    parameter real full_load = 5e-3 from (0:inf);
+
+    // pass device and divider
+    parameter real pass_k = 0.05 from (0:inf);
+    parameter real pass_vth = 0.7;
+    parameter real pass_vth_tc = -1e-3;
+    parameter real pass_n = 1.3 from (0:inf);
+    parameter real pass_mobility = 1.5;
+    parameter real pass_lambda = 0.02;
+    parameter real pass_vsat = 0.15 from (0:inf);
+    parameter real divider_ratio = 0.5 from (0:1);
+    parameter real divider_conductance = 4.2e-5 from (0:inf);
+    parameter real divider_tc1 = 0.0;
+    parameter real divider_tc2 = 0.0;
+
+    // design values of the loop's capacitors, which set its poles
+    parameter real compensation = 10.1e-12 from [0:inf);
+    parameter real gate_capacitance = 6e-12 from [0:inf);
+
+    // trim pins
+    parameter real pin_width = 0.05 from (0:inf);
+
+    // mismatch, all set by the yield run
+    parameter real area_error = 0.0;
+    parameter real ptat_offset = 0.0;
+    parameter real ctat_offset = 0.0;
+    parameter real ptat_mirror_error = 0.0;
+    parameter real ptat_copy_error = 0.0;
+    parameter real ctat_copy_error = 0.0;
+    parameter real r1_error = 0.0;
+    parameter real r2_error = 0.0;
+    parameter real r3_error = 0.0;
+    parameter real ea_offset_0ma = 0.0;
+    parameter real ea_offset_5ma = 0.0;
+    parameter real divider_error = 0.0;
+
+    (* desc = "reference voltage", units = "V" *) real vref;
+    (* desc = "PTAT voltage across R1", units = "V" *) real vptat;
+    (* desc = "stacked Vbe of stack A", units = "V" *) real va;
+    (* desc = "pass device current", units = "A" *) real ipass;
+
+    real temperature, vt, dt, supply, half;
+    real bit0, bit1, bit2, bit3, bit4, g1, iptat, ia, saturation, nft;
+    real vc, ictat, isum, r2t, r3t;
+    real load, offset0, offset5, offset, vfb;
+    real vsg, vsd, overdrive, scale, drive, gdiv;
+
+    analog begin
+        temperature = $temperature;
+        vt = `P_K * temperature / `P_Q;
+        dt = temperature - (tnom + `P_CELSIUS0);
+        supply = V(VDD, VSS);
+        half = supply / 2;
+
+        // trim pins as levels against VDD/2
+        bit0 = 1 / (1 + exp(-(V(TRIM0, VSS) - half) / pin_width));
+        bit1 = 1 / (1 + exp(-(V(TRIM1, VSS) - half) / pin_width));
+        bit2 = 1 / (1 + exp(-(V(TRIM2, VSS) - half) / pin_width));
+        bit3 = 1 / (1 + exp(-(V(TRIM3, VSS) - half) / pin_width));
+        bit4 = 1 / (1 + exp(-(V(TRIM4, VSS) - half) / pin_width));
+        g1 = (r1_base + bit0 * r1_bit0 + bit1 * r1_bit1 + bit2 * r1_bit2 + bit3 * r1_bit3 + bit4 * r1_bit4)
+             / ((1 + r1_tc1 * dt + r1_tc2 * dt * dt) * (1 + r1_error));
+
+        // PTAT current
+        // The PTAT amplifier holds node b at node a plus its offset, and the amplifier's output follows
+        // VDD, so the offset moves with the supply by the amplifier's gain.
+        vptat = 2 * ptat_nf * (1 + ptat_tnf * dt) * vt * ln(area_ratio * (1 + area_error) * (1 + ptat_mirror_error))
+                + ptat_bias + ptat_bias_tc1 * dt + ptat_bias_tc2 * dt * dt + ptat_offset + (supply - fit_supply) / ptat_gain;
+        iptat = vptat * g1;
+
+        // stack A at the M1 copy
+        // As in the kit's VBIC card, NF moves with temperature but IS(T) takes the nominal NF.
+        ia = iptat * (1 + ptat_mirror_error);
+        nft = nf * (1 + tnf * dt);
+        saturation = is * pow(pow(temperature / (tnom + `P_CELSIUS0), xis) * exp(-ea * (1 - temperature / (tnom + `P_CELSIUS0)) / vt), 1 / nf);
+        va = 2 * nft * vt * ln(max(ia, 1e-15) / saturation);
+
+        // CTAT current
+        vc = va + ctat_bias + ctat_bias_tc1 * dt + ctat_bias_tc2 * dt * dt + ctat_offset + (supply - fit_supply) / ctat_gain;
+        r2t = r2 * (1 + r2_tc1 * dt + r2_tc2 * dt * dt) * (1 + r2_error);
+        ictat = vc / r2t;
+
+        // sum into R3
+        r3t = r3 * (1 + r3_tc1 * dt + r3_tc2 * dt * dt) * (1 + r3_error);
+        isum = ptat_copy * (1 + ptat_copy_error) * iptat + ctat_copy * (1 + ctat_copy_error) * ictat;
+        vref = isum * r3t;
+
+        // pass device
+        vsg = V(VDD, gate);
+        vsd = V(VDD, VOUT);
+        overdrive = vsg - (pass_vth + pass_vth_tc * dt);
+        scale = 2 * pass_n * vt;
+        drive = scale * ln(1 + exp(overdrive / scale));
+        ipass = pass_k * pow(temperature / (tnom + `P_CELSIUS0), -pass_mobility) * drive * drive
+                * (1 + pass_lambda * vsd) * tanh(vsd / pass_vsat);
+
+        // divider
+        gdiv = divider_conductance / (1 + divider_tc1 * dt + divider_tc2 * dt * dt);
+        vfb = V(VOUT, VSS) * divider_ratio * (1 + divider_error);
+
+        // amplifier offset, interpolated in load
+        load = (ipass - V(VOUT, VSS) * gdiv) / full_load;
+        offset0 = ea_offset0 + ea_offset0_tc1 * dt + ea_offset0_tc2 * dt * dt + ea_offset_0ma;
+        offset5 = ea_offset5 + ea_offset5_tc1 * dt + ea_offset5_tc2 * dt * dt + ea_offset_5ma;
+        offset = offset0 + (offset5 - offset0) * load;
+
+        // error amplifier
+        // Its output current charges the gate, and the compensation capacitor from VOUT feeds the gate
+        // through the folded cascode, as in the transistors. The offset holds at the gate voltage ea_gate.
+        I(gate, VSS) <+ -ea_gm * (vfb - vref - offset) + ea_gm / ea_gain * (V(gate, VSS) - ea_gate);
+        I(gate, VSS) <+ ddt(gate_capacitance * V(gate, VSS)) - ddt(compensation * V(VOUT, VSS));
+
+        // output
+        I(VDD, VOUT) <+ ipass;
+        I(VOUT, VSS) <+ V(VOUT, VSS) * gdiv;
+    end
+endmodule
