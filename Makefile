@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 RUNS := build/signoff/ldo.sim
 
-.PHONY: setup test pytest signoff demo plots crossings layout extract layout-plot rules schematic compare clean
+.PHONY: setup test pytest signoff demo plots crossings layout extract layout-plot rules schematic compare model yield clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -65,6 +65,19 @@ schematic: setup
 
 compare:
 	$(PYTHON) -m cutrail.compare $(CONFIG) $(SCHEMATIC)/spec/values.csv build/signoff/ldo/spec/values.csv
+
+# the Verilog-A model, compiled for ngspice's pre_osdi
+model:
+	mkdir -p build/model
+	openvaf model/cutrail_ldo.va -o build/model/cutrail_ldo.osdi
+
+# the model fitted at tt, at every code and temperature, then 10,000 trimmed mismatch samples, outside CI
+YIELD := build/yield
+
+yield: setup model extract
+	rm -rf $(YIELD)
+	signoff sim $(CONFIG) model --corner tt --out $(YIELD)/fit
+	$(PYTHON) -m cutrail.model_yield $(YIELD)/fit/spec/model/tt/model_parameters.json $(YIELD)/samples | tee $(YIELD)/yield.txt
 
 clean:
 	rm -rf build

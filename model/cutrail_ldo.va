@@ -8,6 +8,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// ln(1 + exp(x)) without overflow
+`define softplus(x) ((x) > 0 ? (x) + ln(1 + exp(-(x))) : ln(1 + exp(x)))
+
 module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     inout VDD, VSS, VOUT;
     input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
@@ -69,6 +72,10 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     parameter real ea_gm = 2e-5 from (0:inf);
     parameter real ea_gate = 2.0;
     parameter real full_load = 5e-3 from (0:inf);
+    parameter real rail_width = 0.05 from (0:inf);
+
+    // input voltage at which the error amplifier's output current levels off, a weak-inversion pair's
+    parameter real ea_swing = 0.08 from (0:inf);
 
     // pass device and divider
     parameter real pass_k = 0.05 from (0:inf);
@@ -90,19 +97,19 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     // trim pins
     parameter real pin_width = 0.05 from (0:inf);
 
-    // mismatch, all set by the yield run
-    parameter real area_error = 0.0;
-    parameter real ptat_offset = 0.0;
-    parameter real ctat_offset = 0.0;
-    parameter real ptat_mirror_error = 0.0;
-    parameter real ptat_copy_error = 0.0;
-    parameter real ctat_copy_error = 0.0;
-    parameter real r1_error = 0.0;
-    parameter real r2_error = 0.0;
-    parameter real r3_error = 0.0;
-    parameter real ea_offset_0ma = 0.0;
-    parameter real ea_offset_5ma = 0.0;
-    parameter real divider_error = 0.0;
+    // mismatch, each instance its own, all set by the yield run
+    (* type = "instance" *) parameter real area_error = 0.0;
+    (* type = "instance" *) parameter real ptat_offset = 0.0;
+    (* type = "instance" *) parameter real ctat_offset = 0.0;
+    (* type = "instance" *) parameter real ptat_mirror_error = 0.0;
+    (* type = "instance" *) parameter real ptat_copy_error = 0.0;
+    (* type = "instance" *) parameter real ctat_copy_error = 0.0;
+    (* type = "instance" *) parameter real r1_error = 0.0;
+    (* type = "instance" *) parameter real r2_error = 0.0;
+    (* type = "instance" *) parameter real r3_error = 0.0;
+    (* type = "instance" *) parameter real ea_offset_0ma = 0.0;
+    (* type = "instance" *) parameter real ea_offset_5ma = 0.0;
+    (* type = "instance" *) parameter real divider_error = 0.0;
 
     (* desc = "reference voltage", units = "V" *) real vref;
     (* desc = "PTAT voltage across R1", units = "V" *) real vptat;
@@ -112,7 +119,7 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     real temperature, vt, dt, supply, half;
     real bit0, bit1, bit2, bit3, bit4, g1, iptat, ia, saturation, nft;
     real vc, ictat, isum, r2t, r3t;
-    real load, offset0, offset5, offset, vfb;
+    real load, offset0, offset5, offset, vfb, error;
     real vsg, vsd, overdrive, scale, drive, gdiv;
 
     analog begin
@@ -160,7 +167,7 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         vsd = V(VDD, VOUT);
         overdrive = vsg - (pass_vth + pass_vth_tc * dt);
         scale = 2 * pass_n * vt;
-        drive = scale * ln(1 + exp(overdrive / scale));
+        drive = scale * `softplus(overdrive / scale);
         ipass = pass_k * pow(temperature / (tnom + `P_CELSIUS0), -pass_mobility) * drive * drive
                 * (1 + pass_lambda * vsd) * tanh(vsd / pass_vsat);
 
@@ -175,10 +182,13 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         offset = offset0 + (offset5 - offset0) * load;
 
         // error amplifier
-        // Its output current charges the gate, and the compensation capacitor from VOUT feeds the gate
-        // through the folded cascode, as in the transistors. The offset holds at the gate voltage ea_gate.
-        I(gate, VSS) <+ -ea_gm * (vfb - vref - offset) + ea_gm / ea_gain * (V(gate, VSS) - ea_gate);
+        // Its output current charges the gate up to the amplifier's slew limit, and the compensation
+        // capacitor from VOUT feeds the gate through the folded cascode, as in the transistors. The
+        // offset holds at the gate voltage ea_gate, and the gate stops smoothly at the rails.
+        error = vfb - vref - offset - (V(gate, VSS) - ea_gate) / ea_gain;
+        I(gate, VSS) <+ -ea_gm * ea_swing * tanh(error / ea_swing);
         I(gate, VSS) <+ ddt(gate_capacitance * V(gate, VSS)) - ddt(compensation * V(VOUT, VSS));
+        I(gate, VSS) <+ ea_gm * rail_width * (`softplus((V(gate, VSS) - supply) / rail_width) - `softplus(-V(gate, VSS) / rail_width));
 
         // output
         I(VDD, VOUT) <+ ipass;
