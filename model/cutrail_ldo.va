@@ -124,7 +124,8 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
 
     analog begin
         temperature = $temperature;
-        vt = `P_K * temperature / `P_Q;
+        // the CODATA 2018 constants, which the fit uses, where constants.vams has older ones
+        vt = 1.380649e-23 * temperature / 1.602176634e-19;
         dt = temperature - (tnom + `P_CELSIUS0);
         supply = V(VDD, VSS);
         half = supply / 2;
