@@ -25,10 +25,11 @@ from cutrail.trim_table import DEFAULT_CODE, nearest_code
 MODEL_SOURCE = "model/cutrail_ldo.va"
 MODEL_LIBRARY = "cutrail_ldo.osdi"
 CELSIUS = 273.15
+JUNCTION_GAP = 1.12
 NOMINAL_KELVIN = TRIM_TEMPERATURE + CELSIUS
 CODES = range(32)
 SWEEP_CODES = (8, 24)
-BLOCK_TEMPERATURES = (-40, -6.5, 27, 76, 125)
+BLOCK_TEMPERATURES = (-40, -13.2, 13.6, 27, 55, 90, 125)
 LOADS = (0, 5e-3)
 FULL_LOAD = 5e-3
 BANDGAP_OUTPUTS = (("vref", VREF_NOMINAL),)
@@ -377,18 +378,27 @@ def _least_squares(basis, values, what):
         raise BenchError(f"{what}: {values.size} points for {basis.shape[-1]} unknowns")
     if not np.all(np.isfinite(basis)) or not np.all(np.isfinite(values)):
         raise BenchError(f"{what}: a point is not finite")
-    solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    # columns of equal norm, so that currents and leakage laws of very different size solve alike
+    norms = np.linalg.norm(basis, axis=0)
+    if np.any(norms == 0):
+        raise BenchError(f"{what}: the points do not fix every unknown")
+    solution, _, rank, _ = np.linalg.lstsq(basis / norms, values, rcond=None)
     if rank < basis.shape[1]:
         raise BenchError(f"{what}: the points do not fix every unknown")
+    solution = solution / norms
     return solution, values - basis @ solution
 
 
-def fit_ptat(tempc, vptat):
-    """The emission coefficient and its temperature coefficient of the PTAT voltage 2·NF·(1 + TNF·dT)·VT·ln 8, offset removed."""
+def fit_ptat(tempc, current, vptat):
+    """The PTAT voltage 2·NF·(1 + TNF·dT)·VT·ln 8 + RS·I with the amplifier's offset removed, its NF, TNF and RS.
+
+    RS is the difference of the two stacks' series resistance, which the currents of two codes separate.
+    """
     tempc = np.asarray(tempc, dtype=float)
     unit = 2 * math.log(STACK_AREA_RATIO) * thermal_voltage(tempc)
-    (slope, tilt), residual = _least_squares(np.column_stack([unit, unit * (tempc - TRIM_TEMPERATURE)]), vptat, "PTAT fit")
-    return {"ptat_nf": float(slope), "ptat_tnf": float(tilt / slope)}, residual
+    basis = np.column_stack([unit, unit * (tempc - TRIM_TEMPERATURE), current])
+    (slope, tilt, resistance), residual = _least_squares(basis, vptat, "PTAT fit")
+    return {"ptat_nf": float(slope), "ptat_tnf": float(tilt / slope), "ptat_resistance": float(resistance)}, residual
 
 
 def _vbe_basis(tempc, current, tnf):
@@ -474,10 +484,18 @@ def fit_relative_temperature(tempc, values, groups):
     return (float(tc1), float(tc2)), residual
 
 
-def fit_copies(ptat, ctat, summed):
-    """The mirror ratios that copy the PTAT and CTAT currents into R3."""
-    (ptat_copy, ctat_copy), residual = _least_squares(np.column_stack([ptat, ctat]), summed, "copy fit")
-    return {"ptat_copy": float(ptat_copy), "ctat_copy": float(ctat_copy)}, residual
+def junction_leakage(tempc):
+    """A silicon junction's saturation current against temperature, 1 at 27 C, as the model has it."""
+    tempc = np.asarray(tempc, dtype=float)
+    ratio = (tempc + CELSIUS) / NOMINAL_KELVIN
+    return ratio ** 3 * np.exp(-JUNCTION_GAP * (1 - ratio) / thermal_voltage(tempc))
+
+
+def fit_copies(tempc, ptat, ctat, summed):
+    """The mirror ratios that copy the PTAT and CTAT currents into R3, and the junction leakage into it at 27 C."""
+    basis = np.column_stack([ptat, ctat, junction_leakage(tempc)])
+    (ptat_copy, ctat_copy, leakage), residual = _least_squares(basis, summed, "copy fit")
+    return {"ptat_copy": float(ptat_copy), "ctat_copy": float(ctat_copy), "summed_leakage": float(leakage)}, residual
 
 
 def crossing(inputs, outputs, level):
@@ -567,17 +585,19 @@ def fit_bandgap(search, sweep, amplifiers):
 
     # amplifier offsets and gains
     for instance, offsets in amplifiers.items():
-        coefficients, residual = fit_polynomial(offsets["tempc"], offsets["offset"])
-        parameters[f"{instance}_bias"], parameters[f"{instance}_bias_tc1"], parameters[f"{instance}_bias_tc2"] = coefficients
+        coefficients, residual = fit_polynomial(offsets["tempc"], offsets["offset"], degree=3)
+        for name, value in zip(("bias", "bias_tc1", "bias_tc2", "bias_tc3"), coefficients):
+            parameters[f"{instance}_{name}"] = value
         parameters[f"{instance}_gain"] = float(np.interp(TRIM_TEMPERATURE, offsets["tempc"], offsets["gain"]))
         residuals[f"{instance}_offset_uv"] = float(np.max(np.abs(residual))) * 1e6
 
     def ptat_bias(temperature):
         offset = np.asarray(temperature, dtype=float) - TRIM_TEMPERATURE
-        return parameters["ptat_bias"] + parameters["ptat_bias_tc1"] * offset + parameters["ptat_bias_tc2"] * offset ** 2
+        return sum(parameters[name] * offset ** power for power, name in
+                   enumerate(("ptat_bias", "ptat_bias_tc1", "ptat_bias_tc2", "ptat_bias_tc3")))
 
     # emission coefficient of the PTAT voltage less the amplifier's offset
-    fitted, residual = fit_ptat(tempc, sweep["vptat"] - ptat_bias(tempc))
+    fitted, residual = fit_ptat(tempc, sweep["ir1"], sweep["vptat"] - ptat_bias(tempc))
     parameters.update(fitted)
     residuals["vptat_uv"] = float(np.max(np.abs(residual))) * 1e6
 
@@ -602,7 +622,7 @@ def fit_bandgap(search, sweep, amplifiers):
         residuals[f"{name}_ppm"] = float(np.max(np.abs(residual) / resistance)) * 1e6
 
     # copies into R3
-    fitted, residual = fit_copies(sweep["ir1"], sweep["ir2"], sweep["ir3"])
+    fitted, residual = fit_copies(tempc, sweep["ir1"], sweep["ir2"], sweep["ir3"])
     parameters.update(fitted)
     residuals["copy_ppm"] = float(np.max(np.abs(residual) / sweep["ir3"])) * 1e6
     return parameters, residuals

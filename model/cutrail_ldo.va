@@ -29,14 +29,17 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     // PTAT voltage across R1, whose emission coefficient also carries the stacks' series resistance
     parameter real ptat_nf = 1.018 from (0:inf);
     parameter real ptat_tnf = 0.0;
+    parameter real ptat_resistance = 0.0;
 
     // loop amplifiers of the core
     parameter real ptat_bias = 0.0;
     parameter real ptat_bias_tc1 = 0.0;
     parameter real ptat_bias_tc2 = 0.0;
+    parameter real ptat_bias_tc3 = 0.0;
     parameter real ctat_bias = 0.0;
     parameter real ctat_bias_tc1 = 0.0;
     parameter real ctat_bias_tc2 = 0.0;
+    parameter real ctat_bias_tc3 = 0.0;
     parameter real ptat_gain = 1e4;
     parameter real ctat_gain = 1e4;
     parameter real fit_supply = 3.3;
@@ -57,9 +60,10 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     parameter real r3_tc1 = 0.0;
     parameter real r3_tc2 = 0.0;
 
-    // mirror copies into R3
+    // mirror copies into R3, and the junction leakage into the summing node at 27 C
     parameter real ptat_copy = 1.0;
     parameter real ctat_copy = 1.0;
+    parameter real summed_leakage = 0.0;
 
     // error amplifier, offsets as polynomials in temperature at no load and 5 mA
     parameter real ea_offset0 = 0.0;
@@ -118,7 +122,7 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
 
     real temperature, vt, dt, supply, half;
     real bit0, bit1, bit2, bit3, bit4, g1, iptat, ia, saturation, nft;
-    real vc, ictat, isum, r2t, r3t;
+    real vc, ictat, isum, r2t, r3t, ratio, leakage;
     real load, offset0, offset5, offset, vfb, error;
     real vsg, vsd, overdrive, scale, drive, gdiv;
 
@@ -142,8 +146,10 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         // PTAT current
         // The PTAT amplifier holds node b at node a plus its offset, and the amplifier's output follows
         // VDD, so the offset moves with the supply by the amplifier's gain.
-        vptat = 2 * ptat_nf * (1 + ptat_tnf * dt) * vt * ln(area_ratio * (1 + area_error) * (1 + ptat_mirror_error))
-                + ptat_bias + ptat_bias_tc1 * dt + ptat_bias_tc2 * dt * dt + ptat_offset + (supply - fit_supply) / ptat_gain;
+        // The stacks' series resistance adds a drop that follows the current, so R1 sees vptat / (1 - rs g1).
+        vptat = (2 * ptat_nf * (1 + ptat_tnf * dt) * vt * ln(area_ratio * (1 + area_error) * (1 + ptat_mirror_error))
+                + ptat_bias + ptat_bias_tc1 * dt + ptat_bias_tc2 * dt * dt + ptat_bias_tc3 * dt * dt * dt + ptat_offset
+                + (supply - fit_supply) / ptat_gain) / (1 - ptat_resistance * g1);
         iptat = vptat * g1;
 
         // stack A at the M1 copy
@@ -154,13 +160,17 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         va = 2 * nft * vt * ln(max(ia, 1e-15) / saturation);
 
         // CTAT current
-        vc = va + ctat_bias + ctat_bias_tc1 * dt + ctat_bias_tc2 * dt * dt + ctat_offset + (supply - fit_supply) / ctat_gain;
+        vc = va + ctat_bias + ctat_bias_tc1 * dt + ctat_bias_tc2 * dt * dt + ctat_bias_tc3 * dt * dt * dt + ctat_offset
+             + (supply - fit_supply) / ctat_gain;
         r2t = r2 * (1 + r2_tc1 * dt + r2_tc2 * dt * dt) * (1 + r2_error);
         ictat = vc / r2t;
 
         // sum into R3
         r3t = r3 * (1 + r3_tc1 * dt + r3_tc2 * dt * dt) * (1 + r3_error);
-        isum = ptat_copy * (1 + ptat_copy_error) * iptat + ctat_copy * (1 + ctat_copy_error) * ictat;
+        // The leakage follows a silicon junction's saturation current, EG 1.12 eV and XTI 3.
+        ratio = temperature / (tnom + `P_CELSIUS0);
+        leakage = summed_leakage * pow(ratio, 3) * exp(-1.12 * (1 - ratio) / vt);
+        isum = ptat_copy * (1 + ptat_copy_error) * iptat + ctat_copy * (1 + ctat_copy_error) * ictat + leakage;
         vref = isum * r3t;
 
         // pass device

@@ -41,11 +41,14 @@ def test_vbe_law_needs_positive_currents():
         fit_vbe(TEMPERATURES, -np.ones_like(TEMPERATURES) * 1e-6, np.ones_like(TEMPERATURES))
 
 
-def test_ptat_emission_coefficient_and_its_slope():
-    vptat = 2 * 1.0246 * (1 + 1.68e-4 * (TEMPERATURES - 27)) * thermal_voltage(TEMPERATURES) * math.log(8)
-    fitted, residual = fit_ptat(TEMPERATURES, vptat)
-    assert fitted["ptat_nf"] == pytest.approx(1.0246, rel=1e-9)
+def test_ptat_emission_coefficient_slope_and_series_resistance():
+    tempc = np.concatenate([TEMPERATURES, TEMPERATURES])
+    current = np.concatenate([3.3e-6 * (TEMPERATURES + 273.15) / 300, 4.1e-6 * (TEMPERATURES + 273.15) / 300])
+    vptat = 2 * 1.0231 * (1 + 1.68e-4 * (tempc - 27)) * thermal_voltage(tempc) * math.log(8) + 40 * current
+    fitted, residual = fit_ptat(tempc, current, vptat)
+    assert fitted["ptat_nf"] == pytest.approx(1.0231, rel=1e-9)
     assert fitted["ptat_tnf"] == pytest.approx(1.68e-4, rel=1e-6)
+    assert fitted["ptat_resistance"] == pytest.approx(40, rel=1e-6)
     assert np.max(np.abs(residual)) < 1e-12
 
 
@@ -79,12 +82,18 @@ def test_shared_temperature_coefficients_of_two_codes():
     assert tc2 == pytest.approx(3e-7, rel=1e-6)
 
 
-def test_copy_ratios_into_r3():
-    ptat = 3.6e-6 * (TEMPERATURES + 273.15) / 300
-    ctat = 7.6e-6 - 1.5e-8 * (TEMPERATURES - 27)
-    fitted, _ = fit_copies(ptat, ctat, 1.002 * ptat + 0.997 * ctat)
+def test_copy_ratios_and_leakage_into_r3():
+    tempc = np.concatenate([TEMPERATURES, TEMPERATURES])
+    ptat = np.concatenate([np.full(TEMPERATURES.size, 3.3e-6), np.full(TEMPERATURES.size, 4.1e-6)]) * (tempc + 273.15) / 300
+    ctat = 7.6e-6 - 1.5e-8 * (tempc - 27)
+    leakage = 3e-14 * model.junction_leakage(tempc)
+    fitted, _ = fit_copies(tempc, ptat, ctat, 1.002 * ptat + 0.997 * ctat + leakage)
     assert fitted["ptat_copy"] == pytest.approx(1.002, rel=1e-9)
     assert fitted["ctat_copy"] == pytest.approx(0.997, rel=1e-9)
+    assert fitted["summed_leakage"] == pytest.approx(3e-14, rel=1e-5)
+
+    # the leakage doubles about every 9 K near 125 C
+    assert 1.5e-9 < 3e-14 * model.junction_leakage(125.0) < 3e-9
 
 
 def test_too_few_points_for_a_fit():
