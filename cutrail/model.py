@@ -856,9 +856,10 @@ def model_trim(points):
         at_trim = np.abs(table["tempc"] - TRIM_TEMPERATURE) < 1e-6
         return float(table["vout"][at_trim][0])
 
+    # candidate and its neighbours in the production deck's order, the first nearest 1.200 V kept
     candidate = nearest_code(vout(DEFAULT_CODE))
-    trials = sorted({min(max(candidate + offset, 0), 31) for offset in (0, -1, 1)})
-    return min(trials, key=lambda code: (abs(vout(code) - VOUT_NOMINAL), code))
+    trials = [min(max(candidate + offset, 0), 31) for offset in (0, -1, 1)]
+    return min(trials, key=lambda code: abs(vout(code) - VOUT_NOMINAL))
 
 
 # the bench

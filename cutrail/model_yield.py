@@ -79,21 +79,30 @@ def sample_values(samples, index):
     return {name: float(values[index]) for name, values in samples.items()}
 
 
-def trim_points(folder, library, parameters, samples, codes, name):
-    """VOUT of each sample at its own code at 27 C, 3.3 V and no load."""
-    count = len(codes)
+def trim_points(folder, library, parameters, samples, code_sets, name):
+    """VOUT of each sample at each of its codes at 27 C, 3.3 V and no load, one row per set of codes."""
+    count = len(code_sets[0])
     lines = [f"* model samples at their codes, {name}", model_card(parameters), f"VDD VDD 0 DC {TRIM_SUPPLY}"]
-    for index in range(count):
-        lines += [instance(f"s{index}", f"out{index}", int(codes[index]), sample_values(samples, index)),
-                  f"R{index} out{index} 0 1e9"]
-    vectors = " ".join(f"v(out{index})" for index in range(count))
-    lines += [f".save {vectors}", ".control", f"pre_osdi {library}", "set wr_singlescale", "set wr_vecnames",
-              f"option temp={TRIM_TEMPERATURE}", "op", f"wrdata {name}.dat {vectors}", ".endc", ".end"]
+    vectors = []
+    for number, codes in enumerate(code_sets):
+        for index in range(count):
+            label = f"{number}_{index}"
+            lines += [instance(f"s{label}", f"out{label}", int(codes[index]), sample_values(samples, index)),
+                      f"R{label} out{label} 0 1e9"]
+            vectors.append(f"v(out{label})")
+    lines += [f".save {' '.join(vectors)}", ".control", f"pre_osdi {library}", "set wr_singlescale", "set wr_vecnames",
+              f"option temp={TRIM_TEMPERATURE}", "op", f"wrdata {name}.dat {' '.join(vectors)}", ".endc", ".end"]
     run(folder, name, "\n".join(lines) + "\n")
     table = read_table(Path(folder) / f"{name}.dat")
-    values = np.array([table[f"v(out{index})"][0] if f"v(out{index})" in table else table[f"out{index}"][0]
-                       for index in range(count)])
-    return values
+    return np.array([[column(table, f"{number}_{index}")[0] for index in range(count)] for number in range(len(code_sets))])
+
+
+def column(table, label):
+    """A sample's VOUT, which wrdata names v(outX) or outX."""
+    for name in (f"v(out{label})", f"out{label}"):
+        if name in table:
+            return table[name]
+    raise BenchError(f"{table.path}: no column for out{label}")
 
 
 def sweep_points(folder, library, parameters, samples, codes, name):
@@ -121,8 +130,7 @@ def sweep_points(folder, library, parameters, samples, codes, name):
             raise BenchError(f"{path}: {len(table)} points, expected {steps + 1}")
         for index in range(count):
             for load in LOADS:
-                column = f"{index}_{load * 1e3:g}"
-                values = table[f"v(out{column})"] if f"v(out{column})" in table else table[f"out{column}"]
+                values = column(table, f"{index}_{load * 1e3:g}")
                 highest[index] = max(highest[index], float(np.max(values)))
                 lowest[index] = min(lowest[index], float(np.min(values)))
     return highest, lowest
@@ -131,14 +139,12 @@ def sweep_points(folder, library, parameters, samples, codes, name):
 def trimmed_samples(folder, library, parameters, samples):
     """Trim every sample as production does, then sweep it, and return its code, highest and lowest VOUT."""
     count = len(next(iter(samples.values())))
-    untrimmed = trim_points(folder, library, parameters, samples, np.full(count, DEFAULT_CODE), "untrimmed")
+    untrimmed = trim_points(folder, library, parameters, samples, [np.full(count, DEFAULT_CODE)], "untrimmed")[0]
     candidates = np.array([nearest_code(value) for value in untrimmed])
 
-    # candidate and its neighbours, the nearest 1.200 V kept, the lower code on a tie
-    trials = [np.clip(candidates + offset, 0, 31) for offset in (-1, 0, 1)]
-    measured = [trim_points(folder, library, parameters, samples, codes, f"trial{number}")
-                for number, codes in enumerate(trials)]
-    misses = np.abs(np.array(measured) - VOUT_NOMINAL)
+    # candidate and its neighbours in the production deck's order, the first nearest 1.200 V kept
+    trials = [np.clip(candidates + offset, 0, 31) for offset in (0, -1, 1)]
+    misses = np.abs(trim_points(folder, library, parameters, samples, trials, "trials") - VOUT_NOMINAL)
     chosen = np.array([trials[int(np.argmin(misses[:, index]))][index] for index in range(count)])
 
     highest, lowest = sweep_points(folder, library, parameters, samples, chosen, "swept")

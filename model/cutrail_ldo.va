@@ -94,7 +94,7 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     parameter real divider_tc1 = 0.0;
     parameter real divider_tc2 = 0.0;
 
-    // design values of the loop's capacitors, which set its poles
+    // design values of the loop's capacitors, which set its poles, the gate's referred to VDD as XCG and the pass device's Cgs are
     parameter real compensation = 10.1e-12 from [0:inf);
     parameter real gate_capacitance = 6e-12 from [0:inf);
 
@@ -198,7 +198,8 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         // offset holds at the gate voltage ea_gate, and the gate stops smoothly at the rails.
         error = vfb - vref - offset - (V(gate, VSS) - ea_gate) / ea_gain;
         I(gate, VSS) <+ -ea_gm * ea_swing * tanh(error / ea_swing);
-        I(gate, VSS) <+ ddt(gate_capacitance * V(gate, VSS)) - ddt(compensation * V(VOUT, VSS));
+        I(VDD, gate) <+ ddt(gate_capacitance * V(VDD, gate));
+        I(gate, VSS) <+ -ddt(compensation * V(VOUT, VSS));
         I(gate, VSS) <+ ea_gm * rail_width * (`softplus((V(gate, VSS) - supply) / rail_width) - `softplus(-V(gate, VSS) / rail_width));
 
         // output
