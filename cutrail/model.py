@@ -33,6 +33,7 @@ BLOCK_TEMPERATURES = (-40, -13.2, 13.6, 27, 55, 90, 125)
 LOADS = (0, 5e-3)
 FULL_LOAD = 5e-3
 BANDGAP_OUTPUTS = (("vref", VREF_NOMINAL),)
+LAMBDA_SWEEP = "model_pass_drop.dat"
 
 # amplifier sweeps, each side of the operating point
 AMPLIFIER_SPAN = 3e-3
@@ -226,8 +227,6 @@ def divider_name(temperature):
     return f"model_divider_{temperature:g}.dat"
 
 
-LAMBDA_SWEEP = "model_pass_drop.dat"
-
 
 def blocks_deck(header, netlist, root, bandgap):
     """The bandgap's two amplifiers, the pass device and the divider, each alone.
@@ -251,7 +250,7 @@ def blocks_deck(header, netlist, root, bandgap):
         "VCTATINN CTATINN 0 DC 1.3",
         "VCTATBIAS CTATBIAS 0 DC 0.8",
         "",
-        "* pass device, VOUT held, and the sense diode behind a meter",
+        "* pass device, VOUT held by a source, and its replica into a copy of ldo_ea's sense diode behind a meter",
         "VPASS PASSSUPPLY 0 DC 3.3",
         "XPASS PASSSUPPLY 0 GATE OUTPUT FEEDBACK SENSE ldo_pass",
         "VGATE GATE 0 DC 2.5",
@@ -325,6 +324,7 @@ def ea_deck(header, netlist, root, conditions):
         "* cutrail_ldo model fit, error amplifier block run",
         *includes(header, netlist, root, ()),
         "",
+        "* ldo_ea alone, with sources at the reference, bias, sense current and VOUT that it sees in the regulator",
         "VSUPPLY SUPPLY 0 DC 3.3",
         "XOPEN SUPPLY 0 OPENINP REFERENCE OPENOUT OUTPUT BIAS1 SENSE1 ldo_ea",
         "XHELD SUPPLY 0 HELDINP REFERENCE HELDOUT OUTPUT BIAS2 SENSE2 ldo_ea",
@@ -913,9 +913,9 @@ def figures(parameters, residuals, transistor_search, transistors, points, retri
         compared.update({point_key(table["tempc"][index], load): table["vout"][index] for index in range(len(table))})
     measured = {point_key(transistors["tempc"][index], transistors["iload"][index]): transistors["vout"][index]
                 for index in range(len(transistors))}
-    vref_model = {point_key(row_t, 0): value for row_t, value in zip(points[(code, 0)]["tempc"], points[(code, 0)]["vref"])}
     unloaded = transistors["iload"] == 0
-    vref_measured = {point_key(t, 0): value for t, value in zip(transistors["tempc"][unloaded], transistors["vref"][unloaded])}
+    vref_model = dict(zip((point_key(tempc, 0) for tempc in points[(code, 0)]["tempc"]), points[(code, 0)]["vref"]))
+    vref_measured = dict(zip((point_key(tempc, 0) for tempc in transistors["tempc"][unloaded]), transistors["vref"][unloaded]))
 
     # the model's own trim and drift
     own = model_trim(points)
