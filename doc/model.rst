@@ -170,7 +170,7 @@ The figures below are the model against the extracted core, from ``signoff sim s
    * - vref_err_mv, largest VREF difference at no load
      - 0.038 mV
      - 0.030 mV
-     - 0.026 mV
+     - 0.028 mV
    * - production code of the transistors and of the model
      - 16 and 16
      - 15 and 15

@@ -94,7 +94,7 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     parameter real divider_tc1 = 0.0;
     parameter real divider_tc2 = 0.0;
 
-    // design values of the loop's capacitors, which set its poles, the gate's referred to VDD as XCG and the pass device's Cgs are
+    // loop capacitors at their design values, the gate's to VDD like XCG and the pass device's Cgs
     parameter real compensation = 10.1e-12 from [0:inf);
     parameter real gate_capacitance = 6e-12 from [0:inf);
 
@@ -131,6 +131,7 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         // the CODATA 2018 constants, which the fit uses, where constants.vams has older ones
         vt = 1.380649e-23 * temperature / 1.602176634e-19;
         dt = temperature - (tnom + `P_CELSIUS0);
+        ratio = temperature / (tnom + `P_CELSIUS0);
         supply = V(VDD, VSS);
         half = supply / 2;
 
@@ -144,9 +145,9 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
              / ((1 + r1_tc1 * dt + r1_tc2 * dt * dt) * (1 + r1_error));
 
         // PTAT current
-        // The PTAT amplifier holds node b at node a plus its offset, and the amplifier's output follows
-        // VDD, so the offset moves with the supply by the amplifier's gain.
-        // The stacks' series resistance adds a drop that follows the current, so R1 sees vptat / (1 - rs g1).
+        // The PTAT amplifier holds node b at node a plus its offset, which moves with VDD over the
+        // amplifier's gain because its output follows VDD. The stacks' series resistance adds a drop in
+        // proportion to the current that R1 sets.
         vptat = (2 * ptat_nf * (1 + ptat_tnf * dt) * vt * ln(area_ratio * (1 + area_error) * (1 + ptat_mirror_error))
                 + ptat_bias + ptat_bias_tc1 * dt + ptat_bias_tc2 * dt * dt + ptat_bias_tc3 * dt * dt * dt + ptat_offset
                 + (supply - fit_supply) / ptat_gain) / (1 - ptat_resistance * g1);
@@ -156,7 +157,7 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         // As in the kit's VBIC card, NF moves with temperature but IS(T) takes the nominal NF.
         ia = iptat * (1 + ptat_mirror_error);
         nft = nf * (1 + tnf * dt);
-        saturation = is * pow(pow(temperature / (tnom + `P_CELSIUS0), xis) * exp(-ea * (1 - temperature / (tnom + `P_CELSIUS0)) / vt), 1 / nf);
+        saturation = is * pow(pow(ratio, xis) * exp(-ea * (1 - ratio) / vt), 1 / nf);
         va = 2 * nft * vt * ln(max(ia, 1e-15) / saturation);
 
         // CTAT current
@@ -168,7 +169,6 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         // sum into R3
         r3t = r3 * (1 + r3_tc1 * dt + r3_tc2 * dt * dt) * (1 + r3_error);
         // The leakage follows a silicon junction's saturation current, EG 1.12 eV and XTI 3.
-        ratio = temperature / (tnom + `P_CELSIUS0);
         leakage = summed_leakage * pow(ratio, 3) * exp(-1.12 * (1 - ratio) / vt);
         isum = ptat_copy * (1 + ptat_copy_error) * iptat + ctat_copy * (1 + ctat_copy_error) * ictat + leakage;
         vref = isum * r3t;
@@ -179,7 +179,7 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         overdrive = vsg - (pass_vth + pass_vth_tc * dt);
         scale = 2 * pass_n * vt;
         drive = scale * `softplus(overdrive / scale);
-        ipass = pass_k * pow(temperature / (tnom + `P_CELSIUS0), -pass_mobility) * drive * drive
+        ipass = pass_k * pow(ratio, -pass_mobility) * drive * drive
                 * (1 + pass_lambda * vsd) * tanh(vsd / pass_vsat);
 
         // divider

@@ -349,3 +349,38 @@ def test_compiled_model_at_a_known_point(tmp_path):
 
     # gain two from the divider, and the offset added at the input
     assert float(values["v(out)"]) == pytest.approx(2 * (vref + 0.5e-3), abs=2e-5)
+
+
+@pytest.mark.skipif(not shutil.which("openvaf") or not shutil.which("ngspice"), reason="openvaf and ngspice are not installed")
+def test_compiled_model_starts_on_a_supply_ramp(tmp_path):
+    # the tt fit's loop, so that the gate slews and stops at the rails as in a real start-up
+    parameters = {"ea_gain": 2900, "ea_gm": 1.8e-5, "ea_gate": 2.75, "pass_k": 0.036, "pass_vth": 0.58, "pass_n": 1.39,
+                  "pass_vth_tc": -1.1e-3, "pass_mobility": 0.83, "pass_lambda": 0.02}
+    library = model.compile_model(REPOSITORY, tmp_path)
+    deck = "\n".join([
+        "* model on a supply ramp",
+        model.model_card(parameters),
+        "VSUP SUP 0 PWL(0 0 10u 3.3)",
+        "RSUP SUP VDD 1",
+        "NDUT VDD 0 OUT 0 0 0 0 VDD fitted",
+        "CLOAD OUT 0 1n",
+        ".control",
+        f"pre_osdi {library}",
+        "set numdgt=12",
+        "tran 20n 40u",
+        "meas tran peak max v(out)",
+        "meas tran final find v(out) at=40u",
+        "meas tran settled when v(out)=1.176 rise=1",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "ramp.sp").write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = {line.split("=")[0].strip(): float(line.split("=")[1].split()[0]) for line in done.stdout.splitlines()
+              if line.strip().startswith(("peak", "final", "settled")) and "=" in line}
+
+    # VOUT follows the reference's 1.2 V without overshoot, within a few microseconds of the ramp's end
+    assert 1.15 < values["final"] < 1.25
+    assert values["peak"] < values["final"] + 0.01
+    assert 5e-6 < values["settled"] < 15e-6
