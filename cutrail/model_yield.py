@@ -7,6 +7,7 @@ cover them all.
 """
 
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -67,8 +68,13 @@ def run(folder, name, text):
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
+
+    # one thread a run, which ngspice reads only from its start-up file
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())}
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                              env=environment)
     text = log.read_text(errors="replace")
     failure = FAILURE.search(text)
     if done.returncode != 0 or failure:

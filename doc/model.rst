@@ -206,6 +206,6 @@ every code against temperature at 3.3 V and no load, and then draws 10,000 sampl
 parameters with seed 1 from the sigmas of cutrail.budget.mismatch_sigmas(). Each sample is trimmed at 27 C
 and 3.3 V with the step table and swept from -40 to 125 C at 0 and 5 mA. The run prints the mean, sigma
 and mean ± 3 sigma of each sample's highest and lowest VOUT, and the worst sample with its code. Every
-sample is one model instance, so the run is 13 ngspice processes of 2,500 instances each (the code table,
-then four for each quarter of the samples), and it takes about 9 minutes on one core. The output is also
-written to build/yield/yield.txt.
+sample is one model instance, so the run is 13 ngspice processes (the code table, then three for each
+quarter of the samples, at code 16, at the three trial codes and over temperature at the chosen code).
+One run took 16 minutes on two cores that another run shared, and its output is also written to build/yield/yield.txt.
