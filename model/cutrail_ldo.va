@@ -26,7 +26,7 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     parameter real xis = 2.3;
     parameter real area_ratio = 8 from (0:inf);
 
-    // PTAT voltage across R1, whose emission coefficient also carries the stacks' series resistance
+    // PTAT voltage across R1, with its own emission coefficient and the stacks' series resistance
     parameter real ptat_nf = 1.018 from (0:inf);
     parameter real ptat_tnf = 0.0;
     parameter real ptat_resistance = 0.0;

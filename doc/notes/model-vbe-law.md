@@ -14,5 +14,4 @@ whose currents differ by 20% at every temperature. The residual fell to 12 uV, w
 XIS = 2.36 at tt.
 
 The PTAT voltage keeps its own emission coefficient and series resistance, fitted from V(PTAT) less the
-PTAT amplifier's offset. It comes out 0.3% lower than the stack's NF, because it also carries the
-difference of the two stacks' series resistance.
+PTAT amplifier's offset. At tt they are 1.0231, 0.3% below the stack's NF, and 40 Ohm.
