@@ -193,9 +193,9 @@ card's 1.018, 1.5e-4, 1.056 eV and 2.3. The PTAT voltage's own coefficient is 1.
 resistance. The amplifiers' offsets are 9.0 uV (PTAT) and 8.4 uV (CTAT), and the error amplifier's are
 16 uV at no load and 78 uV at 5 mA, with a gain of 69 dB.
 
-The planted fault r2_slip makes R2 3.2% long. The model then trims itself to code 21 and drifts
-106.8 ppm/C at tt, and the row model_drift fails, while the model still meets the transistors within
-0.33 mV.
+The planted fault r2_slip makes R2 3.2% long. In ``signoff run signoff/ldo.toml --only faults`` the model
+then trims itself to codes 21, 20 and 22 and drifts 108.1, 112.3 and 110.6 ppm/C at tt, slow and fast, so
+the row model_drift fails at every corner, while the model still meets the transistors within 0.09 mV.
 
 Yield run
 ---------
