@@ -79,6 +79,25 @@ The trim bench refers its drift to VREF at 27 C rather than to 0.600 V, so at th
 
 `python3 -m cutrail.stress` is a command bench. It runs the 10 us start-up ramp at no load and 5 mA, VDD stepping between 2.7 and 3.6 V with 10 ns edges at no load and 5 mA, and the zero-state restart, maps every MOS and npn13G2 of the flattened netlist to its terminal nets, and prints the largest |Vgs|, |Vgd| and |Vds| of each MOS class and the largest junction voltages of the npn13G2. `stress_devices.txt` in the run folder lists every device, worst first, with the case that gave each figure.
 
+## Model bench
+
+`python3 -m cutrail.model` fits the Verilog-A model in model/ at the corner and holds it against the transistors (doc/model.rst). It runs four ngspice decks in `$SIGNOFF_DIR` at 3.3 V. The bandgap deck runs bgr with its real neighbours at all 32 codes at 27 C and from -40 to 125 C at codes 8 and 24, and reads the currents of R1, R2 and R3 from the rppd devices, which it finds in bgr_core of `$SIGNOFF_NETLIST` by their nets. The block deck runs each bgr_amp, ldo_pass and its divider alone, and the last deck ldo_ea alone at no load and 5 mA. The fit writes `model_parameters.json`. The trim bench's deck then trims the transistor regulator and sweeps it at 3.3 V, and the compiled model runs at all 32 codes over the same temperatures at 0 and 5 mA. Every point of the bandgap run and every compared point must pass the operating-point check, and an amplifier sweep that crosses its operating output other than once stops the bench.
+
+| Figure | Meaning |
+|---|---|
+| vout_err_mv | largest \|VOUT(model) - VOUT(transistors)\| at the transistors' code over temperature at 0 and 5 mA |
+| vref_err_mv | the same for VREF at no load |
+| code, model_code | the production code of the transistors and of the model |
+| vref_drift_ppm | box drift of the model's VREF at its own code, referred to VREF at 27 C |
+| r2_over_r1 | R2 over R1 at code 16 and 27 C |
+| nf, ea_ev, xis, ptat_nf | the stack's Vbe law and the PTAT voltage's emission coefficient |
+| ptat_offset_uv, ctat_offset_uv | the bgr_amp offsets at 27 C |
+| ea_offset_0ma_uv, ea_offset_5ma_uv, ea_gain_db | the error amplifier at 27 C |
+| fit_* | the largest residual of each fit |
+| retried_points | bandgap and trim points that needed a second attempt |
+
+`python3 -m cutrail.model_yield PARAMETERS FOLDER`, which `make yield` runs, prints the model's VOUT at every code and temperature and the trimmed accuracy over 10,000 mismatch samples drawn from cutrail.budget.mismatch_sigmas().
+
 ## Comparison of two runs
 
 `python3 -m cutrail.compare CONFIG SCHEMATIC_CSV EXTRACTED_CSV` reads the spec/values.csv of two runs and
