@@ -825,7 +825,6 @@ def read_model(folder, codes=CODES, loads=LOADS):
             raise BenchError(f"{path}: empty")
         # the scale of a temperature sweep is written as temp-sweep
         text[0] = text[0].replace("temp-sweep", "tempc")
-        names = text[0].split()
         fixed = path.with_suffix(".table")
         fixed.write_text("\n".join(text) + "\n")
         table = read_table(fixed, ("tempc",))

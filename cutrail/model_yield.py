@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from cutrail.checks import VOUT_NOMINAL
-from cutrail.model import (CODES, LOADS, MODEL_SOURCE, SIDES, compile_model, model_card, model_deck, read_model)
+from cutrail.model import CODES, LOADS, SIDES, compile_model, model_card, model_deck, read_model
 from cutrail.tables import BenchError, read_table
 from cutrail.trim import FAILURE, TRIM_SUPPLY, TRIM_TEMPERATURE, load_resistance
 from cutrail.trim_table import DEFAULT_CODE, nearest_code
