@@ -23,6 +23,8 @@ from cutrail.trim_table import DEFAULT_CODE, nearest_code
 MISMATCH = ("area_error", "ptat_offset", "ctat_offset", "ptat_mirror_error", "ptat_copy_error", "ctat_copy_error",
             "r1_error", "r2_error", "r3_error", "ea_offset_0ma", "ea_offset_5ma", "divider_error")
 SAMPLES = 10000
+# the specification's band after trim, as a share of 1.20 V
+LIMIT = 0.025
 SEED = 1
 CHUNK = 2500
 
@@ -53,7 +55,8 @@ def statistics(highest, lowest, nominal=VOUT_NOMINAL):
                       f"{name}_minus_3sigma_v": mean - 3 * sigma})
     errors = np.maximum(highest - nominal, nominal - lowest)
     worst = int(np.argmax(errors))
-    found.update({"worst_sample": worst, "worst_error_pct": float(errors[worst] / nominal * 100)})
+    found.update({"worst_sample": worst, "worst_error_pct": float(errors[worst] / nominal * 100),
+                  "outside_limit": int(np.count_nonzero(errors > LIMIT * nominal))})
     return found
 
 
@@ -204,6 +207,7 @@ def main(arguments=None):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     worst = figures["worst_sample"]
     print(f"worst sample code = {codes[worst]}, highest {highest[worst]:.5f} V, lowest {lowest[worst]:.5f} V")
+    print(f"samples at code 0 or 31 = {sum(code in (min(CODES), max(CODES)) for code in codes)}")
     return 0
 
 

@@ -294,6 +294,14 @@ def test_statistics_of_highest_and_lowest():
     assert found["worst_error_pct"] == pytest.approx(10 / 12)
     swapped = statistics(2.4 - lowest, 2.4 - highest)
     assert swapped["worst_sample"] == 1
+    assert found["outside_limit"] == 0
+
+
+def test_statistics_count_samples_outside_the_band():
+    # 32 mV high, 29 mV low, 31 mV low and inside
+    found = statistics([1.232, 1.200, 1.202, 1.205], [1.195, 1.171, 1.169, 1.198])
+    assert found["outside_limit"] == 2
+    assert found["worst_sample"] == 0
 
 
 def test_statistics_refuse_crossed_or_short_input():
