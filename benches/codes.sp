@@ -20,6 +20,11 @@ RT0 PIN0 TRIM0 1k
 XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
 XCL VOUT 0 cap_cmim w=816u l=816u
 
+* VREF reaches the summing node through the reference filter's gigaohm resistor, so each operating
+* point places it only to within the Newton tolerance, 60 uV at the default reltol. The steps need a
+* few microvolts, so this deck solves to 1e-6.
+.option reltol=1e-6
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,3 +16,4 @@
 .nodeset v(xdut.xbgr.ibp)=0.82 v(xdut.xbgr.ibc)=0.82 v(xdut.xbgr.xsupport.nbias)=0.82
 .nodeset v(xdut.xbgr.xsupport.stacked)={vdd-0.8} v(xdut.xbgr.summed)=0.6 v(xdut.vref)=0.6
 .nodeset v(xdut.xbgr.xsupport.hold)=0 v(xdut.xbgr.xsupport.late)=0 v(xdut.xbgr.xsupport.sensed)={vdd}
+.nodeset v(xdut.xbgr.xsupport.quiet)={vdd} v(xdut.xbgr.xsupport.bypass)=0

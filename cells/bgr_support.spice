@@ -109,10 +109,31 @@ XHS SUMMED late VSS VSS sg13_hv_nmos w=4u l=1u   ; summing node to ground while 
 XCV SUMMED VSS cap_cmim w=36u l=36u                  ; 1.9 pF, pole with R3 near 1.6 MHz
 
 * reference filter
-* The mirror currents still move by 25% for about a microsecond after a VDD edge. The error amplifier's
-* input draws no current, so a series RC passes the DC value and removes that spike and the 1 MHz ripple.
-XRF SUMMED VREF VSS rppd w=0.5u l=81.4u b=11           ; about 500 kOhm in twelve sections
-XCRF VREF VSS cap_cmim w=52u l=52u                   ; 4 pF, pole near 80 kHz, 2 us more at start-up
+* The bandgap's amplifiers and mirrors carry flicker noise, which only a corner below the 10 Hz
+* end of the noise band removes. XMR is a long PMOS in weak inversion whose gate follows a
+* replica diode at a fixed current, so its channel resistance tracks the bias current and stays
+* within 2.4 to 4.3 GOhm at every corner and crossing instead of spreading by 10^4.
+XMR VREF rgate SUMMED SUMMED sg13_hv_pmos w=0.5u l=70u    ; about 3 GOhm, corner near 0.7 Hz with XCRF
+XMRB rgate rgate SUMMED SUMMED sg13_hv_pmos w=20u l=1u   ; replica, 2800 times XMR's W/L
+XMRS rgate nbias VSS VSS sg13_hv_nmos w=0.5u l=40u       ; 25 nA PTAT drawn from the summing node
+XMRC SUMMED GP VDD VDD sg13_hv_pmos w=0.5u l=22u          ; returns the replica's current, which would lower VREF by 1 to 2 mV
+* Above the corner VREF is held by XCRF alone, and the error amplifier's input gate couples its tail
+* node into it. The tail rises by about 0.13 V from no load to 5 mA, and VREF keeps its share of that
+* step for the filter's time constant. At 80 pF that share moves VOUT by about 0.2 mV.
+XCRF VREF VSS cap_cmim w=231u l=231u                   ; 80 pF
+
+* reference filter bypass
+* The filter's time constant is a tenth of a second or more, so a switch ties VREF to the summing
+* node while the supply hold or the start-up kick acts and for 60 to 100 us after both have let go.
+* Without it VREF would not follow a start-up, a restart from the zero-current state or a hold.
+* The timer charges from a copy of the PTAT current, so it only runs once the core is up.
+XMBY SUMMED bypass VREF VSS sg13_hv_nmos w=2u l=1u       ; a few kOhm beside R3, VREF follows with about 4.5 us
+XNQL quiet late VSS VSS sg13_hv_nmos w=1u l=1u           ; restarts the timer during the hold
+XNQK quiet KICK VSS VSS sg13_hv_nmos w=1u l=1u           ; and while the kick is on
+XPQ quiet GP VDD VDD sg13_hv_pmos w=0.5u l=20u           ; about 20 nA, a two-hundredth of the PTAT mirror
+XCQ quiet VSS cap_cmim w=32u l=32u                       ; 1.5 pF, VREF settles to 0.1 mV before the switch opens
+XNB bypass quiet VSS VSS sg13_hv_nmos w=1u l=1u          ; bypass is high while quiet is low
+XPB bypass quiet VDD VDD sg13_hv_pmos w=1u l=1u          ; holds the bypass on from the first volts of a supply ramp
 
 
 * estimated wire loads
@@ -136,4 +157,7 @@ C17 delta VSS 5f
 C18 slow1 VSS 2f
 C19 slow2 VSS 2f
 C20 slow3 VSS 2f
+C21 rgate VSS 5f
+C22 quiet VSS 5f
+C23 bypass VSS 5f
 .ends bgr_support

@@ -20,7 +20,7 @@ XRFILT ISENSE VBS VSS rppd w=0.5u l=97u b=5                ; 300 kOhm of narrow 
 XCFILT VBS VSS cap_cmim w=36.5u l=36.5u                    ; pole near 270 kHz, a decade under the full-load crossover
 
 * tail bias
-XMNT VBP IBIAS VSS VSS sg13_hv_nmos w=2u l=10u ng=1        ; 1 uA IBIAS share sets the no-load crossover near 130 kHz
+XMNT VBP IBIAS VSS VSS sg13_hv_nmos w=4u l=10u ng=2        ; 2 uA IBIAS share, for the pair's no-load gm, crossover near 250 kHz
 XMNTA VBP VBS VSS VSS sg13_hv_nmos w=40u l=5u ng=8         ; 2x sense, tail 40 uA at 5 mA for a 2.2 MHz crossover
 XMPB VBP VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=5          ; diode for the tail XMPT, 4 um fingers
 XMPT TAIL VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=5         ; 1:1 with XMPB
@@ -30,8 +30,8 @@ XMIP FOLDP INP TAIL TAIL sg13_hv_pmos w=80u l=0.5u ng=8     ; weak inversion up 
 XMIN FOLDN INN TAIL TAIL sg13_hv_pmos w=80u l=0.5u ng=8     ; matched to XMIP
 
 * folding sinks
-XMSP FOLDP IBIAS VSS VSS sg13_hv_nmos w=3u l=10u ng=1      ; 1.5 uA at gm/Id 4, so its mismatch is small against the tail
-XMSN FOLDN IBIAS VSS VSS sg13_hv_nmos w=3u l=10u ng=1      ; matched to XMSP
+XMSP FOLDP IBIAS VSS VSS sg13_hv_nmos w=5u l=10u ng=1      ; 2.5 uA at low gm/Id, so its mismatch is small against the tail
+XMSN FOLDN IBIAS VSS VSS sg13_hv_nmos w=5u l=10u ng=1      ; matched to XMSP
 XMSAP FOLDP VBS VSS VSS sg13_hv_nmos w=70u l=5u ng=14      ; 3.5x sense, 1.5x stays in the cascode with the pair steered
 XMSAN FOLDN VBS VSS VSS sg13_hv_nmos w=70u l=5u ng=14      ; matched to XMSAP
 

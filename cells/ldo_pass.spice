@@ -24,10 +24,10 @@ XMS SENSE GATE VDD VDD sg13_hv_pmos w=5u l=0.5u ng=1       ; one finger of 264, 
 XRCLAMP SENSE ISENSE VSS rppd w=1u l=155u                  ; 40 kOhm caps ISENSE at 37 to 67 uA with the gate at 0.5 V
 
 * feedback divider
-XRD1 VOUT DIVTOP VSS rppd w=2u l=46u                       ; four equal 6 kOhm units, 50 uA minimum load
-XRD2 DIVTOP VFB VSS rppd w=2u l=46u                        ; matched unit above VFB
-XRD3 VFB DIVBOT VSS rppd w=2u l=46u                        ; matched unit below VFB
-XRD4 DIVBOT VSS VSS rppd w=2u l=46u                        ; matched unit
+XRD1 VOUT DIVTOP VSS rppd w=2u l=23u                       ; four equal 3 kOhm units, 100 uA minimum load
+XRD2 DIVTOP VFB VSS rppd w=2u l=23u                        ; matched unit above VFB
+XRD3 VFB DIVBOT VSS rppd w=2u l=23u                        ; matched unit below VFB
+XRD4 DIVBOT VSS VSS rppd w=2u l=23u                        ; matched unit
 
 * estimated wire loads
 CW1 GATE VSS 100f                                          ; runs across the twelve pass units
