@@ -111,13 +111,21 @@ def double_injection(vx, vy, ix, iy):
 
 
 def crossover(frequency, loop):
-    """Crossover frequency and phase margin of a loop gain whose phase starts near 0."""
+    """Crossover frequency and phase margin of a loop gain with negative feedback at DC.
+
+    The sweep may start above the loop's first poles, where the phase is already near -90 deg or
+    lower. Bode's gain-phase relation expects 90 deg times the magnitude's slope in decades per
+    decade, and the phase at the start of the sweep is compared with that. Negative feedback agrees
+    with it to within 90 deg, and positive feedback is 180 deg away from it.
+    """
     magnitude = np.abs(loop)
     if magnitude[0] < 1:
         raise BenchError(f"the loop gain is below 1 at {frequency[0]:g} Hz")
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    if abs(phase[0]) > 90:
-        raise BenchError(f"the loop gain's phase is {phase[0]:.0f} deg at {frequency[0]:g} Hz, so the feedback is not negative")
+    slope = np.log10(magnitude[1] / magnitude[0]) / np.log10(frequency[1] / frequency[0])
+    if abs((phase[0] - 90 * slope + 180) % 360 - 180) >= 90:
+        raise BenchError(f"the loop gain's phase is {phase[0]:.0f} deg at {frequency[0]:g} Hz against "
+                         f"{90 * slope:.0f} deg from its slope, so the feedback is not negative")
     k = _first(magnitude < 1, "crossover in the sweep")
 
     # interpolation in log frequency

@@ -299,6 +299,7 @@ def noise(run):
             for name, frequency in NOISE_SPOTS:
                 figures[f"density_{name}_{label}_nv"] = measure.at_frequency(table["frequency"], table["density"], frequency) * 1e9
             figures[f"rms_{label}_uv"] = measure.integrated_noise(table["frequency"], table["density"], *NOISE_BAND) * 1e6
+    figures["rms_uv"] = max(figures["rms_0ma_uv"], figures["rms_5ma_uv"])
     return figures
 
 

@@ -39,6 +39,33 @@ def test_crossover_of_a_two_pole_loop():
     assert margin == pytest.approx(expected_margin, abs=0.2)
 
 
+def test_crossover_of_a_loop_that_starts_past_its_dominant_pole():
+    frequency = np.logspace(2, 9, 141)
+    lag = np.exp(-1j * np.radians(2.5))
+    crossover, margin = measure.crossover(frequency, two_pole(frequency, 1e6, 0.1, 1e6) * lag)
+    expected_crossover, expected_margin = two_pole_answer(1e6, 0.1, 1e6)
+    assert crossover == pytest.approx(expected_crossover, rel=5e-3)
+    assert margin == pytest.approx(expected_margin - 2.5, abs=0.2)
+
+
+def test_crossover_of_a_loop_with_a_doublet_below_the_sweep():
+    frequency = np.logspace(2, 9, 141)
+    doublet = (1 + 1j * frequency / 300) / (1 + 1j * frequency / 30)
+    loop = two_pole(frequency, 1e7, 0.1, 1e6) * doublet
+    crossover, margin = measure.crossover(frequency, loop)
+    expected_crossover, expected_margin = two_pole_answer(1e6, 0.1, 1e6)
+    assert np.degrees(np.angle(loop[0])) < -135
+    assert crossover == pytest.approx(expected_crossover, rel=5e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+
+
+@pytest.mark.parametrize("gain, first_pole", [(1000, 1e3), (1e6, 0.1)])
+def test_crossover_refuses_positive_feedback(gain, first_pole):
+    frequency = np.logspace(2, 9, 141)
+    with pytest.raises(BenchError, match="not negative"):
+        measure.crossover(frequency, -two_pole(frequency, gain, first_pole, 1e6))
+
+
 def test_first_order_settle():
     time = np.linspace(0, 100e-6, 2001)
     signal = 1.2 * (1 - np.exp(-time / 4e-6)) + 1.2 * np.exp(-100e-6 / 4e-6)

@@ -559,6 +559,7 @@ def test_noise_densities_and_integral_per_load(tmp_path, whites):
         assert figures[f"density_1k_{label}_nv"] == pytest.approx(white * np.sqrt(2) * 1e9, rel=1e-3)
         assert figures[f"density_100k_{label}_nv"] == pytest.approx(white * np.sqrt(1.01) * 1e9, rel=1e-3)
         assert figures[f"rms_{label}_uv"] == pytest.approx(noise_answer(white, 1e3) * 1e6, rel=1e-3)
+    assert figures["rms_uv"] == pytest.approx(noise_answer(300e-9, 1e3) * 1e6, rel=1e-3)
 
 
 def test_noise_without_its_operating_point_fails(tmp_path):
@@ -578,6 +579,17 @@ def test_noise_with_a_short_sweep_fails(tmp_path):
     (folder / "noise_5ma.dat").write_text("\n".join(lines[:150]) + "\n")
     with pytest.raises(BenchError, match="noise_5ma.dat: 10000 Hz is outside the sweep"):
         post.figures("noise", folder, 27)
+
+def test_noise_with_a_garbled_density_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_noise(folder, "0ma", 1e-7, 1e3)
+    write_noise(folder, "5ma", 1e-7, 1e3)
+    lines = (folder / "noise_0ma.dat").read_text().splitlines()
+    lines[40] = lines[40].split()[0] + " nan"
+    (folder / "noise_0ma.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="noise_0ma.dat: line"):
+        post.figures("noise", folder, 27)
+
 
 # toggle
 
