@@ -84,13 +84,13 @@ degrees.
 | bandgap drift alone, tt, slow, fast | 7.95, 10.20, 9.04 ppm/C | 11.42, 10.13, 9.26 ppm/C |
 | devices over 3.3 V in the stress bench, fast | 79 | 86 |
 
-The divider takes 165 uW of the 181 uW. The drift at tt rose because VREF sits 0.18 mV below the
-summing node at 125 C from leakage into VREF, and because XMRC and XMRS cancel only to within 0.1 to
-0.2 mV over temperature (`signoff sim signoff/bgr_core.toml bandgap`). Of the seven new devices over
-3.3 V, the switch XMBY, the timer's pull-downs and its inverter have gates that swing rail to rail, and
-XPQ and XMRC have their gates at VDD and their drains low in the zero-current state, like the mirrors
-in the README's list. None of them sets the two stress rows. XMR, XMRS, XMRC and XPQ are longer than
-the kit's 10 um PCell and must be split in series when bgr_support is drawn.
+The divider takes 165 uW of the 181 uW. The drift at tt rose because XMRC and XMRS do not follow each
+other over temperature. With ideal 25 nA sources in their place the trim bench gives 7.86 ppm/C at tt.
+Drawing both currents from one branch should remove it. Of the seven new devices over 3.3 V, the switch
+XMBY, the timer's pull-downs and its inverter have gates that swing rail to rail, and XPQ and XMRC have
+their gates at VDD and their drains low in the zero-current state, like the mirrors in the README's
+list. None of them sets the two stress rows. XMR, XMRS, XMRC and XPQ are longer than the kit's 10 um
+PCell and must be split in series when bgr_support is drawn.
 
 Once the bypass has opened, VREF keeps what the summing node gave it and follows only slow changes,
 such as temperature. A charge that reaches VREF after that stays for the filter's time constant. The
@@ -168,10 +168,10 @@ The trim bench gives these rows, before and after (`signoff sim signoff/ldo.toml
 | output_untrimmed, stretch | 1.1502 to 1.1489 V | 1.2517 to 1.2545 V | 1.1463 to 1.1452 V |
 
 The load shift's sigma over the samples fell from 1.8 to 1.0 mV, since the no-load tail is larger
-against the sinks. The drift of the 30 samples after their trim spread further, with a sigma of
-17.7 against 13.7 ppm/C at tt and the largest sample at 70 against 61 ppm/C. A run with the new
-bgr_support and the error amplifier and divider as found gave 17.0 ppm/C, a run at reltol 1e-6 gave
-17.8, and a run of the old circuit with the new devices present but unconnected gave 12.9, so the
-spread comes from the filter's devices in circuit. The spread of VREF at 27 C and of the amplifier's
-offset did not grow, and the samples with the most drift have straight slopes. We have not found
-the cause yet. The drift row holds the nominal circuit and is met. The sense bench gives sense_loop 0.0044 against 0.0046 (fast, 30 samples).
+against the sinks. The drift of the 30 samples after their trim spread further, with a sigma of 17.7
+against 13.7 ppm/C at tt and the largest sample at 70 against 61 ppm/C. The same circuit at reltol 1e-6
+gave 17.8, with the error amplifier and divider as found 17.0, and with ideal sources for XMRC and XMRS
+17.2. The old circuit with the new devices present but unconnected gave 12.9. The spread of VREF at
+27 C and of the amplifier's offset did not grow, and the samples with the most drift have straight slopes.
+We have not found the cause yet. The drift row holds the nominal circuit and is met. The sense bench
+gives sense_loop 0.0044 against 0.0046 (fast, 30 samples).
