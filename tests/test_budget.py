@@ -127,7 +127,12 @@ def test_error_amplifier_trimmed_at_no_load_returns_at_5ma(rows, core):
     at_load = rows["ea_offset_5ma"].trimmed(core, 27)
     at_rest = rows["ea_offset_0ma"].trimmed(core, 27)
     assert at_rest < 1e-7
-    assert 1.5e-3 < at_load < 2.5e-3
+
+    # what the no-load trim leaves at 5 mA is each device's change of offset, doubled by the divider
+    terms = {load: budget.error_amplifier_terms(load) for load in (0.0, 5e-3)}
+    change = budget.rss(terms[5e-3][name] - terms[0.0][name] for name in terms[0.0])
+    assert at_load == pytest.approx(2 * change, rel=0.02)
+    assert 0.5e-3 < at_load < 2.5e-3
 
 
 def test_r1_conductance_against_hand_network(core):
