@@ -115,8 +115,12 @@ XCV SUMMED VSS cap_cmim w=36u l=36u                  ; 1.9 pF, pole with R3 near
 * within 2.4 to 4.3 GOhm at every corner and crossing instead of spreading by 10^4.
 XMR VREF rgate SUMMED SUMMED sg13_hv_pmos w=0.5u l=70u    ; about 3 GOhm, corner near 0.7 Hz with XCRF
 XMRB rgate rgate SUMMED SUMMED sg13_hv_pmos w=20u l=1u   ; replica, 2800 times XMR's W/L
-XMRS rgate nbias VSS VSS sg13_hv_nmos w=0.5u l=40u       ; 25 nA PTAT drawn from the summing node
+XMRS rgate rdiode VSS VSS sg13_hv_nmos w=0.5u l=40u      ; about 20 nA PTAT drawn from the summing node
 XMRC SUMMED GP VDD VDD sg13_hv_pmos w=0.5u l=22u          ; returns the replica's current, which would lower VREF by 1 to 2 mV
+* The sink copies XMRC through a matched PMOS and an NMOS diode. Two separate sources left a few nA
+* in R3 that changed with temperature and raised the drift at tt from 7.9 to 11.4 ppm/C.
+XMRD rdiode GP VDD VDD sg13_hv_pmos w=0.5u l=22u          ; matched to XMRC
+XMRN rdiode rdiode VSS VSS sg13_hv_nmos w=0.5u l=40u      ; matched to XMRS
 * Above the corner VREF is held by XCRF alone, and the error amplifier's input gate couples its tail
 * node into it. The tail rises by about 0.13 V from no load to 5 mA, and VREF keeps its share of that
 * step for the filter's time constant. At 80 pF that share moves VOUT by about 0.2 mV.
@@ -160,4 +164,5 @@ C20 slow3 VSS 2f
 C21 rgate VSS 5f
 C22 quiet VSS 5f
 C23 bypass VSS 5f
+C24 rdiode VSS 5f
 .ends bgr_support

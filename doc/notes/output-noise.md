@@ -86,7 +86,7 @@ degrees.
 
 The divider takes 165 uW of the 181 uW. The drift at tt rose because XMRC and XMRS do not follow each
 other over temperature. With ideal 25 nA sources in their place the trim bench gives 7.86 ppm/C at tt.
-Drawing both currents from one branch should remove it. Of the seven new devices over 3.3 V, the switch
+The sink now copies the source through a matched pair (doc/notes/reference-filter-replica-tracking.md). Of the seven new devices over 3.3 V, the switch
 XMBY, the timer's pull-downs and its inverter have gates that swing rail to rail, and XPQ and XMRC have
 their gates at VDD and their drains low in the zero-current state, like the mirrors in the README's
 list. None of them sets the two stress rows. XMR, XMRS, XMRC and XPQ are longer than the kit's 10 um
