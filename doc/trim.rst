@@ -57,12 +57,13 @@ Pins
 Procedure
 ---------
 
-1. Apply 3.3 V with code 16 and wait 100 us. The start-up row allows 50 us, and the slowest start measured is
-   17.7 us (slow, 2.7 V, extracted core).
+1. Apply 3.3 V with code 16 and wait 200 us. The start-up row allows 50 us, and the slowest start measured is
+   23.6 us (slow, 2.7 V, schematic leaves with the extracted core).
 2. Measure VOUT at code 16. This is the untrimmed value V16.
 3. Take the code c whose table ratio puts V16 times the ratio nearest 1.200 V. The table is RATIOS in
    ``cutrail/trim_table.py``, and ``nearest_code`` in the same file makes the choice.
-4. Set c, wait, and measure VOUT. Do the same at c - 1 and c + 1, leaving out a neighbour beyond 0 or 31.
+4. For c, c - 1 and c + 1 in turn, leaving out a neighbour beyond 0 or 31, take VDD to 0 V for 100 us, set
+   the code, ramp VDD back to 3.3 V in 10 us, wait 200 us and measure VOUT.
 5. Keep the code whose VOUT lies nearest 1.200 V, write it to the fuses, and apply the checks below at that
    code after the write.
 
@@ -74,12 +75,15 @@ itself at one sigma, at the carry from code 15 to 16. The trim bench runs these 
 Time
 ----
 
-A code change settles through the bandgap's loops, its VREF filter and the regulator's loop. In a transient
-at tt with the extracted core (a scratch deck with the trim bench's cells, 100 ns pin edges through 1 kOhm),
-VOUT settled within 0.1 mV of its final value 10.2 us after a change from code 16 to 24 (37.5 mV), and 7.5 us
-after the change from 24 to 23, where four bits switch at once. We wait 20 us after every change, twice
-what we measured. The four readings then take 0.1 ms of settling, and the meter's own integration time is
-the larger part of the trim.
+VREF reaches the error amplifier through a filter with a time constant of a tenth of a second or more,
+which keeps the bandgap's flicker noise out of VOUT. A code change at a steady supply therefore reaches
+VOUT only after about a second. The filter is bypassed while the bandgap starts and for 60 to 100 us after
+its supply hold and kick let go, so the procedure sets each code with the supply off and lets the IP start
+again. In a transient at tt (schematic, a scratch deck with the regulator's cells, 1 kOhm on each trim
+pin, VDD off for 90 us with the code changed from 16 to 24 meanwhile, then a 10 us ramp), VOUT settled to
+1.23743 V 40 us after the ramp and stayed there. The DC value at code 24 from the step table is 1.23745 V.
+The wait of 200 us covers the slow corner's start-up with room. Each code then takes 0.31 ms, and the four
+readings take 1.3 ms, so the meter's own integration time is the larger part of the trim.
 
 Tester accuracy
 ---------------
@@ -105,7 +109,7 @@ either side of 1.200 V at 27 C, 0.113% at one sigma. The tester's error comes on
      - it shifts every part by the same amount, and at ±0.025% of VOUT it stays an eighth of the half step
    * - Noise bandwidth
      - 1 kHz or less
-     - VOUT carries 146 uV rms from 10 Hz to 100 kHz and 933 nV/√Hz at 1 kHz (noise bench, tt, 5 mA, schematic). Below 1 kHz that is about 30 uV.
+     - VOUT carries 45.5 uV rms from 10 Hz to 100 kHz and 292 nV/√Hz at 1 kHz at no load (noise bench, tt, schematic leaves with the extracted core). Below 1 kHz that is 21 uV.
 
 With these, VOUT after the trim lies within 2.7 mV of 1.200 V at 27 C, which is half the largest step of
 2.39 mV and the meter's 0.3 mV.
