@@ -275,3 +275,60 @@ onwards.
      - Both benches solve at no load and ramp the load inside the transient
        (doc/notes/loaded-operating-point.md).
      - Rows detector_trip, detector_kick and undershoot at every corner.
+
+Found while building the model, the budget and the quieter reference
+---------------------------------------------------------------------
+
+These came from the runs of the release step. The reference filter and the divider changed the plan, so
+the cases below also stand as the review of that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The output noise from 10 Hz to 100 kHz was 146 to 193 uV rms. The bandgap's flicker noise passed
+       the 80 kHz reference filter whole, and the error amplifier's no-load currents were small.
+     - major
+     - A gigaohm PMOS filter with 80 pF, bypassed while the bandgap starts, more no-load current in the
+       error amplifier, and a 100 uA divider for the pass-gate margin (doc/notes/output-noise.md).
+     - Project row output_noise at every corner. The aim of well under 60 uV is not reached at no load
+       and stands in ``signoff/pending``.
+   * - E2
+     - With the new filter a code change at a steady supply reaches VOUT only after about a second.
+     - major
+     - The trim procedure sets each code with the supply off and lets the bypass act on the restart
+       (doc/trim.rst).
+     - A transient at tt recorded in doc/trim.rst. No bench in CI runs it.
+   * - E3
+     - The filter's replica current left a few nA in R3 that changed with temperature, and the drift at
+       tt rose from 7.95 to 11.4 ppm/C.
+     - minor
+     - The sink copies the source through a matched pair
+       (doc/notes/reference-filter-replica-tracking.md).
+     - Row drift at every corner, and the drift row of signoff/bgr_core.toml.
+   * - E4
+     - The loop bench's sign check passed by 0.2 degrees once VREF hung on the filter, because the
+       amplifier's gate couples its tail into VREF below 100 Hz.
+     - minor
+     - The check compares the phase at 100 Hz with the phase that the gain's slope predicts
+       (doc/notes/reference-filter-loop-coupling.md).
+     - Rows pm_0ma, pm_100ua and pm_5ma, and the tests of ``cutrail/measure.py``.
+   * - E5
+     - The first model missed the summing node's junction leakage and ran 0.32 mV short of the
+       transistors at 125 C.
+     - minor
+     - A leakage term into R3 fitted from the bandgap's block run (doc/notes/model-summing-leakage.md).
+     - Row model_agreement at every corner.
+   * - E6
+     - R1's branch mismatch moves the step from code 15 to 16 by 3.1% of itself at one sigma, so at three
+       sigma it reaches 0.427% against the trim_step row's 0.4%, which judges nominal devices only.
+     - minor
+     - None in the circuit. The tester's step check accepts 3.6 to 6.0 mV (doc/trim.rst), and the trimmed
+       accuracy does not depend on it.
+     - The error budget (``python3 -m cutrail.budget``) and its tests.
