@@ -22,7 +22,7 @@ SPEC := build/signoff/ldo/spec
 
 datasheet:
 	$(PYTHON) -m cutrail.plots $(SPEC) doc/plots
-	$(PYTHON) -m cutrail.datasheet $(SPEC) doc/characteristics.rst
+	$(PYTHON) -m cutrail.datasheet $(SPEC) doc/characteristics.rst doc/trim_table.rst
 
 # the shortest bench of the bandgap, the regulator and the start-up at the crossings, outside CI, for doc/crossings.md
 CROSSINGS := build/crossings
