@@ -20,7 +20,7 @@ the nominal NF::
 
 The PTAT amplifier holds node b at node a plus its offset, so R1 sees the difference of the two stacks::
 
-    V_PTAT = 2 NF_P (1 + TNF_P dT) VT ln(8 (1 + area_error)(1 + ptat_mirror_error)) + V_OS,P(T) + R_S I_PTAT
+    V_PTAT = NF_P (1 + TNF_P dT) VT (2 ln(8 (1 + ptat_mirror_error)) + ln(1 + area_error)) + V_OS,P(T) + R_S I_PTAT
     I_PTAT = V_PTAT G1(code, T),   I_A = I_PTAT (1 + ptat_mirror_error)
 
 NF_P is the PTAT voltage's own emission coefficient and R_S the difference of the two stacks' series

@@ -147,8 +147,9 @@ module cutrail_ldo(VDD, VSS, VOUT, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
         // PTAT current
         // The PTAT amplifier holds node b at node a plus its offset, which moves with VDD over the
         // amplifier's gain because its output follows VDD. The stacks' series resistance adds a drop in
-        // proportion to the current that R1 sets.
-        vptat = (2 * ptat_nf * (1 + ptat_tnf * dt) * vt * ln(area_ratio * (1 + area_error) * (1 + ptat_mirror_error))
+        // proportion to the current that R1 sets. The current ratio acts at both levels of the stacks,
+        // while area_error is already the sum of the two levels' area errors and counts once.
+        vptat = (ptat_nf * (1 + ptat_tnf * dt) * vt * (2 * ln(area_ratio * (1 + ptat_mirror_error)) + ln(1 + area_error))
                 + ptat_bias + ptat_bias_tc1 * dt + ptat_bias_tc2 * dt * dt + ptat_bias_tc3 * dt * dt * dt + ptat_offset
                 + (supply - fit_supply) / ptat_gain) / (1 - ptat_resistance * g1);
         iptat = vptat * g1;

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -327,7 +326,6 @@ def reference(parameters, tempc, code):
     return float(parameters["r3"] * (iptat + ictat)), offset
 
 
-@pytest.mark.skipif(not shutil.which("openvaf") or not shutil.which("ngspice"), reason="openvaf and ngspice are not installed")
 def test_compiled_model_at_a_known_point(tmp_path):
     parameters = {"ptat_nf": 1.0246, "ptat_bias": 10e-6, "nf": 1.0265, "is": 2.6e-17, "ea": 1.056, "xis": 2.42, "ctat_bias": 6e-6,
                   "r1_base": 3.03e-5, "r1_bit0": 3.9e-7, "r1_bit1": 7.7e-7, "r1_bit2": 1.54e-6, "r1_bit3": 3.09e-6,
@@ -359,7 +357,6 @@ def test_compiled_model_at_a_known_point(tmp_path):
     assert float(values["v(out)"]) == pytest.approx(2 * (vref + 0.5e-3), abs=2e-5)
 
 
-@pytest.mark.skipif(not shutil.which("openvaf") or not shutil.which("ngspice"), reason="openvaf and ngspice are not installed")
 def test_compiled_model_starts_on_a_supply_ramp(tmp_path):
     # the tt fit's loop, so that the gate slews and stops at the rails as in a real start-up
     parameters = {"ea_gain": 2900, "ea_gm": 1.8e-5, "ea_gate": 2.75, "pass_k": 0.036, "pass_vth": 0.58, "pass_n": 1.39,
@@ -392,3 +389,23 @@ def test_compiled_model_starts_on_a_supply_ramp(tmp_path):
     assert 1.15 < values["final"] < 1.25
     assert values["peak"] < values["final"] + 0.01
     assert 5e-6 < values["settled"] < 15e-6
+
+
+def test_compiled_model_counts_the_area_error_once(tmp_path):
+    library = model.compile_model(REPOSITORY, tmp_path)
+    lines = ["* area error against the nominal stacks", model.model_card({"ptat_nf": 1.02}), "VDD VDD 0 DC 3.3"]
+    for name, error in (("nominal", 0.0), ("area", 0.1), ("mirror", 0.01)):
+        parameter = "ptat_mirror_error" if name == "mirror" else "area_error"
+        lines += [f"N{name} VDD 0 OUT{name} VDD 0 0 0 VDD fitted {parameter}={error}", f"RLOAD{name} OUT{name} 0 240"]
+    lines += [".control", f"pre_osdi {library}", "set numdgt=12", "op",
+              "print @nnominal[vptat] @narea[vptat] @nmirror[vptat]", ".endc", ".end"]
+    (tmp_path / "area.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "area.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = {key.strip(): float(value) for key, value in
+              (line.split("=") for line in done.stdout.splitlines() if line.strip().startswith("@n"))}
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+    # the summed area error of both levels once, the current ratio at each level
+    assert values["@narea[vptat]"] - values["@nnominal[vptat]"] == pytest.approx(1.02 * thermal * math.log(1.1), rel=1e-3)
+    assert values["@nmirror[vptat]"] - values["@nnominal[vptat]"] == pytest.approx(2 * 1.02 * thermal * math.log(1.01), rel=1e-3)
