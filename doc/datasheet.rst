@@ -126,3 +126,84 @@ Operating conditions
      -
      -
      - 0.9 V in 10 ns, 1 ns toggles of 0.3 V
+
+Electrical characteristics
+--------------------------
+
+The table comes from the sign-off run of signoff/ldo.toml on a clean clone (``make datasheet`` writes it
+from that run), with bgr_core simulated from its extracted layout and every other cell from its
+schematic. Minimum and maximum span the three corners, tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C,
+worst-case passives and bipolars) and fast (ff, 3.6 V, 125 C, best case), and for the three-sigma lines
+the band of 30 mismatch samples at each corner. The typical value is the one at tt, left blank where tt
+has more than one run or where the line is a band. Conditions other than the corner's are the bench's.
+
+.. include:: characteristics.rst
+
+Quiescent current
+-----------------
+
+QUIESCENT
+
+Output noise
+------------
+
+NOISE
+
+Trim
+----
+
+TRIM
+
+.. include:: trim_table.rst
+
+Behavioural model
+-----------------
+
+MODEL
+
+Layout
+------
+
+Only the matched core, bgr_core, is drawn: both npn13G2 stacks in an 8 x 8 common-centroid array with a
+ring of dummies, the PTAT and CTAT mirrors interdigitated with dummies, and the resistors in rows of
+equal stripes. It is 87 x 259 um, 22500 um², clean in the kit's DRC and matched in LVS
+(``signoff run signoff/bgr_core.toml``). The rest of the IP is schematic. Its largest parts are the pass
+device, the 80 pF reference filter capacitor and the error amplifier's 10 pF compensation capacitor, so
+the IP's area is not known until they are drawn. The 1 nF load capacitor, about 0.67 mm², lies outside.
+
+.. image:: plots/bgr_core_layout.png
+
+Curves
+------
+
+Each curve is drawn by ``make datasheet`` from the sign-off run's data files (``cutrail/plots.py``), with
+bgr_core from its extracted layout.
+
+.. list-table::
+   :widths: 50 50
+
+   * - .. image:: plots/vout_temperature.png
+     - .. image:: plots/rejection.png
+   * - Trimmed VOUT against temperature at 3.3 V and no load, nominal and 30 mismatch samples at each corner.
+     - Supply rejection against frequency at 5 mA.
+   * - .. image:: plots/loop_gain.png
+     - .. image:: plots/load_step.png
+   * - Loop gain at 0, 0.1 and 5 mA, tt.
+     - Load step between 0.5 and 5 mA with 1 us edges.
+   * - .. image:: plots/supply_toggle.png
+     - .. image:: plots/ramps.png
+   * - VOUT while VDD toggles at 1 and 10 MHz, 5 mA.
+     - Start-up on supply ramps of 10 us, 100 us and 1 ms, no load.
+   * - .. image:: plots/startup.png
+     - .. image:: plots/regulation.png
+   * - Start-up with a 10 us ramp, tt.
+     - Load and line regulation at code 16, tt.
+   * - .. image:: plots/noise.png
+     -
+   * - Output noise density at no load and 5 mA.
+     -
+
+Known limits
+------------
+
+LIMITS

@@ -161,29 +161,29 @@ from -40 to 125 C, which sets its drift.
      - 0.044 %
      - 0.073 %
    * - Error amplifier offset, no load
-     - 1.62 mV
+     - 1.42 mV
      - 2 V/V
-     - 0.271 %
-     - 0.063 %
+     - 0.238 %
+     - 0.055 %
      - 0
-     - 0.094 %
-     - 0.156 %
+     - 0.082 %
+     - 0.137 %
    * - Error amplifier offset, 5 mA
-     - 1.46 mV
+     - 1.45 mV
      - 2 V/V
-     - 0.245 %
-     - 0.139 %
-     - 0.155 %
-     - 0.214 %
-     - 0.156 %
+     - 0.244 %
+     - 0.114 %
+     - 0.111 %
+     - 0.150 %
+     - 0.137 %
    * - Divider
-     - 0.086 %
+     - 0.121 %
      - 1.194 V
-     - 0.086 %
-     - 0.020 %
+     - 0.121 %
+     - 0.028 %
      - 0
-     - 0.030 %
-     - 0.050 %
+     - 0.042 %
+     - 0.070 %
    * - Trim quantisation
      - half a step
      -
@@ -195,25 +195,25 @@ from -40 to 125 C, which sets its drift.
    * - **Total, no load**
      -
      -
-     - **1.211 %**
-     - **0.174 %**
+     - **1.207 %**
+     - **0.172 %**
      - **0.113 %**
-     - **0.273 %**
-     - **0.382 %**
+     - **0.271 %**
+     - **0.378 %**
    * - **Total, 5 mA**
      -
      -
-     - **1.206 %**
-     - **0.213 %**
-     - **0.192 %**
-     - **0.334 %**
-     - **0.382 %**
+     - **1.208 %**
+     - **0.199 %**
+     - **0.158 %**
+     - **0.298 %**
+     - **0.378 %**
 
 The totals are root-sum-squares. The no-load total holds the error amplifier's no-load row and the 5 mA
 total its 5 mA row, since the two are the same devices at two bias points. The area row counts stack A's
 own Vbe shift through R2 beside the ratio, because both come from the same draw, so its VOUT share is 10%
 more than its sensitivity times its sigma. The trim is made at no load, so the error amplifier's 5 mA row
-keeps at 27 C what its offset changes between the loads, 0.93 mV at VFB.
+keeps at 27 C what its offset changes between the loads, 0.66 mV at VFB.
 
 The area ratio is the largest error before the trim and is trimmed away. After the trim the PTAT amplifier's
 offset leads. bgr_amp's input pair of 100 um² gives 0.99 mV for the pair difference, and its PMOS load adds
@@ -235,23 +235,22 @@ and 125 C beside the plan's allowances.
      - 0.49 %
    * - Error amplifier offset, no load
      - 0.13 %
-     - 0.28 %
+     - 0.25 %
    * - Error amplifier offset change from no load to 5 mA
      - within the load's 0.25 %
-     - 0.46 % at 27 C
+     - 0.33 % at 27 C
 
-Three lines exceed their allowance. Taken together the budget still puts the trimmed error at 1.0% at three
+Three lines exceed their allowance. Taken together the budget still puts the trimmed error at 0.9% at three
 sigma at its worst point (125 C, 5 mA), inside the specification's 2.5% with the nominal curvature of 0.15%
 added.
 
 Comparison with the mismatch runs
 ---------------------------------
 
-The transistor runs are the trim bench with 30 mismatch samples at tt, run on the extracted core with the
-other cells as schematics (``signoff sim signoff/ldo.toml trim --corner tt``), and the older run of 300
-samples at tt recorded in the note "Trim bench with 300 samples". That run was made on the schematic before the
-core was split into bgr_core and bgr_support and drawn. The trimmed figures below are the sample sigma of
-VOUT less the nominal run's at 3.3 V.
+The transistor runs are the trim bench with 30 and with 300 mismatch samples at tt, on the extracted core
+with the other cells as schematics (``signoff sim signoff/ldo.toml trim --corner tt --samples N``), on
+the circuit with the gigaohm reference filter. ``python3 -m cutrail.samples`` reads their run folders.
+The trimmed figures are the sample sigma of VOUT at 3.3 V. The budget's shares are of its own 1.1936 V.
 
 .. list-table::
    :header-rows: 1
@@ -259,50 +258,49 @@ VOUT less the nominal run's at 3.3 V.
 
    * - Figure
      - Budget
-     - 30 samples, extracted core
-     - 300 samples, schematic
+     - 30 samples
+     - 300 samples
    * - Untrimmed sigma at code 16
-     - 1.21 %
-     - 1.33 % (15.9 mV)
-     - 1.21 % (14.5 mV, from the 3 sigma band)
+     - 14.4 mV
+     - 15.1 mV
+     - 15.9 mV
    * - Trimmed sigma at -40, 27 and 125 C, no load
-     - 0.174, 0.113, 0.273 %
-     - 0.175, 0.117, 0.318 %
-     - not recorded
+     - 2.05, 1.35, 3.23 mV
+     - 1.74, 1.49, 4.14 mV
+     - 2.08, 1.32, 3.45 mV
    * - Trimmed sigma at -40, 27 and 125 C, 5 mA
-     - 0.213, 0.192, 0.334 %
-     - 0.233, 0.205, 0.353 %
-     - not recorded
+     - 2.38, 1.89, 3.56 mV
+     - 2.08, 1.65, 4.02 mV
+     - 2.46, 1.94, 3.79 mV
    * - Sigma of the load shift at 27 C
-     - 1.85 mV
-     - 1.82 mV
-     - 1.90 mV
+     - 1.32 mV
+     - 1.01 mV
+     - 1.32 mV
    * - Sigma of the change from -40 to 125 C
-     - 0.38 %, 23 ppm/C
-     - 0.43 %, 26 ppm/C
-     - not recorded
+     - 4.51 mV, 23 ppm/C
+     - 5.16 mV
+     - 4.85 mV
    * - output_high, mean + 3 sigma
      -
-     - 1.2097 V
-     - 1.2080 V
+     - 1.2075 V
+     - 1.2079 V
    * - output_low, mean - 3 sigma
      -
-     - 1.1887 V
-     - 1.1887 V
+     - 1.1883 V
+     - 1.1890 V
    * - Samples above 60 ppm/C of VOUT drift
      -
-     - 1 of 30, largest 64.9 ppm/C
-     - 3 of 300, largest 74.6 ppm/C
+     - none, largest 52.3 ppm/C
+     - 7 of 300, largest 72.7 ppm/C
 
-The budget agrees with both runs within the spread that 30 samples allow, about 13% on a sigma. The trimmed
-sigmas at 125 C, where the constant errors return, differ most, by 16% at no load. The output rows sit 9.7
-and 11.3 mV from 1.200 V, which is the budget's trimmed three sigma at 125 C, 9.8 mV at no load and 12.0 mV at
-5 mA, on top of the nominal curve. A sample's change over the range has a sigma of 23 ppm/C in the budget,
-so a drift above 60 ppm/C is a sample beyond about 2.5 sigma, one in a hundred, which is what the 300-sample
-run found.
+The 300 samples agree with the budget within 10% on every sigma. The untrimmed sigma is 10% above it,
+and the trimmed sigmas at 125 C, where the constant errors return, are 7% above it. Thirty samples
+allow about 13% on a sigma, and their 125 C figures lie 28% and 13% above the budget, about two and one
+standard errors. A sample's change over the range has a sigma of 23 ppm/C in the budget, so a drift
+above 60 ppm/C is a sample beyond about 2.5 sigma, one in a hundred, and the 300 samples hold 7.
 
-In the 30-sample run the step table predicted VOUT at its candidate code within 0.11% (0.028% rms), and the
-candidate was kept in 30 of 31 runs, the nominal run included.
+In the 300-sample run the step table predicted VOUT at its candidate code within 0.19% (0.036% rms), and the
+candidate was kept in 284 of 301 runs, the nominal run included. A neighbour was kept in the others.
 
 Step table
 ----------

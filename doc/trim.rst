@@ -67,7 +67,7 @@ Procedure
 5. Keep the code whose VOUT lies nearest 1.200 V, write it to the fuses, and apply the checks below at that
    code after the write.
 
-The table predicts VOUT at its code within 0.11% over the 30 samples of the trim bench at tt, so the code
+The table predicts VOUT at its code within 0.19% over the 300 samples of the trim bench at tt, so the code
 from step 3 is kept nearly every time. The neighbours cover what the table cannot know. Mismatch moves the
 PTAT share of each part by up to a few percent, and the branches' own mismatch moves a step by up to 3.1% of
 itself at one sigma, at the carry from code 15 to 16. The trim bench runs these steps on every sample (``cutrail/trim.py``).

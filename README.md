@@ -25,7 +25,9 @@ The PTAT amplifier holds the tops of the stacks equal, and the CTAT amplifier co
 onto R2. Cascoded mirrors copy both currents into R3, which gives 0.600 V. R2/R1 (6.53) and R3 come from
 a DC temperature sweep of the core with the kit's models. The five TRIM pins switch rppd segments of R1
 through thick-oxide NMOS to VSS, so a trim at 27 C sets the PTAT weight, and with it both the level and
-the drift. An RC after the summing node filters VREF against supply steps.
+the drift. A long PMOS in weak inversion, whose gate follows a replica diode, and 80 pF filter VREF with a
+corner near 0.7 Hz, below the noise band. A switch ties VREF to the summing node while the supply hold or
+the kick acts and for 60 to 100 us after both let go, so VREF follows every start.
 
 The core cannot regulate below about 2Vbe plus 0.5 V of VDD, and on a slow supply ramp it once ran at
 several times its current there and lifted VREF and VOUT with it. A supply hold therefore keeps the
@@ -39,7 +41,7 @@ current-limited kick on the mirror gates while that current is low. Its trip cur
 or more below the lowest running copy at every corner and at codes 0 and 31.
 
 The regulator is a PMOS-input folded-cascode error amplifier driving a 1.32 mm sg13_hv PMOS pass device,
-with an rppd divider of gain two. The loop is compensated by 10 pF from VOUT into the folded cascode's
+with an rppd divider of gain two whose four 3 kOhm units keep the pass device at 100 uA or more. The loop is compensated by 10 pF from VOUT into the folded cascode's
 low-impedance node, with no capacitor from VOUT to the pass gate, and the amplifier's bias rises with
 load through a 1:264 replica of the pass device. The folding sinks run at low gm/Id on long devices
 against a no-load tail that is not small beside them, so the amplifier's offset hardly moves between
@@ -89,6 +91,8 @@ restart from the zero-current state. At the fast corner (3.6 V) these exceed 3.3
 | bgr_support, bgr_core | trim inverters (XNI, XPI, XNO, XPO) and switches XMT | 3.60 V | always, their gates swing rail to rail |
 | bgr_support | supply-hold inverters (XNH, XPHI, XNL1 to XNL4, XPL) | 3.51 V | always, their gates swing rail to rail |
 | bgr_support | kick aids XKA, XKBP and XKBC | 3.60 V gate to drain | always, with the kick off |
+| bgr_support | reference filter bypass XMBY, its timer XNQL, XNQK, XNB and XPB | 3.60 V | always, their gates swing rail to rail |
+| bgr_support | XPQ, XMRC and XMRD | 3.59 V gate to drain | in the zero-current state only |
 | bgr_startup | weak pull-down XMW1 to XMW8, XMH, detector XNI and XPI, kick XKP and XKC | 3.62 V | always, and the stack's inner nodes float (T11, open) |
 | bgr_support, bgr_core | filter XMF, cascode bias XMP5 and XMN6, mirror cascodes | 3.59 V | in the zero-current state only |
 | bgr_amp | input devices XMI2 | 3.60 V gate to drain | in the zero-current state only |
@@ -106,7 +110,8 @@ and nets of the instance lines in cells/bgr_core.spice and wires them with strai
 writes build/gds/bgr_core.gds and `make layout-plot` the picture below. Every terminal reaches a Metal3
 track beside its row on a Metal2 stub, and nets that span rows run on Metal4 spines at the left edge. The
 rest of the bandgap and the regulator stay schematics. Before they are drawn, the devices longer than the
-kit's 10 um PCell limit must be split in series: XMF, XMN, XKBP and XKBC in bgr_support, the input pair of
+kit's 10 um PCell limit must be split in series: XMF, XMN, XKBP, XKBC and the reference filter's XMR, XMRS,
+XMRN, XMRC, XMRD and XPQ in bgr_support, the input pair of
 bgr_amp, and XMW1 to XMW8, XKP and XKC in bgr_startup.
 
 | Part | Drawing |
@@ -298,6 +303,7 @@ The project needs these on the machine:
 |---|---|
 | signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with the kit's OSDI models |
+| OpenVAF | compiles the Verilog-A model for ngspice (the model bench compiles it in its run folder) |
 | IHP SG13G2 kit under $PDK_ROOT | models, and the PCells and rule decks of the drawn core |
 | Python 3 with numpy, matplotlib, pytest and klayout | measurements, the trim procedure, plots, tests, the layout script and the layout rule script (requirements.txt) |
 
@@ -317,9 +323,10 @@ records its last run.
 |---|---|
 | cells/ | one subcircuit per file, hand-written SPICE |
 | benches/ | ngspice decks for signoff, and the operating-point hints they share |
-| cutrail/ | Python measurements, the trim procedure and the stress scan (command benches), the plots and the crossings table |
+| cutrail/ | Python measurements, the trim procedure, the stress scan and the model's fit (command benches), the error budget, the yield run, the datasheet's plots and tables, and the crossings table |
+| model/ | cutrail_ldo.va, the Verilog-A model of the regulator |
 | layout/ | the script that draws bgr_core, the one that plots a GDS, the simulated netlist's clean-up and the own rule script |
 | signoff/ | ldo.toml, bgr_core.toml for the drawn core, the copies of the locked limits, and pending |
 | crossings/ | the configuration of the crossings, kept outside signoff/ because CI runs every configuration there |
-| doc/ | design_review.rst, design notes, crossings.md, plots |
+| doc/ | datasheet.rst, model.rst, error_budget.rst, trim.rst, design_review.rst, design notes, crossings.md, plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
