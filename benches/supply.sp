@@ -16,7 +16,11 @@ RT0 TRIM0 0 1k
 XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
 
 XCL VOUT 0 cap_cmim w=816u l=816u
-ILOAD VOUT 0 DC 0
+
+* The load ramps up inside the transient, after the operating point at no load, because the
+* operating point at 5 mA and 3.6 V fails at slow. It settles for 8 us before the first step.
+.param load=0
+ILOAD VOUT 0 PWL(0 0 1u 0 2u {load})
 
 .control
 set wr_singlescale
@@ -33,8 +37,8 @@ let vptat = v(xdut.xbgr.ptat)
 let vkick = v(xdut.xbgr.kick)
 wrdata supply_0ma.dat vsup vout vdd vref vptat vkick
 
+alterparam load = 5m
 reset
-alter ILOAD dc = 5m
 tran 5n 110u
 let vref = v(xdut.vref)
 let vptat = v(xdut.xbgr.ptat)

@@ -18,7 +18,11 @@ RT0 TRIM0 0 1k
 XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
 
 XCL VOUT 0 cap_cmim w=816u l=816u
-ILOAD VOUT 0 DC 0
+
+* The load ramps up inside the transient, after the operating point at no load, because the
+* operating point at 5 mA and 3.6 V fails at slow. It settles for 3.5 us before the toggling.
+.param load=0
+ILOAD VOUT 0 PWL(0 0 0.5u 0 1.5u {load})
 
 .control
 set wr_singlescale
@@ -34,19 +38,18 @@ foreach toggle 1mhz 10mhz
   let k = 0
   foreach label 0ma 5ma
 
-    * hints at the corner's temperature, the high level and this load
+    * hints at the corner's temperature and the high level, without load
     let load = loads[k]
     let high = highs[j]
     let low = lows[j]
     let period = periods[j]
     alterparam nodeset_temp = $temp
-    alterparam nodeset_load = $&load
+    alterparam load = $&load
     alterparam vdd = $&high
     alterparam high = $&high
     alterparam low = $&low
     alterparam period = $&period
     reset
-    alter ILOAD dc = $&load
 
     tran 2n 35u
     let vref = v(xdut.vref)

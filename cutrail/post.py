@@ -30,6 +30,8 @@ STEP_SETTLE_BAND = 0.01
 RAMP_LABELS = ("10us", "100us", "1ms")
 DETECTOR_CODES = (0, 31)
 RESTART_RELEASE = 2e-6
+# a supply move that marks the first edge of the supply bench
+SUPPLY_EDGE = 0.01
 
 
 class RunFolder:
@@ -279,12 +281,21 @@ def slowramp(run):
 
 
 def supply(run):
+    """VOUT's largest excursion from its value just before the first supply edge, and its peak.
+
+    The load ramps up at the start of the 5 mA run, so only what follows the first edge counts.
+    """
     figures, peaks = {}, []
     for load in ("0ma", "5ma"):
         table = run.read(f"supply_{load}.dat", "time", "vsup", *CHECK_COLUMNS)
         run.check(table)
-        figures[f"excursion_{load}_mv"] = float(np.max(np.abs(table["vout"] - table["vout"][0]))) * 1000
-        peaks.append(float(np.max(table["vout"])))
+        moved = np.abs(table["vsup"] - table["vsup"][0]) > SUPPLY_EDGE
+        if not np.any(moved) or np.argmax(moved) == 0:
+            raise BenchError(f"{table.path}: no supply edge after the start")
+        edge = int(np.argmax(moved))
+        vout = table["vout"]
+        figures[f"excursion_{load}_mv"] = float(np.max(np.abs(vout[edge:] - vout[edge - 1]))) * 1000
+        peaks.append(float(np.max(vout)))
     figures["excursion_mv"] = max(figures["excursion_0ma_mv"], figures["excursion_5ma_mv"])
     figures["vout_peak_v"] = max(peaks)
     return figures

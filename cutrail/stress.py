@@ -149,7 +149,8 @@ def decks(header, netlist, root, nets):
         "startup_0ma": (_common(header, netlist, root, ramp, "RLOAD VOUT 0 1e9"), [], "tran 0.1u 110u"),
         "startup_5ma": (_common(header, netlist, root, ramp, "RLOAD VOUT 0 240"), [], "tran 0.1u 110u"),
         "supply_0ma": (_common(header, netlist, root, step, "ILOAD VOUT 0 DC 0") + hints, at_corner, "tran 5n 110u"),
-        "supply_5ma": (_common(header, netlist, root, step, "ILOAD VOUT 0 DC 5m") + hints, at_corner, "tran 5n 110u"),
+        # the load ramps up after the operating point at no load, which alone solves at slow and 3.6 V
+        "supply_5ma": (_common(header, netlist, root, step, "ILOAD VOUT 0 PWL(0 0 1u 0 2u 5m)") + hints, at_corner, "tran 5n 110u"),
     }
 
     # The restart bench's start: clamps hold the gates at VDD through the operating point.

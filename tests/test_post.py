@@ -527,13 +527,41 @@ def test_peak_over_final_needs_a_positive_end():
 @pytest.mark.parametrize("no_load, full_load", [(0.020, -0.035), (-0.035, 0.020)])
 def test_supply_excursion_worst_of_both_loads(tmp_path, no_load, full_load):
     folder = run_folder(tmp_path)
-    write_final(folder, "supply_0ma.dat", 1.2, 0.6, no_load)
-    write_final(folder, "supply_5ma.dat", 1.2, 0.6, full_load)
+    write_supply(folder, "supply_0ma.dat", no_load)
+    write_supply(folder, "supply_5ma.dat", full_load)
     figures = post.figures("supply", folder, 27)
     assert figures["excursion_0ma_mv"] == pytest.approx(abs(no_load) * 1000, abs=1e-6)
     assert figures["excursion_5ma_mv"] == pytest.approx(abs(full_load) * 1000, abs=1e-6)
     assert figures["excursion_mv"] == pytest.approx(35.0, abs=1e-6)
     assert figures["vout_peak_v"] == pytest.approx(1.22, abs=1e-9)
+
+
+def write_supply(folder, name, excursion, dip=0.0):
+    """VDD steps from 3.6 to 2.7 V at 9.5 us, VOUT bumps by excursion at 10 us and dips before the edge."""
+    write_final(folder, name, 1.2, 0.6, excursion)
+    table = read_table(folder / name)
+    columns = {column: table[column] for column in table.names}
+    columns["vsup"] = np.where(columns["time"] < 9.5e-6, 3.6, 2.7)
+    columns["vout"] = columns["vout"] - dip * bump(columns["time"] - 0.5e-6, 0.2e-6)
+    write_table(folder / name, columns)
+
+
+def test_supply_excursion_counts_from_the_first_edge(tmp_path):
+    folder = run_folder(tmp_path)
+    # the load ramp's 60 mV dip comes before the edge and does not count
+    write_supply(folder, "supply_0ma.dat", 0.01)
+    write_supply(folder, "supply_5ma.dat", -0.02, dip=0.06)
+    figures = post.figures("supply", folder, 27)
+    assert figures["excursion_5ma_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["excursion_mv"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_supply_without_an_edge_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_final(folder, "supply_0ma.dat", 1.2, 0.6, 0.01)
+    write_supply(folder, "supply_5ma.dat", 0.01)
+    with pytest.raises(BenchError, match="no supply edge"):
+        post.figures("supply", folder, 27)
 
 
 # noise
