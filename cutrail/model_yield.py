@@ -29,8 +29,13 @@ SEED = 1
 CHUNK = 2500
 
 
-def draw_samples(sigmas, count, seed=SEED):
-    """Normal draws of every mismatch parameter, one array of count values each, in a fixed order."""
+def draw_samples(sigmas, count, seed=SEED, shared=None):
+    """Normal draws of every mismatch parameter, one array of count values each, in a fixed order.
+
+    The error amplifier's offsets at no load and at 5 mA come from the same devices. Given shared,
+    pairs of one device's share of each offset, both offsets are drawn from one draw per device, so
+    that the no-load trim removes what the two have in common, as it does in silicon.
+    """
     unknown = sorted(set(sigmas) - set(MISMATCH))
     missing = sorted(set(MISMATCH) - set(sigmas))
     if unknown or missing:
@@ -38,7 +43,18 @@ def draw_samples(sigmas, count, seed=SEED):
     if any(not np.isfinite(sigmas[name]) or sigmas[name] < 0 for name in MISMATCH):
         raise BenchError("a sigma is negative or not finite")
     generator = np.random.default_rng(seed)
-    return {name: generator.standard_normal(count) * sigmas[name] for name in MISMATCH}
+    samples = {name: generator.standard_normal(count) * sigmas[name] for name in MISMATCH}
+    if shared is not None:
+        pairs = np.array(list(shared), dtype=float)
+        if pairs.ndim != 2 or pairs.shape[1] != 2 or not np.all(np.isfinite(pairs)):
+            raise BenchError("the shared offsets are not pairs of numbers")
+        for load, column in (("ea_offset_0ma", 0), ("ea_offset_5ma", 1)):
+            if not np.isclose(np.sqrt(np.sum(pairs[:, column] ** 2)), sigmas[load], rtol=1e-6):
+                raise BenchError(f"the shared offsets do not add up to the sigma of {load}")
+        draws = generator.standard_normal((count, len(pairs)))
+        samples["ea_offset_0ma"] = draws @ pairs[:, 0]
+        samples["ea_offset_5ma"] = draws @ pairs[:, 1]
+    return samples
 
 
 def statistics(highest, lowest, nominal=VOUT_NOMINAL):
@@ -176,7 +192,7 @@ def main(arguments=None):
     if len(arguments) != 2:
         print("usage: python3 -m cutrail.model_yield PARAMETERS.json FOLDER", file=sys.stderr)
         return 2
-    from cutrail.budget import mismatch_sigmas
+    from cutrail.budget import error_amplifier_terms, mismatch_sigmas
 
     try:
         parameters_path, folder = Path(arguments[0]), Path(arguments[1])
@@ -189,7 +205,9 @@ def main(arguments=None):
         print("VOUT in V at each code and temperature, 3.3 V, no load")
         print(code_table(folder, library, parameters))
 
-        samples = draw_samples(mismatch_sigmas(), SAMPLES)
+        terms = {load: error_amplifier_terms(load) for load in (0.0, 5e-3)}
+        shared = [(terms[0.0][name], terms[5e-3][name]) for name in terms[0.0]]
+        samples = draw_samples(mismatch_sigmas(), SAMPLES, shared=shared)
         codes, highest, lowest = [], [], []
         for start in range(0, SAMPLES, CHUNK):
             chunk = {name: values[start:start + CHUNK] for name, values in samples.items()}

@@ -270,6 +270,27 @@ def test_samples_follow_their_sigmas_with_a_fixed_seed():
     assert np.array_equal(draw_samples(SIGMAS, 100)["r2_error"], draw_samples(SIGMAS, 100)["r2_error"])
 
 
+def test_error_amplifier_offsets_share_their_devices():
+    # two devices, one moving the same way at both loads, the other the opposite way
+    shared = [(1e-3, 1e-3), (0.5e-3, -0.5e-3)]
+    sigmas = SIGMAS | {"ea_offset_0ma": np.hypot(1e-3, 0.5e-3), "ea_offset_5ma": np.hypot(1e-3, 0.5e-3)}
+    samples = draw_samples(sigmas, 40000, shared=shared)
+    assert np.std(samples["ea_offset_0ma"]) == pytest.approx(sigmas["ea_offset_0ma"], rel=0.03)
+    assert np.std(samples["ea_offset_5ma"]) == pytest.approx(sigmas["ea_offset_5ma"], rel=0.03)
+
+    # what a no-load trim leaves at 5 mA is the second device's change, twice its share
+    change = samples["ea_offset_5ma"] - samples["ea_offset_0ma"]
+    assert np.std(change) == pytest.approx(1e-3, rel=0.03)
+    assert np.corrcoef(samples["ea_offset_0ma"], samples["ea_offset_5ma"])[0, 1] == pytest.approx(0.6, abs=0.03)
+
+
+def test_shared_offsets_must_match_their_sigmas():
+    with pytest.raises(BenchError, match="add up"):
+        draw_samples(SIGMAS | {"ea_offset_0ma": 1e-3, "ea_offset_5ma": 1e-3}, 10, shared=[(0.5e-3, 1e-3)])
+    with pytest.raises(BenchError, match="pairs"):
+        draw_samples(SIGMAS, 10, shared=[(1e-3,)])
+
+
 def test_samples_need_every_sigma():
     with pytest.raises(BenchError, match="missing"):
         draw_samples({name: 0.01 for name in MISMATCH[1:]}, 10)

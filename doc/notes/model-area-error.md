@@ -10,3 +10,7 @@ its effect. The current ratio of M1 to M2 does act at both levels and keeps the 
 
 The PTAT voltage now takes NF·VT·ln(1 + area_error) once beside 2·NF·VT·ln(8(1 + ptat_mirror_error)),
 and a test of the compiled model holds both terms to their known answers.
+
+The same run drew the error amplifier's offsets at no load and at 5 mA independently, although they come
+from the same devices, so the no-load trim removed nothing of the 5 mA offset. The yield run now draws
+one value for each device pair of the error budget and builds both offsets from it.
