@@ -185,7 +185,7 @@ def ramps(runs, out):
             table = read_table(run_path(runs, "slowramp", corner, f"slowramp_{label}.dat"), ("time", "vsup", "vout"))
             axes.plot(table["time"] / scale, table["vout"], color=COLOURS[corner], label=corner)
             if corner == "tt":
-                axes.plot(table["time"] / scale, table["vsup"], color="grey", linewidth=0.8, label="VDD")
+                axes.plot(table["time"] / scale, table["vsup"], color="grey", linewidth=0.8, label="VDD, tt")
         axes.set_title(f"{title} ramp", fontsize="medium")
         axes.set_xlabel("time (ms)" if scale == 1e-3 else "time (us)")
         _grid(axes)

@@ -142,24 +142,100 @@ has more than one run or where the line is a band. Conditions other than the cor
 Quiescent current
 -----------------
 
-QUIESCENT
+The IP draws 173 uA from 3.3 V at 27 C with no load (570 uW, power bench, tt). The divider's four
+3 kOhm units take 100 uA of it, which also keeps the pass device above its minimum current. The rest
+feeds the bandgap core, its two amplifiers and bias, and the error amplifier, whose bias rises with the
+load through the pass device's replica. The power bench runs at tt only, as the specification states
+the power there.
 
 Output noise
 ------------
 
-NOISE
+The noise bench integrates the output noise density of ``.noise`` from 10 Hz to 100 kHz, with VDD's
+source as the input and the 1 nF load on VOUT. A filter with a corner near 0.7 Hz keeps the bandgap's
+flicker noise out of VREF, so the error amplifier's input stage sets most of what is left, and it is
+quietest at 5 mA where its bias is largest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Output noise
+     - tt
+     - slow
+     - fast
+   * - 10 Hz to 100 kHz, no load
+     - 45.5 uV rms
+     - 41.0 uV rms
+     - 52.1 uV rms
+   * - 10 Hz to 100 kHz, 5 mA
+     - 31.5 uV rms
+     - 27.9 uV rms
+     - 36.7 uV rms
+   * - density at 1 kHz, no load
+     - 292 nV/√Hz
+     - 263 nV/√Hz
+     - 330 nV/√Hz
+   * - density at 10 kHz, no load
+     - 134 nV/√Hz
+     - 120 nV/√Hz
+     - 153 nV/√Hz
+   * - density at 100 kHz, no load
+     - 125 nV/√Hz
+     - 111 nV/√Hz
+     - 147 nV/√Hz
+
+The figures come from the sign-off run (noise bench, bgr_core extracted, the other cells schematic).
+ngspice's ``.noise`` is a small-signal analysis about the operating point, so the noise of the supply
+itself and of the load is not in it.
 
 Trim
 ----
 
-TRIM
+Each part is trimmed once at 27 C and 3.3 V without load. The tester measures VOUT at code 16, takes a
+code from the step table below, measures it and its two neighbours, and keeps the one nearest 1.200 V.
+Because VREF sits behind a filter of a tenth of a second, each code is set with the supply off and read
+200 us after the IP has started again. doc/trim.rst gives the whole procedure with its timing, the
+meter's accuracy and the pass and fail limits. The table comes from the kit's VBIC law for the npn13G2
+and the rppd law for R1's branches (``python3 -m cutrail.budget --table``), and serves every process
+corner, since only resistor ratios and VT set it. Over 300 mismatch samples at tt it predicted VOUT at its
+code within 0.19%.
 
 .. include:: trim_table.rst
 
 Behavioural model
 -----------------
 
-MODEL
+model/cutrail_ldo.va is a Verilog-A model of the whole regulator with the IP's pins, for system
+simulation. It holds the stacked Vbe law of the npn13G2 in temperature and current, the PTAT and CTAT
+currents with the trim code, each resistor's temperature law, and the regulator as a slew-limited
+amplifier with finite gain and offset driving a PMOS pass device into the divider and whatever loads
+VOUT. It compiles with OpenVAF and runs in ngspice's operating point, DC and transient analyses. It is
+fitted at each corner from simulations of the blocks alone and never from the whole regulator's VOUT
+(doc/model.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Model figure
+     - tt
+     - slow
+     - fast
+   * - Largest VOUT difference from the transistors, -40 to 125 C, 0 and 5 mA (limit 4 mV)
+     - 0.45 mV
+     - 0.54 mV
+     - 0.43 mV
+   * - Model's reference drift after its own trim (limit 60 ppm/C)
+     - 7.2 ppm/C
+     - 6.9 ppm/C
+     - 8.1 ppm/C
+
+Over 10,000 mismatch samples drawn from the error budget's sigmas (``make yield``, model fitted at tt),
+every trimmed sample stays within ±2.5% at 0 and 5 mA over -40 to 125 C, and the worst is 1.23% from
+1.20 V. The highest VOUT reaches 1.2068 V and the lowest 1.1899 V at three sigma, against 1.2079 V and
+1.1890 V over 300 transistor samples at tt. The model has no start-up or headroom of its own, so it
+holds VREF from the first volt of supply, and it models no noise.
 
 Layout
 ------
@@ -206,4 +282,33 @@ bgr_core from its extracted layout.
 Known limits
 ------------
 
-LIMITS
+Everything below stands open in signoff/pending, which CI prints, with its best figure.
+
+- Gate stress. The thick-oxide devices are rated at 3.3 V from gate to source, and the IP runs to 3.6 V.
+  Devices whose gates swing rail to rail see the whole supply. The start-up detector's weak pull-down
+  stack, whose inner nodes have no DC path below threshold, reaches 3.620 V on an NMOS and pulls a PMOS
+  gate to 3.610 V in the restart at fast (stress bench), against the plan's 3.6 V.
+- Start-up detector bench. Since the reference filter's bypass timer was added, the detector bench stops
+  with a time step too small at the instant the kick fires at code 31 (tt and fast), so the detector's
+  trip ratio and the kick's current after release have no value there. Before that change they were 5.06
+  against at least 3, and 0.002 nA against at most 10 nA. The restart bench still shows the kick firing and
+  the regulator starting at every corner.
+- Untrimmed output. The stretch row asks for 1.152 to 1.248 V at three sigma untrimmed. Over 30 samples at
+  fast it reaches 1.1476 V. The trim's ±6% covers the spread with room.
+- Output noise. The integral stays under the project's 60 uV at every corner, but at no load it is 45.5
+  and 52.1 uV at tt and fast, not well under it. More no-load current in the error amplifier would cost
+  the pass gate's phase margin, now 46.4 to 46.8 degrees against 45.
+- Minimum load. The divider draws 100 uA against the plan's 50 uA, which the pass gate's margin at no load
+  needed once the error amplifier's no-load current rose. The supply power is 570 uW against 650 uW.
+- Trim steps with mismatch. The largest step is 0.398% on nominal devices. R1's branch mismatch moves the
+  step from code 15 to 16 by 3.1% of itself at one sigma, so a part at three sigma has a step of 0.427%
+  there. The trimmed accuracy does not depend on it.
+- Trim time. VREF follows a code change at a steady supply only after about a second, so each code is set
+  with the supply off (doc/trim.rst).
+- The bandgap amplifiers' tail sinks have less than their saturation voltage at fast (review finding T9),
+  the adaptive-bias loop's gain can exceed one with the main loop held open (T12), and the supply
+  rejection bench finds no operating point at the crossing of slow MOS, -40 C and 2.7 V with best-case
+  passives and bipolars, where the regulator still starts.
+- Layout. Only bgr_core is drawn. Its resistors are serpentines of equal stripes rather than one unit
+  stripe, to keep R2/R1 and the trim steps within 0.1%. Sign-off holds the bandgap's drift row to the
+  layout of every leaf, so that row, met at 6.8 to 8.7 ppm/C, stays open until the other leaves are drawn.

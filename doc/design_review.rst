@@ -332,3 +332,10 @@ the cases below also stand as the review of that change.
      - None in the circuit. The tester's step check accepts 3.6 to 6.0 mV (doc/trim.rst), and the trimmed
        accuracy does not depend on it.
      - The error budget (``python3 -m cutrail.budget``) and its tests.
+   * - E7
+     - The detector bench stops with a time step too small at code 31 at tt and fast, where the kick fires
+       and the reference filter's bypass timer switches at once.
+     - major
+     - None yet. Three tries are recorded in doc/notes/detector-bench-stop.md.
+     - Nothing in CI. Rows detector_trip and detector_kick stand in ``signoff/pending`` with their last
+       figures, and the restart bench shows the kick firing at every corner.

@@ -164,38 +164,41 @@ The figures below are the model against the extracted core, from ``signoff sim s
      - slow
      - fast
    * - vout_err_mv, largest VOUT difference
-     - 0.076 mV
-     - 0.064 mV
-     - 0.079 mV
+     - 0.450 mV
+     - 0.539 mV
+     - 0.428 mV
    * - vref_err_mv, largest VREF difference at no load
-     - 0.038 mV
-     - 0.030 mV
-     - 0.028 mV
+     - 0.222 mV
+     - 0.265 mV
+     - 0.201 mV
    * - production code of the transistors and of the model
      - 16 and 16
      - 15 and 15
      - 17 and 17
    * - vref_drift_ppm, the model's drift after its own trim
-     - 8.13 ppm/C
-     - 10.52 ppm/C
-     - 9.29 ppm/C
+     - 7.22 ppm/C
+     - 6.87 ppm/C
+     - 8.11 ppm/C
    * - R2/R1 at code 16
      - 6.533
      - 6.534
      - 6.533
 
-The largest differences sit near 90 C and at 125 C, where the copy fit's leakage law and the amplifiers'
-offset cubic leave residuals of a few parts per million. The fit's residuals are printed with the figures
-(``fit_*``), among them 12 uV for the Vbe law, 21 uV for the PTAT voltage and 2 ppm for the copies at tt.
+Half of each VOUT difference is already in VREF. Before the reference filter got its replica diode, the
+differences were below 0.08 mV at every corner and the copy fit left 2 ppm. The replica's current now
+leaves and re-enters the summing node through two matched sources whose small remainder has a
+temperature law of its own, which the model has no term for, and the copy fit leaves 150 to 230 ppm
+(``fit_copy_ppm``). The fit's other residuals are printed with the figures (``fit_*``), among them 12 uV
+for the Vbe law and 21 uV for the PTAT voltage at tt.
 
 At tt the fit gives NF = 1.0264, TNF = 1.6e-4, EA = 1.059 eV and XIS = 2.36 for the stack, against the
 card's 1.018, 1.5e-4, 1.056 eV and 2.3. The PTAT voltage's own coefficient is 1.0231 with 40 Ohm of series
 resistance. The amplifiers' offsets are 9.0 uV (PTAT) and 8.4 uV (CTAT), and the error amplifier's are
-16 uV at no load and 78 uV at 5 mA, with a gain of 69 dB.
+13 uV at no load and 58 uV at 5 mA, with a gain of 70 dB.
 
-The planted fault r2_slip makes R2 3.2% long. In ``signoff run signoff/ldo.toml --only faults`` the model
-then trims itself to codes 21, 20 and 22 and drifts 108.1, 112.3 and 110.6 ppm/C at tt, slow and fast, so
-the row model_drift fails at every corner, while the model still meets the transistors within 0.09 mV.
+The planted fault r2_slip makes R2 3.2% long. In the CI run's fault check the model then trims itself to
+codes 21, 20 and 22 and drifts 104.0, 105.7 and 108.5 ppm/C at tt, slow and fast, so the row model_drift
+fails at every corner, while the model still meets the transistors within 0.39 mV.
 
 Yield run
 ---------
@@ -203,9 +206,46 @@ Yield run
 ``make yield`` fits the model at tt (``signoff sim signoff/ldo.toml model --corner tt`` into
 build/yield/fit) and runs ``python3 -m cutrail.model_yield`` on the fitted parameters. It prints VOUT at
 every code against temperature at 3.3 V and no load, and then draws 10,000 samples of the mismatch
-parameters with seed 1 from the sigmas of cutrail.budget.mismatch_sigmas(). Each sample is trimmed at 27 C
-and 3.3 V with the step table and swept from -40 to 125 C at 0 and 5 mA. The run prints the mean, sigma
-and mean ± 3 sigma of each sample's highest and lowest VOUT, and the worst sample with its code. Every
-sample is one model instance, so the run is 13 ngspice processes (the code table, then three for each
-quarter of the samples, at code 16, at the three trial codes and over temperature at the chosen code).
-One run took 16 minutes on two cores that another run shared, and its output is also written to build/yield/yield.txt.
+parameters with seed 1 from the sigmas of cutrail.budget.mismatch_sigmas(). The error amplifier's two
+offsets come from one draw per device pair of the budget, so the no-load trim removes what they share.
+Each sample is trimmed at 27 C and 3.3 V with the step table and swept from -40 to 125 C at 0 and 5 mA.
+The run prints the mean, sigma and mean ± 3 sigma of each sample's highest and lowest VOUT, the worst
+sample with its code, and how many samples leave the specification's ±2.5% or end at code 0 or 31.
+Every sample is one model instance, so the run is 13 ngspice processes. Its output is also written to
+build/yield/yield.txt.
+
+The last run, on the commit that the datasheet names, took about 7 minutes on four cores. It is set
+beside the trim bench's 300 samples at tt on the extracted core (``signoff sim signoff/ldo.toml trim
+--corner tt --samples 300``), which sweeps 2.7 to 3.6 V as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Model, 10,000 samples
+     - Transistors, 300 samples
+   * - highest VOUT, mean and sigma
+     - 1.2012 V, 1.86 mV
+     - 1.2016 V, 2.09 mV
+   * - highest VOUT, mean + 3 sigma (output_high)
+     - 1.2068 V
+     - 1.2079 V
+   * - lowest VOUT, mean and sigma
+     - 1.1964 V, 2.17 mV
+     - 1.1961 V, 2.38 mV
+   * - lowest VOUT, mean - 3 sigma (output_low)
+     - 1.1899 V
+     - 1.1890 V
+   * - worst sample's error from 1.20 V
+     - 1.23 %
+     - 0.98 %
+   * - samples outside ±2.5 %
+     - none
+     - none
+   * - samples trimmed to code 0 or 31
+     - 1
+     - none
+
+The model's sigmas are 9 to 11% smaller than the transistors', which also carry the supply's range
+and the mismatch of every device that the budget leaves out.

@@ -139,7 +139,8 @@ Magic leaves as nets of their own, joins the MOS fingers and restores the npn13G
 simulates three times faster than Magic's and finds the operating point at every corner
 (doc/notes/bgr-core-extracted-sim-time.md, doc/notes/bgr-core-extracted-operating-point.md).
 
-The table below sets each row's worst figure on the extracted core, from the CI run, beside the same
+The table below comes from the runs made when the core was first drawn, before the reference filter, the
+error amplifier's bias and the divider changed, and it sets each row's worst figure on the extracted core, from the CI run of that commit, beside the same
 row on the schematics, from `make schematic` on the same commit (every bench of signoff/ldo.toml with
 `--schematic`). `make compare` writes it from the two runs. bgr_core's schematic carries no estimated
 wire loads, since LVS compares it with the layout. On that schematic the start-up bench at slow and
@@ -202,94 +203,110 @@ signoff/bgr_core.toml), with bgr_core simulated from its extracted layout and th
 schematics, unless a row names another run. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C,
 worst-case passives and bipolars) and fast (ff, 3.6 V, 125 C, best case). Worst means the worst value
 over the corners that the row runs at. The verdict of both configurations is SIGNOFF OPEN, with every open
-row in signoff/pending. The run took 17 minutes on four cores.
+row in signoff/pending. The run took 19 minutes on four cores. The datasheet, doc/datasheet.rst, gives
+the same run as minimum, typical and maximum with its curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, VOUT error at code 16 | at most 2.5% | 0.013% | tt | met |
-| function_corners, VOUT error after trim | at most 2.5% | 0.145% | tt | met |
-| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2097 V | tt | met |
-| output_low, 3 sigma of 30 samples | at least 1.17 V | 1.1879 V | fast | met |
-| drift, box method after trim | at most 60 ppm/C | 10.2 ppm/C | slow | met |
-| trim_span at 27 C and 3.3 V | at least 12% | 12.158% | fast | met |
-| trim_step at 27 C and 3.3 V | at most 0.4% | 0.3975% | tt | met |
-| psrr_10k at 5 mA | at least 40 dB | 51.1 dB | slow | met |
-| pm_0ma | at least 45 deg | 64.7 deg | fast | met |
-| pm_100ua | at least 45 deg | 74.3 deg | fast | met |
-| pm_5ma | at least 45 deg | 71.5 deg | fast | met |
-| pm_gate_0ma, loop broken at the pass gate | at least 45 deg | 49.9 deg | slow | met |
-| pm_gate_100ua | at least 45 deg | 47.1 deg | slow | met |
-| pm_gate_5ma | at least 45 deg | 48.2 deg | slow | met |
-| pm_ptat_loop | at least 45 deg | 70.2 deg | fast | met |
+| function_typical, VOUT error at code 16 | at most 2.5% | 0.025% | tt | met |
+| function_corners, VOUT error after trim | at most 2.5% | 0.175% | slow | met |
+| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.208 V | fast | met |
+| output_low, 3 sigma of 30 samples | at least 1.17 V | 1.188 V | tt | met |
+| drift, box method after trim | at most 60 ppm/C | 8.8 ppm/C | tt | met |
+| trim_span at 27 C and 3.3 V | at least 12% | 12.15% | slow | met |
+| trim_step at 27 C and 3.3 V | at most 0.4% | 0.3975% | slow | met |
+| psrr_10k at 5 mA | at least 40 dB | 66.2 dB | fast | met |
+| pm_0ma | at least 45 deg | 63.7 deg | fast | met |
+| pm_100ua | at least 45 deg | 70.3 deg | fast | met |
+| pm_5ma | at least 45 deg | 71.1 deg | fast | met |
+| pm_gate_0ma, loop broken at the pass gate | at least 45 deg | 46.8 deg | fast | met |
+| pm_gate_100ua | at least 45 deg | 46.4 deg | slow | met |
+| pm_gate_5ma | at least 45 deg | 48.0 deg | slow | met |
+| pm_ptat_loop | at least 45 deg | 69.3 deg | fast | met |
 | pm_ctat_loop | at least 45 deg | 85.6 deg | fast | met |
-| undershoot, 0.5 to 5 mA in 1 us | at most 300 mV | 72.1 mV | fast | met |
-| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 17.7 us | slow, 2.7 V | met |
-| bandgap_startup, VREF within 2% | at most 50 us | 12.5 us | slow, 2.7 V | met |
-| power at 3.3 V, 27 C, no load | at most 650 uW | 389 uW | tt | met |
-| startup_peak, VOUT during the 10 us ramp | at most 1.32 V | 1.209 V | slow, 2.7 V | met |
-| ramp_peak_10us, ramp_peak_100us, ramp_peak_1ms | at most 1.32 V | 1.210 V | slow, 100 us | met |
+| undershoot, 0.5 to 5 mA in 1 us | at most 300 mV | 61.8 mV | fast | met |
+| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 23.6 us | slow, 2.7 V | met |
+| bandgap_startup, VREF within 2% | at most 50 us | 22.9 us | slow, 2.7 V | met |
+| power at 3.3 V, 27 C, no load | at most 650 uW | 570 uW | tt | met |
+| model_agreement, Verilog-A model against the extracted core | at most 4 mV | 0.54 mV | slow | met |
+| model_drift, the model's drift after its own trim | at most 60 ppm/C | 8.1 ppm/C | fast | met |
+| output_noise, 10 Hz to 100 kHz, no load and 5 mA | at most 60 uV | 52.1 uV | fast | met |
+| startup_peak, VOUT during the 10 us ramp | at most 1.32 V | 1.205 V | slow, 3.6 V | met |
+| ramp_peak_10us, ramp_peak_100us, ramp_peak_1ms | at most 1.32 V | 1.205 V | slow | met |
 | slow_ramp, final VOUT after a 1 ms ramp | at least 1.128 V | 1.194 V | fast | met |
 | restart, final VOUT from the zero-current state, kick required | at least 1.128 V | 1.194 V | fast | met |
-| restart_peak, VOUT on that restart | at most 1.32 V | 1.250 V | fast | met |
-| detector_trip, lowest running PTAT copy over the trip current | at least 3 | 5.06 | slow, 3.6 V | met |
-| detector_kick, kick current after release in a 5 mA supply step | at most 10 nA | 0.002 nA | fast | met |
+| restart_peak, VOUT on that restart | at most 1.32 V | 1.205 V | slow | met |
+| detector_trip, lowest running PTAT copy over the trip current | at least 3 | no value at tt and fast | | open |
+| detector_kick, kick current after release in a 5 mA supply step | at most 10 nA | no value | | open |
 | supply_step_peak, VDD 3.6 to 2.7 V and back in 10 ns | at most 1.32 V | 1.218 V | slow | met |
-| supply_step_excursion, the same steps | at most 30 mV | 23.6 mV | fast | met |
-| supply_toggle, 1 MHz and 10 MHz rail toggles | at most 2.5% | 0.90% | fast | met |
-| sense_loop, adaptive-bias loop gain, 30 samples | at most 0.1 | 0.0046 | fast | met |
+| supply_step_excursion, the same steps | at most 30 mV | 18.0 mV | fast | met |
+| supply_toggle, 1 MHz and 10 MHz rail toggles | at most 2.5% | 0.98% | fast | met |
+| sense_loop, adaptive-bias loop gain, 30 samples | at most 0.1 | 0.0044 | fast | met |
 | stress_nmos_gate | at most 3.6 V | 3.620 V | fast | open |
-| stress_pmos_gate | at most 3.6 V | 3.611 V | fast | open |
-| stress_nmos_vds, stress_pmos_vds | at most 5.3 V | 4.07 V | slow | met |
+| stress_pmos_gate | at most 3.6 V | 3.610 V | fast | open |
+| stress_nmos_vds, stress_pmos_vds | at most 5.3 V | 4.05 V | slow | met |
 | stress on the npn13G2 (Vbe, Veb, Vce at most 1.6 V, Vcb at most 5.1 V) | | 1.09 V Vce | slow | met |
-| psrr_1m at 5 mA (stretch) | at least 20 dB | 44.2 dB | fast | met |
-| output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.1463 V | fast | missed |
-| model_agreement | at most 4 mV | | | not built |
-| drift of the bandgap alone, signoff/bgr_core.toml | at most 60 ppm/C | 10.2 ppm/C | slow | met, listed |
+| psrr_1m at 5 mA (stretch) | at least 20 dB | 45.2 dB | fast | met |
+| output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.1476 V | fast | missed |
+| drift of the bandgap alone, signoff/bgr_core.toml | at most 60 ppm/C | 8.7 ppm/C | tt | met, listed |
 
 The two gate-stress rows are open because devices whose gates swing rail to rail see the whole 3.6 V
 supply, a few tenths of a millivolt more on the 10 ns supply edges, and the start-up detector's weak
-pull-down stack 3.62 V (the section above). The planted circuit faults, a missing kick and two trim bits
-that drive each other's switches, each fail their row (restart and trim_step) in the same run, and the
-planted layout fault, an npn unit of stack B wired to stack A, fails LVS of the drawn core.
+pull-down stack 3.62 V (the section above). The detector bench stops with a time step too small at code
+31 at tt and fast, at the instant the kick fires, since the reference filter's bypass timer follows the
+kick. It ran at every corner before that change, and its rows stand in signoff/pending with their last
+figures. The planted circuit faults, a missing kick, two trim bits that drive each other's switches and
+R2 drawn 3.2% long, fail their rows (restart, trim_step and model_drift) in the same run, and the planted
+layout fault, an npn unit of stack B wired to stack A, fails LVS of the drawn core.
 
 The same run prints these figures beside the rows.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| load regulation, 0 to 5 mA | 0.053 mV/mA | | |
-| line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.11 and -0.07 mV/V | | |
-| settling into 1% after the load step's rise and fall | 1.14 and 1.13 us | 1.11 and 1.11 us | 1.19 and 1.17 us |
-| VOUT's mean shift during the supply toggles | -0.62 mV | -0.97 mV | -0.40 mV |
-| supply step excursion at no load and 5 mA | 14.3 and 16.2 mV | 14.4 and 14.3 mV | 14.1 and 23.6 mV |
+| load regulation, 0 to 5 mA | 0.052 mV/mA | | |
+| line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.09 and -0.20 mV/V | | |
+| settling into 1% after the load step's rise and fall | 1.10 and 1.12 us | 1.09 and 1.10 us | 1.15 and 1.16 us |
+| VOUT's mean shift during the supply toggles | 0.09 mV | 0.10 mV | 0.07 mV |
+| supply step excursion at no load and 5 mA | 14.1 and 13.7 mV | 13.6 and 10.5 mV | 14.6 and 18.0 mV |
 
-Output noise comes from the noise bench in `make schematic` on the same commit as the CI run (schematic,
-`signoff sim signoff/ldo.toml noise --schematic`). Sign-off does not run it, because no row holds it.
-
-| Output noise at 5 mA | tt | slow | fast |
+| Output noise, 10 Hz to 100 kHz | tt | slow | fast |
 |---|---|---|---|
-| density at 1 kHz | 933 nV/√Hz | 833 nV/√Hz | 1098 nV/√Hz |
-| density at 10 kHz | 499 nV/√Hz | 464 nV/√Hz | 589 nV/√Hz |
-| density at 100 kHz | 305 nV/√Hz | 244 nV/√Hz | 419 nV/√Hz |
-| integral from 10 Hz to 100 kHz | 146 uV rms | 131 uV rms | 180 uV rms |
+| no load | 45.5 uV rms | 41.0 uV rms | 52.1 uV rms |
+| 5 mA | 31.5 uV rms | 27.9 uV rms | 36.7 uV rms |
+| density at 1 kHz, no load | 292 nV/√Hz | 263 nV/√Hz | 330 nV/√Hz |
 
 The drawn core's configuration, signoff/bgr_core.toml, holds one row, the drift of the bandgap alone
 after a trim of VREF to 0.600 V at 27 C and 3.3 V, at most 60 ppm/C. Its bench simulates bgr_core from
 its extraction and the other bandgap leaves as schematics (`signoff sim signoff/bgr_core.toml bandgap
 --corner X`). The corners set the process and the passives, and the bench holds the supply at 3.3 V.
-The figures equal those on the schematic to the digits shown. Sign-off holds a row of this kind to the
-layout of every leaf it lists, so the row stays in signoff/pending, met, while bgr_support, bgr_amp and
-bgr_startup are schematics.
+Sign-off holds a row of this kind to the layout of every leaf it lists, so the row stays in
+signoff/pending, met, while bgr_support, bgr_amp and bgr_startup are schematics.
 
 | Bandgap alone at 3.3 V | tt | slow | fast |
 |---|---|---|---|
 | code | 16 | 15 | 17 |
-| VREF at 27 C | 599.98 mV | 600.75 mV | 600.43 mV |
-| drift, box method | 7.95 ppm/C | 10.20 ppm/C | 9.04 ppm/C |
+| VREF at 27 C | 600.11 mV | 601.02 mV | 600.48 mV |
+| drift, box method | 8.73 ppm/C | 7.62 ppm/C | 6.81 ppm/C |
 
-The trim bench with 300 samples at each corner, outside CI, is recorded in doc/notes/trim-300-samples.md,
-and the crossings of process, temperature, supply and the passive corners in doc/crossings.md.
+## Model, error budget and trim
 
-The plots below come from `make datasheet` on the CI run (extracted core).
+model/cutrail_ldo.va models the whole regulator in Verilog-A. The model bench fits it at each corner from
+runs of the blocks alone and compares it with the trimmed transistor regulator from -40 to 125 C at 0 and
+5 mA (doc/model.rst). `make yield` runs it over every code and temperature and over 10,000 mismatch
+samples drawn with the error budget's sigmas. Every sample stays within ±2.5% after trim, with output_high
+and output_low at 1.2068 and 1.1899 V, against 1.2079 and 1.1890 V over 300 transistor samples at tt
+(`signoff sim signoff/ldo.toml trim --corner tt --samples 300`, extracted core).
+
+`python3 -m cutrail.budget` prints the error budget of VOUT (doc/error_budget.rst). Its untrimmed sigma is
+1.21%, and what the one-temperature trim leaves is 0.27% at no load and 0.30% at 5 mA at 125 C, one sigma.
+The 300 transistor samples give 1.33%, 0.29% and 0.32%. The trim step table comes from the kit's VBIC and
+rppd laws (`python3 -m cutrail.budget --table`), and doc/trim.rst gives the production trim with its
+timing, the meter's accuracy and the pass and fail limits.
+
+The crossings of process, temperature, supply and the passive corners are in doc/crossings.md, on the
+circuit before the reference filter changed.
+
+The plots below come from `make datasheet` on the CI run (extracted core). The datasheet holds the rest.
 
 | Start-up | Regulation | Loop gain |
 |---|---|---|

@@ -1,6 +1,6 @@
 # cutrail
 
-This package holds the measurement code of cutrail_ldo. The bench decks write their waveforms and sweeps as tables in their run folder, and `python3 -m cutrail.post BENCH [FOLDER]` turns them into the figures that signoff judges. The folder defaults to `$SIGNOFF_DIR`. The trim procedure is a command bench of its own, `python3 -m cutrail.trim`, and `python3 -m cutrail.plots RUNS_FOLDER OUT_FOLDER` draws the README's plots from the typical-corner runs.
+This package holds the measurement code of cutrail_ldo. The bench decks write their waveforms and sweeps as tables in their run folder, and `python3 -m cutrail.post BENCH [FOLDER]` turns them into the figures that signoff judges. The folder defaults to `$SIGNOFF_DIR`. The trim procedure is a command bench of its own, `python3 -m cutrail.trim`, and `make datasheet` draws the datasheet's curves (`python3 -m cutrail.plots SPEC_FOLDER OUT_FOLDER`) and writes its table of characteristics and its trim table (`python3 -m cutrail.datasheet SPEC_FOLDER CHARACTERISTICS TRIM_TABLE`) from the spec folder of a whole `signoff run signoff/ldo.toml`.
 
 ## Tables
 
@@ -40,7 +40,7 @@ The temperature comes from a `tempc` column where the table has one, otherwise f
 
 The loop files come from Middlebrook's double injection at a node split into y, the driver's side, and x, the side it drives. The voltage run has its AC source from y to x with + at x and writes `vx vy`. The current run injects into the node and writes `ix iy`, the currents from the node into the x side and into the y side. Loads 0ma, 100ua and 5ma are required, and the others are measured when present. The sense bench uses the same injection files at the sense input, with the main loop closed (5ma) and held open (open_5ma).
 
-The step bench times the settling into 1% of VOUT after each load edge, from the last sample before the edge to the final value before the next edge. The supply's excursions are VOUT's largest distance from its value before the first step. The toggle bench measures over the second half of each toggle: the largest distance of VOUT from 1.200 V, and the shift of its mean from its value before the toggling, the larger in size of the four.
+The step bench times the settling into 1% of VOUT after each load edge, from the last sample before the edge to the final value before the next edge. The supply's excursions are VOUT's largest distance, from the first supply edge on, from its value just before that edge, since the 5 mA run ramps its load up at the start. The toggle bench measures over the second half of each toggle: the largest distance of VOUT from 1.200 V, and the shift of its mean from its value before the toggling, the larger in size of the four.
 
 ## Trim bench
 
@@ -96,7 +96,7 @@ The trim bench refers its drift to VREF at 27 C rather than to 0.600 V, so at th
 | fit_* | the largest residual of each fit |
 | retried_points | bandgap and trim points that needed a second attempt |
 
-`python3 -m cutrail.model_yield PARAMETERS FOLDER`, which `make yield` runs, prints the model's VOUT at every code and temperature and the trimmed accuracy over 10,000 mismatch samples drawn from cutrail.budget.mismatch_sigmas().
+`python3 -m cutrail.model_yield PARAMETERS FOLDER`, which `make yield` runs, prints the model's VOUT at every code and temperature and the trimmed accuracy over 10,000 mismatch samples drawn from cutrail.budget.mismatch_sigmas(), with both error amplifier offsets built from one draw per device pair of `error_amplifier_terms()`. `python3 -m cutrail.samples SPEC_FOLDER CORNER` prints the same spreads from the trim bench's mismatch samples.
 
 ## Comparison of two runs
 
