@@ -40,6 +40,21 @@ def sweep_name(side):
     return f"bandgap_sweep_{side}.dat"
 
 
+def code_search(columns, probes):
+    """Control lines that solve the bandgap at every code at the trim point into the table plot search."""
+    return [
+        "* every code at the trim point",
+        *new_plot("search", len(CODES), columns),
+        f"set temperature = {TRIM_TEMPERATURE}",
+        *reset_at(TRIM_SUPPLY, None),
+        f"foreach code {' '.join(map(str, CODES))}",
+        *("  " + line for line in set_trim_pins()),
+        "  op",
+        *("  " + line for line in record("search", {"code": "$code", "tempc": "$temperature", "supply": "$supply", **probes})),
+        "end",
+    ]
+
+
 def deck(header, netlist, root):
     """The ngspice deck for the search and both sweeps."""
     cells = [f'.include "{Path(root, cell)}"' for cell in (*PARENT_CELLS, NODESETS)]
@@ -61,15 +76,7 @@ def deck(header, netlist, root):
         "XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 bandgap_alone",
         "",
         *CONTROL_START,
-        "* every code at the trim point",
-        *new_plot("search", len(CODES), COLUMNS),
-        f"set temperature = {TRIM_TEMPERATURE}",
-        *reset_at(TRIM_SUPPLY, None),
-        f"foreach code {' '.join(map(str, CODES))}",
-        *("  " + line for line in set_trim_pins()),
-        "  op",
-        *("  " + line for line in record("search", {"code": "$code", "tempc": "$temperature", "supply": "$supply", **PROBES})),
-        "end",
+        *code_search(COLUMNS, PROBES),
         "",
         "* nearest 0.600 V",
         "setplot $search",

@@ -16,10 +16,11 @@ from pathlib import Path
 import numpy as np
 
 from cutrail import measure, trim
+from cutrail.bandgap import code_search
 from cutrail.checks import BOLTZMANN, CHARGE, STACK_AREA_RATIO, VOUT_NOMINAL, VREF_NOMINAL, check_point
 from cutrail.tables import BenchError, Table, read_table
-from cutrail.trim import (CONTROL_START, SIDES, TRIM_SUPPLY, TRIM_TEMPERATURE, load_resistance, new_plot, read_side,
-                          record, reset_at, retried_points, run_command, run_deck, set_trim_pins, sources, sweep)
+from cutrail.trim import (CONTROL_START, SIDES, TRIM_SUPPLY, TRIM_TEMPERATURE, load_resistance, read_side, retried_points,
+                          run_command, run_deck, sources, sweep)
 from cutrail.trim_table import DEFAULT_CODE, nearest_code
 
 MODEL_SOURCE = "model/cutrail_ldo.va"
@@ -159,15 +160,7 @@ def bandgap_deck(header, netlist, root, groups):
         f".save v.xdut.vbias#branch {' '.join(saved)}",
         "",
         *CONTROL_START,
-        "* every code at the trim point",
-        *new_plot("search", len(CODES), columns),
-        f"set temperature = {TRIM_TEMPERATURE}",
-        *reset_at(TRIM_SUPPLY, None),
-        f"foreach code {' '.join(map(str, CODES))}",
-        *("  " + line for line in set_trim_pins()),
-        "  op",
-        *("  " + line for line in record("search", {"code": "$code", "tempc": "$temperature", "supply": "$supply", **probes})),
-        "end",
+        *code_search(columns, probes),
         "setplot $search",
         f"wrdata {SEARCH} {' '.join(columns)}",
         "",
