@@ -235,7 +235,7 @@ Over 10,000 mismatch samples drawn from the error budget's sigmas (``make yield`
 every trimmed sample stays within ±2.5% at 0 and 5 mA over -40 to 125 C, and the worst is 1.23% from
 1.20 V. The highest VOUT reaches 1.2068 V and the lowest 1.1899 V at three sigma, against 1.2079 V and
 1.1890 V over 300 transistor samples at tt. The model has no start-up or headroom of its own, so it
-holds VREF from the first volt of supply, and it models no noise.
+holds VREF from 0 V of supply, and it models no noise.
 
 Layout
 ------
