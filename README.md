@@ -325,7 +325,9 @@ The project needs these on the machine:
 | Python 3 with numpy, matplotlib, pytest and klayout | measurements, the trim procedure, plots, tests, the layout script and the layout rule script (requirements.txt) |
 
 `make datasheet`, after a whole run of signoff/ldo.toml, writes the datasheet's curves to doc/plots and
-its table of characteristics to doc/characteristics.rst. `make test` sets up the Python
+its table of characteristics and trim table to doc/characteristics.rst and doc/trim_table.rst. `make model`
+compiles the Verilog-A model into build/model, and `make yield` runs the model's code table and its
+10,000 mismatch samples, outside CI. `make test` sets up the Python
 packages, runs the tests in tests/, draws the core and checks it with the project's own LU.b and
 wide-line spacing script (`make rules`, compared with the kit's deck in doc/notes/rule-script.md),
 extracts it, and then runs `signoff run` whole on signoff/ldo.toml and signoff/bgr_core.toml. CI runs
