@@ -68,13 +68,20 @@ def settle_time(time, signal, start, final, band=SETTLE_BAND):
     return float(crossing - start)
 
 
+def first_move(supply):
+    """Index of the first sample at which the supply has left its first value by 1% of its swing, or None."""
+    swing = float(np.max(supply) - np.min(supply))
+    if swing <= 0:
+        return None
+    return int(np.argmax(np.abs(supply - supply[0]) > EDGE_SHARE * swing))
+
+
 def toggle_window(time, supply):
     """Index of the last sample before the supply starts toggling, and the time from which the
     second half of the toggling runs."""
-    swing = float(np.max(supply) - np.min(supply))
-    if swing <= 0:
+    start = first_move(supply)
+    if start is None:
         raise BenchError("the supply never toggles")
-    start = _first(np.abs(supply - supply[0]) > EDGE_SHARE * swing, "supply toggle")
     if start == 0:
         raise BenchError("the supply toggles from the first sample")
     return start - 1, float((time[start] + time[-1]) / 2)

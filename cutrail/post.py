@@ -30,8 +30,6 @@ STEP_SETTLE_BAND = 0.01
 RAMP_LABELS = ("10us", "100us", "1ms")
 DETECTOR_CODES = (0, 31)
 RESTART_RELEASE = 2e-6
-# a supply move that marks the first edge of the supply bench
-SUPPLY_EDGE = 0.01
 
 
 class RunFolder:
@@ -289,10 +287,9 @@ def supply(run):
     for load in ("0ma", "5ma"):
         table = run.read(f"supply_{load}.dat", "time", "vsup", *CHECK_COLUMNS)
         run.check(table)
-        moved = np.abs(table["vsup"] - table["vsup"][0]) > SUPPLY_EDGE
-        if not np.any(moved) or np.argmax(moved) == 0:
+        edge = measure.first_move(table["vsup"])
+        if not edge:
             raise BenchError(f"{table.path}: no supply edge after the start")
-        edge = int(np.argmax(moved))
         vout = table["vout"]
         figures[f"excursion_{load}_mv"] = float(np.max(np.abs(vout[edge:] - vout[edge - 1]))) * 1000
         peaks.append(float(np.max(vout)))
