@@ -12,10 +12,10 @@ import re
 import sys
 from pathlib import Path
 
+from cutrail.crossings import FIGURE
 from cutrail.tables import BenchError
 from cutrail.trim_table import CODES, RATIOS
 
-FIGURE_LINE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>\S+)$")
 LOGS = ("post.log", "command.log")
 
 # label, conditions, source, unit, scale, digits; a source is ("row", ROW) or ("figure", BENCH, FIGURE)
@@ -87,10 +87,11 @@ def read_figures(folder):
         if not log.is_file():
             continue
         for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line.strip())
+            match = FIGURE.match(line)
             if match:
+                name, value = match.groups()
                 try:
-                    figures[match["name"]] = float(match["value"])
+                    figures[name] = float(value)
                 except ValueError:
                     raise BenchError(f"{log}: '{line.strip()}' holds no number") from None
     return figures

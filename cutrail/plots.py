@@ -17,7 +17,7 @@ import numpy as np
 
 from cutrail import measure
 from cutrail.checks import VOUT_NOMINAL
-from cutrail.post import REGULATION_LOAD, RunFolder, grid_line, loop_gain, measuring
+from cutrail.post import PSRR_COLUMNS, REGULATION_LOAD, RunFolder, grid_line, loop_gain, measuring, supply_rejection
 from cutrail.tables import BenchError, read_table
 
 SOURCE = "extracted core"
@@ -105,9 +105,8 @@ def vout_temperature(runs, out):
 def rejection(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        table = read_table(run_path(runs, "psrr", corner, "psrr_ac.dat"), ("frequency", "vout_re", "vout_im", "vdd_re", "vdd_im"))
-        gain = (table["vout_re"] + 1j * table["vout_im"]) / (table["vdd_re"] + 1j * table["vdd_im"])
-        axes.semilogx(table["frequency"], -20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=corner)
+        table = read_table(run_path(runs, "psrr", corner, "psrr_ac.dat"), PSRR_COLUMNS)
+        axes.semilogx(table["frequency"], supply_rejection(table), color=COLOURS[corner], label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("supply rejection (dB)")
     axes.set_title(f"Supply rejection at 5 mA ({SOURCE})")

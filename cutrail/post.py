@@ -141,11 +141,19 @@ def power(run):
         return {"power_uw": measure.time_average(table["time"], table["vdd"] * table["isupply"]) * 1e6}
 
 
-def psrr(run):
-    table = run.read("psrr_ac.dat", "frequency", "vout_re", "vout_im", "vdd_re", "vdd_im")
-    run.require(["op_psrr.dat"])
+PSRR_COLUMNS = ("frequency", "vout_re", "vout_im", "vdd_re", "vdd_im")
+
+
+def supply_rejection(table):
+    """Rejection in dB of VDD's AC signal at VOUT, from the psrr bench's table."""
     gain = (table["vout_re"] + 1j * table["vout_im"]) / (table["vdd_re"] + 1j * table["vdd_im"])
-    rejection = -20 * np.log10(np.abs(gain))
+    return -20 * np.log10(np.abs(gain))
+
+
+def psrr(run):
+    table = run.read("psrr_ac.dat", *PSRR_COLUMNS)
+    run.require(["op_psrr.dat"])
+    rejection = supply_rejection(table)
     with measuring(table.path):
         return {name: measure.at_frequency(table["frequency"], rejection, frequency)
                 for name, frequency in (("psrr_10k_db", 1e4), ("psrr_1m_db", 1e6))}
