@@ -8,7 +8,6 @@ cover them all.
 
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import numpy as np
 from cutrail.checks import VOUT_NOMINAL
 from cutrail.model import CODES, LOADS, SIDES, compile_model, model_card, model_deck, read_model
 from cutrail.tables import BenchError, read_table
-from cutrail.trim import FAILURE, TRIM_SUPPLY, TRIM_TEMPERATURE, load_resistance
+from cutrail.trim import TRIM_SUPPLY, TRIM_TEMPERATURE, load_resistance, run_deck
 from cutrail.trim_table import DEFAULT_CODE, nearest_code
 
 MISMATCH = ("area_error", "ptat_offset", "ctat_offset", "ptat_mirror_error", "ptat_copy_error", "ctat_copy_error",
@@ -85,19 +84,10 @@ def instance(name, output, code, parameters, supply="VDD"):
 def run(folder, name, text):
     """Run a deck of the model alone, and fail on any error in its log."""
     folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
 
     # one thread a run, which ngspice reads only from its start-up file
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())}
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                              env=environment)
-    text = log.read_text(errors="replace")
-    failure = FAILURE.search(text)
-    if done.returncode != 0 or failure:
-        raise BenchError(f"{log}: {failure[0] if failure else f'ngspice exited with {done.returncode}'}")
+    run_deck(folder, name, text, {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())})
 
 
 def sample_values(samples, index):

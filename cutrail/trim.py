@@ -282,14 +282,14 @@ def simulate(folder, header, netlist, root, supplies=SUPPLIES):
     return search, read_sweeps(folder, search, supplies), retried_points(text)
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, environment=None):
     """Write the deck name.sp in folder and run it, and return its log unless a failure shows in the attempts kept."""
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     # Line buffering keeps the attempt markers in order with ngspice's messages.
     with open(log, "w") as output:
         done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT)
+                              stderr=subprocess.STDOUT, env=environment)
     if done.returncode != 0:
         raise BenchError(f"{log}: ngspice exited with {done.returncode}")
     text = log.read_text(errors="replace")
