@@ -30,6 +30,8 @@ NOMINAL_SUPPLY = 3.3
 LIMIT = 0.025
 SAMPLE = re.compile(r"^(?P<corner>[a-z]+)_sample_(?P<number>\d+)$")
 TRIM_SIDES = ("cold", "hot")
+# The toggle bench ramps its load up in its first 1.5 us, so its plot starts once the load has settled.
+TOGGLE_SHOWN = 4e-6
 # time before a load edge and after it
 STEP_WINDOW = (1e-6, 9e-6)
 RAMPS = (("10us", "10 us", 1e-6), ("100us", "100 us", 1e-6), ("1ms", "1 ms", 1e-3))
@@ -164,7 +166,8 @@ def supply_toggle(runs, out):
     for axes, (rate, label) in zip(panels, (("1mhz", "1 MHz, 3.3 to 3.0 V"), ("10mhz", "10 MHz, 3.6 to 3.3 V"))):
         for corner in CORNERS:
             table = read_table(run_path(runs, "toggle", corner, f"toggle_{rate}_5ma.dat"), ("time", "vout"))
-            axes.plot(table["time"] * 1e6, table["vout"], color=COLOURS[corner], label=corner, linewidth=0.8)
+            shown = table["time"] >= TOGGLE_SHOWN
+            axes.plot(table["time"][shown] * 1e6, table["vout"][shown], color=COLOURS[corner], label=corner, linewidth=0.8)
         for bound in (1 - LIMIT, 1 + LIMIT):
             axes.axhline(VOUT_NOMINAL * bound, color="grey", linestyle="--", linewidth=0.8)
         axes.set_title(label, fontsize="medium")

@@ -18,3 +18,12 @@ its operating point at 0.5 mA went to the transient fallback and stopped. It now
 ramps the load to 0.5 mA by 2 us and keeps its data from 5 us on, 15 us before the step. Undershoot,
 overshoot and settling came out as before at tt, slow and fast (56.1, 48.0 and 71.6 mV of undershoot,
 signoff sim step, extracted core).
+
+## Supply, toggle and stress benches at slow and 3.6 V
+
+Once the reference filter, the error amplifier's bias and the divider changed, the operating point at
+5 mA failed at slow with VDD at 3.6 V (gmin and source stepping, then the transient operating point),
+in the supply bench, the toggle bench's 10 MHz run and the stress bench's supply steps. Hints for the
+replica's new nodes made it no better. The operating point at no load still solves there, so these
+benches now solve at no load and ramp the load to 5 mA in 1 us inside the transient, 3.5 to 8 us before
+the first supply edge. The supply post measures the excursion from VOUT just before that edge.
