@@ -7,8 +7,14 @@ cutrail_ldo bandgap loop gains by double injection at the PTAT and CTAT mirror g
 .subckt bandgap_open VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE
 XCORE VDD VSS GPCORE GCCORE VCP A B C SUMMED PTAT IBIAS DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_core
 XSUPPORT VDD VSS GPCORE VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_support
-XPTAT VDD VSS B A GPAMP IBP bgr_amp miller_side=40u
-XCTAT VDD VSS C A GCAMP IBC bgr_amp miller_side=85u
+XPTAT VDD VSS B A GPAMP IBP PTATFIRST bgr_amp
+XCTAT VDD VSS C A GCAMP IBC CTATFIRST bgr_amp
+XRZP PTATFIRST PTATZERO VSS rppd w=1u l=300u
+XCCP PTATZERO GPAMP cap_cmim w=40u l=40u
+XRZC CTATFIRST CTATZERO VSS rppd w=1u l=300u
+XCCC CTATZERO GCAMP cap_cmim w=85u l=85u
+C1 PTATZERO VSS 5f
+C2 CTATZERO VSS 5f
 XSTART VDD VSS GPCORE GCCORE KICK bgr_startup
 .ends bandgap_open
 

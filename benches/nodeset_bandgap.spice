@@ -11,8 +11,8 @@
 .nodeset v(xdut.xbgr.a)={nodeset_2vbe} v(xdut.xbgr.b)={nodeset_2vbe} v(xdut.xbgr.c)={nodeset_2vbe}
 .nodeset v(xdut.xbgr.ptat)={0.1095*(nodeset_temp+273.15)/300.15}
 .nodeset v(xdut.xbgr.kick)=0 v(xdut.xbgr.xstart.sense)={vdd-0.01}
-.nodeset v(xdut.xbgr.xptat.first)={vdd-0.92} v(xdut.xbgr.xptat.load)={vdd-0.92} v(xdut.xbgr.xptat.zero)={vdd-0.92}
-.nodeset v(xdut.xbgr.xctat.first)={vdd-0.92} v(xdut.xbgr.xctat.load)={vdd-0.92} v(xdut.xbgr.xctat.zero)={vdd-0.92}
+.nodeset v(xdut.xbgr.ptatfirst)={vdd-0.92} v(xdut.xbgr.xptat.load)={vdd-0.92} v(xdut.xbgr.ptatzero)={vdd-0.92}
+.nodeset v(xdut.xbgr.ctatfirst)={vdd-0.92} v(xdut.xbgr.xctat.load)={vdd-0.92} v(xdut.xbgr.ctatzero)={vdd-0.92}
 .nodeset v(xdut.xbgr.ibp)=0.82 v(xdut.xbgr.ibc)=0.82 v(xdut.xbgr.xsupport.nbias)=0.82
 .nodeset v(xdut.xbgr.xsupport.stacked)={vdd-0.8} v(xdut.xbgr.summed)=0.6 v(xdut.vref)=0.6
 .nodeset v(xdut.xbgr.xsupport.hold)=0 v(xdut.xbgr.xsupport.late)=0 v(xdut.xbgr.xsupport.sensed)={vdd}
