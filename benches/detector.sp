@@ -31,12 +31,20 @@ ILOAD VOUT 0 PWL(0 0 1u 0 2u {load} 60u {load})
 IDRAW xdut.xbgr.xstart.sense DRAWN PWL(0 0 2m 0 2.2m 0 4.2m 0)
 VDRAWN DRAWN 0 DC 0
 
-* While the drawn current ramps, 100 uF from each mirror gate to VDD holds the core's current. The
+* While the drawn current ramps, 100 uF from each mirror gate to VSS holds the core's current. The
 * kick's pull on GP then cannot raise the sense copy, which would otherwise make the detector and the
-* kick oscillate, and the detector's own thresholds are read both ways. The supply steps run without them.
+* kick oscillate, and the detector's own thresholds are read both ways. The supply stays steady until
+* the supply steps, which run without them. Taken to VDD instead, the capacitors made VDD and both gates
+* one node that only RSUP holds, and the solver's rounding there stopped the run with a time step too
+* small where the bypass timer switches as the kick fires.
 .param hold=100u
-CHOLDP xdut.xbgr.gp VDD {hold}
-CHOLDC xdut.xbgr.gc VDD {hold}
+CHOLDP xdut.xbgr.gp 0 {hold}
+CHOLDC xdut.xbgr.gc 0 {hold}
+
+* At slow, XMR ties VREF to the summing node with about 10 GOhm. With ngspice's default gmin of 1 pS
+* beside each junction, the operating points at code 0 and 3.6 V and at code 31 and 2.7 V fell back to
+* a transient one in a runaway state.
+.option gmin=1e-15
 
 .control
 set wr_singlescale
