@@ -80,7 +80,7 @@ foreach code 0 31
 
   * The drawn current rises over 2 ms until the kick fires, holds for 0.2 ms and falls again until
   * the kick releases. A transient keeps the detector's state through both halves, which separate DC
-  * sweeps do not. The ramp is slow so that XCS carries under 3% of the current at the thresholds.
+  * sweeps do not. The ramp is slow so that the sense node's capacitance carries a negligible share of the current.
   * At the top the detector's share is 1% of the running copy, below either threshold.
   let top = 0.99*irun
   alter @idraw[pwl] = [ 0 0 2m $&top 2.2m $&top 4.2m 0 ]
