@@ -4,9 +4,9 @@ cutrail_ldo bandgap loop gains by double injection at the PTAT and CTAT mirror g
 
 * bgr and cutrail_ldo's own wiring, repeated here with each amplifier output brought out apart from
 * the gates it drives
-.subckt bandgap_open VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE
+.subckt bandgap_open VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN ENABLE GPAMP GPCORE GCAMP GCCORE
 XCORE VDD VSS GPCORE GCCORE VCP A B C SUMMED PTAT IBIAS DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_core
-XSUPPORT VDD VSS GPCORE VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_support
+XSUPPORT VDD VSS GPCORE VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 EN ENABLE DISABLE bgr_support
 XPTAT VDD VSS B A GPAMP IBP PTATFIRST bgr_amp
 XCTAT VDD VSS C A GCAMP IBC CTATFIRST bgr_amp
 XRZP PTATFIRST PTATZERO VSS rppd w=1u l=300u
@@ -15,12 +15,12 @@ XRZC CTATFIRST CTATZERO VSS rppd w=1u l=300u
 XCCC CTATZERO GCAMP cap_cmim w=85u l=85u
 C1 PTATZERO VSS 5f
 C2 CTATZERO VSS 5f
-XSTART VDD VSS GPCORE GCCORE KICK bgr_startup
+XSTART VDD VSS GPCORE GCCORE KICK ENABLE DISABLE bgr_startup
 .ends bandgap_open
 
-.subckt regulator_bandgap_open VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE
-XBGR VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE bandgap_open
-XEA VDD VSS VFB VREF GATE VOUT IBIAS ISENSE ldo_ea
+.subckt regulator_bandgap_open VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN GPAMP GPCORE GCAMP GCCORE
+XBGR VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN ENABLE GPAMP GPCORE GCAMP GCCORE bandgap_open
+XEA VDD VSS VFB VREF GATE VOUT IBIAS ISENSE ENABLE ldo_ea
 XPASS VDD VSS GATE VOUT VFB ISENSE ldo_pass
 .ends regulator_bandgap_open
 .nodeset v(gpamp)={nodeset_gp} v(gpcore)={nodeset_gp} v(gcamp)={nodeset_gc} v(gccore)={nodeset_gc}
@@ -35,8 +35,9 @@ RT3 TRIM3 0 1k
 RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
 RT0 TRIM0 0 1k
+REN PIN EN 1k
 
-XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GPAMP GPCORE GCAMP GCCORE regulator_bandgap_open
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN GPAMP GPCORE GCAMP GCCORE regulator_bandgap_open
 XCL VOUT 0 cap_cmim w=816u l=816u
 
 * PTAT break, the amplifier drives the gates of M1 to M4 and the start-up's sense copy

@@ -16,8 +16,9 @@ RT3 PIN3 TRIM3 1k
 RT2 PIN2 TRIM2 1k
 RT1 PIN1 TRIM1 1k
 RT0 PIN0 TRIM0 1k
+REN VSUP EN 1k
 
-XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN cutrail_ldo
 XCL VOUT 0 cap_cmim w=816u l=816u
 
 * VREF reaches the summing node through the reference filter's gigaohm resistor, so each operating

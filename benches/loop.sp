@@ -4,9 +4,9 @@ cutrail_ldo regulator loop gain by double injection at VFB and at the pass gate
 .include benches/nodeset_regulator.spice
 
 * cutrail_ldo's own wiring, repeated here with the feedback path and the gate path brought out
-.subckt regulator_open VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBAMP FBDIV GATEAMP GATEPASS
-XBGR VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 bgr
-XEA VDD VSS FBAMP VREF GATEAMP VOUT IBIAS ISENSE ldo_ea
+.subckt regulator_open VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN FBAMP FBDIV GATEAMP GATEPASS
+XBGR VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN ENABLE bgr
+XEA VDD VSS FBAMP VREF GATEAMP VOUT IBIAS ISENSE ENABLE ldo_ea
 XPASS VDD VSS GATEPASS VOUT FBDIV ISENSE ldo_pass
 .ends regulator_open
 .nodeset v(xdut.xbgr.gp)={nodeset_gp} v(xdut.xbgr.gc)={nodeset_gc}
@@ -21,8 +21,9 @@ RT3 TRIM3 0 1k
 RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
 RT0 TRIM0 0 1k
+REN PIN EN 1k
 
-XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBAMP FBDIV GATEAMP GATEPASS regulator_open
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN FBAMP FBDIV GATEAMP GATEPASS regulator_open
 
 * feedback break, the divider drives the amplifier input
 VINJF FBAMP FBDIV DC 0 AC 0

@@ -17,3 +17,5 @@
 .nodeset v(xdut.xbgr.xsupport.stacked)={vdd-0.8} v(xdut.xbgr.summed)=0.6 v(xdut.vref)=0.6
 .nodeset v(xdut.xbgr.xsupport.hold)=0 v(xdut.xbgr.xsupport.late)=0 v(xdut.xbgr.xsupport.sensed)={vdd}
 .nodeset v(xdut.xbgr.xsupport.quiet)={vdd} v(xdut.xbgr.xsupport.bypass)=0
+* the power-down buffer's output with EN high, without which the solve at slow fails
+.nodeset v(xdut.xbgr.disable)=0

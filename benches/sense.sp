@@ -5,9 +5,9 @@ cutrail_ldo adaptive-bias loop through ISENSE by double injection, main loop clo
 
 * cutrail_ldo's own wiring, repeated here with the feedback path brought out and the sense
 * path broken inside, where the replica drives the amplifier's sense mirrors
-.subckt regulator_sense VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBAMP FBDIV
-XBGR VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 bgr
-XEA VDD VSS FBAMP VREF GATE VOUT IBIAS ISENSE ldo_ea
+.subckt regulator_sense VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN FBAMP FBDIV
+XBGR VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN ENABLE bgr
+XEA VDD VSS FBAMP VREF GATE VOUT IBIAS ISENSE ENABLE ldo_ea
 XPASS VDD VSS GATE VOUT FBDIV SENSEPASS ldo_pass
 VINJS ISENSE SENSEPASS DC 0 AC 0
 IINJS 0 SENSEPASS DC 0 AC 0
@@ -24,8 +24,9 @@ RT3 TRIM3 0 1k
 RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
 RT0 TRIM0 0 1k
+REN PIN EN 1k
 
-XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBAMP FBDIV regulator_sense
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN FBAMP FBDIV regulator_sense
 
 * The main loop stays closed for the operating point. For the open-loop runs RHOLD and ROPEN
 * go high and the loop opens above a microhertz, so the amplifier's inputs hold still.

@@ -12,8 +12,9 @@ RT3 TRIM3 0 1k
 RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
 RT0 TRIM0 0 1k
+REN PIN EN 1k
 
-XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo
+XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN cutrail_ldo
 
 XCL VOUT 0 cap_cmim w=816u l=816u
 VAMM VOUT LOAD 0

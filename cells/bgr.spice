@@ -1,10 +1,11 @@
 * bgr
 
-.subckt bgr VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+* EN is the power-down pin, and ENABLE its buffered copy for the regulator's pass-gate switch
+.subckt bgr VDD VSS VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN ENABLE
 
 * matched core, then its bias, trim drivers, start-up aids and filters
 XCORE VDD VSS GP GC VCP A B C SUMMED PTAT IBIAS DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_core
-XSUPPORT VDD VSS GP VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 bgr_support
+XSUPPORT VDD VSS GP VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 EN ENABLE DISABLE bgr_support
 
 * loop amplifiers
 XPTAT VDD VSS B A GP IBP PTATFIRST bgr_amp
@@ -18,7 +19,7 @@ XRZC CTATFIRST CTATZERO VSS rppd w=1u l=300u        ; the same zero for the CTAT
 XCCC CTATZERO GC cap_cmim w=85u l=85u               ; 10.7 pF, the CTAT loop's higher gain needs it for margin
 
 * start-up
-XSTART VDD VSS GP GC KICK bgr_startup
+XSTART VDD VSS GP GC KICK ENABLE DISABLE bgr_startup
 
 * estimated wire loads
 C1 PTATZERO VSS 5f

@@ -2,7 +2,10 @@
 * The bandgap's bias, trim drivers, start-up aids, supply hold and filters. They need no matching, so this
 * leaf stays a schematic while bgr_core is drawn.
 
-.subckt bgr_support VDD VSS GP VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4
+* EN is the IP's power-down pin, buffered here beside the trim drivers. ENABLE (high to run) and DISABLE
+* (high in power-down) leave the leaf for the mirror-gate pull-ups and the detector's gate in bgr_startup,
+* and ENABLE for the pass-gate switch in ldo_ea.
+.subckt bgr_support VDD VSS GP VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 EN ENABLE DISABLE
 
 * trim drivers
 XNI0 inverted0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; small, the trim code is static
@@ -26,13 +29,32 @@ XPI4 inverted4 TRIM4 VDD VDD sg13_hv_pmos w=1u l=0.5u
 XNO4 DRIVE4 inverted4 VSS VSS sg13_hv_nmos w=1u l=0.6u
 XPO4 DRIVE4 inverted4 VDD VDD sg13_hv_pmos w=1u l=0.5u
 
+* power-down buffers
+XNEI DISABLE EN VSS VSS sg13_hv_nmos w=1u l=0.6u        ; small, EN changes at most every few microseconds
+XPEI DISABLE EN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNEO ENABLE DISABLE VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPEO ENABLE DISABLE VDD VDD sg13_hv_pmos w=2u l=0.5u    ; releases the pull-ups on GP, GC and the pass gate
+
+* EN pull-down
+* While the core runs, a copy of the cascode bias sinks a few tens of nanoamps from EN, and a pin left
+* floating falls to the buffer's threshold. That bias is gone in power-down, where XNEK holds a pin that
+* reads low at VSS. A long stack with its gates on VDD would draw as little, but 32 devices in series
+* left the operating point without a solution.
+XNEW EN nbias VSS VSS sg13_hv_nmos w=0.3u l=10u        ; 0.06 of XMN5's 1 uA, about 55 MOhm at 3.3 V
+XNEK EN DISABLE VSS VSS sg13_hv_nmos w=0.3u l=10u      ; keeper, about 0.1 MOhm to VSS in power-down
+
 
 * cascode bias
 XMP5 nbias GP VDD VDD sg13_hv_pmos w=5u l=4u    ; no cascode, so VCP comes up as soon as GP is pulled low
 XMN5 nbias nbias VSS VSS sg13_hv_nmos w=2u l=4u     ; long, so XMN6 holds 1 uA as VCP follows VDD
 XMN6 VCP nbias VSS VSS sg13_hv_nmos w=2u l=4u
-XMD6 stacked stacked VDD VDD sg13_hv_pmos w=14u l=2u  ; moderate overdrive, so VCP tracks the threshold
+XMD6 stacked stacked diodes VDD sg13_hv_pmos w=14u l=2u  ; moderate overdrive, so VCP tracks the threshold
 XMD7 VCP VCP stacked stacked sg13_hv_pmos w=14u l=2u ; two diodes keep the mirrors 0.3 V or more out of triode at every corner
+* In power-down XMN6 stops, and the diodes' leakage would carry VCP up to VDD. The cascodes then block the
+* mirrors after a wake-up until XMN6 has pulled VCP back down, and the core arrived at several times its
+* current, with VOUT at 1.48 V at slow. The stack opens instead and VCP rests at VSS.
+XEV diodes DISABLE VDD VDD sg13_hv_pmos w=4u l=0.5u    ; opens the diodes in power-down
+XNV VCP DISABLE VSS VSS sg13_hv_nmos w=1u l=1u        ; VCP at VSS in power-down, the cascodes on
 XCVCP VCP VDD cap_cmim w=26u l=26u             ; 1 pF against about 40 fF to VSS, VCP follows a VDD edge within 4%
 
 * amplifier bias
@@ -54,8 +76,12 @@ XMP9 IBC filtered VDD VDD sg13_hv_pmos w=5u l=4u     ; 1 uA to the CTAT amplifie
 * The floor is a resistor from VDD. A PMOS floor with its gate at VSS carried inversion charge that followed
 * every VDD edge into the bias lines, and their diodes rectified a 10 MHz supply toggle into a 14 mV fall
 * of VOUT's mean.
-XFP VDD IBP VSS rppd w=0.5u l=242u b=31        ; 4 MOhm, 0.42 to 0.78 uA over corners and supply, 0.12 uA was too little at fast
-XFC VDD IBC VSS rppd w=0.5u l=242u b=31
+* The floors open in power-down at their VDD end, where the switch's channel follows VDD and couples
+* nothing into the bias lines.
+XEP floorp DISABLE VDD VDD sg13_hv_pmos w=1u l=0.5u
+XEC floorc DISABLE VDD VDD sg13_hv_pmos w=1u l=0.5u
+XFP floorp IBP VSS rppd w=0.5u l=242u b=31        ; 4 MOhm, 0.42 to 0.78 uA over corners and supply, 0.12 uA was too little at fast
+XFC floorc IBC VSS rppd w=0.5u l=242u b=31
 
 * start-up aids
 * While the kick is on, source followers lift node A into the amplifiers' input range and feed both amplifier
@@ -71,7 +97,8 @@ XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
 * ground and the core starts as before behind it. A divider of VDD drives a bandgap comparator, whose
 * trip level is a Vbe with a small PTAT part, so the release follows the core's 2Vbe over temperature
 * and needs no PMOS threshold.
-XRH1 VDD tap VSS rppd w=0.5u l=83.5u b=11        ; 517 kOhm, top of the divider
+XEH divided DISABLE VDD VDD sg13_hv_pmos w=4u l=0.5u    ; opens the divider in power-down, under 2 kOhm on
+XRH1 divided tap VSS rppd w=0.5u l=83.5u b=11        ; 517 kOhm, top of the divider
 XRH2 tap lower VSS rppd w=0.5u l=69.8u           ; 36 kOhm, shorted while held for hysteresis
 XRH3 lower VSS VSS rppd w=0.5u l=89.1u b=5       ; 276 kOhm
 XQH1 collector1 tap emitters VSS npn13G2 Nx=1 selft=0   ; unit device of the comparator
@@ -81,7 +108,8 @@ XRHE emitters VSS VSS rppd w=0.5u l=56.5u b=5    ; 175 kOhm, adds the PTAT part 
 * The two comparator npn13G2 are the only ones whose collectors are not tied to their bases. NMOS
 * cascodes hold each collector near the shared base, one PMOS source-gate voltage above the tap less
 * one NMOS gate-source voltage, so Vce stays near a Vbe and neither device saturates at any supply.
-XRC VDD cascode VSS rppd w=0.5u l=161u b=17        ; 1.5 MOhm, about 1 uA into the follower at 3.3 V
+XEF fed DISABLE VDD VDD sg13_hv_pmos w=1u l=0.5u        ; opens the follower's feed in power-down
+XRC fed cascode VSS rppd w=0.5u l=161u b=17        ; 1.5 MOhm, about 1 uA into the follower at 3.3 V
 XPC cascode tap VSS VDD sg13_hv_pmos w=1u l=4u     ; follower, draws no current from the divider tap
 XNC1 mirrored cascode collector1 VSS sg13_hv_nmos w=1u l=1u   ; collector follows the tap
 XNC2 sensed cascode collector2 VSS sg13_hv_nmos w=1u l=1u
@@ -90,6 +118,9 @@ XPH2 sensed mirrored VDD VDD sg13_hv_pmos w=1u l=4u   ; long, for a clean ratio 
 XNH hold sensed VSS VSS sg13_hv_nmos w=1u l=1u   ; inverter, hold is high while sensed is low
 XPHI hold sensed VDD VDD sg13_hv_pmos w=1u l=1u  ; small, sensed swings rail to rail
 XMY tap hold lower VSS sg13_hv_nmos w=1u l=1u    ; hysteresis switch
+* In power-down the comparator has no divider, and the hold is set instead. A wake-up then releases it
+* as a supply ramp that ends above the release level does, with the release delay and the bypass timer.
+XES sensed DISABLE VSS VSS sg13_hv_nmos w=1u l=1u   ; hold and late high while EN is low
 
 * release delay
 * At fast the core starts by itself near 1.6 V of VDD, just below the release, and its CTAT leg
@@ -165,4 +196,12 @@ C21 rgate VSS 5f
 C22 quiet VSS 5f
 C23 bypass VSS 5f
 C24 rdiode VSS 5f
+C25 EN VSS 20f
+C26 DISABLE VSS 30f
+C27 ENABLE VSS 60f                                   ; runs on to bgr_startup and ldo_ea
+C28 divided VSS 2f
+C29 fed VSS 2f
+C30 floorp VSS 2f
+C31 floorc VSS 2f
+C32 diodes VSS 2f
 .ends bgr_support

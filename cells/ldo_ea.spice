@@ -7,7 +7,10 @@
 * sinks run at low gm/Id on a large area, so their mismatch referred through the
 * weak-inversion input pair stays small at every load.
 
-.subckt ldo_ea VDD VSS INP INN OUT CC IBIAS ISENSE
+* ENABLE, from the power-down buffers in bgr_support, turns on a strong pull-up of the pass gate in
+* power-down, where the amplifier has lost its bias. XMPU gives only tens of nanoamps, so that the
+* running amplifier overrides it.
+.subckt ldo_ea VDD VSS INP INN OUT CC IBIAS ISENSE ENABLE
 
 * reference diodes
 XMNB IBIAS IBIAS VSS VSS sg13_hv_nmos w=8u l=10u ng=4      ; 4 uA PTAT, 1 uA per 2 um at the kit's longest L
@@ -72,6 +75,7 @@ XMPU OUT HOLD VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1       ; weak, the narrowest
 XMPR HOLD VBF VDD VDD sg13_hv_pmos w=30u l=2u ng=6         ; 6 uA, over twice what XRK draws at 3.6 V
 XMKD HOLD HOLD KNEE VSS sg13_hv_nmos w=1u l=10u ng=1       ; diode, lifts HOLD's floor to about 1 V
 XRK KNEE VSS VSS rppd w=0.5u l=97u b=29                    ; 1.5 MOhm, a defined path from HOLD at any supply
+XMPD OUT ENABLE VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1      ; power-down, 1.5 kOhm from the pass gate to VDD
 
 * compensation
 XCC CC FOLDN cap_cmim w=82u l=82u                          ; Cc 10.1 pF, crossover gm1/(4 pi Cc) is 2.4 MHz at 5 mA

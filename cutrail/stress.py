@@ -19,7 +19,7 @@ from cutrail.tables import BenchError, Table, read_table
 from cutrail.trim import FAILURE, PARENT_CELLS
 
 NODESETS = "benches/nodeset.spice"
-TOP = "XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo"
+TOP = "XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN cutrail_ldo"
 DEVICES = {"sg13_hv_nmos": ("hv_nmos", ("d", "g", "s", "b")),
            "sg13_hv_pmos": ("hv_pmos", ("d", "g", "s", "b")),
            "npn13g2": ("npn", ("c", "b", "e", "bn"))}
@@ -123,7 +123,7 @@ def _common(header, netlist, root, supply, load):
     cells = [f'.include "{Path(root, cell)}"' for cell in PARENT_CELLS]
     return [f'.include "{header}"', f'.include "{netlist}"', *cells, "",
             f"VSUP VSUP 0 {supply}", "RSUP VSUP VDD 1",
-            "RT4 VSUP TRIM4 1k", *(f"RT{bit} TRIM{bit} 0 1k" for bit in range(4)),
+            "RT4 VSUP TRIM4 1k", *(f"RT{bit} TRIM{bit} 0 1k" for bit in range(4)), "REN VSUP EN 1k",
             TOP, "XCL VOUT 0 cap_cmim w=816u l=816u", load]
 
 

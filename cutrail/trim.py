@@ -170,7 +170,7 @@ def sweep(name, probes, supply, stop, steps, load=None):
 
 
 def sources():
-    """The supply, the analysis temperature as a voltage and the trim pins, for a DUT on VDD and TRIM0 to TRIM4."""
+    """The supply, the analysis temperature as a voltage, the trim pins and EN, for a DUT on VDD, TRIM0 to TRIM4 and EN."""
     lines = [
         "* A ramped sweep moves the supply by ramp_depth between ramp_start and 27 C, and holds it beyond.",
         f".param ramp_depth = 0 ramp_start = {TRIM_TEMPERATURE}",
@@ -186,7 +186,7 @@ def sources():
     for bit in range(5):
         lines += [f"VSELECT{bit} SELECT{bit} 0 DC 0", f"BTRIM{bit} LEVEL{bit} 0 V = v(sup) * v(select{bit})",
                   f"RTRIM{bit} LEVEL{bit} TRIM{bit} 1k"]
-    return lines
+    return lines + ["* EN high, following the supply as the pins do", "REN SUP EN 1k"]
 
 
 def deck(header, netlist, root, supplies=SUPPLIES):
@@ -200,7 +200,7 @@ def deck(header, netlist, root, supplies=SUPPLIES):
         *cells,
         "",
         *sources(),
-        "XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 cutrail_ldo",
+        "XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN cutrail_ldo",
         "RLOAD VOUT 0 1e9",
         "XLOAD VOUT 0 cap_cmim w=816u l=816u",
         "",
