@@ -101,6 +101,45 @@ def time_average(time, values):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2 / duration)
 
 
+def window_average(time, values, start, stop):
+    """Mean of values from start to stop, with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError(f"{start:g} to {stop:g} s is outside the transient, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return time_average(points, np.interp(points, time, values))
+
+
+def crossing_time(time, signal, level, rising, after=None):
+    """Time at which the signal first crosses level in the given direction, from after on.
+
+    The signal must lie on the near side of the level at the start, so that an edge the other
+    way round gives no figure.
+    """
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    if start >= time.size - 1:
+        raise BenchError(f"the transient ends before {after:g} s")
+    crossed = signal[start:] >= level if rising else signal[start:] <= level
+    direction = "rising" if rising else "falling"
+    if crossed[0]:
+        raise BenchError(f"the signal is {'above' if rising else 'below'} {level:g} at the start of its {direction} edge")
+    index = start + _first(crossed, f"{direction} crossing of {level:g}")
+    share = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def fall_time(time, signal, start, level):
+    """Time after start until the signal stays below level, 0 if it already is."""
+    if not signal[-1] < level:
+        raise BenchError(f"the signal ends at {signal[-1]:.4g}, not below {level:g}")
+    late = np.flatnonzero((signal >= level) & (time >= start))
+    if late.size == 0:
+        return 0.0
+    k = int(late[-1])
+    crossing = time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+    return float(crossing - start)
+
+
 def at_frequency(frequency, values, target):
     """values at target, interpolated linearly in log frequency."""
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:

@@ -30,6 +30,10 @@ STEP_SETTLE_BAND = 0.01
 RAMP_LABELS = ("10us", "100us", "1ms")
 DETECTOR_CODES = (0, 31)
 RESTART_RELEASE = 2e-6
+POWERDOWN_SETTLED = 200e-6
+POWERDOWN_WINDOW = 20e-6
+DISCHARGE_LEVEL = 0.1
+WAKEUP_LOADS = ("0ma", "5ma")
 
 
 class RunFolder:
@@ -370,7 +374,99 @@ def detector(run):
             "kick_peak_na": float(np.max(np.abs(step["ikick"]))) * 1e9}
 
 
-BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, slowramp, supply, toggle, noise, detector)}
+def enable_edge(table, rising, after=None):
+    """Time at which EN crosses half its swing in the given direction, from after on."""
+    level = (float(np.max(table["ven"])) + float(np.min(table["ven"]))) / 2
+    return measure.crossing_time(table["time"], table["ven"], level, rising, after)
+
+
+def final_point(run, table):
+    """The last row, after the operating-point check unless the regulator never left the zero-current state.
+
+    A regulator that stays off is the failing result of a wake-up, so its final values are printed
+    and its rows fail on them.
+    """
+    if in_zero_state(table.row(-1)):
+        run.checked += 1
+    else:
+        run.check(table)
+    return table.row(-1)
+
+
+def powerdown(run):
+    """VOUT's discharge and the supply current after EN falls in regulation, and EN's own current
+    at the operating point before.
+
+    The current is the mean over 20 us from 200 us after EN's falling edge, once every node has
+    settled to its power-down level.
+    """
+    table = run.read("powerdown_tran.dat", "time", "ven", "ipin", "isupply", *CHECK_COLUMNS)
+    time = table["time"]
+    with measuring(table.path):
+        fall = enable_edge(table, rising=False)
+        settled = fall + POWERDOWN_SETTLED
+        current = measure.window_average(time, table["isupply"], settled, settled + POWERDOWN_WINDOW)
+        discharge = measure.fall_time(time, table["vout"], fall, DISCHARGE_LEVEL)
+    run.check(table, 0)
+    return {"current_ua": current * 1e6, "discharge_us": discharge * 1e6, "pin_current_na": table["ipin"][0] * 1e9}
+
+
+def wakeup(run):
+    """Settling and peak of VOUT after EN rises from power-down, at no load and 5 mA.
+
+    Each run must start in the zero-current state and fire the kick, and its settling counts only
+    when the final point passes the operating-point check.
+    """
+    figures = {}
+    for load in WAKEUP_LOADS:
+        table = run.read(f"wakeup_{load}.dat", "time", "ven", *CHECK_COLUMNS)
+        check_zero_state(table)
+        check_kick_fired(table)
+        run.check(table)
+        vout = table["vout"]
+        with measuring(table.path):
+            rise = enable_edge(table, rising=True)
+            figures[f"settle_{load}_us"] = measure.settle_time(table["time"], vout, rise, vout[-1]) * 1e6
+        figures[f"vout_peak_{load}_v"] = float(np.max(vout))
+    figures["settle_us"] = max(figures[f"settle_{load}_us"] for load in WAKEUP_LOADS)
+    figures["vout_peak_v"] = max(figures[f"vout_peak_{load}_v"] for load in WAKEUP_LOADS)
+    return figures
+
+
+def enable(run):
+    """Final VOUT and its peak after a 1 us EN pulse in regulation, and after EN rises once a supply
+    ramp has passed with EN low."""
+    figures = {}
+
+    # EN pulse in regulation
+    table = run.read("enable_pulse.dat", "time", "ven", *CHECK_COLUMNS)
+    run.check(table, 0)
+    with measuring(table.path):
+        fall = enable_edge(table, rising=False)
+        figures["pulse_low_us"] = (enable_edge(table, rising=True, after=fall) - fall) * 1e6
+    figures["pulse_final_v"] = final_point(run, table)["vout"]
+    figures["pulse_peak_v"] = float(np.max(table["vout"]))
+
+    # supply ramp with EN low
+    table = run.read("enable_ramp.dat", "time", "vsup", "ven", *CHECK_COLUMNS)
+    check_zero_state(table)
+    check_kick_fired(table)
+    with measuring(table.path):
+        ramp = measure.ramp_end(table["time"], table["vsup"])
+        rise = enable_edge(table, rising=True)
+    if rise <= ramp:
+        raise BenchError(f"{table.path}: EN rises at {rise * 1e6:.3g} us, before the supply ramp ends at {ramp * 1e6:.3g} us")
+    final = final_point(run, table)
+    figures["ramp_final_v"] = final["vout"]
+    figures["ramp_peak_v"] = float(np.max(table["vout"]))
+    if not in_zero_state(final):
+        with measuring(table.path):
+            figures["ramp_settle_us"] = measure.settle_time(table["time"], table["vout"], rise, final["vout"]) * 1e6
+    return figures
+
+
+BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, slowramp, supply, toggle, noise,
+                                               detector, powerdown, wakeup, enable)}
 
 
 def figures(bench, folder, temperature=None):

@@ -128,3 +128,36 @@ def test_value_at_crossing_needs_a_crossing_from_the_near_side():
         measure.value_at_crossing(np.zeros(5), np.arange(5.0), 1.65, rising=True)
     with pytest.raises(BenchError, match="differ in length"):
         measure.value_at_crossing(np.zeros(5), np.arange(4.0), 1.65, rising=True)
+
+
+def test_window_average_of_a_ramp_with_interpolated_ends():
+    time = np.linspace(0, 10e-6, 11)
+    assert measure.window_average(time, 2 * time, 2.5e-6, 6.5e-6) == pytest.approx(9e-6, rel=1e-12)
+    with pytest.raises(BenchError, match="outside the transient"):
+        measure.window_average(time, time, 5e-6, 11e-6)
+
+
+def test_crossing_time_in_each_direction():
+    time = np.linspace(0, 4e-6, 5)
+    pulse = np.array([0.0, 3.3, 3.3, 0.0, 0.0])
+    assert measure.crossing_time(time, pulse, 1.65, rising=True) == pytest.approx(0.5e-6)
+    assert measure.crossing_time(time, pulse, 1.1, rising=False, after=1e-6) == pytest.approx(2 / 3 * 1e-6 + 2e-6)
+
+
+def test_crossing_time_needs_an_edge_from_the_near_side():
+    time = np.linspace(0, 4e-6, 5)
+    with pytest.raises(BenchError, match="below 1.65 at the start of its falling edge"):
+        measure.crossing_time(time, np.array([0.0, 3.3, 3.3, 3.3, 3.3]), 1.65, rising=False)
+    with pytest.raises(BenchError, match="no rising crossing"):
+        measure.crossing_time(time, np.zeros(5), 1.65, rising=True)
+    with pytest.raises(BenchError, match="ends before"):
+        measure.crossing_time(time, np.zeros(5), 1.65, rising=True, after=5e-6)
+
+
+def test_fall_time_of_an_exponential():
+    time = np.linspace(0, 100e-6, 100001)
+    signal = np.where(time < 10e-6, 1.2, 1.2 * np.exp(-(time - 10e-6) / 12e-6))
+    assert measure.fall_time(time, signal, 10e-6, 0.1) == pytest.approx(12e-6 * np.log(12), rel=1e-6)
+    assert measure.fall_time(time, signal, 60e-6, 0.1) == 0.0
+    with pytest.raises(BenchError, match="not below 0.1"):
+        measure.fall_time(time, signal + 0.1, 10e-6, 0.1)

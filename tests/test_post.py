@@ -836,3 +836,219 @@ def test_detector_needs_every_file_and_a_released_kick(tmp_path):
     (folder / "detector_step.dat").write_text("time vsup ikick\n0 2.7 oops\n")
     with pytest.raises(BenchError, match="not a number|no column"):
         post.figures("detector", folder, 27)
+
+
+# power-down, wake-up and EN pulse
+
+EDGE = 100e-9
+
+
+def enable_pin(time, edges, first, vdd=3.3):
+    """EN from first (0 or 1) through 100 ns edges that start at each time in edges."""
+    level = np.full(time.size, float(first))
+    for start in edges:
+        before = level[np.searchsorted(time, start) - 1] if start > time[0] else level[0]
+        ramp = np.clip((time - start) / EDGE, 0, 1)
+        level = np.where(time >= start, before + (1 - 2 * before) * ramp, level)
+    return level * vdd
+
+
+def write_powerdown(folder, current=5e-9, tau=12e-6, slope=0.0, pin=60e-9, rising=False, end=232e-6, floor=0.0):
+    """Regulation until EN falls at 10 us, then VOUT decays from EN's half swing with tau to floor.
+
+    The supply current falls to current plus slope per second counted from EN's half swing.
+    """
+    time = np.round(np.linspace(0, end, int(round(end / 0.1e-6)) + 1), 12)
+    middle = 10e-6 + EDGE / 2
+    after = time > middle
+    columns = {"time": time, "ven": enable_pin(time, [10e-6], 0 if rising else 1), **good_point(time.size)}
+    columns["vout"] = np.where(after, floor + (1.2 - floor) * np.exp(-(time - middle) / tau), 1.2)
+    columns["isupply"] = np.where(after, current + slope * (time - middle) + 170e-6 * np.exp(-(time - middle) / 2e-6), 170e-6)
+    columns["ipin"] = np.where(after, 0.0, pin)
+    for name in ("vptat", "vref"):
+        columns[name] = np.where(after, 0.0, columns[name])
+    write_table(folder / "powerdown_tran.dat", columns)
+
+
+def test_powerdown_current_discharge_and_pin(tmp_path):
+    folder = run_folder(tmp_path)
+    write_powerdown(folder, current=5e-9, tau=12e-6, pin=58e-9)
+    figures = post.figures("powerdown", folder, 27)
+    assert figures["current_ua"] == pytest.approx(5e-3, rel=1e-6)
+    assert figures["discharge_us"] == pytest.approx(12 * np.log(12), rel=1e-3)
+    assert figures["pin_current_na"] == pytest.approx(58)
+
+
+def test_powerdown_current_is_the_mean_from_200_to_220_us_after_the_edge(tmp_path):
+    folder = run_folder(tmp_path)
+    write_powerdown(folder, current=1e-6, slope=-1e-3)
+    # 1 uA less 1 nA per microsecond, at its mean time of 210 us after the edge
+    assert post.figures("powerdown", folder, 27)["current_ua"] == pytest.approx(1 - 0.21, rel=1e-6)
+
+
+def test_powerdown_needs_a_falling_edge_and_a_discharge(tmp_path):
+    folder = run_folder(tmp_path)
+    write_powerdown(folder, rising=True)
+    with pytest.raises(BenchError, match="falling edge"):
+        post.figures("powerdown", folder, 27)
+    write_powerdown(folder, floor=0.2)
+    with pytest.raises(BenchError, match="not below 0.1"):
+        post.figures("powerdown", folder, 27)
+    write_powerdown(folder, end=200e-6)
+    with pytest.raises(BenchError, match="outside the transient"):
+        post.figures("powerdown", folder, 27)
+
+
+def test_powerdown_checks_the_point_before_the_edge(tmp_path):
+    folder = run_folder(tmp_path)
+    write_powerdown(folder)
+    lines = (folder / "powerdown_tran.dat").read_text().splitlines()
+    names = lines[0].split()
+    row = lines[1].split()
+    row[names.index("vref")] = "5.0e-01"
+    (folder / "powerdown_tran.dat").write_text("\n".join([lines[0], " ".join(row), *lines[2:]]) + "\n")
+    with pytest.raises(BenchError, match="row 1: vref is 0.5"):
+        post.figures("powerdown", folder, 27)
+
+
+def test_powerdown_without_its_file_or_with_a_garbled_one(tmp_path):
+    folder = run_folder(tmp_path)
+    with pytest.raises(BenchError, match="powerdown_tran.dat: missing"):
+        post.figures("powerdown", folder, 27)
+    write_powerdown(folder)
+    text = (folder / "powerdown_tran.dat").read_text().splitlines()
+    text[5] = text[5].replace(text[5].split()[3], "oops", 1)
+    (folder / "powerdown_tran.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(BenchError):
+        post.figures("powerdown", folder, 27)
+
+
+def wake_answer(tau, span):
+    """Settling of 1.2·(1 - exp(-t/tau)) into 2% of its value span after it starts."""
+    last = 1 - np.exp(-span / tau)
+    return -tau * np.log(0.02 * last + np.exp(-span / tau))
+
+
+def write_wakeup(folder, load, tau, peak=0.0, kick=3.3, start=0.0):
+    """Power-down until EN rises at 5 us, then VOUT rises from EN's half swing with tau, plus a bump of peak."""
+    time = np.round(np.linspace(0, 155e-6, 1551), 12)
+    middle = 5e-6 + EDGE / 2
+    after = time > middle
+    columns = {"time": time, "ven": enable_pin(time, [5e-6], 0), **good_point(time.size)}
+    columns["vout"] = np.where(after, 1.2 * (1 - np.exp(-(time - middle) / tau)), start) + peak * bump(time - 40e-6, 2e-6)
+    columns["vkick"] = np.where(after & (time < middle + 2e-6), kick, 0.0)
+    for name in ("vptat", "vref"):
+        columns[name] = np.where(after, columns[name], 0.0)
+    write_table(folder / f"wakeup_{load}.dat", columns)
+
+
+@pytest.mark.parametrize("taus", [(5e-6, 8e-6), (8e-6, 5e-6)])
+def test_wakeup_settling_is_the_slower_load(tmp_path, taus):
+    folder = run_folder(tmp_path)
+    write_wakeup(folder, "0ma", taus[0])
+    write_wakeup(folder, "5ma", taus[1])
+    figures = post.figures("wakeup", folder, 27)
+    span = 155e-6 - 5e-6 - EDGE / 2
+    assert figures["settle_0ma_us"] == pytest.approx(wake_answer(taus[0], span) * 1e6, rel=1e-3)
+    assert figures["settle_5ma_us"] == pytest.approx(wake_answer(taus[1], span) * 1e6, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(wake_answer(8e-6, span) * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("peaks", [(0.1, 0.02), (0.02, 0.1)])
+def test_wakeup_peak_is_the_higher_load(tmp_path, peaks):
+    folder = run_folder(tmp_path)
+    write_wakeup(folder, "0ma", 5e-6, peak=peaks[0])
+    write_wakeup(folder, "5ma", 5e-6, peak=peaks[1])
+    assert post.figures("wakeup", folder, 27)["vout_peak_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_wakeup_needs_the_zero_current_start_and_the_kick(tmp_path):
+    folder = run_folder(tmp_path)
+    write_wakeup(folder, "0ma", 5e-6, kick=2.8)
+    write_wakeup(folder, "5ma", 5e-6)
+    with pytest.raises(BenchError, match="never fired"):
+        post.figures("wakeup", folder, 27)
+    write_wakeup(folder, "0ma", 5e-6, start=0.6)
+    with pytest.raises(BenchError, match="zero-current state"):
+        post.figures("wakeup", folder, 27)
+
+
+def test_wakeup_needs_both_loads_and_a_running_end(tmp_path):
+    folder = run_folder(tmp_path)
+    write_wakeup(folder, "0ma", 5e-6)
+    with pytest.raises(BenchError, match="wakeup_5ma.dat: missing"):
+        post.figures("wakeup", folder, 27)
+    write_wakeup(folder, "5ma", 200e-6)
+    with pytest.raises(BenchError, match="vout is"):
+        post.figures("wakeup", folder, 27)
+
+
+def write_enable(folder, pulse_final=1.2, ramp_final=1.2, pulse_peak=0.0, ramp_peak=0.0, ramp_rise=30e-6, first=1):
+    """The EN pulse from 10 to 11 us in regulation, and EN rising at ramp_rise after a 10 us supply ramp.
+
+    A final value at zero-state level is a regulator that stayed off.
+    """
+    time = np.round(np.linspace(0, 161e-6, 1611), 12)
+    columns = {"time": time, "vsup": np.full(time.size, 3.3), "ven": enable_pin(time, [10e-6, 11e-6], first),
+               **good_point(time.size)}
+    columns["vout"] = 1.2 + pulse_peak * bump(time - 50e-6, 2e-6)
+    columns["vkick"] = np.where((time > 11.05e-6) & (time < 13e-6), 3.3, 0.0)
+    columns["vout"][-1] = pulse_final
+    if pulse_final < 0.05:
+        columns["vptat"][-1] = columns["vref"][-1] = 0.0
+    write_table(folder / "enable_pulse.dat", columns)
+
+    time = np.round(np.linspace(0, 180e-6, 1801), 12)
+    middle = ramp_rise + EDGE / 2
+    after = time > middle
+    columns = {"time": time, "vsup": np.minimum(time / 10e-6, 1) * 3.3, "ven": enable_pin(time, [ramp_rise], 0),
+               **good_point(time.size)}
+    columns["vout"] = np.where(after, 1.2 * (1 - np.exp(-(time - middle) / 5e-6)), 0.0) + ramp_peak * bump(time - 100e-6, 2e-6)
+    columns["vkick"] = np.where(after & (time < middle + 2e-6), 3.3, 0.0)
+    for name in ("vptat", "vref"):
+        columns[name] = np.where(after, columns[name], 0.0)
+    columns["vout"][-1] = ramp_final
+    if ramp_final < 0.05:
+        columns["vptat"][-1] = columns["vref"][-1] = 0.0
+    write_table(folder / "enable_ramp.dat", columns)
+
+
+def test_enable_finals_and_peaks(tmp_path):
+    folder = run_folder(tmp_path)
+    write_enable(folder, pulse_final=1.199, ramp_final=1.201, pulse_peak=0.05, ramp_peak=0.08)
+    figures = post.figures("enable", folder, 27)
+    assert figures["pulse_low_us"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["pulse_final_v"] == pytest.approx(1.199)
+    assert figures["ramp_final_v"] == pytest.approx(1.201)
+    assert figures["pulse_peak_v"] == pytest.approx(1.25, abs=1e-3)
+    assert figures["ramp_peak_v"] == pytest.approx(1.28, abs=1e-3)
+
+
+def test_enable_that_stays_off_prints_its_final_values(tmp_path):
+    folder = run_folder(tmp_path)
+    write_enable(folder, pulse_final=1e-5, ramp_final=2e-5)
+    figures = post.figures("enable", folder, 27)
+    assert figures["pulse_final_v"] == pytest.approx(1e-5)
+    assert figures["ramp_final_v"] == pytest.approx(2e-5)
+    assert "ramp_settle_us" not in figures
+
+
+def test_enable_needs_its_edges_in_order(tmp_path):
+    folder = run_folder(tmp_path)
+    write_enable(folder, first=0)
+    with pytest.raises(BenchError, match="falling edge"):
+        post.figures("enable", folder, 27)
+    write_enable(folder, ramp_rise=5e-6)
+    with pytest.raises(BenchError, match="before the supply ramp ends"):
+        post.figures("enable", folder, 27)
+
+
+def test_enable_without_its_ramp_file_or_with_a_half_started_end(tmp_path):
+    folder = run_folder(tmp_path)
+    write_enable(folder)
+    (folder / "enable_ramp.dat").unlink()
+    with pytest.raises(BenchError, match="enable_ramp.dat: missing"):
+        post.figures("enable", folder, 27)
+    write_enable(folder, pulse_final=0.6)
+    with pytest.raises(BenchError, match="vout is 0.6"):
+        post.figures("enable", folder, 27)

@@ -37,8 +37,13 @@ The temperature comes from a `tempc` column where the table has one, otherwise f
 | toggle | toggle_R_L.dat for R in 1mhz 10mhz and L in 0ma 5ma (time vsup and the check columns) | deviation_pct, deviation_mv, mean_shift_mv |
 | noise | noise_L.dat (frequency density) and op_L.dat for L in 0ma 5ma | density_F_L_nv for F in 1k 10k 100k, rms_L_uv from 10 Hz to 100 kHz |
 | sense | sense_5ma_v.dat, sense_5ma_i.dat, the same for open_5ma, op_5ma.dat | gain_max_L, gain_max_L_hz, phase_max_L_deg, positive_gain_max_L for L in 5ma open_5ma |
+| powerdown | powerdown_tran.dat (time ven ipin isupply and the check columns), regulating at its first row | current_ua, discharge_us, pin_current_na |
+| wakeup | wakeup_0ma.dat, wakeup_5ma.dat (time ven and the check columns), each starting in the zero-current state with the kick firing | settle_L_us, vout_peak_L_v for L in 0ma 5ma, settle_us, vout_peak_v |
+| enable | enable_pulse.dat (time ven and the check columns), regulating at its first row, and enable_ramp.dat (time vsup ven and the check columns), starting in the zero-current state with the kick firing | pulse_low_us, pulse_final_v, pulse_peak_v, ramp_final_v, ramp_peak_v, ramp_settle_us |
 
 The loop files come from Middlebrook's double injection at a node split into y, the driver's side, and x, the side it drives. The voltage run has its AC source from y to x with + at x and writes `vx vy`. The current run injects into the node and writes `ix iy`, the currents from the node into the x side and into the y side. Loads 0ma, 100ua and 5ma are required, and the others are measured when present. The sense bench uses the same injection files at the sense input, with the main loop closed (5ma) and held open (open_5ma).
+
+The power-down benches time everything from EN's edges, where EN crosses half its swing. The power-down current is the supply's mean current over 20 us from 200 us after EN falls, and the discharge the time until VOUT stays below 0.1 V. EN's own current is read at the operating point before it falls. The wake-up settling runs from EN's rising edge until VOUT stays within 2% of its final value. The EN pulse and the ramp with EN low print their final values as the restart bench does, also when the regulator stayed off, and the ramp's EN edge must follow the end of the supply ramp.
 
 The step bench times the settling into 1% of VOUT after each load edge, from the last sample before the edge to the final value before the next edge. The supply's excursions are VOUT's largest distance, from the first supply edge on, from its value just before that edge, since the 5 mA run ramps its load up at the start. The toggle bench measures over the second half of each toggle: the largest distance of VOUT from 1.200 V, and the shift of its mean from its value before the toggling, the larger in size of the four.
 
