@@ -35,3 +35,26 @@ We set the hold in power-down rather than releasing it because its divider must 
 comparator would then read an undefined input. A hold that is set also keeps VREF at 0 V through the
 bypass, so a wake-up never starts from charge left on the 80 pF by an earlier run, whatever the length
 of the power-down. A brown-out while EN is low changes nothing, since the hold is already set.
+
+## Figures
+
+From `signoff sim signoff/ldo.toml powerdown`, `wakeup` and `enable` at each corner, with the leaves as
+schematics and bgr_core from its extraction.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| supply current with EN low, 200 to 220 us after EN falls | 7.8 nA | 6.0 nA | 0.156 uA |
+| EN's current with EN high | 59 nA | 35 nA | 100 nA |
+| VOUT below 0.1 V after EN falls, no load | 30.1 us | 36.2 us | 25.0 us |
+| wake-up, VOUT within 2%, no load and 5 mA | 24.8 and 24.2 us | 33.3 and 32.7 us | 17.7 and 17.2 us |
+| VOUT's peak in the wake-up | 1.2002 V | 1.2046 V | 1.1940 V |
+| final VOUT and peak after a 1 us EN pulse | 1.2000 and 1.2002 V | 1.2044 and 1.2046 V | 1.1936 and 1.1940 V |
+| final VOUT and peak after a ramp with EN low | 1.2000 and 1.2002 V | 1.2044 and 1.2046 V | 1.1936 and 1.1940 V |
+| VOUT within 2% after EN rises past that ramp | 19.7 us | 23.3 us | 17.7 us |
+
+At fast the twelve pass units carry 8 nA each with their gate at VDD, 96 nA of the 149 nA that a DC
+solution of the power-down state gives, and the error amplifier's devices leak most of the rest. The
+1 us EN pulse restarts the regulator, and VOUT falls to 0.59 V at slow before the amplifier takes the
+pass gate back. With the detector's inverter left ungated (tests/faults/ungated_detector.patch) the
+supply draws 42.4 uA with EN low at tt, 13.4 uA through each mirror-gate pull-up against the kick and
+an amplifier's output sink.
