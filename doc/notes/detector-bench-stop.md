@@ -69,3 +69,12 @@ supply. The CPU time is that of the whole `signoff sim` call.
 The lowest margin is at slow and 3.6 V, where the kick fires at 0.465 uA against a running copy of
 2.356 uA. In every run the kick fires once on the rising half and releases once on the falling half,
 with no pulses between.
+
+## With the power-down devices
+
+Once the detector's inverter got its power-down device XPE, the bench as it stood before these two
+changes also stopped at slow and 3.6 V, at both codes and at the instant the kick fires. With both
+changes the bench runs there too, and at slow and 3.6 V it gives a trip ratio of 5.18 and a kick current
+of 1.3e-10 nA, at tt and 3.6 V 8.66 and 9.0e-7 nA (`signoff sim signoff/ldo.toml detector --corner slow
+--at vdd=3.6`, schematic leaves with the extracted core, on the circuit with EN). The table above ran
+before EN was added.
