@@ -14,6 +14,10 @@
 .nodeset v(xdut.xbgr.xptat.first)={vdd-0.92} v(xdut.xbgr.xptat.load)={vdd-0.92} v(xdut.xbgr.xptat.zero)={vdd-0.92}
 .nodeset v(xdut.xbgr.xctat.first)={vdd-0.92} v(xdut.xbgr.xctat.load)={vdd-0.92} v(xdut.xbgr.xctat.zero)={vdd-0.92}
 .nodeset v(xdut.xbgr.ibp)=0.82 v(xdut.xbgr.ibc)=0.82 v(xdut.xbgr.xsupport.nbias)=0.82
-.nodeset v(xdut.xbgr.xsupport.stacked)={vdd-0.8} v(xdut.xbgr.summed)=0.6 v(xdut.vref)=0.6
+.nodeset v(xdut.xbgr.xsupport.stacked)={vdd-0.8} v(xdut.xbgr.summed)=0.6 v(xdut.vref)=0.6 v(xdut.xbgr.xsupport.smoothed)=0.6
 .nodeset v(xdut.xbgr.xsupport.hold)=0 v(xdut.xbgr.xsupport.late)=0 v(xdut.xbgr.xsupport.sensed)={vdd}
 .nodeset v(xdut.xbgr.xsupport.quiet)={vdd} v(xdut.xbgr.xsupport.bypass)=0
+* The trim edge detector rests with edge low and every same high, whatever the code. Without these
+* hints most operating points of the trim bench needed gmin stepping, and the bench ran three times longer.
+.nodeset v(xdut.xbgr.xsupport.edge)=0 v(xdut.xbgr.xsupport.same0)={vdd} v(xdut.xbgr.xsupport.same1)={vdd}
+.nodeset v(xdut.xbgr.xsupport.same2)={vdd} v(xdut.xbgr.xsupport.same3)={vdd} v(xdut.xbgr.xsupport.same4)={vdd}

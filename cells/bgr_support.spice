@@ -111,9 +111,10 @@ XCV SUMMED VSS cap_cmim w=36u l=36u                  ; 1.9 pF, pole with R3 near
 * reference filter
 * The bandgap's amplifiers and mirrors carry flicker noise, which only a corner below the 10 Hz
 * end of the noise band removes. XMR is a long PMOS in weak inversion whose gate follows a
-* replica diode at a fixed current, so its channel resistance tracks the bias current and stays
-* within 2.4 to 4.3 GOhm at every corner and crossing instead of spreading by 10^4.
-XMR VREF rgate SUMMED SUMMED sg13_hv_pmos w=0.5u l=70u    ; about 3 GOhm, corner near 0.7 Hz with XCRF
+* replica diode at a fixed current, so its channel resistance tracks the bias current instead of
+* spreading by 10^4. It is 4.3 GOhm at tt and 3.9 GOhm at fast, but 15.6 GOhm at slow, where
+* the replica's gate sits at 18 mV and leaves it no headroom below the summing node.
+XMR VREF rgate smoothed smoothed sg13_hv_pmos w=0.5u l=70u    ; corner 0.5 Hz at tt, 0.13 Hz at slow with XCRF
 XMRB rgate rgate SUMMED SUMMED sg13_hv_pmos w=20u l=1u   ; replica, 2800 times XMR's W/L
 XMRS rgate rdiode VSS VSS sg13_hv_nmos w=0.5u l=40u      ; about 20 nA PTAT drawn from the summing node
 XMRC SUMMED GP VDD VDD sg13_hv_pmos w=0.5u l=22u          ; returns the replica's current, which would lower VREF by 1 to 2 mV
@@ -125,11 +126,17 @@ XMRN rdiode rdiode VSS VSS sg13_hv_nmos w=0.5u l=40u      ; matched to XMRS
 * node into it. The tail rises by about 0.13 V from no load to 5 mA, and VREF keeps its share of that
 * step for the filter's time constant. At 80 pF that share moves VOUT by about 0.2 mV.
 XCRF VREF VSS cap_cmim w=231u l=231u                   ; 80 pF
+* XMR conducts far harder one way than the other, so supply ripple on the summing node would be
+* rectified into VREF over seconds. Its source and well see the summing node through a low-pass near
+* 100 kHz instead. The replica stays on the summing node, so no DC current flows in XRS.
+XRS SUMMED smoothed VSS rppd w=0.5u l=80u b=11           ; 490 kOhm
+XCS smoothed VSS cap_cmim w=47u l=47u                    ; 3.3 pF
 
 * reference filter bypass
-* The filter's time constant is a tenth of a second or more, so a switch ties VREF to the summing
-* node while the supply hold or the start-up kick acts and for 60 to 100 us after both have let go.
-* Without it VREF would not follow a start-up, a restart from the zero-current state or a hold.
+* The filter's time constant is a third of a second at tt and more than a second at slow, so a switch
+* ties VREF to the summing node while the supply hold or the start-up kick acts, or a trim bit changes,
+* and for 55 to 125 us after the last of them. Without it VREF would not follow a start-up, a restart
+* from the zero-current state, a hold or a trim write.
 * The timer charges from a copy of the PTAT current, so it only runs once the core is up.
 XMBY SUMMED bypass VREF VSS sg13_hv_nmos w=2u l=1u       ; a few kOhm beside R3, VREF follows with about 4.5 us
 XNQL quiet late VSS VSS sg13_hv_nmos w=1u l=1u           ; restarts the timer during the hold
@@ -138,6 +145,73 @@ XPQ quiet GP VDD VDD sg13_hv_pmos w=0.5u l=20u           ; about 20 nA, a two-hu
 XCQ quiet VSS cap_cmim w=32u l=32u                       ; 1.5 pF, VREF settles to 0.1 mV before the switch opens
 XNB bypass quiet VSS VSS sg13_hv_nmos w=1u l=1u          ; bypass is high while quiet is low
 XPB bypass quiet VDD VDD sg13_hv_pmos w=1u l=1u          ; holds the bypass on from the first volts of a supply ramp
+XNQE quiet edge VSS VSS sg13_hv_nmos w=1u l=1u           ; and on every trim write
+
+* trim edge detector
+* A code written after power-up moves the summing node at once. Each buffered bit is compared with a
+* copy of itself delayed by an RC, and while any pair differs edge is high and restarts the timer. The
+* pulse lasts 0.5 to 0.8 us at slow, where XNQE empties quiet in 30 ns. All of it is static CMOS.
+XRE0 DRIVE0 held0 VSS rppd w=0.5u l=80u b=11        ; 490 kOhm
+XCE0 held0 VSS cap_cmim w=32u l=32u               ; 1.5 pF, the copy lags by about 0.5 us
+XNE0 lagging0 held0 VSS VSS sg13_hv_nmos w=1u l=0.6u   ; squares the delayed copy, inverted
+XPE0 lagging0 held0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNF0 delayed0 lagging0 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPF0 delayed0 lagging0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNS0 same0 DRIVE0 delayed0 VSS sg13_hv_nmos w=1u l=0.6u   ; same is high while the bit equals its copy
+XPS0 same0 inverted0 delayed0 VDD sg13_hv_pmos w=1u l=0.5u
+XNT0 same0 inverted0 lagging0 VSS sg13_hv_nmos w=1u l=0.6u
+XPT0 same0 DRIVE0 lagging0 VDD sg13_hv_pmos w=1u l=0.5u
+XRE1 DRIVE1 held1 VSS rppd w=0.5u l=80u b=11
+XCE1 held1 VSS cap_cmim w=32u l=32u
+XNE1 lagging1 held1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPE1 lagging1 held1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNF1 delayed1 lagging1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPF1 delayed1 lagging1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNS1 same1 DRIVE1 delayed1 VSS sg13_hv_nmos w=1u l=0.6u
+XPS1 same1 inverted1 delayed1 VDD sg13_hv_pmos w=1u l=0.5u
+XNT1 same1 inverted1 lagging1 VSS sg13_hv_nmos w=1u l=0.6u
+XPT1 same1 DRIVE1 lagging1 VDD sg13_hv_pmos w=1u l=0.5u
+XRE2 DRIVE2 held2 VSS rppd w=0.5u l=80u b=11
+XCE2 held2 VSS cap_cmim w=32u l=32u
+XNE2 lagging2 held2 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPE2 lagging2 held2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNF2 delayed2 lagging2 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPF2 delayed2 lagging2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNS2 same2 DRIVE2 delayed2 VSS sg13_hv_nmos w=1u l=0.6u
+XPS2 same2 inverted2 delayed2 VDD sg13_hv_pmos w=1u l=0.5u
+XNT2 same2 inverted2 lagging2 VSS sg13_hv_nmos w=1u l=0.6u
+XPT2 same2 DRIVE2 lagging2 VDD sg13_hv_pmos w=1u l=0.5u
+XRE3 DRIVE3 held3 VSS rppd w=0.5u l=80u b=11
+XCE3 held3 VSS cap_cmim w=32u l=32u
+XNE3 lagging3 held3 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPE3 lagging3 held3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNF3 delayed3 lagging3 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPF3 delayed3 lagging3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNS3 same3 DRIVE3 delayed3 VSS sg13_hv_nmos w=1u l=0.6u
+XPS3 same3 inverted3 delayed3 VDD sg13_hv_pmos w=1u l=0.5u
+XNT3 same3 inverted3 lagging3 VSS sg13_hv_nmos w=1u l=0.6u
+XPT3 same3 DRIVE3 lagging3 VDD sg13_hv_pmos w=1u l=0.5u
+XRE4 DRIVE4 held4 VSS rppd w=0.5u l=80u b=11
+XCE4 held4 VSS cap_cmim w=32u l=32u
+XNE4 lagging4 held4 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPE4 lagging4 held4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNF4 delayed4 lagging4 VSS VSS sg13_hv_nmos w=1u l=0.6u
+XPF4 delayed4 lagging4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNS4 same4 DRIVE4 delayed4 VSS sg13_hv_nmos w=1u l=0.6u
+XPS4 same4 inverted4 delayed4 VDD sg13_hv_pmos w=1u l=0.5u
+XNT4 same4 inverted4 lagging4 VSS sg13_hv_nmos w=1u l=0.6u
+XPT4 same4 DRIVE4 lagging4 VDD sg13_hv_pmos w=1u l=0.5u
+* edge is high while any bit differs from its copy
+XPN0 edge same0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XPN1 edge same1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XPN2 edge same2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XPN3 edge same3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XPN4 edge same4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XNN0 edge same0 stack1 VSS sg13_hv_nmos w=1u l=0.6u
+XNN1 stack1 same1 stack2 VSS sg13_hv_nmos w=1u l=0.6u
+XNN2 stack2 same2 stack3 VSS sg13_hv_nmos w=1u l=0.6u
+XNN3 stack3 same3 stack4 VSS sg13_hv_nmos w=1u l=0.6u
+XNN4 stack4 same4 VSS VSS sg13_hv_nmos w=1u l=0.6u
 
 
 * estimated wire loads
@@ -165,4 +239,30 @@ C21 rgate VSS 5f
 C22 quiet VSS 5f
 C23 bypass VSS 5f
 C24 rdiode VSS 5f
+C25 held0 VSS 3f
+C26 held1 VSS 3f
+C27 held2 VSS 3f
+C28 held3 VSS 3f
+C29 held4 VSS 3f
+C30 lagging0 VSS 3f
+C31 lagging1 VSS 3f
+C32 lagging2 VSS 3f
+C33 lagging3 VSS 3f
+C34 lagging4 VSS 3f
+C35 delayed0 VSS 3f
+C36 delayed1 VSS 3f
+C37 delayed2 VSS 3f
+C38 delayed3 VSS 3f
+C39 delayed4 VSS 3f
+C40 same0 VSS 3f
+C41 same1 VSS 3f
+C42 same2 VSS 3f
+C43 same3 VSS 3f
+C44 same4 VSS 3f
+C45 edge VSS 5f
+C46 stack1 VSS 1f
+C47 stack2 VSS 1f
+C48 stack3 VSS 1f
+C49 stack4 VSS 1f
+C50 smoothed VSS 5f
 .ends bgr_support

@@ -87,6 +87,77 @@ def toggle_window(time, supply):
     return start - 1, float((time[start] + time[-1]) / 2)
 
 
+def code_change(codes, old, new):
+    """Index of the first sample past a single write of the trim code from old to new.
+
+    The codes may pass through others while the pins switch, but they must hold old before the
+    write and new from their first arrival at it to the end.
+    """
+    if codes.size == 0 or codes[0] != old:
+        raise BenchError(f"the code is not {old} at the first sample")
+    left = _first(codes != old, f"change of the trim code from {old}")
+    arrived = left + _first(codes[left:] == new, f"arrival at code {new}")
+    if np.any(codes[arrived:] != new):
+        raise BenchError(f"the code leaves {new} after the write")
+    return left
+
+
+def held_averages(time, held, values, window):
+    """Each level at which held stayed flat for window or longer, and values averaged over the last window of it."""
+    flat = np.abs(np.diff(held)) <= 1e-9 * max(float(np.max(np.abs(held))), 1.0)
+    levels, averages = [], []
+    index = 0
+    while index < flat.size:
+        if not flat[index]:
+            index += 1
+            continue
+        first = index
+        while index < flat.size and flat[index]:
+            index += 1
+        last = index
+        start, end = time[last] - window, time[last]
+        if start < time[first]:
+            continue
+        inside = np.flatnonzero((time > start) & (time <= end))
+        points = np.concatenate([[start], time[inside]])
+        samples = np.concatenate([[np.interp(start, time, values)], values[inside]])
+        levels.append(float(held[last]))
+        averages.append(time_average(points, samples))
+    return np.array(levels), np.array(averages)
+
+
+def zero_crossing(x, y):
+    """Where y, monotonic over rising x, crosses zero, and its slope there.
+
+    A parabola through the bracketing pair and its nearer neighbour interpolates, since a straight
+    line between levels 2 mV apart misses the crossing of a weak-inversion channel by 0.02 mV.
+    """
+    if x.size < 3 or x.size != y.size or np.any(np.diff(x) <= 0):
+        raise BenchError("fewer than three levels, or levels that do not rise")
+    steps = np.diff(y)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise BenchError("the values are not monotonic over the levels")
+    changes = np.flatnonzero(np.sign(y[:-1]) != np.sign(y[1:]))
+    if changes.size == 0:
+        raise BenchError(f"no zero crossing between {x[0]:.6g} and {x[-1]:.6g}")
+    k = int(changes[0])
+
+    # three points around the bracket, in volts from its left end
+    if k == 0:
+        first = 0
+    elif k + 2 >= x.size:
+        first = x.size - 3
+    else:
+        first = k - 1 if abs(y[k - 1]) < abs(y[k + 2]) else k
+    offset, width = x[k], x[k + 1] - x[k]
+    curve = np.polyfit(x[first:first + 3] - offset, y[first:first + 3], 2)
+    roots = [root.real for root in np.roots(curve)
+             if abs(root.imag) <= 1e-9 * width and -1e-9 * width <= root.real <= width * (1 + 1e-9)]
+    if len(roots) != 1:
+        raise BenchError(f"the interpolation finds {len(roots)} crossings between {x[k]:.6g} and {x[k + 1]:.6g}")
+    return float(offset + roots[0]), float(np.polyval(np.polyder(curve), roots[0]))
+
+
 def peak_over_final(values):
     """Largest value over the last one, which must be positive."""
     if not values[-1] > 0:

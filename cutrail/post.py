@@ -30,6 +30,15 @@ STEP_SETTLE_BAND = 0.01
 RAMP_LABELS = ("10us", "100us", "1ms")
 DETECTOR_CODES = (0, 31)
 RESTART_RELEASE = 2e-6
+RECTIFY_TOGGLES = (("1mhz", "steady33"), ("10mhz", "steady36"))
+RECTIFY_LOADS = ("0ma", "5ma")
+RECTIFY_LEVELS = 3
+RECTIFY_WINDOW = 2e-6
+PIN_COLUMNS = tuple(f"pin{bit}" for bit in range(5))
+WRITE_CODES = (0, 31)
+WRITE_FROM = 16
+WRITE_SETTLE = 200e-6
+WRITE_POWERED = 0.9
 
 
 class RunFolder:
@@ -370,7 +379,97 @@ def detector(run):
             "kick_peak_na": float(np.max(np.abs(step["ikick"]))) * 1e9}
 
 
-BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, slowramp, supply, toggle, noise, detector)}
+def held_crossing(run, name):
+    """The held VREF at which the filter's averaged current is zero, the current's slope there, and the
+    summing node's mean over the last level."""
+    table = run.read(name, "time", "ifilter", "vsummed", *CHECK_COLUMNS)
+    run.check(table, 0)
+    run.check(table, -1)
+    time = table["time"]
+    with measuring(table.path):
+        levels, currents = measure.held_averages(time, table["vref"], table["ifilter"], RECTIFY_WINDOW)
+        if levels.size != RECTIFY_LEVELS:
+            raise BenchError(f"{levels.size} held levels, expected {RECTIFY_LEVELS}")
+        crossing, slope = measure.zero_crossing(levels, currents)
+        late = time >= time[-1] - RECTIFY_WINDOW
+        summed = measure.time_average(time[late], table["vsummed"][late])
+    if slope >= 0:
+        raise BenchError(f"{table.path}: the current into VREF rises with the held VREF")
+    return crossing, slope, summed
+
+
+def rectify(run):
+    """The shift of the long-run VREF under the supply toggles, and the filter's resistance.
+
+    VREF is held at a few levels, and the filter's current into it is averaged over whole toggle
+    periods at each. Where that average is zero VREF would settle after seconds. The shift is that
+    level less the same level in a steady run at the toggle's high supply. Part of it is the summing
+    node's own mean shift, and the rest, the filter's share, is what the filter rectifies.
+    """
+    figures, shares = {}, []
+    for toggle, steady in RECTIFY_TOGGLES:
+        for load in RECTIFY_LOADS:
+            toggled, _, toggled_summed = held_crossing(run, f"rectify_{toggle}_{load}.dat")
+            still, slope, still_summed = held_crossing(run, f"rectify_{steady}_{load}.dat")
+            figures[f"shift_{toggle}_{load}_mv"] = (toggled - still) * 1000
+            shares.append(((toggled - toggled_summed) - (still - still_summed)) * 1000)
+            if steady == RECTIFY_TOGGLES[0][1] and load == RECTIFY_LOADS[0]:
+                figures["resistance_gohm"] = -1 / slope / 1e9
+    figures["shift_mv"] = max(abs(figures[f"shift_{toggle}_{load}_mv"]) for toggle, _ in RECTIFY_TOGGLES for load in RECTIFY_LOADS)
+    figures["filter_shift_mv"] = max(shares, key=abs)
+    return figures
+
+
+def pin_codes(table):
+    """The code on the trim pins at each row, each pin read as high above half of VDD."""
+    codes = np.zeros(len(table), dtype=int)
+    for bit, name in enumerate(PIN_COLUMNS):
+        codes += (table[name] > table["vdd"] / 2).astype(int) << bit
+    return codes
+
+
+def trimwrite(run):
+    """VOUT 200 us after a code is written to a running regulator, against its settled value at that code.
+
+    The settled value is an operating point at the new code, where the filter passes the summing
+    node to VREF. The transient must power up at code 16 and change the code once.
+    """
+    figures = {}
+    for code in WRITE_CODES:
+        settled = run.read(f"settled_code{code}.dat", *CHECK_COLUMNS, *PIN_COLUMNS)
+        run.check(settled, trimmed=False)
+        if pin_codes(settled)[-1] != code:
+            raise BenchError(f"{settled.path}: the pins hold code {pin_codes(settled)[-1]}, not {code}")
+        target = settled["vout"][-1]
+
+        table = run.read(f"trimwrite_code{code}.dat", "time", *CHECK_COLUMNS, *PIN_COLUMNS)
+        time, vout = table["time"], table["vout"]
+        with measuring(table.path):
+            powered = _first_at_or_above(table["vdd"], WRITE_POWERED * table["vdd"][-1])
+            write = powered + measure.code_change(pin_codes(table)[powered:], WRITE_FROM, code)
+        measured = time[write] + WRITE_SETTLE
+        if measured > time[-1]:
+            raise BenchError(f"{table.path}: ends {(measured - time[-1]) * 1e6:.3g} us before the measurement")
+        run.check(table, write - 1, trimmed=False)
+        run.check(table, -1, trimmed=False)
+
+        written = float(np.interp(measured, time, vout))
+        figures[f"vout_before_code{code}_v"] = float(vout[write - 1])
+        figures[f"vout_settled_code{code}_v"] = float(target)
+        figures[f"vout_written_code{code}_v"] = written
+        figures[f"error_code{code}_pct"] = abs(written - target) / target * 100
+    figures["error_pct"] = max(figures[f"error_code{code}_pct"] for code in WRITE_CODES)
+    return figures
+
+
+def _first_at_or_above(values, level):
+    found = np.flatnonzero(values >= level)
+    if found.size == 0:
+        raise BenchError(f"never reaches {level:.4g}")
+    return int(found[0])
+
+
+BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, slowramp, supply, toggle, noise, detector, trimwrite, rectify)}
 
 
 def figures(bench, folder, temperature=None):

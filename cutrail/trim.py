@@ -2,7 +2,9 @@
 
 One ngspice process trims at 27 C, 3.3 V and no load exactly as production does. It
 measures VOUT at code 16, takes a code from the step table, measures that code and its two
-neighbours and keeps the one nearest 1.200 V. With the chosen code it then sweeps
+neighbours and keeps the one nearest 1.200 V. Production writes each code at a steady supply and
+reads VOUT 200 us later, when it lies within 0.1% of its settled value (row trim_write), so each
+reading here is an operating point at its code. With the chosen code it then sweeps
 temperature from 27 C down to -40 C and up to 125 C at each supply and load, and every DC
 point must pass the operating-point check before any figure is printed. Each sweep starts at
 27 C, where the operating-point hints hold, and steps away from there. A sweep that stops

@@ -62,10 +62,10 @@ Procedure
 2. Measure VOUT at code 16. This is the untrimmed value V16.
 3. Take the code c whose table ratio puts V16 times the ratio nearest 1.200 V. The table is RATIOS in
    ``cutrail/trim_table.py``, and ``nearest_code`` in the same file makes the choice.
-4. For c, c - 1 and c + 1 in turn, leaving out a neighbour beyond 0 or 31, take VDD to 0 V for 100 us, set
-   the code, ramp VDD back to 3.3 V in 10 us, wait 200 us and measure VOUT.
+4. For c, c - 1 and c + 1 in turn, leaving out a neighbour beyond 0 or 31, write the code with VDD held at
+   3.3 V, wait 200 us and measure VOUT.
 5. Keep the code whose VOUT lies nearest 1.200 V, write it to the fuses, and apply the checks below at that
-   code after the write.
+   code 200 us or more after the fuses take over the pins.
 
 The table predicts VOUT at its code within 0.19% over the 300 samples of the trim bench at tt, so the code
 from step 3 is kept nearly every time. The neighbours cover what the table cannot know. Mismatch moves the
@@ -75,15 +75,42 @@ itself at one sigma, at the carry from code 15 to 16. The trim bench runs these 
 Time
 ----
 
-VREF reaches the error amplifier through a filter with a time constant of a tenth of a second or more,
-which keeps the bandgap's flicker noise out of VOUT. A code change at a steady supply therefore reaches
-VOUT only after about a second. The filter is bypassed while the bandgap starts and for 60 to 100 us after
-its supply hold and kick let go, so the procedure sets each code with the supply off and lets the IP start
-again. In a transient at tt (schematic, a scratch deck with the regulator's cells, 1 kOhm on each trim
-pin, VDD off for 90 us with the code changed from 16 to 24 meanwhile, then a 10 us ramp), VOUT settled to
-1.23743 V 40 us after the ramp and stayed there. The DC value at code 24 from the step table is 1.23745 V.
-The wait of 200 us covers the slow corner's start-up with room. Each code then takes 0.31 ms, and the four
-readings take 1.3 ms, so the meter's own integration time is the larger part of the trim.
+VREF reaches the error amplifier through a filter with a time constant of a third of a second at tt and
+more than a second at slow, which keeps the bandgap's flicker noise out of VOUT. A switch bypasses the
+filter while the bandgap starts, and an edge on any trim pin, in either direction, starts the same bypass
+again. It ties VREF to the summing node at once and lets go 55 to 125 us after the write, so the procedure
+writes each code at a steady supply and needs no power cycle.
+
+The trim write bench shows the timing (``signoff sim signoff/ldo.toml trimwrite --corner X``, schematic
+leaves with the extracted core). It powers the regulator up at code 16, writes code 0 or code 31 through
+1 kOhm on each pin 300 us later, and compares VOUT 200 us after the write with an operating point at the
+new code. The row trim_write holds that error at 0.1% or less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Write from code 16
+     - tt
+     - slow
+     - fast
+   * - to code 0, error 200 us after the write
+     - 0.023%
+     - 0.014%
+     - 0.013%
+   * - to code 31, error 200 us after the write
+     - 0.025%
+     - 0.012%
+     - 0.002%
+   * - bypass lets go after the write
+     - 104 and 75 us
+     - 124 and 91 us
+     - 76 and 55 us
+
+What remains of the error is the switch's own charge as it lets go, 0.1 to 0.3 mV of VOUT, the same as
+after a start. The wait of 200 us covers the slowest release with room. Each code then takes 0.2 ms, and
+the four readings 0.8 ms, so the meter's own integration time is the larger part of the trim. A code
+written again with the same value makes no edge and needs no wait.
 
 Tester accuracy
 ---------------

@@ -836,3 +836,218 @@ def test_detector_needs_every_file_and_a_released_kick(tmp_path):
     (folder / "detector_step.dat").write_text("time vsup ikick\n0 2.7 oops\n")
     with pytest.raises(BenchError, match="not a number|no column"):
         post.figures("detector", folder, 27)
+
+
+# trimwrite
+
+WRITE_AT = 300e-6
+
+
+def write_trimwrite(folder, code, settled, written, tau=20e-6, end=520e-6, pins=None):
+    """A power-up at code 16 and a write at 300 us, after which VOUT settles towards written with tau.
+
+    pins, when given, replaces the codes that the pins hold after the write, one per sample.
+    """
+    time = np.linspace(0, end, int(round(end / 0.5e-6)) + 1)
+    vdd = np.minimum(time / RAMP, 1) * 3.3
+    columns = {"time": time, **good_point(time.size), "vdd": vdd}
+    after = time >= WRITE_AT
+    columns["vout"] = np.where(after, written + (1.2 - written) * np.exp(-(time - WRITE_AT) / tau), 1.2)
+    codes = np.where(after, code, 16) if pins is None else pins(time)
+    for bit in range(5):
+        columns[f"pin{bit}"] = np.where((codes >> bit) & 1, vdd, 0.0)
+    write_table(folder / f"trimwrite_code{code}.dat", columns)
+
+    point = {**good_point(), "vout": [settled], **{f"pin{bit}": [3.3 * ((code >> bit) & 1)] for bit in range(5)}}
+    write_table(folder / f"settled_code{code}.dat", point)
+
+
+def write_trimwrites(folder, low=(1.125, 1.125), high=(1.27, 1.27), pins=None, **options):
+    """Both writes, with pins, when given, for the write of code 0."""
+    write_trimwrite(folder, 0, *low, pins=pins, **options)
+    write_trimwrite(folder, 31, *high, **options)
+
+
+def test_trimwrite_error_200_us_after_the_write(tmp_path):
+    folder = run_folder(tmp_path)
+    write_trimwrites(folder, low=(1.125, 1.126), high=(1.27, 1.27))
+    figures = post.figures("trimwrite", folder, 27)
+    decay = np.exp(-10)
+    assert figures["vout_before_code0_v"] == pytest.approx(1.2)
+    assert figures["vout_written_code0_v"] == pytest.approx(1.126 + 0.074 * decay, rel=1e-9)
+    assert figures["error_code0_pct"] == pytest.approx((0.001 + 0.074 * decay) / 1.125 * 100, rel=1e-6)
+    assert figures["error_code31_pct"] == pytest.approx(0.07 * decay / 1.27 * 100, rel=1e-6)
+    assert figures["error_pct"] == figures["error_code0_pct"]
+
+
+@pytest.mark.parametrize("low, high, worst", [((1.125, 1.1262), (1.27, 1.2705), 0), ((1.125, 1.1253), (1.27, 1.2716), 31)])
+def test_trimwrite_worst_of_both_codes(tmp_path, low, high, worst):
+    folder = run_folder(tmp_path)
+    write_trimwrites(folder, low=low, high=high)
+    figures = post.figures("trimwrite", folder, 27)
+    assert figures["error_pct"] == pytest.approx(figures[f"error_code{worst}_pct"])
+    assert figures["error_pct"] > figures[f"error_code{31 - worst}_pct"]
+
+
+def test_trimwrite_that_never_follows_the_write(tmp_path):
+    folder = run_folder(tmp_path)
+    write_trimwrites(folder, low=(1.125, 1.2), tau=1.0)
+    assert post.figures("trimwrite", folder, 27)["error_code0_pct"] == pytest.approx(0.075 / 1.125 * 100, rel=1e-6)
+
+
+def test_trimwrite_needs_its_write(tmp_path):
+    folder = run_folder(tmp_path)
+    write_trimwrites(folder, pins=lambda time: np.full(time.size, 16))
+    with pytest.raises(BenchError, match="no change of the trim code"):
+        post.figures("trimwrite", folder, 27)
+    write_trimwrites(folder, pins=lambda time: np.where(time >= WRITE_AT, 8, 16))
+    with pytest.raises(BenchError, match="no arrival at code 0"):
+        post.figures("trimwrite", folder, 27)
+    write_trimwrites(folder, pins=lambda time: np.where(time >= 400e-6, 16, np.where(time >= WRITE_AT, 0, 16)))
+    with pytest.raises(BenchError, match="leaves 0 after the write"):
+        post.figures("trimwrite", folder, 27)
+
+
+def test_trimwrite_passes_through_other_codes_while_the_pins_switch(tmp_path):
+    folder = run_folder(tmp_path)
+    write_trimwrites(folder, pins=lambda time: np.where(time >= WRITE_AT + 1e-6, 0, np.where(time >= WRITE_AT, 8, 16)))
+    assert post.figures("trimwrite", folder, 27)["error_code0_pct"] == pytest.approx(0.075 * np.exp(-10) / 1.125 * 100, rel=1e-6)
+
+
+def test_trimwrite_ending_before_the_measurement_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_trimwrites(folder, end=480e-6)
+    with pytest.raises(BenchError, match="before the measurement"):
+        post.figures("trimwrite", folder, 27)
+
+
+def test_trimwrite_settled_point_at_another_code_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_trimwrites(folder)
+    write_table(folder / "settled_code31.dat", {**good_point(), **{f"pin{bit}": [3.3 * (bit < 4)] for bit in range(5)}})
+    with pytest.raises(BenchError, match="code 15, not 31"):
+        post.figures("trimwrite", folder, 27)
+
+
+def test_trimwrite_missing_or_garbled_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_trimwrites(folder)
+    (folder / "settled_code0.dat").unlink()
+    with pytest.raises(BenchError, match="settled_code0.dat: missing"):
+        post.figures("trimwrite", folder, 27)
+    write_trimwrites(folder)
+    (folder / "trimwrite_code31.dat").write_text("time vout\n0 oops\n")
+    with pytest.raises(BenchError, match="not a number"):
+        post.figures("trimwrite", folder, 27)
+
+
+# rectify
+
+CENTRE = 0.6
+HELD_STEPS = ((14e-6, 14.5e-6, CENTRE), (19e-6, 19.5e-6, CENTRE + 2e-3))
+
+
+def write_rectify(folder, name, crossing, conductance=1 / 16e9, ripple=0.0, period=1e-6, levels=(-2e-3, 0, 2e-3), summed=CENTRE):
+    """VREF held at levels around 0.6 V with the deck's steps, and the filter's current into it falling
+    through zero at crossing, with a sine ripple of whole periods from 5 us and the summing node at summed."""
+    time = np.round(np.arange(0, 24e-6 + 1e-12, 2e-9), 12)
+    points = [0, levels[0], 14e-6, levels[0], 14.5e-6, levels[1], 19e-6, levels[1], 19.5e-6, levels[2], 24e-6, levels[2]]
+    vref = CENTRE + np.interp(time, points[::2], points[1::2])
+    toggling = np.where(time >= 5e-6, np.sin(2 * np.pi * (time - 5e-6) / period), 0)
+    columns = {"time": time, **good_point(time.size), "vref": vref, "vsummed": np.full(time.size, summed)}
+    columns["ifilter"] = -conductance * (vref - crossing) + ripple * toggling
+    write_table(folder / name, columns)
+
+
+def write_rectifies(folder, shifts=None, summed_shifts=None, **options):
+    """Every run, the toggled ones shifted by shifts, of which summed_shifts is the summing node's part."""
+    shifts, summed_shifts = shifts or {}, summed_shifts or {}
+    for toggle, steady in post.RECTIFY_TOGGLES:
+        for load in post.RECTIFY_LOADS:
+            write_rectify(folder, f"rectify_{steady}_{load}.dat", CENTRE + 0.1e-3, **options)
+            period = 1e-6 if toggle == "1mhz" else 1e-7
+            write_rectify(folder, f"rectify_{toggle}_{load}.dat", CENTRE + 0.1e-3 + shifts.get((toggle, load), 0.0),
+                          ripple=5e-13, period=period, summed=CENTRE + summed_shifts.get((toggle, load), 0.0), **options)
+
+
+def test_rectify_shifts_and_resistance(tmp_path):
+    folder = run_folder(tmp_path)
+    write_rectifies(folder, {("1mhz", "5ma"): -0.78e-3, ("10mhz", "0ma"): 0.3e-3})
+    figures = post.figures("rectify", folder, 27)
+    assert figures["shift_1mhz_5ma_mv"] == pytest.approx(-0.78, abs=1e-6)
+    assert figures["shift_10mhz_0ma_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["shift_1mhz_0ma_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["shift_mv"] == pytest.approx(0.78, abs=1e-6)
+    assert figures["filter_shift_mv"] == pytest.approx(-0.78, abs=1e-6)
+    assert figures["resistance_gohm"] == pytest.approx(16, rel=1e-6)
+
+
+def test_rectify_filter_share_leaves_out_the_summing_node(tmp_path):
+    folder = run_folder(tmp_path)
+    write_rectifies(folder, {("1mhz", "5ma"): -0.6e-3, ("10mhz", "0ma"): -0.5e-3},
+                    summed_shifts={("1mhz", "5ma"): -0.2e-3, ("10mhz", "0ma"): -0.49e-3})
+    figures = post.figures("rectify", folder, 27)
+    assert figures["shift_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["filter_shift_mv"] == pytest.approx(-0.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("shifts, worst", [({("1mhz", "0ma"): -0.4e-3, ("10mhz", "5ma"): 0.5e-3}, 0.5),
+                                           ({("1mhz", "0ma"): -0.5e-3, ("10mhz", "5ma"): 0.4e-3}, 0.5)])
+def test_rectify_worst_shift_is_the_largest_in_size(tmp_path, shifts, worst):
+    folder = run_folder(tmp_path)
+    write_rectifies(folder, shifts)
+    assert post.figures("rectify", folder, 27)["shift_mv"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_rectify_crossing_by_interpolation_between_levels(tmp_path):
+    folder = run_folder(tmp_path)
+    write_rectifies(folder, {("1mhz", "5ma"): 1.2e-3}, conductance=1 / 3e9)
+    figures = post.figures("rectify", folder, 27)
+    assert figures["shift_1mhz_5ma_mv"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["resistance_gohm"] == pytest.approx(3, rel=1e-6)
+
+
+def test_rectify_without_a_crossing_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_rectifies(folder, {("10mhz", "5ma"): 2.5e-3})
+    with pytest.raises(BenchError, match="rectify_10mhz_5ma.dat: no zero crossing"):
+        post.figures("rectify", folder, 27)
+
+
+def test_rectify_current_rising_with_vref_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_rectifies(folder, conductance=-1 / 16e9)
+    with pytest.raises(BenchError, match="rises with the held VREF"):
+        post.figures("rectify", folder, 27)
+
+
+def test_rectify_needs_three_held_levels(tmp_path):
+    folder = run_folder(tmp_path)
+    write_rectifies(folder)
+    write_rectify(folder, "rectify_steady36_5ma.dat", CENTRE, levels=(-2e-3, -2e-3, 2e-3))
+    with pytest.raises(BenchError, match="2 held levels, expected 3"):
+        post.figures("rectify", folder, 27)
+
+
+def test_rectify_missing_or_garbled_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    write_rectifies(folder)
+    (folder / "rectify_1mhz_0ma.dat").unlink()
+    with pytest.raises(BenchError, match="rectify_1mhz_0ma.dat: missing"):
+        post.figures("rectify", folder, 27)
+    write_rectifies(folder)
+    (folder / "rectify_steady33_0ma.dat").write_text("time vref ifilter\n0 0.6 nan\n")
+    with pytest.raises(BenchError, match="nan"):
+        post.figures("rectify", folder, 27)
+
+
+def test_rectify_crossing_of_a_curved_channel(tmp_path):
+    """A weak-inversion channel, 1 - exp((v - crossing) / UT), crosses where a line between levels would not."""
+    folder = run_folder(tmp_path)
+    write_rectifies(folder)
+    name = "rectify_1mhz_0ma.dat"
+    table = read_table(folder / name)
+    crossing = CENTRE + 0.6e-3
+    current = 2e-13 * (1 - np.exp((table["vref"] - crossing) / 0.02))
+    write_table(folder / name, {**{column: table[column] for column in table.names}, "ifilter": current})
+    assert post.figures("rectify", folder, 27)["shift_1mhz_0ma_mv"] == pytest.approx(0.5, abs=2e-3)

@@ -36,7 +36,13 @@ The temperature comes from a `tempc` column where the table has one, otherwise f
 | supply | supply_0ma.dat, supply_5ma.dat (time vsup and the check columns) | excursion_0ma_mv, excursion_5ma_mv, excursion_mv, vout_peak_v |
 | toggle | toggle_R_L.dat for R in 1mhz 10mhz and L in 0ma 5ma (time vsup and the check columns) | deviation_pct, deviation_mv, mean_shift_mv |
 | noise | noise_L.dat (frequency density) and op_L.dat for L in 0ma 5ma | density_F_L_nv for F in 1k 10k 100k, rms_L_uv from 10 Hz to 100 kHz |
+| trimwrite | settled_codeC.dat (the check columns and pin0 to pin4), trimwrite_codeC.dat (time, the check columns and pin0 to pin4) for C in 0 31 | vout_before_codeC_v, vout_settled_codeC_v, vout_written_codeC_v, error_codeC_pct, error_pct |
+| rectify | rectify_R_L.dat for R in steady33 1mhz steady36 10mhz and L in 0ma 5ma (time ifilter vsummed and the check columns) | shift_R_L_mv for R in 1mhz 10mhz, shift_mv, filter_shift_mv, resistance_gohm |
 | sense | sense_5ma_v.dat, sense_5ma_i.dat, the same for open_5ma, op_5ma.dat | gain_max_L, gain_max_L_hz, phase_max_L_deg, positive_gain_max_L for L in 5ma open_5ma |
+
+The trim write bench powers up at code 16 and writes code 0 or 31 on the pins 300 us later. Its settled value is an operating point at the new code, where the reference filter passes the summing node to VREF. The pins are read as high above half of VDD, and the code must hold 16 from the end of the ramp until it changes once to the new code. VOUT is read 200 us after the first sample at another code, and its error is the distance from the settled value as a share of it. Every operating point here is checked without the trim range, since codes 0 and 31 lie at its ends.
+
+The rectify bench holds VREF at three levels 2 mV apart around the summing node and records XMR's channel current into VREF as `ifilter`. The post averages it over the last 2 us of each level, two toggle periods at 1 MHz, and a parabola through the levels finds where the average is zero. shift_R_L_mv is that level under the toggles less the same level in the steady run at the toggle's high supply (steady33 for 1mhz, steady36 for 10mhz), and shift_mv the largest in size. filter_shift_mv leaves out the summing node's own mean shift over the last 2 us, so it is what the filter itself rectifies. resistance_gohm is the inverse slope of the averaged current at the crossing of steady33 at no load.
 
 The loop files come from Middlebrook's double injection at a node split into y, the driver's side, and x, the side it drives. The voltage run has its AC source from y to x with + at x and writes `vx vy`. The current run injects into the node and writes `ix iy`, the currents from the node into the x side and into the y side. Loads 0ma, 100ua and 5ma are required, and the others are measured when present. The sense bench uses the same injection files at the sense input, with the main loop closed (5ma) and held open (open_5ma).
 

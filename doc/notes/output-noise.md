@@ -39,7 +39,7 @@ pair (22 uV) and both kinds of folding sink (17 uV each) therefore gave white no
 
 | Cell | Device | Was | Now | Why |
 |---|---|---|---|---|
-| bgr_support | XRF | 500 kOhm rppd | XMR, PMOS 0.5/70 um in weak inversion, about 3 GOhm | corner near 0.7 Hz |
+| bgr_support | XRF | 500 kOhm rppd | XMR, PMOS 0.5/70 um in weak inversion, 3.9 to 15.6 GOhm | corner 0.13 to 0.5 Hz |
 | bgr_support | XMRB, XMRS | | replica diode 20/1 um at 25 nA from nbias | sets XMR's gate, so its resistance tracks a bias current |
 | bgr_support | XMRC | | PMOS 0.5/22 um from GP into SUMMED | returns the replica's current to the summing node |
 | bgr_support | XCRF | 4 pF | 80 pF | corner, and the tail coupling below |
@@ -51,9 +51,12 @@ pair (22 uV) and both kinds of folding sink (17 uV each) therefore gave white no
 
 A plain MOS at the summing node's 0.6 V spreads from 5 MOhm to 1 GOhm over the corners with its gate
 at VSS, and by 10^4 at zero Vgs. XMR's gate instead sits one replica Vgs below SUMMED, so its channel
-conductance at zero Vds is the replica's current scaled by the W/L ratio over UT. In a DC test it
-stayed within 2.4 to 4.3 GOhm at tt, slow, fast and both crossings. Both devices sit in a well tied to
-SUMMED, so the junction at VREF sees no bias. At fast VREF still sits 0.17 mV below SUMMED from leakage.
+conductance at zero Vds is the replica's current scaled by the W/L ratio over UT. A DC test first gave
+2.4 to 4.3 GOhm at tt, slow, fast and both crossings, but the slope of XMR's current in the rectify
+bench is 4.3 GOhm at tt, 3.9 GOhm at fast and 15.6 GOhm at slow, where at -40 C the replica's gate sits
+at 18 mV and leaves it no headroom. Both devices sit in a well tied to SUMMED, so the junction at VREF
+sees no bias. At fast VREF still sits 0.17 mV below SUMMED from leakage. XMR's source and well have since
+moved behind a low-pass from SUMMED (note "Reference filter rectified the supply ripple").
 
 With the bypass on, the summing node drives the 80 pF through 54 kOhm of R3, so VREF follows it with a
 time constant of about 4.5 us. That also absorbs the summing node's overshoot on a restart from the
