@@ -149,10 +149,11 @@ XNQE quiet edge VSS VSS sg13_hv_nmos w=1u l=1u           ; and on every trim wri
 
 * trim edge detector
 * A code written after power-up moves the summing node at once. Each buffered bit is compared with a
-* copy of itself delayed by an RC, and while any pair differs edge is high and restarts the timer. The
-* pulse lasts 0.5 to 0.8 us at slow, where XNQE empties quiet in 30 ns. All of it is static CMOS.
+* copy of itself delayed by an RC, and while any pair differs edge is high and restarts the timer.
+* The pulse lasts 0.36 to 0.83 us over the corners, and XNQE empties quiet within 40 ns. All of it
+* is static CMOS.
 XRE0 DRIVE0 held0 VSS rppd w=0.5u l=80u b=11        ; 490 kOhm
-XCE0 held0 VSS cap_cmim w=32u l=32u               ; 1.5 pF, the copy lags by about 0.5 us
+XCE0 held0 VSS cap_cmim w=32u l=32u               ; 1.5 pF, the copy lags by 0.4 to 0.8 us
 XNE0 lagging0 held0 VSS VSS sg13_hv_nmos w=1u l=0.6u   ; squares the delayed copy, inverted
 XPE0 lagging0 held0 VDD VDD sg13_hv_pmos w=1u l=0.5u
 XNF0 delayed0 lagging0 VSS VSS sg13_hv_nmos w=1u l=0.6u

@@ -95,20 +95,20 @@ new code. The row trim_write holds that error at 0.1% or less.
      - slow
      - fast
    * - to code 0, error 200 us after the write
-     - 0.023%
-     - 0.014%
+     - 0.021%
+     - 0.009%
      - 0.013%
    * - to code 31, error 200 us after the write
-     - 0.025%
-     - 0.012%
-     - 0.002%
+     - 0.020%
+     - 0.014%
+     - 0.003%
    * - bypass lets go after the write
      - 104 and 75 us
      - 124 and 91 us
      - 76 and 55 us
 
-What remains of the error is the switch's own charge as it lets go, 0.1 to 0.3 mV of VOUT, the same as
-after a start. The wait of 200 us covers the slowest release with room. Each code then takes 0.2 ms, and
+What remains of the error is the switch's own charge as it lets go, 0.15 to 0.3 mV of VOUT, the same
+step as when it lets go after the power-up. The wait of 200 us covers the slowest release with room. Each code then takes 0.2 ms, and
 the four readings 0.8 ms, so the meter's own integration time is the larger part of the trim. A code
 written again with the same value makes no edge and needs no wait.
 

@@ -42,11 +42,23 @@ What remains is the summing node's own mean shift, 0.49 mV at slow with the 10 M
 its amplifier, ahead of the filter. The filter cannot remove it, and the row toggle_vref_shift has 1% of
 margin at slow.
 
-XMR's resistance at slow is four times the 2.4 to 4.3 GOhm that the note "Output noise" first quoted. At
--40 C the replica's gate sits at 18 mV and leaves it no headroom below the summing node.
+XMR's resistance at slow is 3.6 times the top of the 2.4 to 4.3 GOhm that the note "Output noise" first
+quoted. At -40 C the replica's gate sits at 18 mV and leaves it no headroom below the summing node.
 
-The drift of the bandgap alone and the trim bench's drift did not move:
+The drift of the bandgap alone and the trim bench's drift moved by 0.06 ppm/C or less, which is what
+the operating points' tolerance through XMR's gigaohms gives. The trim bench's deck rerun by hand at
+reltol 1e-6 gives 8.701 ppm/C at tt before and 8.691 ppm/C after. Without hints for the new node and
+for the trim edge detector's rest state (note "Trim code written after power-up reached VOUT only
+through the filter"), the first point of the trim bench's sweeps landed up to 60 uV off and its drift
+at tt read 9.24 ppm/C.
 
 | Drift | tt | slow | fast |
 |---|---|---|---|
-| bandgap alone, before | 8.73 ppm/C | 7.62 ppm/C | 6.81 ppm/C |
+| bandgap alone, before | 8.730 ppm/C | 7.617 ppm/C | 6.811 ppm/C |
+| bandgap alone, after | 8.752 ppm/C | 7.644 ppm/C | 6.812 ppm/C |
+| trim bench, VREF, before | 8.764 ppm/C | 7.560 ppm/C | 6.731 ppm/C |
+| trim bench, VREF, after | 8.702 ppm/C | 7.603 ppm/C | 6.714 ppm/C |
+
+The bandgap figures come from `signoff sim signoff/bgr_core.toml bandgap --corner X` and the trim
+figures from `signoff sim signoff/ldo.toml trim --corner X --samples 0`, both with the extracted core,
+before on the commit as found and after with both changes.

@@ -21,20 +21,26 @@ its copy, steered by DRIVE and its complement, is low while they differ. A five-
 outputs drives edge, and XNQE pulls quiet low beside XNQL and XNQK. All of it is static CMOS, so it draws
 no current between writes.
 
-At slow the pulse on edge lasts 0.83 us after a falling bit and 0.52 us after a rising one, and quiet
-falls below 0.1 V within 34 ns of the write. The bypass then ties VREF to the summing node and lets go
+The pulse on edge lasts 0.52 us after a rising bit and 0.83 us after a falling one at slow, and 0.36
+and 0.58 us at fast. XNQE pulls quiet below 0.1 V within 37 ns of the write at both corners, so the
+pulse is ten times longer than it needs to be. The bypass then ties VREF to the summing node and lets go
 55 to 125 us after the write, later at code 0, whose PTAT current charges the timer more slowly.
 
-The write moves nothing else. The kick stays off (KICK below 1 uV), and the PTAT voltage moves only by
-what the new code asks. VOUT moves 0.3 to 0.5 mV against the step for about a microsecond while XMBY
-closes, and 0.1 to 0.3 mV when it opens, the switch's charge that every start shows as well.
+A write disturbs the loops no more than the bypass does on its own. The kick stays off (KICK below 1 uV),
+and the PTAT voltage moves only by what the new code asks. VOUT moves 0.3 to 0.5 mV against the step for
+about a microsecond while XMBY closes with VREF and the summing node apart. When XMBY opens again, VOUT
+steps by -0.22, -0.15 and -0.29 mV at tt, slow and fast, the same to 0.01 mV as when it opens after the
+power-up in the same runs.
 
 | Error 200 us after the write | tt | slow | fast |
 |---|---|---|---|
 | before, code 16 to 0 | 6.69% | | |
 | before, code 16 to 31 | 5.54% | | |
-| after, code 16 to 0 | 0.023% | 0.014% | 0.013% |
-| after, code 16 to 31 | 0.025% | 0.012% | 0.002% |
+| after, code 16 to 0 | 0.021% | 0.009% | 0.013% |
+| after, code 16 to 31 | 0.020% | 0.014% | 0.003% |
 
-The planted fault tests/faults/unconnected_edge_detector.patch deletes XNQE, which leaves the detector
-driving nothing, and row trim_write fails on it.
+The planted fault that deletes XNQE leaves the detector driving nothing, and row trim_write fails on it.
+
+The trim bench's operating points needed gmin stepping with the detector in place, because its nodes
+started from 0 V, and the bench took 66 s at tt against 20 s before. The detector's rest state does not
+depend on the code, so the hints now set edge low and each same high, and the bench takes 24 s.
