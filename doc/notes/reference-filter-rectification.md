@@ -1,7 +1,7 @@
 # Reference filter rectified the supply ripple
 
 The rectify bench finds where VREF would settle, after seconds, under the toggle bench's supply toggles.
-On the circuit as found, that level lay 1.06 mV below its place at a steady supply at slow with the 1 MHz
+With XMR on the summing node as found, that level lay 1.06 mV below its place at a steady supply at slow with the 1 MHz
 toggle between 3.3 and 3.0 V, at no load and at 5 mA (`signoff sim signoff/ldo.toml rectify --corner
 slow`, schematic leaves with the extracted core). The toggle bench cannot see it, since VREF moves by it
 only over the filter's time constant, 1.2 s at slow.
@@ -23,7 +23,7 @@ cap_cmim, a corner near 100 kHz. The ripple across XMR falls to 1.7 mV peak to p
 The replica XMRB stays on the summing node, and XMRC and XMRS still return and take its 20 nA there.
 XRS then carries only XMR's own picoamps, so it moves neither VREF nor its drift. XMR's gate follows the
 summing node's ripple while its source does not, but the filter's own share of the shift stays at
-0.08 mV or less (filter_shift_mv below).
+0.08 mV or less (below).
 
 ## Results
 
@@ -32,15 +32,22 @@ extracted core. The shift is the largest in size over both toggles and both load
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| shift, before | | 1.064 mV | |
+| shift, without XRS and XCS | | 1.064 mV | |
 | shift, after | 0.317 mV | 0.495 mV | 0.243 mV |
-| of it, the filter's own share after | 0.049 mV | 0.005 mV | 0.076 mV |
+| of it, the filter's own share (filter_shift_mv) | 0.049 mV | 0.005 mV | 0.076 mV |
 | XMR's resistance at zero bias | 4.33 GOhm | 15.6 GOhm | 3.94 GOhm |
 
 What remains is the summing node's own mean shift, 0.49 mV at slow with the 10 MHz toggle between 3.6 and
 3.3 V. The PTAT voltage falls by 0.2 mV there, so the rectification sits in the PTAT loop of the core and
 its amplifier, ahead of the filter. The filter cannot remove it, and the row toggle_vref_shift has 1% of
 margin at slow.
+
+The summing node now also charges XCS at a start. At slow and 2.7 V bandgap_startup rises from 22.9 to
+24.0 us and startup from 23.6 to 24.7 us, against 50 us (`signoff sim signoff/ldo.toml startup --corner
+slow --at vdd=2.7`). A run with XRS and XCS taken out and the edge detector left in gives the old
+figures. Output noise at fast, the toggle bench at fast and slow, the supply steps, restart, bgloop and
+the stress bench at fast and psrr at slow give the figures of the README's Results section to its
+printed digits.
 
 XMR's resistance at slow is 3.6 times the top of the 2.4 to 4.3 GOhm that the note "Output noise" first
 quoted. At -40 C the replica's gate sits at 18 mV and leaves it no headroom below the summing node.
