@@ -138,6 +138,11 @@ XHS SUMMED late VSS VSS sg13_hv_nmos w=4u l=1u   ; summing node to ground while 
 * The cascode gates follow VDD by design, and their gate-drain capacitance kicks VREF on every supply edge.
 * A capacitor at the summing node absorbs that charge.
 XCV SUMMED VSS cap_cmim w=36u l=36u                  ; 1.9 pF, pole with R3 near 1.6 MHz
+* Supply ripple reaches both stacks through the PTAT mirror, and each stack's diodes average its log.
+* Stack B sits on R1 and sheds more of the ripple into its node capacitance than stack A does, so
+* stack A's mean Vbe fell further and a 10 MHz toggle lowered the PTAT voltage by 0.2 mV at slow. A
+* capacitor at node A evens out the ripple that reaches the two stacks' diodes.
+XCA A VSS cap_cmim w=26u l=26u                       ; 1 pF, A's ripple falls from 44 to 9 mV peak to peak at slow
 
 * reference filter
 * The bandgap's amplifiers and mirrors carry flicker noise, which only a corner below the 10 Hz

@@ -302,9 +302,9 @@ the cases below also stand as the review of that change.
    * - E2
      - With the new filter a code change at a steady supply reaches VOUT only after about a second.
      - major
-     - The trim procedure sets each code with the supply off and lets the bypass act on the restart
-       (doc/trim.rst).
-     - A transient at tt recorded in doc/trim.rst. No bench in CI runs it.
+     - At first the trim procedure set each code with the supply off. Since U1 below, an edge on any trim
+       pin restarts the filter's bypass, and the procedure writes codes at a steady supply (doc/trim.rst).
+     - Row trim_write at every corner, under U1.
    * - E3
      - The filter's replica current left a few nA in R3 that changed with temperature, and the drift at
        tt rose from 7.95 to 11.4 ppm/C.
@@ -336,6 +336,99 @@ the cases below also stand as the review of that change.
      - The detector bench stops with a time step too small at code 31 at tt and fast, where the kick fires
        and the reference filter's bypass timer switches at once.
      - major
-     - None yet. Three tries are recorded in doc/notes/detector-bench-stop.md.
-     - Nothing in CI. Rows detector_trip and detector_kick stand in ``signoff/pending`` with their last
-       figures, and the restart bench shows the kick firing at every corner.
+     - Fixed in the bench, under U7.
+     - Rows detector_trip and detector_kick at every corner, under U7.
+
+Review of the second landing and of the modes plan
+--------------------------------------------------
+
+The landed regulator was run as it stood, and the plan's sections on power-down, trim writes, the
+current limit and the drawn leaves were worked through by hand. These findings are numbered U1 onwards.
+The current limit and the release after a short (U3, U4 and U9) come with the next step of the work and
+stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Code 16 at power-up and code 0 written 300 us later at tt leave VOUT at 1.1995 V 1 ms after the
+       write, where code 0 gives about 1.125 V. The bypass timer restarted only on the hold and the kick,
+       and XMR is 16 GOhm at slow, so a write took seconds to reach VOUT.
+     - major
+     - A delayed copy of each buffered trim bit, an exclusive-nor with the bit and a five-input NAND
+       drive XNQE, which restarts the bypass timer on any edge. It is static CMOS. The trim procedure
+       writes codes at a steady supply (doc/notes/trim-write-settling.md, doc/trim.rst).
+     - Row trim_write (VOUT within 0.1% of the new code's settled value 200 us after writing code 0 or
+       code 31, every corner) and the planted fault unconnected_edge_detector, which fails it. The
+       rectify bench prints XMR's resistance at each corner.
+   * - U2
+     - A 1 MHz toggle of 0.3 V at slow and 5 mA puts about 17 mV of ripple on the summing node, and XMR
+       rectifies it into a long-run VREF 1.06 mV low, which the toggle bench cannot see in 35 us.
+     - minor
+     - XMR's source and well see the summing node through 490 kOhm of rppd and 3.3 pF, a corner near
+       100 kHz. The replica stays on the summing node, so no DC current flows in the new resistor
+       (doc/notes/reference-filter-rectification.md).
+     - The rectify bench, which holds VREF at three levels under the toggle bench's toggles and finds
+       where the filter's averaged current is zero: row toggle_vref_shift (at most 0.5 mV, every corner).
+   * - U3
+     - A current limit referred to IBIAS cannot stay between 7 and 20 mA, because IBIAS is PTAT and moves
+       by 2.82 times over corners and codes.
+     - critical
+     - The plan's limit has its own sense finger into an unclamped diode and a reference of VREF over rppd.
+       Not built yet.
+     - Nothing yet. Listed in ``signoff/pending`` (current_limit).
+   * - U4
+     - With VFB at 0 the adaptive bias pulls the gate down with about 102 uA at the trip, which a
+       gate-side pull-up cannot beat.
+     - critical
+     - The plan's limit acts through the amplifier by a current into VFB, and the adaptive current is
+       clamped near its 5 mA value. Not built yet.
+     - Nothing yet. Listed in ``signoff/pending`` (current_limit).
+   * - U5
+     - With GP at VDD in power-down, XMS is off and the detector's pull-down carries nothing, so an
+       ungated kick stays low and the planted fault could not fail its bench.
+     - major
+     - The detector's pull-down stays connected, XPE opens its inverter and XNE holds KICK at VSS in
+       power-down. Ungated, the kick pulls against the pull-ups on GP and GC (doc/notes/power-down.md).
+     - Rows powerdown_current (at most 1 uA at tt) and powerdown_current_fast (at most 10 uA at fast),
+       and the planted fault ungated_detector, which draws 42 uA at tt and fails the first.
+   * - U6
+     - One drawn bgr_amp cannot hold both loops' Miller capacitors (2.4 and 10.7 pF), and the larger one
+       would slow the PTAT loop's slew on GP by 4.5 times.
+     - major
+     - bgr_amp brings out its first stage as FIRST, and each loop's zero resistor and Miller capacitor
+       sit in bgr.
+     - Rows pm_ptat_loop and pm_ctat_loop (bgloop bench, every corner), whose figures did not move
+       (69.3 and 85.6 degrees at fast before and after), and every other row with both amplifiers.
+   * - U7
+     - The detector bench stops with a time step too small at code 31 at tt (3.3 and 3.6 V) and fast
+       (3.6 V), where the kick fires as the bypass timer switches, so detector_trip and detector_kick have
+       no value there.
+     - major
+     - The bench's 100 uF hold capacitors on the mirror gates go to VSS instead of VDD, which tied VDD and
+       both gates into one node held only by the supply's 1 Ohm, and the deck solves with a gmin of
+       1e-15 S, since 1 pS beside XMR's gigaohms sent the slow operating points to the transient
+       fallback (doc/notes/detector-bench-stop.md).
+     - Rows detector_trip (at least 3, codes 0 and 31, 2.7 and 3.6 V) and detector_kick (at most
+       10 nA) at every corner.
+   * - U8
+     - doc/crossings.md and the README's comparison of schematic and extraction predate the reference
+       filter, and the npn13G2 stress rows used the card's 1.6 V warnings.
+     - minor
+     - The crossings and the comparison are rerun on the present circuit. The rows stress_npn_vce,
+       stress_npn_vcb and stress_npn_veb hold 1.4, 3.8 and 1.0 V, the ratings of the datasheet's absolute
+       maximum table. The forward Vbe keeps the card's 1.6 V, since the table gives no forward rating.
+     - ``make crossings`` (doc/crossings.md), ``make schematic`` and ``make compare`` (README), and the
+       stress bench's npn rows at every corner.
+   * - U9
+     - A short from VOUT to VSS through 0.5 Ohm, removed after 100 us, leaves VOUT at 3.59 V for 10 us at
+       fast, because the amplifier held the gate fully low.
+     - critical
+     - The plan's limit with a soft-start node that follows VFB while the limit acts. Not built yet.
+     - Nothing yet. Listed in ``signoff/pending`` (short_release).

@@ -37,15 +37,41 @@ extracted core. The shift is the largest in size over both toggles and both load
 | of it, the filter's own share (filter_shift_mv) | 0.049 mV | 0.005 mV | 0.076 mV |
 | XMR's resistance at zero bias | 4.33 GOhm | 15.6 GOhm | 3.94 GOhm |
 
-What remains is the summing node's own mean shift, 0.49 mV at slow with the 10 MHz toggle between 3.6 and
-3.3 V. The PTAT voltage falls by 0.2 mV there, so the rectification sits in the PTAT loop of the core and
-its amplifier, ahead of the filter. The filter cannot remove it, and the row toggle_vref_shift has 1% of
-margin at slow.
+What remained was the summing node's own mean shift, 0.49 mV at slow with the 10 MHz toggle between 3.6
+and 3.3 V. Once EN and its devices were in, the shift at slow read 0.502 mV and missed the row.
+
+## The core's own rectification
+
+The remainder came from the PTAT loop, ahead of the filter. Under the 10 MHz toggle at slow the mirror
+gate GP follows VDD within 27 mV peak to peak, so the PTAT mirror's current ripples by about a fifth,
+and each stack's diodes turn that ripple into a lower mean Vbe. Stack B sits on R1, so more of its
+ripple current goes into its node capacitance, and node b rippled 28 mV peak to peak against 44 mV at
+node a. Stack A's mean Vbe therefore fell further than stack B's, and the PTAT voltage fell 0.21 mV, the
+summing node 0.50 mV. The amplifier's own offset moved by 11 uV. We ran a scratch deck at slow with VREF
+held and the 10 MHz toggle against a steady 3.6 V, and tried four capacitors:
+
+| Added | Node a ripple | Node b ripple | Summing node shift |
+|---|---|---|---|
+| none | 44 mV | 28 mV | 0.498 mV |
+| 1 pF from A to VSS | 8.6 mV | 16.8 mV | 0.053 mV |
+| 2 pF from A to VSS | 4.0 mV | 14.9 mV | -0.036 mV |
+| 1 pF from each of A and B to VSS | 7.0 mV | 5.9 mV | 0.143 mV |
+| 2 pF from GP to VDD | 47 mV | 36 mV | 0.407 mV |
+
+XCA, 1 pF of cap_cmim from A to VSS in bgr_support, evens out the ripple that reaches the two stacks'
+diodes. A larger capacitance at node a than at node b gives the PTAT loop a zero in the left half plane,
+not the right one that R8 of the design review warns of, and its margin rose from 69.3 to 70.1 degrees
+at fast (bgloop bench).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| shift, with XCA | 0.182 mV | 0.134 mV | 0.224 mV |
+| worst case of it | 1 MHz, 5 mA | 1 MHz, 5 mA | 1 MHz, no load |
 
 The summing node now also charges XCS at a start. At slow and 2.7 V bandgap_startup rises from 22.9 to
 24.0 us and startup from 23.6 to 24.7 us, against 50 us (`signoff sim signoff/ldo.toml startup --corner
 slow --at vdd=2.7`). A run with XRS and XCS taken out and the edge detector left in gives the old
-figures. Output noise at fast, the toggle bench at fast and slow, the supply steps, restart, bgloop and
+figures. XCA adds another 1.4 us, to 26.1 us for startup and 25.5 us for bandgap_startup. Output noise at fast, the toggle bench at fast and slow, the supply steps, restart, bgloop and
 the stress bench at fast and psrr at slow give the figures of the README's Results section to its
 printed digits.
 
