@@ -55,6 +55,14 @@ CHARACTERISTICS = (
     ("Start-up time", "10 us ramp to 2.7 or 3.6 V, into 2% of final", ("row", "startup"), None, "us", 1, 1),
     ("Peak output on any supply ramp", "10 us, 100 us and 1 ms ramps, no load", ("figure", "slowramp", "peak"), None, "V", 1, 3),
     ("Peak output on a restart", "from the zero-current state, no load", ("row", "restart_peak"), None, "V", 1, 3),
+    ("Supply current in power-down", "EN low, 200 us after it falls, no load", ("figure", "powerdown", "current_ua"), None, "nA", 1e3, 1),
+    ("EN pin current", "EN high", ("figure", "powerdown", "pin_current_na"), None, "nA", 1, 0),
+    ("Output discharge in power-down", "EN falling until VOUT stays below 0.1 V, no load", ("row", "powerdown_discharge"), None, "us", 1, 1),
+    ("Wake-up time", "EN rising, into 2% of final, 0 and 5 mA", ("row", "wakeup"), None, "us", 1, 1),
+    ("Peak output on a wake-up", "0 and 5 mA", ("row", "wakeup_peak"), None, "V", 1, 3),
+    ("Trim write, error 200 us after the write", "code 16 to 0 and to 31, steady supply", ("row", "trim_write"), None, "%", 1, 3),
+    ("Long-run VREF shift under supply toggles", "1 and 10 MHz, 1 ns edges, 0 and 5 mA", ("row", "toggle_vref_shift"), None, "mV", 1, 3),
+    ("Reference filter resistance", "XMR at zero bias", ("figure", "rectify", "resistance_gohm"), None, "GOhm", 1, 1),
 )
 
 

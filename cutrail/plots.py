@@ -35,6 +35,7 @@ TOGGLE_SHOWN = 4e-6
 # time before a load edge and after it
 STEP_WINDOW = (1e-6, 9e-6)
 RAMPS = (("10us", "10 us", 1e-6), ("100us", "100 us", 1e-6), ("1ms", "1 ms", 1e-3))
+WRITES = (("code0", "code 16 to 0"), ("code31", "code 16 to 31"))
 
 
 def run_path(runs, bench, folder, name):
@@ -250,7 +251,37 @@ def noise(runs, out):
     _save(figure, Path(out, "noise.png"))
 
 
-PLOTS = (vout_temperature, rejection, loop_gain_plot, load_step, supply_toggle, ramps, startup, regulation, noise)
+def wakeup(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = read_table(run_path(runs, "wakeup", corner, "wakeup_5ma.dat"), ("time", "ven", "vout"))
+        axes.plot(table["time"] * 1e6, table["vout"], color=COLOURS[corner], label=f"VOUT, {corner}")
+        axes.plot(table["time"] * 1e6, table["ven"], color=COLOURS[corner], linestyle=":", linewidth=0.8, label=f"EN, {corner}")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("voltage (V)")
+    axes.set_title(f"Wake-up from power-down, 5 mA ({SOURCE})")
+    _grid(axes)
+    axes.legend(fontsize="small", ncol=2)
+    _save(figure, Path(out, "wakeup.png"))
+
+
+def trim_write(runs, out):
+    figure, panels = plt.subplots(1, len(WRITES), figsize=SIZE, sharex=True)
+    for axes, (label, title) in zip(panels, WRITES):
+        for corner in CORNERS:
+            table = read_table(run_path(runs, "trimwrite", corner, f"trimwrite_{label}.dat"), ("time", "vout"))
+            axes.plot(table["time"] * 1e6, table["vout"], color=COLOURS[corner], label=corner)
+        axes.set_title(title, fontsize="medium")
+        axes.set_xlabel("time (us)")
+        axes.ticklabel_format(axis="y", useOffset=False)
+        _grid(axes)
+    panels[0].set_ylabel("VOUT (V)")
+    panels[0].legend(fontsize="small")
+    figure.suptitle(f"Trim code written at a steady supply after power-up, no load ({SOURCE})", fontsize="medium")
+    _save(figure, Path(out, "trim_write.png"))
+
+
+PLOTS = (vout_temperature, rejection, loop_gain_plot, load_step, supply_toggle, ramps, startup, regulation, noise, wakeup, trim_write)
 
 
 def main(arguments=None):

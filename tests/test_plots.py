@@ -58,6 +58,13 @@ def whole_run(runs):
             write_table(folder(runs, "noise", corner) / f"noise_{load}.dat",
                         {"frequency": np.logspace(1, 5, 201), "density": np.full(201, 100e-9)})
 
+        enable = np.where(time > 5e-6, 3.3, 0.0)
+        write_table(folder(runs, "wakeup", corner) / "wakeup_5ma.dat",
+                    {"time": time, "ven": enable, "vout": np.where(time > 5e-6, 1.2 * (1 - np.exp(-(time - 5e-6) / 8e-6)), 0.0)})
+        for label, final in (("code0", 1.125), ("code31", 1.27)):
+            write_table(folder(runs, "trimwrite", corner) / f"trimwrite_{label}.dat",
+                        {"time": time, "vout": np.where(time > 30e-6, final, 1.2)})
+
     supply, load = np.meshgrid(np.linspace(2.7, 3.6, 10), np.linspace(5e-3, 0, 21), indexing="ij")
     write_table(folder(runs, "reg", "tt") / "reg_dc.dat",
                 {"vsup": supply.ravel(), "iload": load.ravel(), "vout": 1.2 - 0.4 * load.ravel() + 5e-4 * (supply.ravel() - 3.3)})
@@ -77,7 +84,8 @@ def test_every_plot_from_a_whole_run(tmp_path):
     runs, out = tmp_path / "runs", tmp_path / "plots"
     whole_run(runs)
     assert plots.main([str(runs), str(out)]) == 0
-    names = ("vout_temperature", "rejection", "loop_gain", "load_step", "supply_toggle", "ramps", "startup", "regulation", "noise")
+    names = ("vout_temperature", "rejection", "loop_gain", "load_step", "supply_toggle", "ramps", "startup", "regulation", "noise",
+             "wakeup", "trim_write")
     assert sorted(path.stem for path in out.glob("*.png")) == sorted(names)
     for name in names:
         assert png_size(out / f"{name}.png") == (640, 420)
@@ -85,7 +93,8 @@ def test_every_plot_from_a_whole_run(tmp_path):
 
 
 @pytest.mark.parametrize("removed", ["trim/fast_sample_2/trim_sweep_0ma_3.3v_hot.dat", "noise/slow/noise_5ma.dat",
-                                     "toggle/tt/toggle_10mhz_5ma.dat", "loop/tt/loop_5ma_i.dat"])
+                                     "toggle/tt/toggle_10mhz_5ma.dat", "loop/tt/loop_5ma_i.dat",
+                                     "wakeup/slow/wakeup_5ma.dat", "trimwrite/fast/trimwrite_code31.dat"])
 def test_a_missing_file_fails(tmp_path, capsys, removed):
     runs = tmp_path / "runs"
     whole_run(runs)
