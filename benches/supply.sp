@@ -23,6 +23,10 @@ XCL VOUT 0 cap_cmim w=816u l=816u
 .param load=0
 ILOAD VOUT 0 PWL(0 0 1u 0 2u {load})
 
+* At slow, XMR ties VREF to the summing node with about 16 GOhm. With ngspice's default gmin of 1 pS
+* beside each junction, the operating point of the schematic regulator fell back to a transient one.
+.option gmin=1e-15
+
 .control
 set wr_singlescale
 set wr_vecnames

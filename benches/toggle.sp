@@ -25,6 +25,10 @@ XCL VOUT 0 cap_cmim w=816u l=816u
 .param load=0
 ILOAD VOUT 0 PWL(0 0 0.5u 0 1.5u {load})
 
+* At slow, XMR ties VREF to the summing node with about 16 GOhm. With ngspice's default gmin of 1 pS
+* beside each junction, the operating point of the schematic regulator fell back to a transient one.
+.option gmin=1e-15
+
 .control
 set wr_singlescale
 set wr_vecnames

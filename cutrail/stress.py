@@ -143,7 +143,9 @@ def decks(header, netlist, root, nets):
     """Each case's deck by name."""
     ramp = "PWL(0 0 10u {vdd})"
     step = "PWL(0 3.6 10u 3.6 10.01u 2.7 60u 2.7 60.01u 3.6)"
-    hints = [f'.include "{Path(root, NODESETS)}"']
+    # XMR's gigaohms at slow against ngspice's default gmin sent the supply steps' operating point of the
+    # schematic regulator to the transient fallback.
+    hints = [f'.include "{Path(root, NODESETS)}"', ".option gmin=1e-15"]
     at_corner = ["alterparam nodeset_temp = $temp", "alterparam vdd = 3.6", "reset"]
     cases = {
         "startup_0ma": (_common(header, netlist, root, ramp, "RLOAD VOUT 0 1e9"), [], "tran 0.1u 110u"),
