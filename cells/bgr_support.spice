@@ -8,7 +8,7 @@
 .subckt bgr_support VDD VSS GP VCP A SUMMED VREF IBP IBC KICK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DRIVE0 DRIVE1 DRIVE2 DRIVE3 DRIVE4 EN ENABLE DISABLE
 
 * trim drivers
-XNI0 inverted0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; small, the trim code is static
+XNI0 inverted0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; small, the trim code changes rarely
 XPI0 inverted0 TRIM0 VDD VDD sg13_hv_pmos w=1u l=0.5u
 XNO0 DRIVE0 inverted0 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; second stage keeps TRIM high as switch on
 XPO0 DRIVE0 inverted0 VDD VDD sg13_hv_pmos w=1u l=0.5u
