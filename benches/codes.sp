@@ -23,8 +23,10 @@ XCL VOUT 0 cap_cmim w=816u l=816u
 
 * VREF reaches the summing node through the reference filter's gigaohm resistor, so each operating
 * point places it only to within the Newton tolerance, 60 uV at the default reltol. The steps need a
-* few microvolts, so this deck solves to 1e-6.
+* few microvolts, so this deck solves to 1e-6. A gmin of 1e-15 S keeps the schematic regulator's
+* operating point at slow out of the transient fallback, as in the supply deck.
 .option reltol=1e-6
+.option gmin=1e-15
 
 .control
 set wr_singlescale
