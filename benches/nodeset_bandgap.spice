@@ -17,8 +17,11 @@
 .nodeset v(xdut.xbgr.xsupport.stacked)={vdd-0.8} v(xdut.xbgr.summed)=0.6 v(xdut.vref)=0.6 v(xdut.xbgr.xsupport.smoothed)=0.6
 .nodeset v(xdut.xbgr.xsupport.hold)=0 v(xdut.xbgr.xsupport.late)=0 v(xdut.xbgr.xsupport.sensed)={vdd}
 .nodeset v(xdut.xbgr.xsupport.quiet)={vdd} v(xdut.xbgr.xsupport.bypass)=0
-* the power-down buffer's output with EN high, without which the solve at slow fails
-.nodeset v(xdut.xbgr.disable)=0
+* The power-down devices' rest state with EN high. Without the nodes past the buffer, the trim bench's
+* sweeps at 3.3 V needed gmin stepping, and their first point left VREF 50 uV from the summing node.
+.nodeset v(xdut.xbgr.disable)=0 v(xdut.enable)={vdd} v(xdut.xbgr.xstart.gated)={vdd}
+.nodeset v(xdut.xbgr.xsupport.diodes)={vdd} v(xdut.xbgr.xsupport.divided)={vdd} v(xdut.xbgr.xsupport.fed)={vdd}
+.nodeset v(xdut.xbgr.xsupport.floorp)={vdd} v(xdut.xbgr.xsupport.floorc)={vdd}
 * The trim edge detector rests with edge low and every same high, whatever the code. Without these
 * hints most operating points of the trim bench needed gmin stepping, and the bench ran three times longer.
 .nodeset v(xdut.xbgr.xsupport.edge)=0 v(xdut.xbgr.xsupport.same0)={vdd} v(xdut.xbgr.xsupport.same1)={vdd}

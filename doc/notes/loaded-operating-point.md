@@ -27,3 +27,14 @@ in the supply bench, the toggle bench's 10 MHz run and the stress bench's supply
 replica's new nodes made it no better. The operating point at no load still solves there, so these
 benches now solve at no load and ramp the load to 5 mA in 1 us inside the transient, 3.5 to 8 us before
 the first supply edge. The supply post measures the excursion from VOUT just before that edge.
+
+## Operating points beside XMR's gigaohms
+
+After the trim edge detector, the power-down devices and the capacitor at node A came, `make schematic`
+found the supply, toggle and stress benches at slow through the transient fallback again, at no load.
+The whole sign-off run then did the same in the codes bench at slow, which solves to a reltol of 1e-6,
+while every other bench solved. XMR ties VREF to the summing node with about 16 GOhm at slow, and
+ngspice's default gmin of 1 pS beside every junction is of the same order as that path, so the
+stepping leaves the solution at each step in another place. These four decks now set gmin to 1e-15 S.
+The codes bench then solves directly at every corner and gives the same span and largest step as before,
+12.15% and 0.3975% (signoff sim codes at tt, slow and fast, extracted core).

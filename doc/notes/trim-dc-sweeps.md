@@ -68,3 +68,16 @@ first attempt and sample 4 needs the ramp, so the fresh solve at 2.7 V from the 
 on the fast process, and the change of the pin sources moves its first iterations. A sample that
 needs no retry runs the same analyses as before. The retry at 3.3 V still starts from the hints at
 27 C, so a first point that failed there would still void the sample. No sample has needed it yet.
+
+## Drift read high once the power-down devices came
+
+With EN and its switches in the circuit, the CI run gave a drift of 9.27 ppm/C at tt against 8.70
+before. Each sweep at 3.3 V now began with gmin stepping, and its first point, 27 C, left VREF 53 uV
+above the summing node while the next point, 6.7 C away, lay 6 uV below it. VREF hangs on XMR's
+gigaohms, so the Newton tolerance of 61 uV is all that places it after such a solve, and the box method
+took that point as the highest VREF. The hints held the power-down buffer's output but not the nodes
+past it, ENABLE, the detector's gated supply and the switched ends of the hold's divider, its feed, the
+amplifier bias floors and the cascode bias diodes. With those hinted at VDD, no sweep needs gmin
+stepping, the first point lies within 3 uV of the summing node, and the drift reads 8.67, 7.66 and 6.97
+ppm/C at tt, slow and fast (`signoff sim signoff/ldo.toml trim --samples 0`, extracted core). The
+bandgap alone reads 8.71 ppm/C at tt, against 8.80 in the CI run.
