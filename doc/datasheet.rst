@@ -7,28 +7,37 @@ Description
 cutrail_ldo is a 1.20 V low-dropout regulator for a quiet analog supply, with its own current-mode
 bandgap, in IHP SG13G2. It runs from a 3.3 V I/O rail between 2.7 and 3.6 V and delivers 0 to 5 mA into
 a 1 nF decoupling capacitor outside the IP. Five static trim pins set the bandgap's PTAT weight, so one
-trim at 27 C sets both the output level and its drift. The regulator has no enable pin and no logic. It
-starts by itself on any supply ramp and from the zero-current state at a steady supply.
+trim at 27 C sets both the output level and its drift, and a code may be rewritten at any time. An
+enable pin, EN, powers the IP down to nanoamps. The regulator has no clocked logic. It starts by itself
+on any supply ramp, from the zero-current state at a steady supply, and when EN rises.
 
 Every device is a thick-oxide sg13_hv MOS, an npn13G2, an rppd resistor or a cap_cmim, so no device
 inside sees less than the full I/O rail.
 
 .. code-block:: text
 
-    VDD ─┬──────────────┬──────────────────────┬────────────────────────┐
-         │              │                      │                        │
-     bgr_startup ──► bgr_core ◄── bgr_amp x2   │                   ldo_pass (hv PMOS)
-      (kick)       stacks, mirrors,            │                        │
-     TRIM[4:0] ──►   R1 trim, R2, R3 ── VREF ──┴─► ldo_ea ── gate ──────┤
-                     (0.60 V)      └── IBIAS ───►  (folded cascode) ◄─ VFB (0.60 V)
-                                                      Cc ◄──────────────┤
-                                                               VOUT 1.20 V, 1 nF
+        bgr_startup ── KICK ──► bgr_core ◄──── bgr_amp x2
+            ▲                   stacks, mirrors,
+            │ ENABLE,           R1 trim, R2, R3
+            │ DISABLE            ▲ DRIVE[4:0]  │ SUMMED
+            │                    │             ▼
+            └─────────────────── bgr_support ◄──── EN, TRIM[4:0]
+                                 trim drivers, supply hold, bypass timer,
+                                 trim edge detector, VREF filter
+                                   │ VREF 0.60 V, IBIAS, ENABLE
+                                   ▼
+                                 ldo_ea ── gate ──► ldo_pass ──┬──► VOUT 1.20 V, 1 nF outside
+                                   ▲  (folded cascode,         │
+                                   │   Cc from VOUT)           │
+                                   └────── VFB 0.60 V ─────────┘
 
 The bandgap sums a PTAT current, 2·NF·VT·ln 8 over R1, and a CTAT current, two stacked Vbe over R2,
 into R3 to make VREF = 0.600 V. Two amplifiers hold the loops, and a start-up detector kicks the core out
 of its zero-current state. The error amplifier is a PMOS-input folded cascode whose bias rises with the
 load through a replica of the pass device. It drives a 1.32 mm sg13_hv PMOS pass device into a divider
-of gain two, and the loop is compensated by 10 pF from VOUT into the folded cascode.
+of gain two, and the loop is compensated by 10 pF from VOUT into the folded cascode. bgr_support holds
+what surrounds the drawn core: the trim drivers, the supply hold, the reference filter with its bypass
+timer, the trim edge detector and the power-down switches.
 
 Pins
 ----
@@ -56,8 +65,13 @@ Pins
    * - TRIM4 to TRIM0
      - input
      - VSS or VDD
-     - Trim code, TRIM4 the most significant bit. Static levels from the chip's fuse or register bank.
-       Code 16 (TRIM4 high) is the untrimmed default, and VOUT rises with the code.
+     - Trim code, TRIM4 the most significant bit, from the chip's fuse or register bank. Code 16 (TRIM4
+       high) is the untrimmed default, and VOUT rises with the code. A code may be written at any time.
+   * - EN
+     - input
+     - VSS or VDD
+     - High runs the IP, low powers it down. A weak pull-down inside holds a floating pin low, so an
+       unconnected IP stays off.
 
 Absolute maximum ratings
 ------------------------
@@ -76,7 +90,7 @@ devices, so the supply's highest operating value is also its absolute maximum.
    * - VDD to VSS
      - 3.6 V
      - the highest supply simulated, see Known limits
-   * - TRIM pins
+   * - TRIM pins and EN
      - VSS to VDD
      - inverter gates in bgr_support
    * - VOUT
@@ -148,11 +162,49 @@ feeds the bandgap core, its two amplifiers and bias, and the error amplifier, wh
 load through the pass device's replica. The power bench runs at tt only, as the specification states
 the power there.
 
+Power-down and wake-up
+----------------------
+
+EN high runs the IP. EN low stops every bias current. Pull-ups hold both mirror gates of the core at
+VDD, the start-up detector's inverter is opened and KICK held at VSS, the supply hold's divider is
+opened and the hold set, and the error amplifier holds the pass gate at VDD. No resistor from VDD stays
+connected, so the IP draws only leakage. The hold grounds the summing node, and the filter's bypass ties
+VREF to it, so VREF falls to 0 V within a microsecond, and the divider discharges the 1 nF load on
+VOUT. The characteristics table gives the current and the discharge time.
+
+When EN rises, the core starts through the kick as it does on a supply ramp, the hold lets go since VDD
+is already above its release level, and the bypass carries VREF to its level before the filter takes
+over. Each wake-up starts from VREF at 0 V, however long the power-down lasted. VOUT settles into 2%
+within the wake-up time of the table at no load and at 5 mA, without overshoot beyond a few
+millivolts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Sequence
+     - Behaviour
+   * - EN tied to VDD
+     - The IP starts on the supply ramp alone, as without an enable.
+   * - EN low through the supply ramp, high later
+     - The IP stays off through the ramp and starts when EN rises (enable bench).
+   * - EN low for as little as 1 us
+     - The core drops to its zero-current state and restarts through the kick (enable bench).
+   * - EN left open
+     - The pull-down inside holds the pin low and the IP off.
+   * - Trim pins in power-down
+     - They may stay driven, since they reach only CMOS gates. The core starts at the code that the
+       pins hold when EN rises.
+
+EN is a CMOS input from the VDD domain and should swing rail to rail. While the IP runs, a copy of the
+core's bias sinks the pin current of the table from EN. In power-down a keeper holds a pin that reads
+low at VSS.
+
 Output noise
 ------------
 
 The noise bench integrates the output noise density of ``.noise`` from 10 Hz to 100 kHz, with VDD's
-source as the input and the 1 nF load on VOUT. A filter with a corner near 0.7 Hz keeps the bandgap's
+source as the input and the 1 nF load on VOUT. A filter with a corner between 0.13 and 0.5 Hz keeps the bandgap's
 flicker noise out of VREF, so the error amplifier's input stage sets most of what is left, and it is
 quietest at 5 mA where its bias is largest.
 
@@ -194,12 +246,16 @@ Trim
 
 Each part is trimmed once at 27 C and 3.3 V without load. The tester measures VOUT at code 16, takes a
 code from the step table below, measures it and its two neighbours, and keeps the one nearest 1.200 V.
-Because VREF sits behind a filter of a tenth of a second, each code is set with the supply off and read
-200 us after the IP has started again. doc/trim.rst gives the whole procedure with its timing, the
-meter's accuracy and the pass and fail limits. The table comes from the kit's VBIC law for the npn13G2
-and the rppd law for R1's branches (``python3 -m cutrail.budget --table``), and serves every process
-corner, since only resistor ratios and VT set it. Over 300 mismatch samples at tt it predicted VOUT at its
-code within 0.19%.
+VREF sits behind a filter with a time constant of a third of a second at tt, but an edge on any trim pin
+bypasses the filter for 55 to 125 us, so each code is written at a steady supply and read 200 us later.
+doc/trim.rst gives the whole procedure with its timing, the meter's accuracy and the pass and fail
+limits. The table comes from the kit's VBIC law for the npn13G2 and the rppd law for R1's branches
+(``python3 -m cutrail.budget --table``), and serves every process corner, since only resistor ratios and
+VT set it. Over 300 mismatch samples at tt it predicted VOUT at its code within 0.19%.
+
+A code may also be rewritten in operation, for instance by a calibration register. VOUT then moves to
+the new code's level within 0.1% in 200 us (trim write row). While the bypass is on, VREF carries the
+bandgap's unfiltered noise.
 
 .. include:: trim_table.rst
 
@@ -275,24 +331,28 @@ bgr_core from its extracted layout.
    * - Start-up with a 10 us ramp, tt.
      - Load and line regulation at code 16, tt.
    * - .. image:: plots/noise.png
-     -
+     - .. image:: plots/wakeup.png
    * - Output noise density at no load and 5 mA.
+     - Wake-up from power-down at 5 mA, EN rising at 5 us.
+   * - .. image:: plots/trim_write.png
+     -
+   * - Code 0 or code 31 written 300 us after a power-up at code 16, no load.
      -
 
 Known limits
 ------------
 
-Everything below stands open in signoff/pending, which CI prints, with its best figure.
+The items below stand open in signoff/pending, which CI prints with their best figures, except the
+untrimmed output, a stretch row that the run prints as a note, and the trim steps' spread.
 
+- No current limit. A short from VOUT to VSS draws the pass device's full current, 127 to 228 mA
+  over the corners in the design review's deck, which the project has not run. When the short is
+  removed, VOUT rises to the supply for about 10 us before the loop takes it back. The current limit and
+  a soft start on its release are the next step of the plan.
 - Gate stress. The thick-oxide devices are rated at 3.3 V from gate to source, and the IP runs to 3.6 V.
   Devices whose gates swing rail to rail see the whole supply. The start-up detector's weak pull-down
-  stack, whose inner nodes have no DC path below threshold, reaches 3.620 V on an NMOS and pulls a PMOS
-  gate to 3.610 V in the restart at fast (stress bench), against the plan's 3.6 V.
-- Start-up detector bench. Since the reference filter's bypass timer was added, the detector bench stops
-  with a time step too small at the instant the kick fires at code 31 (tt and fast), so the detector's
-  trip ratio and the kick's current after release have no value there. Before that change they were 5.06
-  against at least 3, and 0.002 nA against at most 10 nA. The restart bench still shows the kick firing and
-  the regulator starting at every corner.
+  stack, whose inner nodes have no DC path below threshold, reaches 3.6195 V on an NMOS and pulls a PMOS
+  gate to 3.6104 V in the restart at fast (stress bench), against the plan's 3.6 V.
 - Untrimmed output. The stretch row asks for 1.152 to 1.248 V at three sigma untrimmed. Over 30 samples at
   fast it reaches 1.1476 V. The trim's ±6% covers the spread with room.
 - Output noise. The integral stays under the project's 60 uV at every corner, but at no load it is 45.5
@@ -303,12 +363,8 @@ Everything below stands open in signoff/pending, which CI prints, with its best 
 - Trim steps with mismatch. The largest step is 0.398% on nominal devices. R1's branch mismatch moves the
   step from code 15 to 16 by 3.1% of itself at one sigma, so a part at three sigma has a step of 0.427%
   there. The trimmed accuracy does not depend on it.
-- Trim time. VREF follows a code change at a steady supply only after about a second, so each code is set
-  with the supply off (doc/trim.rst).
 - The bandgap amplifiers' tail sinks have less than their saturation voltage at fast (review finding T9),
-  the adaptive-bias loop's gain can exceed one with the main loop held open (T12), and the supply
-  rejection bench finds no operating point at the crossing of slow MOS, -40 C and 2.7 V with best-case
-  passives and bipolars, where the regulator still starts.
+  and the adaptive-bias loop's gain can exceed one with the main loop held open (T12).
 - Layout. Only bgr_core is drawn. Its resistors are serpentines of equal stripes rather than one unit
   stripe, to keep R2/R1 and the trim steps within 0.1%. Sign-off holds the bandgap's drift row to the
   layout of every leaf, so that row, met at 6.8 to 8.7 ppm/C, stays open until the other leaves are drawn.

@@ -81,3 +81,8 @@ amplifier bias floors and the cascode bias diodes. With those hinted at VDD, no 
 stepping, the first point lies within 3 uV of the summing node, and the drift reads 8.67, 7.66 and 6.97
 ppm/C at tt, slow and fast (`signoff sim signoff/ldo.toml trim --samples 0`, extracted core). The
 bandgap alone reads 8.71 ppm/C at tt, against 8.80 in the CI run.
+
+A nodeset on a node that does not exist, here with an expression as its value, stopped ngspice with
+a syntax error. The planted fault that ungates the detector first deleted XPE and with it the gated node,
+so its powerdown run gave no value. The fault now ties the gates of XPE and XNE to VSS instead, which
+keeps the node and draws the same 42 uA with EN low at tt.
