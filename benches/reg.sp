@@ -41,6 +41,7 @@ wrdata reg_tran.dat vdd vout vref vptat vkick iload
 * every corner, and starts from the previous supply's solution.
 alterparam nodeset_load = 5m
 reset
+option reltol=1e-6
 dc ILOAD 5m 0 -0.25m VSUP 2.7 3.6 0.1
 let vsup = v(vsup)
 let vref = v(xdut.vref)

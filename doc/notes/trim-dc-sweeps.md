@@ -86,3 +86,13 @@ A nodeset on a node that does not exist, here with an expression as its value, s
 a syntax error. The planted fault that ungates the detector first deleted XPE and with it the gated node,
 so its powerdown run gave no value. The fault now ties the gates of XPE and XNE to VSS instead, which
 keeps the node and draws the same 42 uA with EN low at tt.
+
+## Regulation grid
+
+The regulation bench's DC grid showed the same tolerance. At 5 mA VOUT stepped down by 110 uV between
+3.1 and 3.2 V, twice the Newton tolerance on VREF, and that step made the line regulation at 5 mA read
+-0.19 mV/V against 0.09 mV/V at no load (CI run of commit 5df4a1e, tt). Its grid now solves to a reltol
+of 1e-6, as the codes bench does. The step is gone, VREF stays within 6 uV over the loads at each
+supply, and the line regulation reads 0.076 mV/V at no load and -0.060 mV/V at 5 mA, the load
+regulation 0.046 mV/mA (`signoff sim signoff/ldo.toml reg --corner tt`, extracted core). The
+transient part of the bench keeps the default tolerance.
