@@ -27,26 +27,7 @@ subcircuit in cells/.
 
 All cells run from VDD and VSS. bgr_core is drawn and extracted, and the other cells are schematics.
 
-## Use
-
-```
-make extract && signoff run signoff/ldo.toml     # the regulator with the drawn core, every row
-make test                                        # what CI runs: tests, layout, both configurations
-```
-
-The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists
-what is not met or not built yet, with its best figure, and CI prints it.
-
 ## Results
-
-All figures below come from one run of .ci/run on a clean clone of commit 5df4a1e (`signoff run` on
-signoff/ldo.toml and signoff/bgr_core.toml), with bgr_core simulated from its extracted layout and the
-other cells from their schematics, unless a row names another run. Corners are tt (3.3 V, 27 C), slow
-(ss, 2.7 V, -40 C, worst-case passives and bipolars) and fast (ff, 3.6 V, 125 C, best case). Worst means
-the worst value over the corners that the row runs at. The verdict of both configurations is SIGNOFF
-OPEN, with every open row in signoff/pending. The run took 42 minutes on eight cores
-(doc/notes/bench-cpu-times.md). The datasheet, doc/datasheet.rst, gives the same run as minimum, typical
-and maximum with its curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -101,6 +82,27 @@ and maximum with its curves.
 | output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.1475 V | fast | missed |
 | drift of the bandgap alone, signoff/bgr_core.toml | at most 60 ppm/C | 8.71 ppm/C | tt | met, listed |
 
+All figures above come from one run of .ci/run on a clean clone of commit ccd41aa (`signoff run` on
+signoff/ldo.toml and signoff/bgr_core.toml), with bgr_core simulated from its extracted layout and the
+other cells from their schematics, unless a row names another run. Corners are tt (3.3 V, 27 C), slow
+(ss, 2.7 V, -40 C, worst-case passives and bipolars) and fast (ff, 3.6 V, 125 C, best case). Worst means
+the worst value over the corners that the row runs at. The verdict of both configurations is SIGNOFF
+OPEN, with every open row in signoff/pending. The run took 42 minutes on eight cores
+(doc/notes/bench-cpu-times.md). The datasheet, doc/datasheet.rst, gives the same run as minimum, typical
+and maximum with its curves.
+
+## Use
+
+```
+make setup extract && signoff run signoff/ldo.toml   # the regulator with the drawn core, every row
+make test                                            # what CI runs: tests, layout, both configurations
+```
+
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists
+what is not met or not built yet, with its best figure, and CI prints it.
+
+## More figures from the same run
+
 The two gate-stress rows are open because devices whose gates swing rail to rail see the whole 3.6 V
 supply, a few tenths of a millivolt more on the 10 ns supply edges, and the start-up detector's weak
 pull-down stack reaches 3.6195 V (Device voltages below). The planted circuit faults, a missing kick,
@@ -113,8 +115,8 @@ The same run prints these figures beside the rows.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| load regulation, 0 to 5 mA | 0.049 mV/mA | | |
-| line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.09 and -0.19 mV/V | | |
+| load regulation, 0 to 5 mA | 0.046 mV/mA | | |
+| line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.08 and -0.06 mV/V | | |
 | settling into 1% after the load step's rise and fall | 1.10 and 1.12 us | 1.09 and 1.10 us | 1.15 and 1.16 us |
 | VOUT's mean shift during the supply toggles | 0.09 mV | 0.10 mV | 0.07 mV |
 | supply step excursion at no load and 5 mA | 14.1 and 13.7 mV | 13.7 and 10.6 mV | 14.6 and 18.0 mV |
@@ -317,9 +319,10 @@ beside the same row on the schematics, from `make schematic` on the same commit 
 signoff/ldo.toml with `--schematic`). `make compare` writes it from the two runs. bgr_core's schematic
 carries no estimated wire loads, since LVS compares it with the layout. The mismatch rows differ by more
 than the others because the extracted netlist lists its devices in another order, and each sample then
-draws other values for each device. The next commit added operating-point hints for the power-down
-devices, which lowered the trim bench's drift by 0.6 ppm/C at tt (doc/notes/trim-dc-sweeps.md), so the
-Results section's drift differs from this table's.
+draws other values for each device. Later commits added operating-point hints for the power-down
+devices and a tighter tolerance for the regulation bench's DC grid. The hints lowered the trim bench's
+drift by 0.6 ppm/C at tt (doc/notes/trim-dc-sweeps.md), so the Results section's drift differs from this
+table's.
 
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|

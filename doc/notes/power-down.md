@@ -41,7 +41,7 @@ of the power-down. A brown-out while EN is low changes nothing, since the hold i
 From `signoff sim signoff/ldo.toml powerdown`, `wakeup` and `enable` at each corner, with the leaves as
 schematics and bgr_core from its extraction. These runs came before the 1 pF on node A
 (reference-filter-rectification.md), which lengthens each wake-up by about a microsecond. The CI run of
-commit 5df4a1e gives wake-ups of 25.7, 34.6 and 18.4 us at no load, 20.6, 24.5 and 18.4 us after the
+commit ccd41aa gives wake-ups of 25.7, 34.6 and 18.4 us at no load, 20.6, 24.5 and 18.4 us after the
 ramp, and 0.158 uA with EN low at fast.
 
 | Figure | tt | slow | fast |
