@@ -9,7 +9,7 @@ bandgap, in IHP SG13G2. It runs from a 3.3 V I/O rail between 2.7 and 3.6 V and 
 a 1 nF decoupling capacitor outside the IP. Five static trim pins set the bandgap's PTAT weight, so one
 trim at 27 C sets both the output level and its drift, and a code may be rewritten at any time. An
 enable pin, EN, powers the IP down to nanoamps. The regulator has no clocked logic. It starts by itself
-on any supply ramp, from the zero-current state at a steady supply, and when EN rises.
+on a supply ramp from 0 V, from the zero-current state at a steady supply, and when EN rises.
 
 Every device is a thick-oxide sg13_hv MOS, an npn13G2, an rppd resistor or a cap_cmim, so no device
 inside sees less than the full I/O rail.
@@ -353,6 +353,8 @@ untrimmed output, a stretch row that the run prints as a note, and the trim step
   Devices whose gates swing rail to rail see the whole supply. The start-up detector's weak pull-down
   stack, whose inner nodes have no DC path below threshold, reaches 3.6195 V on an NMOS and pulls a PMOS
   gate to 3.6104 V in the restart at fast (stress bench), against the plan's 3.6 V.
+- Supply dips. A dip of the supply from operation to about 1 V that returns within a microsecond is
+  failing. VOUT then rises above its 1.32 V maximum, and at slow it stays there for milliseconds.
 - Untrimmed output. The stretch row asks for 1.152 to 1.248 V at three sigma untrimmed. Over 30 samples at
   fast it reaches 1.1476 V. The trim's ±6% covers the spread with room.
 - Output noise. The integral stays under the project's 60 uV at every corner, but at no load it is 45.5

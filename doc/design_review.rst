@@ -432,3 +432,24 @@ stand in ``signoff/pending`` until then.
      - critical
      - The plan's limit with a soft-start node that follows VFB while the limit acts. Not built yet.
      - Nothing yet. Listed in ``signoff/pending`` (short_release).
+
+Found in the modes as landed
+----------------------------
+
+These findings come from runs of the whole IP after the modes landed, and are numbered V1 onwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At slow, VDD dips from 2.7 to 1.0 V for 20 us with 1 us edges, and VOUT stays near 1.45 V for
+       milliseconds.
+     - minor
+     - None, below the rated supply. The datasheet states it.
+     - Nothing. Datasheet, Known limits.
