@@ -96,25 +96,31 @@ XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
 * several times their current into R3 while VDD rose slowly. While hold is high the summing node sits at
 * ground and the core starts as before behind it. A divider of VDD drives a bandgap comparator, whose
 * trip level is a Vbe with a small PTAT part, so the release follows the core's 2Vbe over temperature
-* and needs no PMOS threshold.
+* and needs no MOS threshold.
 XEH divided DISABLE VDD VDD sg13_hv_pmos w=4u l=0.5u    ; opens the divider in power-down, under 2 kOhm on
-XRH1 divided tap VSS rppd w=0.5u l=83.5u b=11        ; 517 kOhm, top of the divider
-XRH2 tap lower VSS rppd w=0.5u l=69.8u           ; 36 kOhm, shorted while held for hysteresis
+XRH1 divided tap VSS rppd w=0.5u l=100u b=11         ; 620 kOhm, top of the divider
+XRH2 tap lower VSS rppd w=0.5u l=110u                ; 57 kOhm, shorted while held for hysteresis
 XRH3 lower VSS VSS rppd w=0.5u l=89.1u b=5       ; 276 kOhm
-XQH1 collector1 tap emitters VSS npn13G2 Nx=1 selft=0   ; unit device of the comparator
-XQH2 collector2 tap delta VSS npn13G2 Nx=8 selft=0        ; eight times the area, wins at low current
+* Both npn13G2 are diode-connected, so neither sees more than its own Vbe in any sequence. Matched NMOS
+* followers on a common gate set the two diodes, and an NMOS diode of the same size lifts that gate
+* one gate-source voltage above the tap. The thresholds cancel, and the diodes sit at the tap.
+XEF fed DISABLE VDD VDD sg13_hv_pmos w=1u l=0.5u        ; opens the lift's feed in power-down
+XRC fed lifted VSS rppd w=0.5u l=161u b=17         ; 1.5 MOhm, 0.3 to 0.7 uA into the tap, near the followers' current at the trip
+XNT lifted lifted tap VSS sg13_hv_nmos w=2u l=2u         ; lift
+XNC1 drain1 lifted diode1 VSS sg13_hv_nmos w=2u l=2u     ; followers, 3.5 mV of Vth sigma against 54 mV of ΔVbe
+XNC2 drain2 lifted diode2 VSS sg13_hv_nmos w=2u l=2u
+XQH1 diode1 diode1 emitters VSS npn13G2 Nx=1 selft=0   ; unit device of the comparator
+XQH2 diode2 diode2 delta VSS npn13G2 Nx=8 selft=0        ; eight times the area, wins at low current
 XRHD delta emitters VSS rppd w=0.5u l=58.2u b=5  ; 180 kOhm, the two sides balance near 0.3 uA
 XRHE emitters VSS VSS rppd w=0.5u l=56.5u b=5    ; 175 kOhm, adds the PTAT part of the trip level
-* The two comparator npn13G2 are the only ones whose collectors are not tied to their bases. NMOS
-* cascodes hold each collector near the shared base, one PMOS source-gate voltage above the tap less
-* one NMOS gate-source voltage, so Vce stays near a Vbe and neither device saturates at any supply.
-XEF fed DISABLE VDD VDD sg13_hv_pmos w=1u l=0.5u        ; opens the follower's feed in power-down
-XRC fed cascode VSS rppd w=0.5u l=161u b=17        ; 1.5 MOhm, about 1 uA into the follower at 3.3 V
-XPC cascode tap VSS VDD sg13_hv_pmos w=1u l=4u     ; follower, draws no current from the divider tap
-XNC1 mirrored cascode collector1 VSS sg13_hv_nmos w=1u l=1u   ; collector follows the tap
-XNC2 sensed cascode collector2 VSS sg13_hv_nmos w=1u l=1u
-XPH1 mirrored mirrored VDD VDD sg13_hv_pmos w=1u l=4u   ; mirror, sensed goes high once the unit device wins
-XPH2 sensed mirrored VDD VDD sg13_hv_pmos w=1u l=4u   ; long, for a clean ratio at sub-uA
+* The followers' sources sit a Vbe above VSS, so their drains are mirrored into one node that swings
+* rail to rail. Sensed goes high once the unit device wins.
+XPH1 drain1 drain1 VDD VDD sg13_hv_pmos w=1u l=4u       ; long, for a clean ratio at sub-uA
+XPH2 sensed drain1 VDD VDD sg13_hv_pmos w=1u l=4u
+XPH3 drain2 drain2 VDD VDD sg13_hv_pmos w=1u l=4u
+XPH4 sunk drain2 VDD VDD sg13_hv_pmos w=1u l=4u
+XNM1 sunk sunk VSS VSS sg13_hv_nmos w=1u l=4u
+XNM2 sensed sunk VSS VSS sg13_hv_nmos w=1u l=4u
 XNH hold sensed VSS VSS sg13_hv_nmos w=1u l=1u   ; inverter, hold is high while sensed is low
 XPHI hold sensed VDD VDD sg13_hv_pmos w=1u l=1u  ; small, sensed swings rail to rail
 XMY tap hold lower VSS sg13_hv_nmos w=1u l=1u    ; hysteresis switch
@@ -263,10 +269,10 @@ C8 tap VSS 10f
 C9 lower VSS 5f
 C10 hold VSS 5f
 C11 sensed VSS 5f
-C12 mirrored VSS 5f
-C13 cascode VSS 5f
-C14 collector1 VSS 2f
-C15 collector2 VSS 2f
+C12 drain1 VSS 5f
+C13 lifted VSS 5f
+C14 diode1 VSS 2f
+C15 diode2 VSS 2f
 C16 emitters VSS 5f
 C17 delta VSS 5f
 C18 slow1 VSS 2f
@@ -310,4 +316,6 @@ C55 stack2 VSS 1f
 C56 stack3 VSS 1f
 C57 stack4 VSS 1f
 C58 smoothed VSS 5f
+C59 drain2 VSS 5f
+C60 sunk VSS 5f
 .ends bgr_support

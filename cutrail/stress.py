@@ -1,9 +1,10 @@
 """Peak device voltages of cutrail_ldo, run by signoff as a command bench.
 
 The bench runs the transients where voltages peak: the 10 us start-up ramp at no load and
-5 mA, VDD stepping between 2.7 and 3.6 V with 10 ns edges at both loads, and the restart
-from the zero-current state. It maps every MOS and npn instance of the flattened netlist
-to its terminal nets and reports the largest voltage across each junction and gate.
+5 mA, VDD stepping between 2.7 and 3.6 V with 10 ns edges at both loads, the restart from
+the zero-current state, and EN falling in regulation and rising again at 2.7 and 3.6 V. It
+maps every MOS and npn instance of the flattened netlist to its terminal nets and reports the
+largest voltage across each junction and gate.
 """
 
 import os
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cutrail.checks import check_kick_fired, check_point, check_zero_state, corner_temperature
+from cutrail.checks import ZERO_STATE_VOLTS, check_kick_fired, check_point, check_zero_state, corner_temperature
 from cutrail.post import format_figure
 from cutrail.tables import BenchError, Table, read_table
 from cutrail.trim import FAILURE, PARENT_CELLS
@@ -34,6 +35,9 @@ PROBES = {
     "vptat": "v(xdut.xbgr.ptat)",
     "vkick": "v(xdut.xbgr.kick)",
 }
+
+# EN's cases, by the supply they run at
+ENABLE_CASES = {"enable_2v7": 2.7, "enable_3v6": 3.6}
 
 MOS_FIGURES = ("vgs", "vgd", "vds")
 NPN_FIGURES = ("vbe", "veb", "vbc", "vcb", "vce")
@@ -119,11 +123,11 @@ def nets_of(devices):
 
 # decks
 
-def _common(header, netlist, root, supply, load):
+def _common(header, netlist, root, supply, load, enable="VSUP"):
     cells = [f'.include "{Path(root, cell)}"' for cell in PARENT_CELLS]
     return [f'.include "{header}"', f'.include "{netlist}"', *cells, "",
             f"VSUP VSUP 0 {supply}", "RSUP VSUP VDD 1",
-            "RT4 VSUP TRIM4 1k", *(f"RT{bit} TRIM{bit} 0 1k" for bit in range(4)), "REN VSUP EN 1k",
+            "RT4 VSUP TRIM4 1k", *(f"RT{bit} TRIM{bit} 0 1k" for bit in range(4)), f"REN {enable} EN 1k",
             TOP, "XCL VOUT 0 cap_cmim w=816u l=816u", load]
 
 
@@ -164,6 +168,15 @@ def decks(header, netlist, root, nets):
         ".option rshunt=1e12"]
     cases["restart"] = (restart, [], "tran 0.1u 152u")
 
+    # EN falls in regulation at 5 us and rises at 100 us, with 1 ns edges from a source at VDD.
+    # The step of 10 ns resolves the collector transients of the supply hold's comparator, which
+    # peak within 50 ns of the falling edge.
+    for name, supply in ENABLE_CASES.items():
+        enable = _common(header, netlist, root, "DC {vdd}", "RLOAD VOUT 0 1e9", enable="ENPIN") + hints + [
+            "VEN ENPIN 0 PWL(0 {vdd} 5u {vdd} 5.001u 0 100u 0 100.001u {vdd})"]
+        setup = ["alterparam nodeset_temp = $temp", f"alterparam vdd = {supply}", "reset"]
+        cases[name] = (enable, setup, "tran 10n 170u")
+
     return {name: "\n".join([f"* cutrail_ldo stress, {name}", *body, *_control(name, nets, setup, analysis)]) + "\n"
             for name, (body, setup, analysis) in cases.items()}
 
@@ -192,10 +205,21 @@ def read_case(folder, name, nets, temperature):
     if name == "restart":
         check_zero_state(probes)
         check_kick_fired(probes)
+    if name in ENABLE_CASES:
+        check_point(probes, 0, temperature)
+        check_powered_down(probes)
+        check_kick_fired(probes)
     check_point(probes, -1, temperature)
     waves = {column[2:-1]: table.data[:, 1 + index] for index, column in enumerate(columns)}
     waves["0"] = np.zeros(len(table))
     return waves
+
+
+def check_powered_down(probes):
+    """Raise unless VOUT and the PTAT voltage both fell to leakage levels somewhere in the run."""
+    level = np.maximum(np.abs(probes["vout"]), np.abs(probes["vptat"]))
+    if not np.min(level) <= ZERO_STATE_VOLTS:
+        raise BenchError(f"{probes.path}: the regulator never powered down (vout and vptat stayed above {np.min(level):.4g} V)")
 
 
 # peaks
@@ -219,6 +243,21 @@ def merge_peaks(table, devices, case, waves):
             if name not in worst or value > worst[name][0]:
                 worst[name] = (value, case)
     return table
+
+
+def summarise(devices, cases):
+    """The per-device table over every case, and the figures, with EN's cases also taken alone.
+
+    cases yields (name, waves) pairs, so that one case's waveforms are read at a time.
+    """
+    table, enable_table = {}, {}
+    for name, waves in cases:
+        merge_peaks(table, devices, name, waves)
+        if name in ENABLE_CASES:
+            merge_peaks(enable_table, devices, name, waves)
+    if not enable_table:
+        raise BenchError("no case lets EN fall")
+    return table, {**figures(table), "npn_vce_enable_max_v": figures(enable_table)["npn_vce_max_v"]}
 
 
 def figures(table):
@@ -262,13 +301,14 @@ def main():
         devices = flatten(read_subcircuits(texts))
         nets = nets_of(devices)
 
-        table = {}
-        for name, deck in decks(header, netlist, root.resolve(), nets).items():
-            run_case(folder, name, deck)
-            merge_peaks(table, devices, name, read_case(folder, name, nets, temperature))
+        def cases():
+            for name, deck in decks(header, netlist, root.resolve(), nets).items():
+                run_case(folder, name, deck)
+                yield name, read_case(folder, name, nets, temperature)
 
+        table, results = summarise(devices, cases())
         write_table(folder / "stress_devices.txt", table)
-        lines = [format_figure(name, value) for name, value in figures(table).items()]
+        lines = [format_figure(name, value) for name, value in results.items()]
     except BenchError as error:
         print(f"cutrail.stress: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -87,16 +89,30 @@ def test_figures_per_class_and_the_count_over_the_rating():
         stress.figures(table)
 
 
-def write_case(folder, name, nets, vout_end=1.2):
+def write_case(folder, name, nets, vout_end=1.2, **probes):
     time = np.linspace(0, 10e-6, 11)
     columns = {"time": time}
     point = {"vsup": np.full(time.size, 3.3), **good_point(time.size)}
+    point["vout"] = np.full(time.size, 1.2)
+    point["vout"][-1] = vout_end
+    point.update(probes)
     for probe, vector in stress.PROBES.items():
         columns[vector] = point[probe]
     for vector in stress.saved_vectors(nets)[len(stress.PROBES):]:
         columns[vector] = np.linspace(0, 1, time.size)
-    columns["v(vout)"] = np.full(time.size, vout_end)
     write_table(folder / f"{name}.dat", columns)
+
+
+def enable_probes(powered_down=True, kicked=True, vout_start=1.2):
+    """Regulation, power-down over rows 3 to 6, the kick at row 7 and regulation again."""
+    off = np.zeros(11, dtype=bool)
+    off[3:7] = powered_down
+    point = good_point(11)
+    vout = np.where(off, 0.01, 1.2)
+    vout[0] = vout_start
+    vkick = np.zeros(11)
+    vkick[7] = 3.3 if kicked else 0.0
+    return {"vout": vout, "vptat": np.where(off, 0.0, point["vptat"]), "vkick": vkick}
 
 
 def test_read_case_checks_the_final_point(tmp_path):
@@ -119,6 +135,54 @@ def test_restart_case_needs_the_kick(tmp_path):
     write_case(tmp_path, "restart", ["xdut.mid"])
     with pytest.raises(BenchError, match="zero-current state"):
         stress.read_case(tmp_path, "restart", ["xdut.mid"], 27)
+
+
+def test_enable_case_reads_when_it_powers_down_and_wakes(tmp_path):
+    write_case(tmp_path, "enable_3v6", ["xdut.mid"], **enable_probes())
+    waves = stress.read_case(tmp_path, "enable_3v6", ["xdut.mid"], 27)
+    assert waves["vout"][4] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("probes, message", [
+    (dict(powered_down=False), "never powered down"),
+    (dict(kicked=False), "kick never fired"),
+    (dict(vout_start=0.5), "row 1: vout is 0.5"),
+])
+def test_enable_case_refuses_a_run_that_missed_a_step(tmp_path, probes, message):
+    write_case(tmp_path, "enable_2v7", ["xdut.mid"], **enable_probes(**probes))
+    with pytest.raises(BenchError, match=message):
+        stress.read_case(tmp_path, "enable_2v7", ["xdut.mid"], 27)
+
+
+def npn_waves(vce):
+    return {"c": np.array([0.0, vce]), "b": np.array([0.0, 0.7]), "e": np.zeros(2), "0": np.zeros(2)}
+
+
+DEVICES = [("q1", "npn", {"c": "c", "b": "b", "e": "e", "bn": "0"}),
+           ("m1", "hv_nmos", {"d": "c", "g": "b", "s": "0", "b": "0"}),
+           ("m2", "hv_pmos", {"d": "c", "g": "b", "s": "0", "b": "0"})]
+
+
+@pytest.mark.parametrize("enable_vce, other_vce", [(0.9, 1.3), (1.3, 0.9)])
+def test_enable_figure_takes_only_the_enable_cases(enable_vce, other_vce):
+    cases = [("startup_0ma", npn_waves(other_vce)), ("enable_3v6", npn_waves(enable_vce))]
+    table, results = stress.summarise(DEVICES, iter(cases))
+    assert results["npn_vce_enable_max_v"] == pytest.approx(enable_vce)
+    assert results["npn_vce_max_v"] == pytest.approx(max(enable_vce, other_vce))
+    assert table["q1"][1]["vce"][1] == ("enable_3v6" if enable_vce > other_vce else "startup_0ma")
+
+
+def test_summary_needs_an_enable_case():
+    with pytest.raises(BenchError, match="no case lets EN fall"):
+        stress.summarise(DEVICES, iter([("startup_0ma", npn_waves(1.0))]))
+
+
+def test_enable_cases_run_at_both_supply_ends():
+    decks = stress.decks("header.spice", "cells.spice", Path("/root"), ["vdd"])
+    assert {name: deck for name, deck in decks.items() if name in stress.ENABLE_CASES}.keys() == {"enable_2v7", "enable_3v6"}
+    assert "alterparam vdd = 2.7" in decks["enable_2v7"] and "alterparam vdd = 3.6" in decks["enable_3v6"]
+    assert "VEN ENPIN 0 PWL(0 {vdd} 5u {vdd} 5.001u 0 100u 0 100.001u {vdd})" in decks["enable_3v6"]
+    assert "REN ENPIN EN 1k" in decks["enable_3v6"] and "REN VSUP EN 1k" in decks["startup_0ma"]
 
 
 def test_per_device_table_puts_the_worst_first(tmp_path):
