@@ -453,3 +453,9 @@ These findings come from runs of the whole IP after the modes landed, and are nu
      - minor
      - None, below the rated supply. The datasheet states it.
      - Nothing. Datasheet, Known limits.
+   * - V2
+     - When EN falls in regulation, the hold comparator's XQH1 sees 1.46 V from collector to emitter at
+       fast.
+     - minor
+     - Diode-connected comparator, set by matched NMOS followers.
+     - Row stress_npn_vce_enable, every corner, at 2.7 and 3.6 V.

@@ -161,10 +161,10 @@ start and every trim write.
 The core cannot regulate below about 2Vbe plus 0.5 V of VDD, and on a slow supply ramp it once ran at
 several times its current there and lifted VREF and VOUT with it. A supply hold therefore keeps the
 summing node at ground until VDD passes a level that follows the core's 2Vbe, and for 5 to 10 us after
-that. A divider of VDD drives a small bandgap comparator of two npn13G2, whose collectors sit on NMOS
-cascodes so that neither sees more than about a Vbe. The release lay at 2.33 V at slow and 1.77 V at fast
-before the cascodes were added (slowramp, schematic), with 8% hysteresis, so a running regulator never
-re-arms it. The core and the start-up kick run behind the hold. The start-up detector senses a copy of the
+that. A divider of VDD drives a small bandgap comparator of two diode-connected npn13G2, which matched
+NMOS followers set from the divider tap, so neither sees more than its own Vbe. The release lies at 2.33 V
+at slow, 2.13 V at tt and 1.84 V at fast, with 7 to 9% hysteresis, so a running regulator never re-arms
+it (a scratch copy of the slowramp bench, doc/notes/bgr-supply-hold.md). The core and the start-up kick run behind the hold. The start-up detector senses a copy of the
 PTAT current and fires a current-limited kick on the mirror gates while that current is low. Its trip
 current stays five times or more below the lowest running copy at every corner and at codes 0 and 31.
 

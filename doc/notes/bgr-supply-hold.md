@@ -7,19 +7,21 @@ a level that follows the core's 2Vbe, and for 5 to 10 us after that.
 
 ## Design
 
-A divider of VDD drives a small bandgap comparator. Two npn13G2, one unit and eight units, share their
-base at the divider tap. The larger one has 180 kOhm in its emitter, both emitters meet in 175 kOhm to
-VSS, and a PMOS mirror compares their collector currents. At low current the larger device wins and the
-comparator output, sensed, sits low. The two sides are sized to balance near 0.3 uA, and above that the
-unit device wins and sensed rises to VDD. The trip level at the tap is a Vbe with a small PTAT part, so
-the release is a fixed multiple of a Vbe with the temperature slope of the core's 2Vbe, and no PMOS
-threshold enters it.
+A divider of VDD drives a small bandgap comparator. Two diode-connected npn13G2, one unit and eight
+units, are set from the divider tap by matched NMOS followers, whose common gate an NMOS diode of the
+same size lifts one gate-source voltage above the tap, so the diodes sit at the tap. The larger one has
+180 kOhm in its emitter, both emitters meet in 175 kOhm to VSS, and PMOS and NMOS mirrors compare the
+followers' currents on one node, sensed. At low current the larger device wins and sensed sits low. The
+two sides are sized to balance near 0.3 uA, and above that the unit device wins and sensed rises to
+VDD. The trip level at the tap is a Vbe with a small PTAT part, so the release is a fixed multiple of a
+Vbe with the temperature slope of the core's 2Vbe, and no MOS threshold enters it.
 
 | Device | Role |
 |---|---|
 | XRH1, XRH2, XRH3 | divider, XRH2 shorted by XMY while held for about 8% hysteresis |
 | XQH1, XQH2, XRHD, XRHE | comparator, trip near 0.3 uA |
-| XPH1, XPH2 | collector mirror |
+| XNT, XRC, XNC1, XNC2 | lift and followers |
+| XPH1 to XPH4, XNM1, XNM2 | mirrors onto sensed |
 | XNH, XPHI | inverter, hold is high while sensed is low |
 | XNL1 to XNL4, XPL, XCL | slow inverter, late falls 5 to 10 us after the release |
 | XHS | summing node to ground while late is high |
@@ -29,9 +31,10 @@ so the core is already settled when VREF is let go, and VREF then rises through 
 running operating point is unchanged. At 2.7 V and above the tap is far past the trip, hold and late sit
 at VSS and sensed at VDD, and the hints in the bandgap nodeset say so.
 
-Release levels on the 1 ms ramp, taken from the hold node in a scratch copy of the slowramp bench
-(schematic), are 2.33 V at slow, about 2.1 V at tt and 1.77 V at fast. The hysteresis moves the re-arm
-level about 8% lower, so a supply that has once passed 2.7 V never re-arms the hold.
+Release levels on a 1 ms ramp, taken from the hold node in a scratch copy of the slowramp bench
+(schematic leaves, extracted core), are 2.33 V at slow, 2.13 V at tt and 1.84 V at fast. The hysteresis
+moves the re-arm level 7 to 9% lower, so a supply that has once passed 2.7 V never re-arms the hold
+(doc/notes/supply-hold-comparator-stress.md).
 
 ## Failures met on the way
 
@@ -64,16 +67,3 @@ for several microseconds. Without the slow inverter the 100 us ramp at fast stil
 Behind the hold the PTAT current still reaches 5 times its running value on the 1 ms ramp at tt and 7
 times at slow, because the bias latch is not capped. VOUT does not see it, but the supply current during
 the ramp does.
-
-## Comparator collectors
-
-In the first version of the hold the comparator's collectors sat on the PMOS mirror, so the unit device
-saw 1.37 V and the eight-unit device 2.57 V from collector to emitter at fast in the stress bench's
-restart, against the card's vce_max of 1.6 V and a BVCEO of 1.4 to 1.6 V in the kit's process
-specification (npn13G2 section). NMOS cascodes (XNC1, XNC2) now hold each collector near the shared
-base. Their gates sit on a PMOS follower of the tap (XPC, fed by 1.5 MOhm of rppd), so the collector
-follows the tap at one PMOS source-gate voltage less one NMOS gate-source voltage. A cascode gate on a
-fixed 2Vbe kept Vce low but let both devices saturate hot, with 0.70 V forward across the base-collector
-junction at fast. With the follower the stress bench reads at most 0.88 V of Vce and 0.41 V of forward
-base-collector voltage, both at fast (signoff sim stress, schematic), and the ramp peaks are unchanged
-(slowramp at slow, tt and fast, 1.210 V at most).
