@@ -31,12 +31,12 @@ All cells run from VDD and VSS. bgr_core is drawn and extracted, and the other c
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, VOUT error at code 16 | at most 2.5% | 0.023% | tt | met |
+| function_typical, VOUT error at code 16 | at most 2.5% | 0.035% | tt | met |
 | function_corners, VOUT error after trim | at most 2.5% | 0.174% | slow | met |
-| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2081 V | fast | met |
-| output_low, 3 sigma of 30 samples | at least 1.17 V | 1.1875 V | slow | met |
-| drift, box method after trim | at most 60 ppm/C | 8.67 ppm/C | tt | met |
-| trim_span at 27 C and 3.3 V | at least 12% | 12.14% | slow | met |
+| output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2059 V | slow | met |
+| output_low, 3 sigma of 30 samples | at least 1.17 V | 1.1872 V | slow | met |
+| drift, box method after trim | at most 60 ppm/C | 8.73 ppm/C | tt | met |
+| trim_span at 27 C and 3.3 V | at least 12% | 12.15% | slow | met |
 | trim_step at 27 C and 3.3 V | at most 0.4% | 0.3975% | slow | met |
 | psrr_10k at 5 mA | at least 40 dB | 66.2 dB | fast | met |
 | pm_0ma | at least 45 deg | 63.7 deg | fast | met |
@@ -48,9 +48,9 @@ All cells run from VDD and VSS. bgr_core is drawn and extracted, and the other c
 | pm_ptat_loop | at least 45 deg | 70.1 deg | fast | met |
 | pm_ctat_loop | at least 45 deg | 85.5 deg | fast | met |
 | undershoot, 0.5 to 5 mA in 1 us | at most 300 mV | 61.8 mV | fast | met |
-| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 26.1 us | slow, 2.7 V | met |
-| bandgap_startup, VREF within 2% | at most 50 us | 25.5 us | slow, 2.7 V | met |
-| power at 3.3 V, 27 C, no load | at most 650 uW | 570 uW | tt | met |
+| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 26.3 us | slow, 2.7 V | met |
+| bandgap_startup, VREF within 2% | at most 50 us | 25.7 us | slow, 2.7 V | met |
+| power at 3.3 V, 27 C, no load | at most 650 uW | 574 uW | tt | met |
 | model_agreement, Verilog-A model against the extracted core | at most 4 mV | 0.54 mV | slow | met |
 | model_drift, the model's drift after its own trim | at most 60 ppm/C | 8.1 ppm/C | fast | met |
 | output_noise, 10 Hz to 100 kHz, no load and 5 mA | at most 60 uV | 52.1 uV | fast | met |
@@ -73,23 +73,26 @@ All cells run from VDD and VSS. bgr_core is drawn and extracted, and the other c
 | wakeup_peak | at most 1.32 V | 1.2046 V | slow | met |
 | en_pulse and en_ramp, final VOUT after a 1 us EN pulse and after EN rises past a ramp | at least 1.128 V | 1.1936 V | fast | met |
 | en_pulse_peak and en_ramp_peak | at most 1.32 V | 1.2046 V | slow | met |
-| trim_write, VOUT 200 us after code 0 or 31 is written | at most 0.1% | 0.023% | tt | met |
-| stress_nmos_gate | at most 3.6 V | 3.6195 V | fast | open |
-| stress_pmos_gate | at most 3.6 V | 3.6104 V | fast | open |
+| trim_write, VOUT 200 us after code 0 or 31 is written | at most 0.1% | 0.022% | tt | met |
+| stress_nmos_gate | at most 3.6 V | 4.0202 V | slow, 3.6 V | open |
+| stress_pmos_gate | at most 3.6 V | 4.0201 V | slow, 3.6 V | open |
 | stress_nmos_vds, stress_pmos_vds | at most 5.3 V | 4.22 V | slow | met |
-| stress on the npn13G2 (Vce at most 1.4 V, Vcb 3.8 V, Veb 1.0 V, forward Vbe 1.6 V) | | 1.088 V Vce | slow | met |
+| stress on the npn13G2 (Vce at most 1.4 V, Vcb 3.8 V, Veb 1.0 V, forward Vbe 1.6 V) | | 0.816 V Vce | slow | met |
+| stress_npn_vce_enable, Vce while EN falls and rises at 2.7 and 3.6 V | at most 1.4 V | 0.803 V | slow | met |
 | psrr_1m at 5 mA (stretch) | at least 20 dB | 45.2 dB | fast | met |
-| output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.1475 V | fast | missed |
-| drift of the bandgap alone, signoff/bgr_core.toml | at most 60 ppm/C | 8.71 ppm/C | tt | met, listed |
+| output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.1518 V | fast | missed |
+| drift of the bandgap alone, signoff/bgr_core.toml | at most 60 ppm/C | 8.72 ppm/C | tt | met, listed |
 
-All figures above come from one run of .ci/run on a clean clone of commit ccd41aa (`signoff run` on
+All figures above come from one run of .ci/run on a clean clone of commit 36e0c83 (`signoff run` on
 signoff/ldo.toml and signoff/bgr_core.toml), with bgr_core simulated from its extracted layout and the
 other cells from their schematics, unless a row names another run. Corners are tt (3.3 V, 27 C), slow
 (ss, 2.7 V, -40 C, worst-case passives and bipolars) and fast (ff, 3.6 V, 125 C, best case). Worst means
 the worst value over the corners that the row runs at. The verdict of both configurations is SIGNOFF
-OPEN, with every open row in signoff/pending. The run took 42 minutes on eight cores
-(doc/notes/bench-cpu-times.md). The datasheet, doc/datasheet.rst, gives the same run as minimum, typical
-and maximum with its curves.
+OPEN, with every open row in signoff/pending. The run took 32 minutes on eight cores
+(doc/notes/bench-cpu-times.md). Against the CI run of ccd41aa, the rows with mismatch samples moved by up
+to 4.3 mV while the rows on nominal devices did not. We attribute this to the supply hold's added
+devices, which change the order in which each sample draws its mismatch. The datasheet,
+doc/datasheet.rst, gives the same run as minimum, typical and maximum with its curves.
 
 ## Use
 
@@ -104,8 +107,8 @@ what is not met or not built yet, with its best figure, and CI prints it.
 ## More figures from the same run
 
 The two gate-stress rows are open because devices whose gates swing rail to rail see the whole 3.6 V
-supply, a few tenths of a millivolt more on the 10 ns supply edges, and the start-up detector's weak
-pull-down stack reaches 3.6195 V (Device voltages below). The planted circuit faults, a missing kick,
+supply, and when EN falls with 1 ns edges the start-up detector's sense node is carried 0.42 V above VDD,
+so its inverter sees 4.02 V at slow (Device voltages below). The planted circuit faults, a missing kick,
 two trim bits that drive each other's switches, R2 drawn 3.2% long, a detector inverter left ungated in
 power-down and a trim edge detector left unconnected, fail their rows (restart, trim_step, model_drift,
 powerdown_current and trim_write) in the same run, and the planted layout fault, an npn unit of stack B
@@ -115,14 +118,14 @@ The same run prints these figures beside the rows.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| load regulation, 0 to 5 mA | 0.046 mV/mA | | |
-| line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.08 and -0.06 mV/V | | |
+| load regulation, 0 to 5 mA | 0.048 mV/mA | | |
+| line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.08 and -0.07 mV/V | | |
 | settling into 1% after the load step's rise and fall | 1.10 and 1.12 us | 1.09 and 1.10 us | 1.15 and 1.16 us |
 | VOUT's mean shift during the supply toggles | 0.09 mV | 0.10 mV | 0.07 mV |
-| supply step excursion at no load and 5 mA | 14.1 and 13.7 mV | 13.7 and 10.6 mV | 14.6 and 18.0 mV |
-| supply current with EN low | 7.8 nA | 6.0 nA | 158.1 nA |
-| wake-up time, no load and 5 mA | 25.7 and 25.2 us | 34.6 and 34.0 us | 18.4 and 18.0 us |
-| trim write error, to code 0 and to 31 | 0.023 and 0.020% | 0.017 and 0.012% | 0.013 and 0.003% |
+| supply step excursion at no load and 5 mA | 14.1 and 13.7 mV | 13.7 and 10.5 mV | 14.6 and 18.0 mV |
+| supply current with EN low | 7.8 nA | 6.0 nA | 158.4 nA |
+| wake-up time, no load and 5 mA | 25.7 and 25.2 us | 34.6 and 34.0 us | 18.8 and 18.4 us |
+| trim write error, to code 0 and to 31 | 0.022 and 0.020% | 0.016 and 0.013% | 0.014 and 0.003% |
 | XMR's resistance at zero bias | 4.3 GOhm | 15.6 GOhm | 3.9 GOhm |
 
 | Output noise, 10 Hz to 100 kHz | tt | slow | fast |
@@ -141,8 +144,8 @@ signoff/pending, met, while bgr_support, bgr_amp and bgr_startup are schematics.
 | Bandgap alone at 3.3 V | tt | slow | fast |
 |---|---|---|---|
 | code | 16 | 15 | 17 |
-| VREF at 27 C | 600.10 mV | 601.02 mV | 600.47 mV |
-| drift, box method | 8.71 ppm/C | 7.60 ppm/C | 6.79 ppm/C |
+| VREF at 27 C | 600.10 mV | 601.02 mV | 600.48 mV |
+| drift, box method | 8.72 ppm/C | 7.60 ppm/C | 6.80 ppm/C |
 
 ## Design
 
@@ -254,29 +257,34 @@ bgr_support to ldo_ea.
 The kit's process specification (HV-NMOS and HV-PMOS sections) rates the thick-oxide MOS at a VGS of 3.3 V
 at 27 C, for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every device here is drawn at those lengths or
 longer, but the IP runs up to 3.6 V, and some gates still see the whole supply. The stress bench prints
-the largest |Vgs|, |Vgd| and |Vds| of every device over the start-up ramps, the 10 ns supply steps and the
-restart from the zero-current state. At the fast corner (3.6 V) these exceed 3.3 V in the CI run:
+the largest |Vgs|, |Vgd| and |Vds| of every device over the start-up ramps, the 10 ns supply steps, the
+restart from the zero-current state, and EN falling in regulation and rising again at 2.7 and 3.6 V. The
+EN cases also run at 3.6 V at slow and tt, so the table gives the largest figure over the three corners
+of the CI run. These exceed 3.3 V:
 
 | Cell | Devices | Largest | When |
 |---|---|---|---|
-| bgr_startup | weak pull-down XMW1 to XMW8, XMH, detector XNI, XPI and XPE, kick XKP and XKC, XNE | 3.62 V | always, and the stack's inner nodes float (T11, open) |
-| bgr_support | trim edge detector (XNE0 to XPT4, XNN0 to XPN4) and XNQE | 3.61 V | always, their gates swing rail to rail |
-| bgr_support, bgr_core | trim inverters (XNI, XPI, XNO, XPO) and switches XMT | 3.60 V | always, their gates swing rail to rail |
-| bgr_support | EN buffers XNEI, XPEI, XNEO and XPEO, keeper XNEK, power-down switches XEV, XEP, XEC, XEH and XEF | 3.60 V | always, their gates swing rail to rail |
-| bgr_support | reference filter bypass XMBY, its timer XNQL, XNQK, XNB and XPB | 3.60 V | always, their gates swing rail to rail |
-| bgr_support | kick aids XKA, XKBP and XKBC | 3.60 V gate to drain | always, with the kick off |
-| bgr_support | supply-hold inverters (XNH, XPHI, XNL1 to XNL4, XPL), XES, XNEW and XNV | 3.51 V | always |
-| bgr_support | XPQ, XMRC, XMRD and XMF | 3.59 V | in the zero-current state only |
-| bgr_support, bgr_core | cascode bias XMP5 and XMN6, mirror cascodes | 3.50 V | in the zero-current state only |
-| bgr_amp | input devices XMI2 | 3.60 V gate to drain | in the zero-current state only |
-| ldo_pass | pass devices and replica | 3.60 V gate to drain | while the gate is held at VDD before VOUT rises |
-| ldo_ea | cascodes XMCN and XMCP, bias devices, XMPU | 3.32 to 3.43 V | in the zero-current state only |
+| bgr_startup | detector XNI and XPI | 4.02 V | EN falling, when XPUP lifts GP within 10 ns and XMS's gate-drain capacitance carries the sense node 0.42 V above VDD |
+| bgr_support | supply-hold inverters (XNH, XPHI, XNL1 to XNL4, XPL), XES, XNV, XMY and XHS | 3.67 V | EN's edges, and sensed dips 70 mV below VSS as EN rises |
+| bgr_startup | XNE, weak pull-down XMW1 to XMW8, XMH, kick XKP and XKC, XPE, pull-ups XPUP and XPUC | 3.66 V | EN's edges, and the stack's inner nodes float (T11, open) |
+| bgr_support | EN buffers XNEI, XPEI, XNEO and XPEO, keeper XNEK, power-down switches XEV, XEP, XEC, XEH and XEF | 3.66 V | EN's edges, their gates swing rail to rail |
+| bgr_amp | input devices XMI2 | 3.64 V gate to drain | EN falling and the zero-current state |
+| bgr_support | kick aids XKA, XKBP and XKBC | 3.64 V gate to drain | EN falling, with the kick off |
+| bgr_support | XPQ, XMRC, XMF | 3.62 V | EN falling and the zero-current state |
+| bgr_support | trim edge detector (XNE0 to XPT4, XNN0 to XPN4), XNQE, and the bypass timer XNQL, XNQK, XNB and XPB | 3.61 V | always, their gates swing rail to rail |
+| ldo_ea | XMPD | 3.61 V | EN falling |
+| ldo_pass | pass devices | 3.60 V gate to drain | while the gate is held at VDD, in power-down and before VOUT rises |
+| bgr_support, bgr_core | trim inverters (XNI, XPI, XNO, XPO), switches XMT and the bypass XMBY | 3.60 V | always, their gates swing rail to rail |
+| bgr_support, bgr_core | cascode bias XMP5 and XMN6, mirror cascodes, XNEW, XMRD, bias copies XMP8 and XMP9 | 3.40 to 3.50 V | EN falling and the zero-current state |
+| bgr_amp, ldo_pass | XMS in each | 3.43 to 3.54 V gate to drain | EN falling and the zero-current state |
+| ldo_ea | cascodes XMCN and XMCP, bias devices, XMPU | 3.32 to 3.43 V | the zero-current state |
+| bgr_support | hold follower XNC1 | 3.32 V gate to drain | as EN rises |
 
-In regulation, no analog gate in ldo_ea or ldo_pass has more than 3.3 V from gate to source, and no
-npn13G2 sees more than 1.09 V from collector to emitter. The rows stress_nmos_gate and stress_pmos_gate
-hold the gates at the supply's 3.6 V and stay open in signoff/pending, with their figures. In power-down
-the pass devices and every device whose gate sits at a rail see the whole supply, as in the zero-current
-state.
+In regulation, no analog gate in ldo_ea or ldo_pass has more than 3.3 V from gate to source. Every
+npn13G2 is diode-connected, and none sees more than 0.82 V from collector to emitter in any of the
+bench's cases. The rows stress_nmos_gate and stress_pmos_gate hold the gates at the supply's 3.6 V and
+stay open in signoff/pending, with their figures. In power-down the pass devices and every device whose
+gate sits at a rail see the whole supply, as in the zero-current state.
 
 ## Layout
 
@@ -322,7 +330,9 @@ than the others because the extracted netlist lists its devices in another order
 draws other values for each device. Later commits added operating-point hints for the power-down
 devices and a tighter tolerance for the regulation bench's DC grid. The hints lowered the trim bench's
 drift by 0.6 ppm/C at tt (doc/notes/trim-dc-sweeps.md), so the Results section's drift differs from this
-table's.
+table's. Since then the supply hold's comparator has become diode-connected and the stress bench has
+gained EN falling and rising, so this table's stress rows are those of the earlier circuit and bench,
+and it has no row stress_npn_vce_enable. The Results section gives the present figures.
 
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
