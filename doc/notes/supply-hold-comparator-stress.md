@@ -41,13 +41,13 @@ The followers' sources sit a Vbe above VSS, so XNC2's drain alone could not pull
 below about 0.6 V. Each follower's drain now feeds a PMOS diode, and the unit device's copy meets the
 eight-unit device's copy, turned by an NMOS mirror, on sensed, which swings rail to rail.
 
-XNT returns its 0.3 to 0.7 uA into the tap. That lowered the release by about 0.15 V and cut the
-hysteresis to 5 to 6%, so XRH1 went from 517 to 620 kOhm and XRH2 from 36 to 57 kOhm.
+XNT returns its 0.3 to 0.7 uA into the tap. With the old divider that lowered the release by 0.05 to
+0.16 V and cut the hysteresis to 4 to 6%, so XRH1 went from 517 to 620 kOhm and XRH2 from 36 to 57 kOhm.
 
 ## Attempts on the way
 
-Scratch decks of the hold alone, with a slow triangle of VDD and with EN pulsed, at tt, slow, fast,
-ff at -40 C and ss at 125 C:
+Scratch decks of the hold alone, with a slow triangle of VDD and with DISABLE pulsed, at tt, slow,
+fast, ff at -40 C and ss at 125 C:
 
 - Followers on the lift with sensed taken from XNC2's drain. While held, sensed fell no lower than 0.6
   to 0.76 V, near the NMOS threshold of the hold inverter and the slow inverter. The second mirror
@@ -69,5 +69,6 @@ to the corner's VDD and falls back over 1 ms, reading the hold node (schematic l
 | fast | 1.776 V | 1.842 V | 1.714 V | 6.9% |
 
 The hysteresis was 8.4, 7.8 and 6.6% before. Each npn13G2 of the comparator now sees its own Vbe and no
-more, at most 0.78 V at slow and 3.6 V in the scratch deck. The stress bench's npn figures at every
-corner are in the README.
+more, at most 0.78 V at slow and 3.6 V in the scratch deck. In the CI run of 36e0c83 the stress bench
+reads at most 0.816, 0.741 and 0.603 V from collector to emitter on any npn13G2 at slow, tt and fast, and
+0.803 V at slow in the EN cases alone (row stress_npn_vce_enable).
