@@ -31,6 +31,7 @@ KICK_FIRED_SHARE = 0.9
 
 # The zero-current state leaves VOUT and the PTAT voltage at leakage levels.
 ZERO_STATE_VOLTS = 0.05
+ZERO_STATE_COLUMNS = ("vout", "vptat")
 
 CHECK_COLUMNS = ("vptat", "vref", "vout", "vkick", "vdd")
 REGULATOR_OUTPUTS = (("vref", VREF_NOMINAL), ("vout", VOUT_NOMINAL))
@@ -71,7 +72,7 @@ def check_kick_fired(table):
 
 
 def _above_zero_state(row):
-    return [name for name in ("vout", "vptat") if abs(row[name]) > ZERO_STATE_VOLTS]
+    return [name for name in ZERO_STATE_COLUMNS if abs(row[name]) > ZERO_STATE_VOLTS]
 
 
 def in_zero_state(row):
@@ -84,6 +85,13 @@ def check_zero_state(table):
     high = _above_zero_state(row)
     if high:
         raise BenchError(f"{table.path}: the run did not start from the zero-current state ({' '.join(f'{name} {row[name]:.4g} V' for name in high)})")
+
+
+def check_reaches_zero_state(table):
+    """Raise unless some row of the table is the regulator's zero-current state, as in a power-down."""
+    level = np.max([np.abs(table[name]) for name in ZERO_STATE_COLUMNS], axis=0)
+    if not np.min(level) <= ZERO_STATE_VOLTS:
+        raise BenchError(f"{table.path}: the regulator never powered down (vout and vptat stayed above {np.min(level):.4g} V)")
 
 
 def check_point(table, index, temperature=None, trimmed=True, outputs=REGULATOR_OUTPUTS):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cutrail.checks import ZERO_STATE_VOLTS, check_kick_fired, check_point, check_zero_state, corner_temperature
+from cutrail.checks import check_kick_fired, check_point, check_reaches_zero_state, check_zero_state, corner_temperature
 from cutrail.post import format_figure
 from cutrail.tables import BenchError, Table, read_table
 from cutrail.trim import FAILURE, PARENT_CELLS
@@ -169,8 +169,7 @@ def decks(header, netlist, root, nets):
     cases["restart"] = (restart, [], "tran 0.1u 152u")
 
     # EN falls in regulation at 5 us and rises at 100 us, with 1 ns edges from a source at VDD.
-    # The step of 10 ns resolves the collector transients of the supply hold's comparator, which
-    # peak within 50 ns of the falling edge.
+    # The step of 10 ns resolves the peaks that follow each edge within tens of nanoseconds.
     for name, supply in ENABLE_CASES.items():
         enable = _common(header, netlist, root, "DC {vdd}", "RLOAD VOUT 0 1e9", enable="ENPIN") + hints + [
             "VEN ENPIN 0 PWL(0 {vdd} 5u {vdd} 5.001u 0 100u 0 100.001u {vdd})"]
@@ -207,19 +206,12 @@ def read_case(folder, name, nets, temperature):
         check_kick_fired(probes)
     if name in ENABLE_CASES:
         check_point(probes, 0, temperature)
-        check_powered_down(probes)
+        check_reaches_zero_state(probes)
         check_kick_fired(probes)
     check_point(probes, -1, temperature)
     waves = {column[2:-1]: table.data[:, 1 + index] for index, column in enumerate(columns)}
     waves["0"] = np.zeros(len(table))
     return waves
-
-
-def check_powered_down(probes):
-    """Raise unless VOUT and the PTAT voltage both fell to leakage levels somewhere in the run."""
-    level = np.maximum(np.abs(probes["vout"]), np.abs(probes["vptat"]))
-    if not np.min(level) <= ZERO_STATE_VOLTS:
-        raise BenchError(f"{probes.path}: the regulator never powered down (vout and vptat stayed above {np.min(level):.4g} V)")
 
 
 # peaks

@@ -179,7 +179,7 @@ def test_summary_needs_an_enable_case():
 
 def test_enable_cases_run_at_both_supply_ends():
     decks = stress.decks("header.spice", "cells.spice", Path("/root"), ["vdd"])
-    assert {name: deck for name, deck in decks.items() if name in stress.ENABLE_CASES}.keys() == {"enable_2v7", "enable_3v6"}
+    assert set(stress.ENABLE_CASES) == {"enable_2v7", "enable_3v6"} <= decks.keys()
     assert "alterparam vdd = 2.7" in decks["enable_2v7"] and "alterparam vdd = 3.6" in decks["enable_3v6"]
     assert "VEN ENPIN 0 PWL(0 {vdd} 5u {vdd} 5.001u 0 100u 0 100.001u {vdd})" in decks["enable_3v6"]
     assert "REN ENPIN EN 1k" in decks["enable_3v6"] and "REN VSUP EN 1k" in decks["startup_0ma"]
