@@ -108,7 +108,7 @@ XEF fed DISABLE VDD VDD sg13_hv_pmos w=1u l=0.5u        ; opens the lift's feed 
 XRC fed lifted VSS rppd w=0.5u l=161u b=17         ; 1.5 MOhm, 0.3 to 0.7 uA into the tap, near the followers' current at the trip
 XNT lifted lifted tap VSS sg13_hv_nmos w=2u l=2u         ; lift
 XNC1 drain1 lifted diode1 VSS sg13_hv_nmos w=2u l=2u     ; followers, 3.5 mV of Vth sigma against 54 mV of ΔVbe
-XNC2 drain2 lifted diode2 VSS sg13_hv_nmos w=2u l=2u
+XNC2 drain2 lifted diode2 VSS sg13_hv_nmos w=2u l=2u     ; matched to XNC1
 XQH1 diode1 diode1 emitters VSS npn13G2 Nx=1 selft=0   ; unit device of the comparator
 XQH2 diode2 diode2 delta VSS npn13G2 Nx=8 selft=0        ; eight times the area, wins at low current
 XRHD delta emitters VSS rppd w=0.5u l=58.2u b=5  ; 180 kOhm, the two sides balance near 0.3 uA
@@ -116,11 +116,11 @@ XRHE emitters VSS VSS rppd w=0.5u l=56.5u b=5    ; 175 kOhm, adds the PTAT part 
 * The followers' sources sit a Vbe above VSS, so their drains are mirrored into one node that swings
 * rail to rail. Sensed goes high once the unit device wins.
 XPH1 drain1 drain1 VDD VDD sg13_hv_pmos w=1u l=4u       ; long, for a clean ratio at sub-uA
-XPH2 sensed drain1 VDD VDD sg13_hv_pmos w=1u l=4u
-XPH3 drain2 drain2 VDD VDD sg13_hv_pmos w=1u l=4u
-XPH4 sunk drain2 VDD VDD sg13_hv_pmos w=1u l=4u
-XNM1 sunk sunk VSS VSS sg13_hv_nmos w=1u l=4u
-XNM2 sensed sunk VSS VSS sg13_hv_nmos w=1u l=4u
+XPH2 sensed drain1 VDD VDD sg13_hv_pmos w=1u l=4u       ; unit device's current into sensed
+XPH3 drain2 drain2 VDD VDD sg13_hv_pmos w=1u l=4u       ; matched to XPH1
+XPH4 sunk drain2 VDD VDD sg13_hv_pmos w=1u l=4u         ; eight-unit device's current, turned below
+XNM1 sunk sunk VSS VSS sg13_hv_nmos w=1u l=4u           ; long, for a clean ratio at sub-uA
+XNM2 sensed sunk VSS VSS sg13_hv_nmos w=1u l=4u         ; out of sensed
 XNH hold sensed VSS VSS sg13_hv_nmos w=1u l=1u   ; inverter, hold is high while sensed is low
 XPHI hold sensed VDD VDD sg13_hv_pmos w=1u l=1u  ; small, sensed swings rail to rail
 XMY tap hold lower VSS sg13_hv_nmos w=1u l=1u    ; hysteresis switch
