@@ -46,6 +46,20 @@ def load_edges(current):
     return rise, fall
 
 
+def release_level(supply, held):
+    """Supply at which a hold that rose with it last falls through half of it."""
+    if supply.size < 2 or supply.size != held.size:
+        raise BenchError("the run is too short or its columns differ in length")
+    share = held - supply / 2
+    if not share[-1] < 0:
+        raise BenchError(f"the hold is {held[-1]:.4g} V at the end, not below half of {supply[-1]:.4g} V")
+    high = np.flatnonzero(share >= 0)
+    if high.size == 0:
+        raise BenchError("the hold never rises to half of the supply")
+    k = int(high[-1])
+    return float(supply[k] + share[k] * (supply[k + 1] - supply[k]) / (share[k] - share[k + 1]))
+
+
 def ramp_end(time, supply):
     """First time at which the ramped supply reaches 99.9% of its last value."""
     return float(time[_first(supply >= RAMP_END_SHARE * supply[-1], "end of the supply ramp")])

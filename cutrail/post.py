@@ -28,6 +28,8 @@ SENSE_LABELS = ("5ma", "open_5ma")
 TOGGLE_FILES = tuple(f"toggle_{rate}_{load}.dat" for rate in ("1mhz", "10mhz") for load in ("0ma", "5ma"))
 STEP_SETTLE_BAND = 0.01
 RAMP_LABELS = ("10us", "100us", "1ms")
+RAMP_ENDS = {"2v7_cold": (2.7, -40.0), "2v7_hot": (2.7, 125.0), "3v6_cold": (3.6, -40.0), "3v6_hot": (3.6, 125.0)}
+RAMP_SETTLED = 200e-6
 DETECTOR_CODES = (0, 31)
 RESTART_RELEASE = 2e-6
 POWERDOWN_SETTLED = 200e-6
@@ -56,8 +58,8 @@ class RunFolder:
     def read(self, name, *columns):
         return read_table(self.path / name, columns)
 
-    def check(self, table, index=-1, trimmed=True):
-        check_point(table, index, self.temperature, trimmed)
+    def check(self, table, index=-1, trimmed=True, temperature=None):
+        check_point(table, index, self.temperature if temperature is None else temperature, trimmed)
         self.checked += 1
 
     def check_all(self, table):
@@ -296,6 +298,36 @@ def slowramp(run):
         with measuring(table.path):
             figures[f"ptat_peak_{label}"] = measure.peak_over_final(table["vptat"])
     figures["vout_final_v"] = float(table["vout"][-1])
+    return figures
+
+
+def ramps(run):
+    """VOUT's peak on each 1 ms ramp, its distance from the operating point 200 us after the ramp, and the hold's release.
+
+    A start that leaves VREF high on its filter is this bench's failing result, so the final
+    point of the ramp is checked for the core's own state without holding VOUT to the trim range.
+    """
+    figures = {}
+    for label, (supply, temperature) in RAMP_ENDS.items():
+        case = f"ramps_{supply:g}_{temperature:g}"
+        final = run.read(f"{case}_op.dat", *CHECK_COLUMNS)
+        run.check(final, temperature=temperature)
+        if abs(final["vdd"][-1] - supply) > 0.01 * supply:
+            raise BenchError(f"{final.path}: vdd is {final['vdd'][-1]:.4g} V, not {supply:g} V")
+        table = run.read(f"{case}.dat", "time", "vsup", "vhold", *CHECK_COLUMNS)
+        run.check(table, trimmed=False, temperature=temperature)
+        time, vout = table["time"], table["vout"]
+        with measuring(table.path):
+            measured = measure.ramp_end(time, table["vsup"]) + RAMP_SETTLED
+            if measured > time[-1]:
+                raise BenchError(f"ends {(measured - time[-1]) * 1e6:.3g} us before the measurement")
+            figures[f"release_{label}_v"] = measure.release_level(table["vdd"], table["vhold"])
+        target = float(final["vout"][-1])
+        figures[f"vout_peak_{label}_v"] = float(np.max(vout))
+        figures[f"vout_final_{label}_v"] = target
+        figures[f"settle_{label}_pct"] = abs(float(np.interp(measured, time, vout)) - target) / target * 100
+    figures["vout_peak_v"] = max(figures[f"vout_peak_{label}_v"] for label in RAMP_ENDS)
+    figures["settle_pct"] = max(figures[f"settle_{label}_pct"] for label in RAMP_ENDS)
     return figures
 
 
@@ -564,7 +596,7 @@ def _first_at_or_above(values, level):
     return int(found[0])
 
 
-BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, slowramp, supply, toggle, noise,
+BENCHES = {bench.__name__: bench for bench in (reg, startup, step, power, psrr, loop, bgloop, sense, codes, restart, slowramp, ramps, supply, toggle, noise,
                                                detector, powerdown, wakeup, enable, trimwrite, rectify)}
 
 

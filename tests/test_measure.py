@@ -161,3 +161,21 @@ def test_fall_time_of_an_exponential():
     assert measure.fall_time(time, signal, 60e-6, 0.1) == 0.0
     with pytest.raises(BenchError, match="not below 0.1"):
         measure.fall_time(time, signal + 0.1, 10e-6, 0.1)
+
+
+def test_release_level_is_the_last_fall_through_half_the_supply():
+    supply = np.linspace(0, 3.0, 31)
+    held = np.where(supply < 2.25, supply, 0.0)
+    assert measure.release_level(supply, held) == pytest.approx(2.2 + 0.1 * 1.1 / 2.25)
+    chattering = np.where((supply < 1.55) | ((supply > 1.85) & (supply < 2.45)), supply, 0.0)
+    assert measure.release_level(supply, chattering) == pytest.approx(2.4 + 0.1 * 1.2 / 2.45)
+
+
+def test_release_level_needs_a_hold_that_rises_and_lets_go():
+    supply = np.linspace(0, 3.0, 31)
+    with pytest.raises(BenchError, match="not below half"):
+        measure.release_level(supply, supply)
+    with pytest.raises(BenchError, match="never rises"):
+        measure.release_level(supply[1:], np.zeros(30))
+    with pytest.raises(BenchError, match="differ in length"):
+        measure.release_level(supply, supply[1:])

@@ -518,6 +518,91 @@ def test_slowramp_fails_on_a_missing_ramp_or_a_dead_core(tmp_path):
         post.figures("slowramp", folder, 27)
 
 
+# ramps
+
+RAMP_CASES = {"2v7_cold": (2.7, -40), "2v7_hot": (2.7, 125), "3v6_cold": (3.6, -40), "3v6_hot": (3.6, 125)}
+
+
+def write_ramp_end(folder, label, release=2.3, peak=1.25, error=0.0, final=1.2):
+    """A 1 ms ramp whose hold lets go at release and whose VOUT bumps to peak.
+
+    After the ramp VOUT sits error of final above final, then falls linearly onto it from 1.2 to 1.25 ms.
+    """
+    supply, temperature = RAMP_CASES[label]
+    case = f"ramps_{supply:g}_{temperature:g}"
+    write_table(folder / f"{case}_op.dat", {**good_point(1, temperature), "vout": [final], "vdd": [supply]})
+    time = np.linspace(0, 1.25e-3, 126)
+    vsup = np.minimum(time / 1e-3, 1) * supply
+    columns = {"time": time, "vsup": vsup, **good_point(time.size, temperature), "vdd": vsup}
+    columns["vhold"] = np.where(vsup < release, vsup, 0.0)
+    columns["vout"] = final + (peak - final) * bump(time - 0.5e-3, 0.02e-3) + error * final * np.clip((1.25e-3 - time) / 50e-6, 0, 1) * (time >= 1e-3)
+    write_table(folder / f"{case}.dat", columns)
+
+
+def test_ramps_peak_settling_and_release_of_each_case(tmp_path):
+    folder = run_folder(tmp_path)
+    for number, label in enumerate(RAMP_CASES):
+        write_ramp_end(folder, label, release=2.0 + 0.1 * number, peak=1.22 + 0.01 * number, error=0.01 * number)
+    figures = post.figures("ramps", folder, 27)
+    for number, label in enumerate(RAMP_CASES):
+        assert figures[f"vout_peak_{label}_v"] == pytest.approx(1.22 + 0.01 * number, abs=1e-4)
+        assert figures[f"settle_{label}_pct"] == pytest.approx(number, rel=1e-6)
+        assert figures[f"release_{label}_v"] == pytest.approx(2.0 + 0.1 * number, abs=0.02)
+    assert figures["vout_peak_v"] == pytest.approx(1.25, abs=1e-4)
+    assert figures["settle_pct"] == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors, worst", [((0.05, 0.01), 5.0), ((0.01, -0.03), 3.0)])
+def test_ramps_worst_in_either_order(tmp_path, errors, worst):
+    folder = run_folder(tmp_path)
+    for label in RAMP_CASES:
+        write_ramp_end(folder, label)
+    write_ramp_end(folder, "2v7_cold", peak=1.30, error=errors[0])
+    write_ramp_end(folder, "3v6_hot", peak=1.40, error=errors[1])
+    figures = post.figures("ramps", folder, 27)
+    assert figures["settle_pct"] == pytest.approx(worst, rel=1e-6)
+    assert figures["vout_peak_v"] == pytest.approx(1.40, abs=1e-4)
+
+
+def test_ramps_that_leave_vout_high_print_their_figures(tmp_path):
+    folder = run_folder(tmp_path)
+    for label in RAMP_CASES:
+        write_ramp_end(folder, label)
+    write_ramp_end(folder, "2v7_cold", peak=2.4, error=0.5)
+    figures = post.figures("ramps", folder, 27)
+    assert figures["settle_pct"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["vout_peak_v"] == pytest.approx(2.4, abs=1e-3)
+
+
+def test_ramps_fail_on_a_missing_case_a_wrong_point_or_a_short_run(tmp_path):
+    folder = run_folder(tmp_path)
+    for label in ("2v7_cold", "2v7_hot", "3v6_cold"):
+        write_ramp_end(folder, label)
+    with pytest.raises(BenchError, match="ramps_3.6_125_op.dat"):
+        post.figures("ramps", folder, 27)
+    write_ramp_end(folder, "3v6_hot")
+    write_table(folder / "ramps_3.6_125_op.dat", {**good_point(1, 125), "vdd": [2.7]})
+    with pytest.raises(BenchError, match="not 3.6 V"):
+        post.figures("ramps", folder, 27)
+    write_table(folder / "ramps_3.6_125_op.dat", {**good_point(1, -40), "vdd": [3.6]})
+    with pytest.raises(BenchError, match="vptat"):
+        post.figures("ramps", folder, 27)
+    write_ramp_end(folder, "3v6_hot")
+    lines = (folder / "ramps_3.6_125.dat").read_text().splitlines()
+    (folder / "ramps_3.6_125.dat").write_text("\n".join(lines[:-10]) + "\n")
+    with pytest.raises(BenchError, match="before the measurement"):
+        post.figures("ramps", folder, 27)
+
+
+def test_ramps_need_a_hold_that_lets_go(tmp_path):
+    folder = run_folder(tmp_path)
+    for label in RAMP_CASES:
+        write_ramp_end(folder, label)
+    write_ramp_end(folder, "3v6_cold", release=4.0)
+    with pytest.raises(BenchError, match="ramps_3.6_-40.dat.*not below half"):
+        post.figures("ramps", folder, 27)
+
+
 def test_peak_over_final_needs_a_positive_end():
     assert measure.peak_over_final(np.array([0.1, 0.6, 0.2])) == pytest.approx(3.0)
     with pytest.raises(BenchError, match="not positive"):
