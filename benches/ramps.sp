@@ -1,10 +1,9 @@
 cutrail_ldo start-up from 1 ms supply ramps at both ends of the supply and temperature range
 .include cells/bgr.spice
 .include cells/cutrail_ldo.spice
-.include benches/nodeset.spice
 
-* The operating point takes the DC value, the transient the ramp from 0 V.
-VSUP VSUP 0 DC {vdd} PWL(0 0 1m {vdd})
+.param ramp=1m
+VSUP VSUP 0 PWL(0 0 {ramp} {vdd})
 RSUP VSUP VDD 1
 
 * code 16, the pins follow the rail
@@ -20,10 +19,6 @@ XDUT VDD 0 VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN cutrail_ldo
 XCL VOUT 0 cap_cmim w=816u l=816u
 RLOAD VOUT 0 1e9
 
-* As in the toggle bench, XMR's 16 GOhm at slow needs a gmin below ngspice's default for the
-* operating point in regulation.
-.option gmin=1e-15
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -32,18 +27,23 @@ save vsup vdd vout xdut.vref xdut.xbgr.ptat xdut.xbgr.kick xdut.xbgr.xsupport.ho
 foreach supply 2.7 3.6
   foreach temperature -40 125
     alterparam vdd = $supply
-    alterparam nodeset_temp = $temperature
+
+    * The final value comes from the start-up bench's 10 us ramp, whose kick and bypass settle VREF
+    * on the summing node within 100 us. An operating point from the hints at 2.7 V and 125 C falls
+    * back to a transient one at some corners.
+    alterparam ramp = 10u
     reset
     option temp=$temperature
-
-    * final value, in regulation from the hints
-    op
+    tran 0.1u 250u
     let vref = v(xdut.vref)
     let vptat = v(xdut.xbgr.ptat)
     let vkick = v(xdut.xbgr.kick)
-    wrdata ramps_{$supply}_{$temperature}_op.dat vdd vout vref vptat vkick
+    wrdata ramps_{$supply}_{$temperature}_final.dat vsup vdd vout vref vptat vkick
 
-    * ramp, ending 250 us after the supply
+    * 1 ms ramp, ending 250 us after the supply
+    alterparam ramp = 1m
+    reset
+    option temp=$temperature
     tran 1u 1.25m
     let vref = v(xdut.vref)
     let vptat = v(xdut.xbgr.ptat)

@@ -302,18 +302,19 @@ def slowramp(run):
 
 
 def ramps(run):
-    """VOUT's peak on each 1 ms ramp, its distance from the operating point 200 us after the ramp, and the hold's release.
+    """VOUT's peak on each 1 ms ramp, its distance from the final value 200 us after the ramp, and the hold's release.
 
-    A start that leaves VREF high on its filter is this bench's failing result, so the final
-    point of the ramp is checked for the core's own state without holding VOUT to the trim range.
+    The final value is the end of a 10 us ramp at the same supply and temperature. A start that
+    leaves VREF high on its filter is this bench's failing result, so the end of the 1 ms ramp is
+    checked for the core's own state without holding VOUT to the trim range.
     """
     figures = {}
     for label, (supply, temperature) in RAMP_ENDS.items():
         case = f"ramps_{supply:g}_{temperature:g}"
-        final = run.read(f"{case}_op.dat", *CHECK_COLUMNS)
+        final = run.read(f"{case}_final.dat", "time", "vsup", *CHECK_COLUMNS)
         run.check(final, temperature=temperature)
-        if abs(final["vdd"][-1] - supply) > 0.01 * supply:
-            raise BenchError(f"{final.path}: vdd is {final['vdd'][-1]:.4g} V, not {supply:g} V")
+        if abs(final["vsup"][-1] - supply) > 1e-3 * supply:
+            raise BenchError(f"{final.path}: the supply ends at {final['vsup'][-1]:.4g} V, not {supply:g} V")
         table = run.read(f"{case}.dat", "time", "vsup", "vhold", *CHECK_COLUMNS)
         run.check(table, trimmed=False, temperature=temperature)
         time, vout = table["time"], table["vout"]

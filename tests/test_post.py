@@ -530,7 +530,9 @@ def write_ramp_end(folder, label, release=2.3, peak=1.25, error=0.0, final=1.2):
     """
     supply, temperature = RAMP_CASES[label]
     case = f"ramps_{supply:g}_{temperature:g}"
-    write_table(folder / f"{case}_op.dat", {**good_point(1, temperature), "vout": [final], "vdd": [supply]})
+    short = np.linspace(0, 250e-6, 26)
+    write_table(folder / f"{case}_final.dat", {"time": short, "vsup": np.minimum(short / 10e-6, 1) * supply,
+                                               **good_point(short.size, temperature), "vout": np.full(short.size, final)})
     time = np.linspace(0, 1.25e-3, 126)
     vsup = np.minimum(time / 1e-3, 1) * supply
     columns = {"time": time, "vsup": vsup, **good_point(time.size, temperature), "vdd": vsup}
@@ -578,14 +580,17 @@ def test_ramps_fail_on_a_missing_case_a_wrong_point_or_a_short_run(tmp_path):
     folder = run_folder(tmp_path)
     for label in ("2v7_cold", "2v7_hot", "3v6_cold"):
         write_ramp_end(folder, label)
-    with pytest.raises(BenchError, match="ramps_3.6_125_op.dat"):
+    with pytest.raises(BenchError, match="ramps_3.6_125_final.dat"):
         post.figures("ramps", folder, 27)
     write_ramp_end(folder, "3v6_hot")
-    write_table(folder / "ramps_3.6_125_op.dat", {**good_point(1, 125), "vdd": [2.7]})
+    write_table(folder / "ramps_3.6_125_final.dat", {"time": [0.0, 250e-6], "vsup": [0.0, 2.7], **good_point(2, 125)})
     with pytest.raises(BenchError, match="not 3.6 V"):
         post.figures("ramps", folder, 27)
-    write_table(folder / "ramps_3.6_125_op.dat", {**good_point(1, -40), "vdd": [3.6]})
+    write_table(folder / "ramps_3.6_125_final.dat", {"time": [0.0, 250e-6], "vsup": [0.0, 3.6], **good_point(2, -40)})
     with pytest.raises(BenchError, match="vptat"):
+        post.figures("ramps", folder, 27)
+    write_table(folder / "ramps_3.6_125_final.dat", {"time": [0.0, 250e-6], "vsup": [0.0, 3.6], **good_point(2, 125), "vout": [0.0, 1.3]})
+    with pytest.raises(BenchError, match="vout is 1.3"):
         post.figures("ramps", folder, 27)
     write_ramp_end(folder, "3v6_hot")
     lines = (folder / "ramps_3.6_125.dat").read_text().splitlines()

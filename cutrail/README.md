@@ -33,6 +33,7 @@ The temperature comes from a `tempc` column where the table has one, otherwise f
 | codes | codes.txt (code vout), op tables | span_pct, step_max_pct, nonmonotonic_steps |
 | restart | restart_steady.dat (time vsup and the check columns), which must start in the zero-current state with the kick firing | vout_final_v, vref_final_v, vout_peak_v (from 2 us, when the clamps let go) |
 | slowramp | slowramp_R.dat for R in 10us 100us 1ms (time vsup and the check columns) | vout_peak_R_v, ptat_peak_R, vout_final_v |
+| ramps | ramps_S_T.dat (time vsup vhold and the check columns) and ramps_S_T_final.dat (time vsup and the check columns) for S in 2.7 3.6 and T in -40 125; the first holds VOUT to its core state only, the second to the trim range | release_C_v, vout_peak_C_v, vout_final_C_v, settle_C_pct for C in 2v7_cold 2v7_hot 3v6_cold 3v6_hot, vout_peak_v, settle_pct |
 | supply | supply_0ma.dat, supply_5ma.dat (time vsup and the check columns) | excursion_0ma_mv, excursion_5ma_mv, excursion_mv, vout_peak_v |
 | toggle | toggle_R_L.dat for R in 1mhz 10mhz and L in 0ma 5ma (time vsup and the check columns) | deviation_pct, deviation_mv, mean_shift_mv |
 | noise | noise_L.dat (frequency density) and op_L.dat for L in 0ma 5ma | density_F_L_nv for F in 1k 10k 100k, rms_L_uv from 10 Hz to 100 kHz |
