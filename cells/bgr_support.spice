@@ -95,32 +95,33 @@ XKBC VDD KICK IBC VSS sg13_hv_nmos w=0.5u l=20u
 * Below about 2Vbe plus 0.5 V of VDD the CTAT leg has no headroom, and the mirror copies once pushed
 * several times their current into R3 while VDD rose slowly. While hold is high the summing node sits at
 * ground and the core starts as before behind it. A divider of VDD drives a bandgap comparator, whose
-* trip level is a Vbe with a small PTAT part, so the release follows the core's 2Vbe over temperature
-* and needs no MOS threshold.
+* trip level is a Vbe with a small PTAT part, so the release follows the core's 2Vbe over temperature.
 XEH divided DISABLE VDD VDD sg13_hv_pmos w=4u l=0.5u    ; opens the divider in power-down, under 2 kOhm on
-XRH1 divided tap VSS rppd w=0.5u l=100u b=11         ; 620 kOhm, top of the divider
+XRH1 divided tap VSS rppd w=0.5u l=119.5u b=11       ; 741 kOhm, release 3 sigma clear of the core's headroom at ff and -40 C
 XRH2 tap lower VSS rppd w=0.5u l=110u                ; 57 kOhm, shorted while held for hysteresis
 XRH3 lower VSS VSS rppd w=0.5u l=89.1u b=5       ; 276 kOhm
 * Both npn13G2 are diode-connected, so neither sees more than its own Vbe in any sequence. Matched NMOS
 * followers on a common gate set the two diodes, and an NMOS diode of the same size lifts that gate
 * one gate-source voltage above the tap. The thresholds cancel, and the diodes sit at the tap.
 XEF fed DISABLE VDD VDD sg13_hv_pmos w=1u l=0.5u        ; opens the lift's feed in power-down
-XRC fed lifted VSS rppd w=0.5u l=161u b=17         ; 1.5 MOhm, 0.3 to 0.7 uA into the tap, near the followers' current at the trip
-XNT lifted lifted tap VSS sg13_hv_nmos w=2u l=2u         ; lift
-XNC1 drain1 lifted diode1 VSS sg13_hv_nmos w=2u l=2u     ; followers, 3.5 mV of Vth sigma against 54 mV of ΔVbe
-XNC2 drain2 lifted diode2 VSS sg13_hv_nmos w=2u l=2u     ; matched to XNC1
+* The feed returns into the tap, and since it falls with the lift's gate-source voltage, the release at
+* -40 C lies 66 mV lower at ff than at ss. The divider leaves room for that.
+XRC fed lifted VSS rppd w=0.5u l=161u b=17         ; 1.5 MOhm, 0.25 to 0.4 uA into the tap at the trip
+XNT lifted lifted tap VSS sg13_hv_nmos w=8u l=8u         ; lift
+XNC1 drain1 lifted diode1 VSS sg13_hv_nmos w=8u l=8u     ; followers, 0.9 mV of Vth sigma against 54 mV of ΔVbe
+XNC2 drain2 lifted diode2 VSS sg13_hv_nmos w=8u l=8u     ; matched to XNC1
 XQH1 diode1 diode1 emitters VSS npn13G2 Nx=1 selft=0   ; unit device of the comparator
 XQH2 diode2 diode2 delta VSS npn13G2 Nx=8 selft=0        ; eight times the area, wins at low current
 XRHD delta emitters VSS rppd w=0.5u l=58.2u b=5  ; 180 kOhm, the two sides balance near 0.3 uA
 XRHE emitters VSS VSS rppd w=0.5u l=56.5u b=5    ; 175 kOhm, adds the PTAT part of the trip level
 * The followers' sources sit a Vbe above VSS, so their drains are mirrored into one node that swings
 * rail to rail. Sensed goes high once the unit device wins.
-XPH1 drain1 drain1 VDD VDD sg13_hv_pmos w=1u l=4u       ; long, for a clean ratio at sub-uA
-XPH2 sensed drain1 VDD VDD sg13_hv_pmos w=1u l=4u       ; unit device's current into sensed
-XPH3 drain2 drain2 VDD VDD sg13_hv_pmos w=1u l=4u       ; matched to XPH1
-XPH4 sunk drain2 VDD VDD sg13_hv_pmos w=1u l=4u         ; eight-unit device's current, turned below
-XNM1 sunk sunk VSS VSS sg13_hv_nmos w=1u l=4u           ; long, for a clean ratio at sub-uA
-XNM2 sensed sunk VSS VSS sg13_hv_nmos w=1u l=4u         ; out of sensed
+XPH1 drain1 drain1 VDD VDD sg13_hv_pmos w=4u l=16u      ; long and large, 0.6 mV of Vth sigma at sub-uA
+XPH2 sensed drain1 VDD VDD sg13_hv_pmos w=4u l=16u      ; unit device's current into sensed
+XPH3 drain2 drain2 VDD VDD sg13_hv_pmos w=4u l=16u      ; matched to XPH1
+XPH4 sunk drain2 VDD VDD sg13_hv_pmos w=4u l=16u        ; eight-unit device's current, turned below
+XNM1 sunk sunk VSS VSS sg13_hv_nmos w=4u l=16u          ; long and large, 0.9 mV of Vth sigma
+XNM2 sensed sunk VSS VSS sg13_hv_nmos w=4u l=16u        ; out of sensed
 XNH hold sensed VSS VSS sg13_hv_nmos w=1u l=1u   ; inverter, hold is high while sensed is low
 XPHI hold sensed VDD VDD sg13_hv_pmos w=1u l=1u  ; small, sensed swings rail to rail
 XMY tap hold lower VSS sg13_hv_nmos w=1u l=1u    ; hysteresis switch
