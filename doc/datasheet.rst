@@ -158,7 +158,7 @@ has more than one run or where the line is a band. Conditions other than the cor
 Quiescent current
 -----------------
 
-The IP draws 174 uA from 3.3 V at 27 C with no load (574 uW, power bench, tt). The divider's four
+The IP draws 173 uA from 3.3 V at 27 C with no load (571 uW, power bench, tt). The divider's four
 3 kOhm units take 100 uA of it, which also keeps the pass device above its minimum current. The rest
 feeds the bandgap core, its two amplifiers and bias, and the error amplifier, whose bias rises with the
 load through the pass device's replica. The power bench runs at tt only, as the specification states
@@ -281,9 +281,9 @@ fitted at each corner from simulations of the blocks alone and never from the wh
      - slow
      - fast
    * - Largest VOUT difference from the transistors, -40 to 125 C, 0 and 5 mA (limit 4 mV)
-     - 0.45 mV
-     - 0.54 mV
-     - 0.43 mV
+     - 0.44 mV
+     - 0.53 mV
+     - 0.44 mV
    * - Model's reference drift after its own trim (limit 60 ppm/C)
      - 7.2 ppm/C
      - 6.9 ppm/C
@@ -356,16 +356,16 @@ untrimmed output, a stretch row that the run prints as a note, and the trim step
   the power-down pull-up lifts GP within about 10 ns, and the start-up detector's sense node is carried
   up to 0.42 V above VDD. The detector inverter then sees 4.02 V at slow, and the detector's weak
   pull-down stack, whose inner nodes have no DC path below threshold, reaches 3.62 V (stress bench),
-  against the plan's 3.6 V.
+  against the plan's 3.6 V. When EN rises, the supply hold's inverters see 3.76 V.
 - Supply dips. A dip of the supply from operation to about 1 V that returns within a microsecond is
   failing. VOUT then rises above its 1.32 V maximum, and at slow it stays there for milliseconds.
 - Untrimmed output. The stretch row asks for 1.152 to 1.248 V at three sigma untrimmed. Over 30 samples at
-  fast it reaches 1.1518 V. The trim's ±6% covers the spread with room.
+  fast it reaches 1.1519 V. The trim's ±6% covers the spread with room.
 - Output noise. The integral stays under the project's 60 uV at every corner, but at no load it is 45.5
   and 52.1 uV at tt and fast, not well under it. More no-load current in the error amplifier would cost
   the pass gate's phase margin, now 46.4 to 46.8 degrees against 45.
 - Minimum load. The divider draws 100 uA against the plan's 50 uA, which the pass gate's margin at no load
-  needed once the error amplifier's no-load current rose. The supply power is 574 uW against 650 uW.
+  needed once the error amplifier's no-load current rose. The supply power is 571 uW against 650 uW.
 - Trim steps with mismatch. The largest step is 0.398% on nominal devices. R1's branch mismatch moves the
   step from code 15 to 16 by 3.1% of itself at one sigma, so a part at three sigma has a step of 0.427%
   there. The trimmed accuracy does not depend on it.

@@ -459,3 +459,9 @@ These findings come from runs of the whole IP after the modes landed, and are nu
      - minor
      - Diode-connected comparator, set by matched NMOS followers.
      - Row stress_npn_vce_enable, every corner, at 2.7 and 3.6 V.
+   * - V3
+     - A 1 ms supply ramp at ff and -40 C releases the hold at 2.28 V, before the core leaves its
+       high-current state, and VOUT peaks at 2.4 V.
+     - major
+     - Divider raised, comparator devices enlarged.
+     - Rows ramp_ends_peak and ramp_ends_settle.

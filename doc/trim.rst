@@ -58,7 +58,7 @@ Procedure
 ---------
 
 1. Apply 3.3 V with code 16 and wait 200 us. The start-up row allows 50 us, and the slowest start measured is
-   26.3 us (slow, 2.7 V, schematic leaves with the extracted core, CI run of commit 36e0c83).
+   26.4 us (slow, 2.7 V, schematic leaves with the extracted core, CI run of commit 094e936).
 2. Measure VOUT at code 16. This is the untrimmed value V16.
 3. Take the code c whose table ratio puts V16 times the ratio nearest 1.200 V. The table is RATIOS in
    ``cutrail/trim_table.py``, and ``nearest_code`` in the same file makes the choice.
@@ -82,7 +82,7 @@ again. It ties VREF to the summing node at once and lets go 55 to 125 us after t
 writes each code at a steady supply and needs no power cycle.
 
 The trim write bench shows the timing (``signoff sim signoff/ldo.toml trimwrite --corner X``, schematic
-leaves with the extracted core). The errors below come from its runs in the CI run of commit 36e0c83, and
+leaves with the extracted core). The errors below come from its runs in the CI run of commit 094e936, and
 the bypass's release from their waveforms. It powers the regulator up at code 16, writes code 0 or code 31 through
 1 kOhm on each pin 300 us later, and compares VOUT 200 us after the write with an operating point at the
 new code. The row trim_write holds that error at 0.1% or less.
@@ -96,13 +96,13 @@ new code. The row trim_write holds that error at 0.1% or less.
      - slow
      - fast
    * - to code 0, error 200 us after the write
-     - 0.022%
+     - 0.023%
      - 0.016%
-     - 0.014%
-   * - to code 31, error 200 us after the write
-     - 0.020%
      - 0.013%
-     - 0.003%
+   * - to code 31, error 200 us after the write
+     - 0.021%
+     - 0.012%
+     - 0.002%
    * - bypass lets go after the write
      - 104 and 75 us
      - 124 and 91 us

@@ -31,11 +31,11 @@ All cells run from VDD and VSS. bgr_core is drawn and extracted, and the other c
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, VOUT error at code 16 | at most 2.5% | 0.035% | tt | met |
+| function_typical, VOUT error at code 16 | at most 2.5% | 0.036% | tt | met |
 | function_corners, VOUT error after trim | at most 2.5% | 0.174% | slow | met |
 | output_high, 3 sigma of 30 samples | at most 1.23 V | 1.2059 V | slow | met |
 | output_low, 3 sigma of 30 samples | at least 1.17 V | 1.1872 V | slow | met |
-| drift, box method after trim | at most 60 ppm/C | 8.73 ppm/C | tt | met |
+| drift, box method after trim | at most 60 ppm/C | 8.68 ppm/C | tt | met |
 | trim_span at 27 C and 3.3 V | at least 12% | 12.15% | slow | met |
 | trim_step at 27 C and 3.3 V | at most 0.4% | 0.3975% | slow | met |
 | psrr_10k at 5 mA | at least 40 dB | 66.2 dB | fast | met |
@@ -48,50 +48,52 @@ All cells run from VDD and VSS. bgr_core is drawn and extracted, and the other c
 | pm_ptat_loop | at least 45 deg | 70.1 deg | fast | met |
 | pm_ctat_loop | at least 45 deg | 85.5 deg | fast | met |
 | undershoot, 0.5 to 5 mA in 1 us | at most 300 mV | 61.8 mV | fast | met |
-| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 26.3 us | slow, 2.7 V | met |
-| bandgap_startup, VREF within 2% | at most 50 us | 25.7 us | slow, 2.7 V | met |
-| power at 3.3 V, 27 C, no load | at most 650 uW | 574 uW | tt | met |
-| model_agreement, Verilog-A model against the extracted core | at most 4 mV | 0.54 mV | slow | met |
+| startup, VOUT within 2% after a 10 us ramp | at most 50 us | 26.4 us | slow, 2.7 V | met |
+| bandgap_startup, VREF within 2% | at most 50 us | 25.8 us | slow, 2.7 V | met |
+| power at 3.3 V, 27 C, no load | at most 650 uW | 571 uW | tt | met |
+| model_agreement, Verilog-A model against the extracted core | at most 4 mV | 0.53 mV | slow | met |
 | model_drift, the model's drift after its own trim | at most 60 ppm/C | 8.1 ppm/C | fast | met |
 | output_noise, 10 Hz to 100 kHz, no load and 5 mA | at most 60 uV | 52.1 uV | fast | met |
 | startup_peak, VOUT during the 10 us ramp | at most 1.32 V | 1.2046 V | slow, 3.6 V | met |
 | ramp_peak_10us, ramp_peak_100us, ramp_peak_1ms | at most 1.32 V | 1.2047 V | slow | met |
 | slow_ramp, final VOUT after a 1 ms ramp | at least 1.128 V | 1.1937 V | fast | met |
+| ramp_ends_peak, 1 ms ramps to 2.7 and 3.6 V at -40 and 125 C | at most 1.32 V | 1.2075 V | slow | met |
+| ramp_ends_settle, VOUT 200 us after those ramps against its final value | at most 2% | 0.018% | slow | met |
 | restart, final VOUT from the zero-current state, kick required | at least 1.128 V | 1.1936 V | fast | met |
 | restart_peak, VOUT on that restart | at most 1.32 V | 1.2046 V | slow | met |
 | detector_trip, lowest running PTAT copy over the trip current | at least 3 | 5.18 | slow, 3.6 V | met |
 | detector_kick, kick current after release in a 5 mA supply step | at most 10 nA | 0.0019 nA | fast | met |
-| supply_step_peak, VDD 3.6 to 2.7 V and back in 10 ns | at most 1.32 V | 1.2183 V | slow | met |
+| supply_step_peak, VDD 3.6 to 2.7 V and back in 10 ns | at most 1.32 V | 1.2182 V | slow | met |
 | supply_step_excursion, the same steps | at most 30 mV | 18.0 mV | fast | met |
 | supply_toggle, 1 MHz and 10 MHz rail toggles | at most 2.5% | 0.99% | fast | met |
 | toggle_vref_shift, long-run VREF under those toggles | at most 0.5 mV | 0.224 mV | fast | met |
 | sense_loop, adaptive-bias loop gain, 30 samples | at most 0.1 | 0.0044 | fast | met |
 | powerdown_current, EN low | at most 1 uA | 7.8 nA | tt | met |
-| powerdown_current_fast | at most 10 uA | 0.158 uA | fast | met |
+| powerdown_current_fast | at most 10 uA | 0.159 uA | fast | met |
 | powerdown_discharge, VOUT below 0.1 V after EN falls | at most 200 us | 36.2 us | slow | met |
-| wakeup, VOUT within 2% after EN rises, no load and 5 mA | at most 50 us | 34.6 us | slow | met |
+| wakeup, VOUT within 2% after EN rises, no load and 5 mA | at most 50 us | 34.7 us | slow | met |
 | wakeup_peak | at most 1.32 V | 1.2046 V | slow | met |
 | en_pulse and en_ramp, final VOUT after a 1 us EN pulse and after EN rises past a ramp | at least 1.128 V | 1.1936 V | fast | met |
 | en_pulse_peak and en_ramp_peak | at most 1.32 V | 1.2046 V | slow | met |
-| trim_write, VOUT 200 us after code 0 or 31 is written | at most 0.1% | 0.022% | tt | met |
-| stress_nmos_gate | at most 3.6 V | 4.0202 V | slow, 3.6 V | open |
+| trim_write, VOUT 200 us after code 0 or 31 is written | at most 0.1% | 0.023% | tt | met |
+| stress_nmos_gate | at most 3.6 V | 4.0201 V | slow, 3.6 V | open |
 | stress_pmos_gate | at most 3.6 V | 4.0201 V | slow, 3.6 V | open |
 | stress_nmos_vds, stress_pmos_vds | at most 5.3 V | 4.22 V | slow | met |
 | stress on the npn13G2 (Vce at most 1.4 V, Vcb 3.8 V, Veb 1.0 V, forward Vbe 1.6 V) | | 0.816 V Vce | slow | met |
 | stress_npn_vce_enable, Vce while EN falls and rises at 2.7 and 3.6 V | at most 1.4 V | 0.803 V | slow | met |
 | psrr_1m at 5 mA (stretch) | at least 20 dB | 45.2 dB | fast | met |
-| output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.1518 V | fast | missed |
-| drift of the bandgap alone, signoff/bgr_core.toml | at most 60 ppm/C | 8.72 ppm/C | tt | met, listed |
+| output_untrimmed, 3 sigma of 30 samples (stretch) | 1.152 to 1.248 V | 1.1519 V | fast | missed |
+| drift of the bandgap alone, signoff/bgr_core.toml | at most 60 ppm/C | 8.77 ppm/C | tt | met, listed |
 
-All figures above come from one run of .ci/run on a clean clone of commit 36e0c83 (`signoff run` on
+All figures above come from one run of .ci/run on a clean clone of commit 094e936 (`signoff run` on
 signoff/ldo.toml and signoff/bgr_core.toml), with bgr_core simulated from its extracted layout and the
 other cells from their schematics, unless a row names another run. Corners are tt (3.3 V, 27 C), slow
 (ss, 2.7 V, -40 C, worst-case passives and bipolars) and fast (ff, 3.6 V, 125 C, best case). Worst means
 the worst value over the corners that the row runs at. The verdict of both configurations is SIGNOFF
-OPEN, with every open row in signoff/pending. The run took 32 minutes on eight cores
-(doc/notes/bench-cpu-times.md). Against the CI run of ccd41aa, the rows with mismatch samples moved by up
-to 4.3 mV while the rows on nominal devices did not. We attribute this to the supply hold's added
-devices, which change the order in which each sample draws its mismatch. The datasheet,
+OPEN, with every open row in signoff/pending. The run took 25 minutes on eight cores
+(doc/notes/bench-cpu-times.md). Against the CI run of 36e0c83, the supply hold's longer divider lowered
+the power by 3 uW, and the hold's later release moved the start-up and wake-up times at fast by up to
+0.7 us. The datasheet,
 doc/datasheet.rst, gives the same run as minimum, typical and maximum with its curves.
 
 ## Use
@@ -119,13 +121,13 @@ The same run prints these figures beside the rows.
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | load regulation, 0 to 5 mA | 0.048 mV/mA | | |
-| line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.08 and -0.07 mV/V | | |
+| line regulation, 2.7 to 3.6 V, no load and 5 mA | 0.09 and -0.05 mV/V | | |
 | settling into 1% after the load step's rise and fall | 1.10 and 1.12 us | 1.09 and 1.10 us | 1.15 and 1.16 us |
 | VOUT's mean shift during the supply toggles | 0.09 mV | 0.10 mV | 0.07 mV |
-| supply step excursion at no load and 5 mA | 14.1 and 13.7 mV | 13.7 and 10.5 mV | 14.6 and 18.0 mV |
-| supply current with EN low | 7.8 nA | 6.0 nA | 158.4 nA |
-| wake-up time, no load and 5 mA | 25.7 and 25.2 us | 34.6 and 34.0 us | 18.8 and 18.4 us |
-| trim write error, to code 0 and to 31 | 0.022 and 0.020% | 0.016 and 0.013% | 0.014 and 0.003% |
+| supply step excursion at no load and 5 mA | 14.1 and 13.7 mV | 13.7 and 10.6 mV | 14.6 and 18.0 mV |
+| supply current with EN low | 7.8 nA | 6.0 nA | 158.6 nA |
+| wake-up time, no load and 5 mA | 25.8 and 25.2 us | 34.7 and 34.1 us | 19.2 and 18.7 us |
+| trim write error, to code 0 and to 31 | 0.023 and 0.021% | 0.016 and 0.012% | 0.013 and 0.002% |
 | XMR's resistance at zero bias | 4.3 GOhm | 15.6 GOhm | 3.9 GOhm |
 
 | Output noise, 10 Hz to 100 kHz | tt | slow | fast |
@@ -144,8 +146,8 @@ signoff/pending, met, while bgr_support, bgr_amp and bgr_startup are schematics.
 | Bandgap alone at 3.3 V | tt | slow | fast |
 |---|---|---|---|
 | code | 16 | 15 | 17 |
-| VREF at 27 C | 600.10 mV | 601.02 mV | 600.48 mV |
-| drift, box method | 8.72 ppm/C | 7.60 ppm/C | 6.80 ppm/C |
+| VREF at 27 C | 600.11 mV | 601.01 mV | 600.48 mV |
+| drift, box method | 8.77 ppm/C | 7.61 ppm/C | 6.72 ppm/C |
 
 ## Design
 
@@ -165,9 +167,10 @@ The core cannot regulate below about 2Vbe plus 0.5 V of VDD, and on a slow suppl
 several times its current there and lifted VREF and VOUT with it. A supply hold therefore keeps the
 summing node at ground until VDD passes a level that follows the core's 2Vbe, and for 5 to 10 us after
 that. A divider of VDD drives a small bandgap comparator of two diode-connected npn13G2, which matched
-NMOS followers set from the divider tap, so neither sees more than its own Vbe. The release lies at 2.33 V
-at slow, 2.13 V at tt and 1.84 V at fast, with 7 to 9% hysteresis, so a running regulator never re-arms
-it (a scratch copy of the slowramp bench, doc/notes/bgr-supply-hold.md). The core and the start-up kick run behind the hold. The start-up detector senses a copy of the
+NMOS followers set from the divider tap, so neither sees more than its own Vbe. On 1 ms ramps the release
+lies between 2.44 V (fast) and 2.51 V (slow) at -40 C and between 1.96 and 2.04 V at 125 C (ramps bench),
+at least 3.5 sigma of mismatch above the VDD at which the core leaves its high-current state. Its 8 to 10%
+hysteresis keeps a running regulator from re-arming it (doc/notes/supply-hold-release-cold.md). The core and the start-up kick run behind the hold. The start-up detector senses a copy of the
 PTAT current and fires a current-limited kick on the mirror gates while that current is low. Its trip
 current stays five times or more below the lowest running copy at every corner and at codes 0 and 31.
 
@@ -265,7 +268,8 @@ of the CI run. These exceed 3.3 V:
 | Cell | Devices | Largest | When |
 |---|---|---|---|
 | bgr_startup | detector XNI and XPI | 4.02 V | EN falling, when XPUP lifts GP within 10 ns and XMS's gate-drain capacitance carries the sense node 0.42 V above VDD |
-| bgr_support | supply-hold inverters (XNH, XPHI, XNL1 to XNL4, XPL), XES, XNV, XMY and XHS | 3.67 V | EN's edges, and sensed dips 70 mV below VSS as EN rises |
+| bgr_support | supply-hold inverters XNH, XPHI, XPL and XNL1 | 3.76 V | EN rising, when sensed dips 0.16 V below VSS |
+| bgr_support | XES, XNV, XNL2 to XNL4, XMY and XHS | 3.50 to 3.66 V | EN's edges |
 | bgr_startup | XNE, weak pull-down XMW1 to XMW8, XMH, kick XKP and XKC, XPE, pull-ups XPUP and XPUC | 3.66 V | EN's edges, and the stack's inner nodes float (T11, open) |
 | bgr_support | EN buffers XNEI, XPEI, XNEO and XPEO, keeper XNEK, power-down switches XEV, XEP, XEC, XEH and XEF | 3.66 V | EN's edges, their gates swing rail to rail |
 | bgr_amp | input devices XMI2 | 3.64 V gate to drain | EN falling and the zero-current state |
@@ -277,8 +281,8 @@ of the CI run. These exceed 3.3 V:
 | bgr_support, bgr_core | trim inverters (XNI, XPI, XNO, XPO), switches XMT and the bypass XMBY | 3.60 V | always, their gates swing rail to rail |
 | bgr_support, bgr_core | cascode bias XMP5 and XMN6, mirror cascodes, XNEW, XMRD, bias copies XMP8 and XMP9 | 3.40 to 3.50 V | EN falling and the zero-current state |
 | bgr_amp, ldo_pass | XMS in each | 3.43 to 3.54 V gate to drain | EN falling and the zero-current state |
+| bgr_support | comparator mirror XPH2 | 3.45 V gate to drain | EN's edges |
 | ldo_ea | cascodes XMCN and XMCP, bias devices, XMPU | 3.32 to 3.43 V | the zero-current state |
-| bgr_support | hold follower XNC1 | 3.32 V gate to drain | as EN rises |
 
 In regulation, no analog gate in ldo_ea or ldo_pass has more than 3.3 V from gate to source. Every
 npn13G2 is diode-connected, and none sees more than 0.82 V from collector to emitter in any of the
@@ -330,9 +334,10 @@ than the others because the extracted netlist lists its devices in another order
 draws other values for each device. Later commits added operating-point hints for the power-down
 devices and a tighter tolerance for the regulation bench's DC grid. The hints lowered the trim bench's
 drift by 0.6 ppm/C at tt (doc/notes/trim-dc-sweeps.md), so the Results section's drift differs from this
-table's. Since then the supply hold's comparator has become diode-connected and the stress bench has
-gained EN falling and rising, so this table's stress rows are those of the earlier circuit and bench,
-and it has no row stress_npn_vce_enable. The Results section gives the present figures.
+table's. Since then the supply hold's comparator has become diode-connected, its divider and devices
+have grown, the stress bench has gained EN falling and rising, and the ramps bench has been added. This
+table's stress rows are therefore those of the earlier circuit and bench, and it has no row
+stress_npn_vce_enable, ramp_ends_peak or ramp_ends_settle. The Results section gives the present figures.
 
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|

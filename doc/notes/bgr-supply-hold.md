@@ -14,13 +14,14 @@ same size lifts one gate-source voltage above the tap, so the diodes sit at the 
 followers' currents on one node, sensed. At low current the larger device wins and sensed sits low. The
 two sides are sized to balance near 0.3 uA, and above that the unit device wins and sensed rises to
 VDD. The trip level at the tap is a Vbe with a small PTAT part, so the release is a fixed multiple of a
-Vbe with the temperature slope of the core's 2Vbe, and no MOS threshold enters it.
+Vbe with the temperature slope of the core's 2Vbe. The lift's feed from VDD returns into the tap and
+falls with the lift's gate-source voltage, which lowers the release at ff against ss.
 
 | Device | Role |
 |---|---|
-| XRH1, XRH2, XRH3 | divider, XRH2 shorted by XMY while held for about 8% hysteresis |
+| XRH1, XRH2, XRH3 | divider, XRH2 shorted by XMY while held for 8 to 10% hysteresis |
 | XQH1, XQH2, XRHD, XRHE | comparator, trip near 0.3 uA |
-| XNT, XRC, XNC1, XNC2 | lift and followers |
+| XNT, XEF, XRC, XNC1, XNC2 | lift, its feed and the followers |
 | XPH1 to XPH4, XNM1, XNM2 | mirrors onto sensed |
 | XNH, XPHI | inverter, hold is high while sensed is low |
 | XNL1 to XNL4, XPL, XCL | slow inverter, late falls 5 to 10 us after the release |
@@ -31,10 +32,11 @@ so the core is already settled when VREF is let go, and VREF then rises through 
 running operating point is unchanged. At 2.7 V and above the tap is far past the trip, hold and late sit
 at VSS and sensed at VDD, and the hints in the bandgap nodeset say so.
 
-Release levels on a 1 ms ramp, taken from the hold node in a scratch copy of the slowramp bench
-(schematic leaves, extracted core), are 2.33 V at slow, 2.13 V at tt and 1.84 V at fast. The hysteresis
-moves the re-arm level 7 to 9% lower, so a supply that has once passed 2.7 V never re-arms the hold
-(doc/notes/supply-hold-comparator-stress.md).
+The ramps bench reads the release on 1 ms ramps at both temperature ends of every corner. In the CI run
+of 094e936 it lies at 2.505, 2.470 and 2.439 V at slow, tt and fast at -40 C, and at 2.036, 1.996 and 1.962 V at
+125 C. That is at least 3.5 sigma of mismatch above the VDD at which the core leaves its high-current
+state, and the re-arm level lies 8 to 10% lower, so a supply that has once passed 2.7 V never re-arms the
+hold (the note "Supply hold released below the core's headroom at ff and -40 C").
 
 ## Failures met on the way
 

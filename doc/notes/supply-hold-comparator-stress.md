@@ -59,16 +59,18 @@ fast, ff at -40 C and ss at 125 C:
 
 ## Results
 
-Release and re-arm levels come from a scratch copy of the slowramp bench whose supply rises over 1 ms
+Release and re-arm levels came from a scratch copy of the slowramp bench whose supply rises over 1 ms
 to the corner's VDD and falls back over 1 ms, reading the hold node (schematic leaves, extracted core).
+The divider and the comparator's sizes have changed since, and the note "Supply hold released below the
+core's headroom at ff and -40 C" has the present levels.
 
-| Corner | Release before | Release now | Re-arm now | Hysteresis now |
+| Corner | Release with collectors | Release diode-connected | Re-arm diode-connected | Hysteresis diode-connected |
 |---|---|---|---|---|
 | slow | 2.336 V | 2.333 V | 2.132 V | 8.6% |
 | tt | 2.114 V | 2.133 V | 1.960 V | 8.1% |
 | fast | 1.776 V | 1.842 V | 1.714 V | 6.9% |
 
-The hysteresis was 8.4, 7.8 and 6.6% before. Each npn13G2 of the comparator now sees its own Vbe and no
+The hysteresis was 8.4, 7.8 and 6.6% with collectors. Each npn13G2 of the comparator now sees its own Vbe and no
 more, at most 0.78 V at slow and 3.6 V in the scratch deck. In the CI run of 36e0c83 the stress bench
 reads at most 0.816, 0.741 and 0.603 V from collector to emitter on any npn13G2 at slow, tt and fast, and
 0.803 V at slow in the EN cases alone (row stress_npn_vce_enable).
