@@ -53,11 +53,11 @@ def release_level(supply, held):
     share = held - supply / 2
     if not share[-1] < 0:
         raise BenchError(f"the hold is {held[-1]:.4g} V at the end, not below half of {supply[-1]:.4g} V")
-    high = np.flatnonzero(share >= 0)
-    if high.size == 0:
+    if not np.any(share >= 0):
         raise BenchError("the hold never rises to half of the supply")
-    k = int(high[-1])
-    return float(supply[k] + share[k] * (supply[k + 1] - supply[k]) / (share[k] - share[k + 1]))
+
+    # last fall, as the first rise of the run read backwards
+    return value_at_crossing(share[::-1], supply[::-1], 0.0, rising=True)
 
 
 def ramp_end(time, supply):

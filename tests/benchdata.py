@@ -18,6 +18,12 @@ def write_table(path, columns):
     return Path(path)
 
 
+def drop_last_rows(path, count):
+    """Cut the last count rows off a table, as a run stopped early would leave it."""
+    lines = Path(path).read_text().splitlines()
+    Path(path).write_text("\n".join(lines[:-count]) + "\n")
+
+
 def good_point(length=1, temperature=TEMPERATURE):
     """Operating-point columns of a running regulator."""
     return {name: np.full(length, value) for name, value in

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benchdata import good_point, run_folder, two_pole, two_pole_answer, write_injection, write_op, write_table
+from benchdata import drop_last_rows, good_point, run_folder, two_pole, two_pole_answer, write_injection, write_op, write_table
 from cutrail import measure, post
 from cutrail.checks import expected_vptat
 from cutrail.tables import BenchError, read_table
@@ -88,8 +88,7 @@ def test_reg_grid_line_needs_two_points():
 def test_reg_line_short_of_the_supply_range(tmp_path):
     folder = run_folder(tmp_path)
     write_reg(folder, 1.2, 1.2)
-    lines = (folder / "reg_dc.dat").read_text().splitlines()
-    (folder / "reg_dc.dat").write_text("\n".join(lines[:-21]) + "\n")
+    drop_last_rows(folder / "reg_dc.dat", 21)
     with pytest.raises(BenchError, match="outside the sweep"):
         post.figures("reg", folder, 27)
 
@@ -593,8 +592,7 @@ def test_ramps_fail_on_a_missing_case_a_wrong_point_or_a_short_run(tmp_path):
     with pytest.raises(BenchError, match="vout is 1.3"):
         post.figures("ramps", folder, 27)
     write_ramp_end(folder, "3v6_hot")
-    lines = (folder / "ramps_3.6_125.dat").read_text().splitlines()
-    (folder / "ramps_3.6_125.dat").write_text("\n".join(lines[:-10]) + "\n")
+    drop_last_rows(folder / "ramps_3.6_125.dat", 10)
     with pytest.raises(BenchError, match="before the measurement"):
         post.figures("ramps", folder, 27)
 
