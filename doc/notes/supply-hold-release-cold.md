@@ -13,7 +13,7 @@ bench runs fast only at 125 C, where the release lies far above the core's headr
 
 Below a certain VDD the core runs at several times its current (the note "High-current state on a slow
 supply ramp"), and the hold must not let go before VDD has passed that level. We measured the level with
-the hold defeated in a scratch copy (XHS's gate on VSS), on a 1 ms ramp to 2.7 V, as the last VDD at which
+the hold defeated in a scratch copy (XHS's gate on VSS; schematic leaves, extracted core), on a 1 ms ramp to 2.7 V, as the last VDD at which
 the PTAT voltage lies more than 20% from its final value.
 
 | End of the high-current state | -40 C | 125 C |
@@ -24,7 +24,7 @@ the PTAT voltage lies more than 20% from its final value.
 
 With 10 mismatch samples at fast, the VDD at which the PTAT voltage falls through twice its running
 value spreads by 19 mV sigma at -40 C and 12 mV at 125 C. A
-scratch deck of bgr_support alone on a 1 ms ramp up and down gives the hold's release and re-arm. It
+scratch deck of bgr_support alone (schematic) on a 1 ms ramp up and down gives the hold's release and re-arm. It
 matches the whole IP to 0.1 mV at fast and -40 C, and runs in seconds, so the mismatch figures below
 come from it (30 samples).
 
@@ -78,5 +78,5 @@ regulator at 2.7 V never re-arms the hold. The hysteresis is 8 to 10%.
 On a supply that rises over 5 ms to 2.7 V at fast and -40 C, the release lies at 2.422 V, 17 mV below the
 1 ms ramp's, and VOUT peaks at 1.196 V. With the hold defeated, the core leaves its high-current state on
 that ramp at 2.292 V. On a supply that jumps to 2.2 V and then creeps to 2.45 V at
-0.125 V/ms it lies at 2.416 V, and VOUT peaks at 1.196 V (scratch decks). Every 1 ms ramp of the ramps
+0.125 V/ms it lies at 2.416 V, and VOUT peaks at 1.196 V (scratch decks of the whole IP, schematic leaves, extracted core). Every 1 ms ramp of the ramps
 bench ends within 0.02% of its final value, and VOUT peaks at 1.2075 V.
